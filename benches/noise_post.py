@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""noise bench post: noise figure from $SIGNOFF_DIR/noise.txt.
+
+The deck wrote `wrdata noise.txt inoise_spectrum onoise_spectrum` after
+`.noise v(rfout) vsrc dec N 3.5e9 8.5e9`, with the 50 ohm source resistor at 290 K, so
+F = inoise^2 / (4 k T0 Rs) (rfpost.noise_factor). Prints, rounded (see rfpost.FIGURES):
+  nf_max_db, nf_min_db, f_nf_max_ghz   over 3.5 to 8.5 GHz
+Exits 1, with the reason on stderr, when a figure can't be computed.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rfpost  # noqa: E402
+
+NAMES = ("nf_max_db", "nf_min_db", "f_nf_max_ghz")
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", "")
+    try:
+        if not os.path.isdir(run):
+            raise rfpost.PostError(f"SIGNOFF_DIR is not a folder: {run!r}")
+        f, inoise = rfpost.read_noise(os.path.join(run, "noise.txt"))
+        lines = rfpost.figure_lines(rfpost.noise_figures(f, inoise), NAMES)
+    except rfpost.PostError as e:
+        print(f"noise_post: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
