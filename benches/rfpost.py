@@ -278,9 +278,12 @@ def sparams_figures(ntwk, span=(F_START_HZ, F_STOP_HZ), lo=BAND_LO_HZ, hi=BAND_H
 # ---------------------------------------------------------------- noise
 
 def noise_factor(inoise):
-    """F from the input-referred noise density (V/sqrt(Hz)) of a source with RS_OHM at T0_K:
-    inoise^2 holds the source resistor's own 4kT0Rs, so F = inoise^2 / (4 k T0 Rs)."""
-    return np.asarray(inoise) ** 2 / (4.0 * K_BOLTZMANN * T0_K * RS_OHM)
+    """F from the input-referred noise density (V/sqrt(Hz)) of the amplifier alone: the deck's 50 ohm
+    source resistor is noiseless (noisy=0), so inoise^2 is the noise the amplifier adds, referred to the
+    source, and F = 1 + inoise^2 / (4 k T0 Rs) with the source's own noise at T0 = 290 K. (An instance
+    temp=16.85 on an ngspice 45 resistor gave 317 K here, whatever the circuit's temperature, so the
+    source's noise is put in by this formula, not by the resistor.)"""
+    return 1.0 + np.asarray(inoise) ** 2 / (4.0 * K_BOLTZMANN * T0_K * RS_OHM)
 
 
 def read_noise(path):

@@ -238,8 +238,8 @@ def test_mu_sides_are_distances_to_unstable_terminations():
 def test_noise_constants():
     assert rfpost.K_BOLTZMANN == 1.380649e-23
     assert (rfpost.T0_K, rfpost.RS_OHM) == (290.0, 50.0)
-    # inoise^2 = 2 * 4 k T0 Rs gives F = 2 exactly, 3.0103 dB
-    inoise = np.sqrt(2 * 4 * 1.380649e-23 * 290 * 50)
+    # added noise inoise^2 = 4 k T0 Rs (noiseless source) gives F = 2 exactly, 3.0103 dB
+    inoise = np.sqrt(4 * 1.380649e-23 * 290 * 50)
     assert rfpost.db10(rfpost.noise_factor(inoise)) == pytest.approx(3.0103, abs=1e-4)
 
 

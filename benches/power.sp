@@ -1,0 +1,43 @@
+ouruwb power: supply power after a start-up transient from 0 V, IREF included
+* Bench for the row power (ouruwb specification, Binding rows; architecture, Benches) and the start-up of
+* the self-biased mirror. VCC ramps from 0 V in 200 ns and IREF follows it (its source is fed from VCC),
+* so self-heating and the mirror start from cold and off (tool notes). Figures are averages over the
+* last 100 ns of a 1 us run: p_mw (VCC's power, IREF's included), ic1_ma (across Le's series R),
+* ic3_ma (Q3's collector), iref_ma, and ic1_ratio, bias_ok (1 when Q1 is within 10 % of 10 x IREF).
+.include ../cells/lna.sp
+.param vdd=1.8
+
+VCC VCC 0 PWL(0 0 200n {vdd})
+BIREF VCC IREF I = {0.5m*(temper+273.15)/300.15}*min(max(v(vcc)/{vdd}, 0), 1)   $ PTAT input, up with VCC
+RSRC RFIN 0 50                                      $ 50 ohm source, idle
+RLOAD RFOUT 0 50                                    $ 50 ohm load
+XDUT RFIN RFOUT VCC 0 IREF lna
+
+.save v(vcc) i(vcc) v(xdut.e1) @q.xdut.xcore.xfol.xq3.qnpn13g2[ic] @biref[i]
+.control
+tran 1n 1u 0 1n
+let pvcc = -v(vcc)*i(vcc)
+let ic1t = v(xdut.e1)/(2*3.14159265*6e9*0.3e-9/10)
+let ic3t = @q.xdut.xcore.xfol.xq3.qnpn13g2[ic]
+let ireft = @biref[i]
+meas tran pavg avg pvcc from=900n to=1u
+meas tran ic1avg avg ic1t from=900n to=1u
+meas tran ic3avg avg ic3t from=900n to=1u
+meas tran irefavg avg ireft from=900n to=1u
+let r = floor(pavg*1e4+0.5)/10
+echo "p_mw = $&r"
+let r = floor(ic1avg*1e5+0.5)/100
+echo "ic1_ma = $&r"
+let r = floor(ic3avg*1e5+0.5)/100
+echo "ic3_ma = $&r"
+let r = floor(irefavg*1e5+0.5)/100
+echo "iref_ma = $&r"
+let r = floor(ic1avg/irefavg*100+0.5)/100
+echo "ic1_ratio = $&r"
+let biasok = 0
+if abs(ic1avg/irefavg/10 - 1) < 0.1
+  let biasok = 1
+end
+echo "bias_ok = $&biasok"
+.endc
+.end
