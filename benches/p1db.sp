@@ -74,11 +74,11 @@ wrdata p1db.txt v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_qref
 alterparam iref_on=0
 reset
 alter vcc dc = 1.98
-foreach tname hot cold
-  if $tname eq 'hot'
-    option temp=85
-  else
-    option temp=-40
+foreach tc 85 -40
+  option temp=$tc
+  set tname = cold
+  if $tc > 0
+    set tname = hot
   end
   op
   let vo1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)

@@ -76,7 +76,7 @@ def fig_sparams(run, out, label):
     spec_line(ax, "sparams.peak_s21_db", "peak S21 ")
     spec_line(ax, "sparams.s11_max_db", "S11 ")
     ax.set_ylabel("dB")
-    axm.plot(f, rfpost.mu(ntwk, "source"), color="tab:purple", label="mu (source side)")
+    axm.plot(f, rfpost.mu(ntwk, "load"), color="tab:purple", label="mu (Edwards-Sinsky)")
     band_shade(axm)
     spec_line(axm, "sparams.mu_min")
     axm.set_ylabel("mu")

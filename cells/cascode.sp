@@ -9,9 +9,10 @@
 * GND   ground, also the substrate of every device
 *
 * Sizing record
-*   Q1    16 separate Nx=10 at 10*IREF = 5.0 mA (0.31 mA each): low density keeps fT ~ 37 GHz, so the
-*         real part at B1 (about 2*pi*fT*Le less Cbc's Miller shunt, DR1) is ~50 ohm with Le = 0.3 nH,
-*         and 16 x Cbe (~0.55 pF with diffusion) is the T's C2 with Cext in series.
+*   Q1    16 separate Nx=10 at 10*IREF = 5.0 mA (0.31 mA each): low density keeps fT ~ 37 GHz. The
+*         real part at B1 is 26-32 ohm from 3.5 to 8.5 GHz at tt with Le = 0.3 nH, well under
+*         2*pi*fT*Le = 70 ohm: Cbc's Miller shunt (DR1, benches/review_zb1.sp). Q1's input capacitance
+*         (Cbe with diffusion, and Cbc) is the T's C2 with Cext in series.
 *   Q2    3 x Nx=10 at 1.7 mA each: fT > 150 GHz, so the cascode pole is far above 30 GHz.
 *   R_L   rsil 4.0 ohm in series with Lp (2.5 nH + 1.57 ohm coil loss): the load is j*omega*Lp in band, so
 *         rsil's x0.68..x1.35 corner spread barely moves the gain (DR2).

@@ -3,7 +3,7 @@
 *
 * RFIN  RF input from the 50 ohm source (DC blocked here)
 * N1    T's middle node; the L1 coil (1.53 nH, outside) goes from N1 to GND
-* B1    Q1's base: the T's output, terminated by the real part at B1 (~50 ohm); DC from bias
+* B1    Q1's base: the T's output, terminated by the real part at B1 (26-32 ohm at tt); DC from bias
 *
 * Sizing record: C1, L1, Cext (with Le and the load) were fitted by ngspice against the computed impedance
 * at B1 (DR1, benches/review_zb1.sp), not against 2*pi*fT*Le, for S11 <= -10 dB, ripple edge ~3.3 GHz (DR3)

@@ -1,0 +1,65 @@
+# ouruwb: a 3.5-8.5 GHz low-noise amplifier IP on IHP SG13G2.
+# Every bench runs through `signoff sim`, so a designer's run and the sign-off use the same models,
+# corners and cells. Curves and figures of a run land in build/CORNER[_TEMP]/.
+#
+#   make sparams [CORNER=tt] [TEMP=27]   S11, S21, S22, mu from 0.1 to 30 GHz: figures, ouruwb.s2p, fig_sparams.png
+#   make noise | p1db | power            the other benches, same options
+#   make review                          the design review's block decks (Z at B1, the load's Q, the bias)
+#   make check                           signoff run on each configuration in signoff/, pytest, the pending list
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+CORNER ?= tt
+TEMP   ?=
+CONFIG := signoff/ouruwb.toml
+PYTHON ?= python3
+AT     := $(if $(TEMP),--at temp=$(TEMP))
+OUT    := build/$(CORNER)$(if $(TEMP),_$(TEMP)C)
+LABEL   = schematic, $(CORNER)$(if $(TEMP), at $(TEMP) C)
+
+BENCHES := sparams noise p1db power
+REVIEWS := review_zb1 review_load review_bias
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all $(BENCHES) review check test pending clean
+all: sparams
+
+# One bench at one corner; the run folder is the newest under the bench's sim folder.
+$(BENCHES):
+	@mkdir -p $(OUT)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) --samples 0 | tee $(OUT)/$@.log
+	@run=$$(ls -td build/signoff/ouruwb.sim.$@/spec/$@/*/ | head -n 1); \
+	  test -n "$$run" || { echo "no run folder for $@" >&2; exit 1; }; \
+	  case $@ in \
+	    sparams) cp $$run/ouruwb.s2p $(OUT)/ && $(PYTHON) benches/plot.py sparams $$run $(OUT) --label "$(LABEL)";; \
+	    noise)   $(PYTHON) benches/plot.py noise $$run $(OUT) --label "$(LABEL)";; \
+	    p1db)    $(PYTHON) benches/plot.py p1db $$run $(OUT) --label "$(LABEL)";; \
+	  esac; \
+	  echo "figures and curves in $(OUT)/"
+	@! grep -q "gave no value\|not measured\|ngspice:" $(OUT)/$@.log
+
+review:
+	@for b in $(REVIEWS); do signoff sim $(CONFIG) $$b --corner $(CORNER) $(AT) --samples 0 | head -n 1 || exit 1; done
+
+# The project's test command: every configuration signed off (SIGNOFF OPEN holds only what
+# signoff/pending lists), the project's own Python tests, and the pending list printed.
+check:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@mkdir -p build
+	@for c in $(CONFIGS); do \
+	  signoff run $$c | tee build/check.$$(basename $$c .toml).log || exit 1; \
+	  tail -n 1 build/check.$$(basename $$c .toml).log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || exit 1; \
+	done
+	$(PYTHON) -m pytest -q tests
+	@$(MAKE) --no-print-directory pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending (what is not met or not built yet):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
