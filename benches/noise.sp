@@ -27,6 +27,9 @@ if abs(ic1/iref/10 - 1) < 0.1
   let biasok = 1
 end
 echo "bias_ok = $&biasok"
+if biasok = 0
+  echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed; no figure of this run stands"
+end
 noise v(rfout) vsrc lin 51 3.5e9 8.5e9
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum

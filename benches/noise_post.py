@@ -16,19 +16,10 @@ import rfpost  # noqa: E402
 NAMES = ("nf_max_db", "nf_min_db", "f_nf_max_ghz")
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", "")
-    try:
-        if not os.path.isdir(run):
-            raise rfpost.PostError(f"SIGNOFF_DIR is not a folder: {run!r}")
-        f, inoise = rfpost.read_noise(os.path.join(run, "noise.txt"))
-        lines = rfpost.figure_lines(rfpost.noise_figures(f, inoise), NAMES)
-    except rfpost.PostError as e:
-        print(f"noise_post: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+def figures(run):
+    f, inoise = rfpost.read_noise(os.path.join(run, "noise.txt"))
+    return rfpost.figure_lines(rfpost.noise_figures(f, inoise), NAMES)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(rfpost.run_post("noise_post", figures))

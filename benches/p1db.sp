@@ -40,6 +40,9 @@ if abs(ic1/iref/10 - 1) < 0.1
   let biasok = 1
 end
 echo "bias_ok = $&biasok"
+if biasok = 0
+  echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed; no figure of this run stands"
+end
 * DC VCE of every device kind: Q1, Q2, Q3, Q4, Qref
 let vq1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
 let vq2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)

@@ -2,7 +2,7 @@
 """p1db bench post: input 1 dB compression at 6 GHz from $SIGNOFF_DIR/p1db.txt and run.log.
 
 The deck ran one transient whose source steps up in equal dB steps, printed its schedule
-(rfpost.P1DB_SCHEDULE) and its DC figures vce_dc_max_v (and vce_off_max_v, IREF off) into
+(rfpost.P1DB_SCHEDULE) and its DC figures vce_dc_max_v and vce_off_max_v (IREF off; both required) into
 run.log, and wrote `wrdata p1db.txt v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_qref` on a
 linearized grid. Prints, rounded (see rfpost.FIGURES):
   ip1db_dbm    available input power where the gain is 1 dB below small-signal, interpolated
@@ -19,37 +19,22 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfpost  # noqa: E402
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", "")
-    try:
-        if not os.path.isdir(run):
-            raise rfpost.PostError(f"SIGNOFF_DIR is not a folder: {run!r}")
-        log = rfpost.read_log_values(os.path.join(run, "run.log"),
-                                     required=rfpost.P1DB_SCHEDULE + ("vce_dc_max_v",),
-                                     optional=("vce_off_max_v",))
-        dc = [log["vce_dc_max_v"]]
-        if "vce_off_max_v" in log:
-            dc.append(log["vce_off_max_v"])
-        else:
-            print("p1db_post: note: run.log has no vce_off_max_v (IREF off); not counted",
-                  file=sys.stderr)
-        t, (vout, *vces) = rfpost.read_wrdata_real(os.path.join(run, "p1db.txt"), 6)
-        pavs, pout = rfpost.p1db_steps(t, vout, log)
-        g0, ip1db = rfpost.compression_point(pavs, pout - pavs)
-        if ip1db is None:
-            print(rfpost.format_figure("gain_6g_db", g0))
-            raise rfpost.PostError(
-                f"no 1 dB compression within the steps: the gain falls from {g0:.2f} dB to "
-                f"{pout[-1] - pavs[-1]:.2f} dB at {pavs[-1]:g} dBm; extend the schedule")
-        vce = max([rfpost.vce_peak(t, vces, pavs, ip1db, log["p1db_tstep_ns"])] + dc)
-        lines = rfpost.figure_lines({"ip1db_dbm": ip1db, "gain_6g_db": g0, "vce_max_v": vce},
-                                    ("ip1db_dbm", "gain_6g_db", "vce_max_v"))
-    except rfpost.PostError as e:
-        print(f"p1db_post: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+def figures(run):
+    log = rfpost.read_log_values(os.path.join(run, "run.log"),
+                                 required=rfpost.P1DB_SCHEDULE + ("vce_dc_max_v", "vce_off_max_v"))
+    t, (vout, *vces) = rfpost.read_wrdata_real(os.path.join(run, "p1db.txt"), 6)
+    pavs, pout = rfpost.p1db_steps(t, vout, log)
+    g0, ip1db = rfpost.compression_point(pavs, pout - pavs)
+    if ip1db is None:
+        print(rfpost.format_figure("gain_6g_db", g0))
+        raise rfpost.PostError(
+            f"no 1 dB compression within the steps: the gain falls from {g0:.2f} dB to "
+            f"{pout[-1] - pavs[-1]:.2f} dB at {pavs[-1]:g} dBm; extend the schedule")
+    vce = max(rfpost.vce_peak(t, vces, pavs, ip1db, log["p1db_tstep_ns"]),
+              log["vce_dc_max_v"], log["vce_off_max_v"])        # signal, DC, and IREF off
+    return rfpost.figure_lines({"ip1db_dbm": ip1db, "gain_6g_db": g0, "vce_max_v": vce},
+                               ("ip1db_dbm", "gain_6g_db", "vce_max_v"))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(rfpost.run_post("p1db_post", figures))

@@ -39,5 +39,8 @@ if abs(ic1avg/irefavg/10 - 1) < 0.1
   let biasok = 1
 end
 echo "bias_ok = $&biasok"
+if biasok = 0
+  echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed; no figure of this run stands"
+end
 .endc
 .end

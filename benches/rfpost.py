@@ -14,7 +14,9 @@ closed form, against skrf's K and against its geometric meaning.
 """
 
 import math
+import os
 import re
+import sys
 import warnings
 
 import numpy as np
@@ -396,3 +398,22 @@ def figure_lines(figs, names):
     if missing:
         raise PostError(f"no value for {', '.join(missing)}")
     return [format_figure(n, figs[n]) for n in names]
+
+
+# ---------------------------------------------------------------- running a post
+
+def run_post(tag, compute):
+    """The body of every bench post: compute(run_folder) returns the lines to print. Any PostError
+    or OSError (a missing, empty or unreadable file, a NaN, a missing log line) goes to stderr with
+    the post's tag and exits 1, so a figure that can't be computed is never printed."""
+    run = os.environ.get("SIGNOFF_DIR", "")
+    try:
+        if not os.path.isdir(run):
+            raise PostError(f"SIGNOFF_DIR is not a folder: {run!r}")
+        lines = compute(run)
+    except (PostError, OSError) as e:
+        print(f"{tag}: {e}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+

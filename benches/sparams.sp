@@ -31,6 +31,9 @@ if abs(ic1/iref/10 - 1) < 0.1
   let biasok = 1
 end
 echo "bias_ok = $&biasok"
+if biasok = 0
+  echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed; no figure of this run stands"
+end
 sp dec 100 1e8 3e10
 wrdata sparams.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc

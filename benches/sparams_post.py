@@ -20,20 +20,12 @@ NAMES = ("peak_s21_db", "f_peak_ghz", "flat_db", "s11_max_db", "s22_max_db",
          "rej_1g8_db", "mu_min", "f_mu_min_ghz")
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", "")
-    try:
-        if not os.path.isdir(run):
-            raise rfpost.PostError(f"SIGNOFF_DIR is not a folder: {run!r}")
-        ntwk = rfpost.read_sparams(os.path.join(run, "sparams.txt"))
-        lines = rfpost.figure_lines(rfpost.sparams_figures(ntwk), NAMES)
-        ntwk.write_touchstone(filename=os.path.join(run, "ouruwb.s2p"))
-    except (rfpost.PostError, OSError) as e:
-        print(f"sparams_post: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+def figures(run):
+    ntwk = rfpost.read_sparams(os.path.join(run, "sparams.txt"))
+    lines = rfpost.figure_lines(rfpost.sparams_figures(ntwk), NAMES)
+    ntwk.write_touchstone(filename=os.path.join(run, "ouruwb.s2p"))
+    return lines
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(rfpost.run_post("sparams_post", figures))

@@ -317,8 +317,8 @@ def test_p1db_post_dc_figures(tmp_path):
     run = case_dir(tmp_path, P1DB)
     _edit_log(run, drop=("vce_off_max_v",))
     r = run_post("p1db_post.py", run)
-    assert r.returncode == 0 and printed(r.stdout)["vce_max_v"] == 1.25
-    assert "vce_off_max_v" in r.stderr                                 # said, not hidden
+    assert r.returncode == 1 and r.stdout == ""                         # IREF off is a required figure
+    assert "vce_off_max_v" in r.stderr
     _edit_log(run, add="vce_off_max_v = 1.4\n")                        # IREF off is worse
     r = run_post("p1db_post.py", run)
     assert r.returncode == 0 and printed(r.stdout)["vce_max_v"] == 1.4

@@ -46,6 +46,11 @@ ss (wcs, 1.62 V, 85 °C), ss_cold (wcs, 1.62 V, −40 °C), ff (bcs, 1.98 V, −
 | gd_spread | ≤ 40 ps (stretch) | pending | pending | pending | pending | pending | signoff run signoff/ouruwb.toml |
 <!-- results:end -->
 
+Where the margin is thinnest (schematic): input P1dB at the cold corners (−22.71 dBm ss_cold, −22.87 dBm
+ff, against −24 dBm), where the PTAT reference runs Q1 at 3.9 mA; flatness at ff (2.07 dB against 3 dB);
+S11 at ff (−9.68 dB against −8 dB). The project's own row `vce_iref_off` (VCE with IREF off at 1.98 V,
+85 °C and −40 °C) reads 1.331–1.341 V against 1.5 V.
+
 The last line of that run was `SIGNOFF OPEN`: every row above is met on the schematic, and what is open
 is listed in `signoff/pending` (the model, the layout and extraction, the faults, the datasheet). Only
 `SIGNOFF PASS` is signed off.
