@@ -4,7 +4,8 @@
     python3 tools/readme_table.py [build/signoff/ouruwb/spec/values.csv] [RUN-NAME]
 
 Replaces the lines between the README's '<!-- results:begin -->' and '<!-- results:end -->' markers
-with one row per [[spec]] row of signoff/ouruwb.limits.toml: its limit, its figure at each locked
+with one row per [[spec]] row of signoff/ouruwb.limits.toml, then the project's own rows of
+signoff/ouruwb.toml: its limit, its figure at each locked
 corner (the worst of the mismatch samples for a row with samples), and the label of the netlist
 (schematic or extracted). A row with no figure reads 'pending'. Exits 1 when the CSV or a marker
 is missing, so a stale table is never taken for a fresh one.
@@ -22,6 +23,7 @@ def main(argv):
     values = Path(argv[1] if len(argv) > 1 else ROOT / "build/signoff/ouruwb/spec/values.csv")
     run = argv[2] if len(argv) > 2 else "signoff run signoff/ouruwb.toml"
     limits = tomllib.loads((ROOT / "signoff/ouruwb.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff/ouruwb.toml").read_text()).get("spec", [])
     if not values.is_file():
         print(f"readme_table: {values} is missing; run `make check` first", file=sys.stderr)
         return 1
@@ -29,15 +31,15 @@ def main(argv):
     for rec in csv.DictReader(values.open()):
         found.setdefault(rec["row"], []).append(rec)
     lines = ["| row | limit | tt | ss | ss_cold | ff | label | run |", "|---|---|---|---|---|---|---|---|"]
-    for row in limits["spec"]:
-        name, unit = row["name"], row.get("unit", "")
+    for row in limits["spec"] + [dict(r, own=True) for r in own]:
+        name, unit = row["name"] + (" (own row)" if row.get("own") else ""), row.get("unit", "")
         above = ">" if "exceed" in row.get("about", "") else "≥"      # mu: "it must exceed 1"
         limit = " and ".join(f"{word} {row[key]:g} {unit}".strip() for key, word in (("min", above), ("max", "≤")) if key in row)
         # a row with samples runs at the typical corner only (signoff help spec)
         corners = row.get("corners", ["tt"] if "samples" in row else CORNERS)
         if row.get("stretch"):
             limit += " (stretch)"
-        recs, cells, label = found.get(name, []), [], "pending"
+        recs, cells, label = found.get(row["name"], []), [], "pending"
         for corner in CORNERS:
             here = [r for r in recs if r["where"] == corner or r["where"].startswith(corner + " sample")]
             nums = [float(r["value"]) for r in here if r["value"] not in ("", "nan")]

@@ -44,6 +44,7 @@ ss (wcs, 1.62 V, 85 °C), ss_cold (wcs, 1.62 V, −40 °C), ff (bcs, 1.98 V, −
 | model_match | ≤ 0.5 dB | pending | pending | pending | pending | pending | signoff run signoff/ouruwb.toml |
 | iip3 | ≥ -12 dBm (stretch) | pending | pending | pending | pending | pending | signoff run signoff/ouruwb.toml |
 | gd_spread | ≤ 40 ps (stretch) | pending | pending | pending | pending | pending | signoff run signoff/ouruwb.toml |
+| vce_iref_off (own row) | ≤ 1.5 V | 1.337 | 1.331 | 1.331 | 1.341 | schematic | signoff run signoff/ouruwb.toml |
 <!-- results:end -->
 
 Where the margin is thinnest (schematic): input P1dB at the cold corners (−22.71 dBm ss_cold, −22.87 dBm
