@@ -43,26 +43,10 @@ echo "bias_ok = $&biasok"
 if biasok = 0
   echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed; no figure of this run stands"
 end
-* DC VCE of every device kind: Q1, Q2, Q3, Q4, Qref
-let vq1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
-let vq2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
-let vq3 = v(vcc) - v(xdut.xcore.xfol.e3)
-let vq4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
-let vqr = v(iref) - v(xdut.xcore.xbias.er)
-let vdc = vecmax(vq1)
-if vecmax(vq2) > vdc
-  let vdc = vecmax(vq2)
-end
-if vecmax(vq3) > vdc
-  let vdc = vecmax(vq3)
-end
-if vecmax(vq4) > vdc
-  let vdc = vecmax(vq4)
-end
-if vecmax(vqr) > vdc
-  let vdc = vecmax(vqr)
-end
-let r = floor(vdc*1000+0.5)/1000
+* DC VCE of every device kind: Q1, Q2, Q3, Q4 (its first instance), Qref
+define mx(u, w) (u gt w)*u + (u le w)*w
+define vce5(u1, u2, u3, u4, u5) vecmax(mx(mx(mx(mx(u1, u2), u3), u4), u5))
+let r = floor(vce5(v(xdut.xcore.xcas.c1) - v(xdut.e1), v(xdut.xcore.out) - v(xdut.xcore.xcas.c1), v(vcc) - v(xdut.xcore.xfol.e3), v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a), v(iref) - v(xdut.xcore.xbias.er))*1000+0.5)/1000
 echo "vce_dc_max_v = $&r"
 * the stepped transient: 5.2 ps steps = 32 points a cycle
 tran 5.2083333p 600n 0 5.2083333p
@@ -84,35 +68,12 @@ foreach tc 85 -40
     set tname = hot
   end
   op
-  let vo1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
-  let vo2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
-  let vo3 = v(vcc) - v(xdut.xcore.xfol.e3)
-  let vo4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
-  let vor = v(iref) - v(xdut.xcore.xbias.er)
-  let vv = vecmax(vo1)
-  if vecmax(vo2) > vv
-    let vv = vecmax(vo2)
-  end
-  if vecmax(vo3) > vv
-    let vv = vecmax(vo3)
-  end
-  if vecmax(vo4) > vv
-    let vv = vecmax(vo4)
-  end
-  if vecmax(vor) > vv
-    let vv = vecmax(vor)
-  end
-  let r = floor(vv*1000+0.5)/1000
+  let r = floor(vce5(v(xdut.xcore.xcas.c1) - v(xdut.e1), v(xdut.xcore.out) - v(xdut.xcore.xcas.c1), v(vcc) - v(xdut.xcore.xfol.e3), v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a), v(iref) - v(xdut.xcore.xbias.er))*1000+0.5)/1000
   echo "vce_off_{$tname}_v = $&r"
   set voff_{$tname} = $&r
 end
 * each op above made its own plot, so the two results are carried in variables
-let vhot = $voff_hot
-let vcold = $voff_cold
-let r = vhot
-if vcold > vhot
-  let r = vcold
-end
+let r = mx($voff_hot, $voff_cold)
 echo "vce_off_max_v = $&r"
 .endc
 .end

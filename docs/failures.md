@@ -33,3 +33,6 @@ Each entry: what failed, where it was seen (run), why, and what changed. Figures
     post adds the source's own 4kT0Rs: F = 1 + inoise²/(4kT0Rs).
 11. **`$tname eq 'hot'` in a control `if`** is read as a vector name in ngspice 45 ("vector hot is not
     available"); the IREF-off loop compares the temperature number instead.
+12. **A user function's parameter named `c` read 2.998e8** (p1db deck, `define vce5(a, b, c, d, e)`):
+    ngspice 45 takes `c` and `e` as its constants (speed of light, Euler's number) inside a `define`.
+    vce_max_v read 3e8 V at tt; the parameters are now u1–u5.
