@@ -10,10 +10,16 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
+# Python packages the project imports live in a venv that make builds; benches' post scripts run
+# as `python3` through signoff, so the venv leads PATH for every recipe.
+VENV   := build/venv
+PYPKGS := numpy scipy scikit-rf matplotlib pytest
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CORNER ?= tt
 TEMP   ?=
 CONFIG := signoff/ouruwb.toml
-PYTHON ?= python3
+PYTHON := $(VENV)/bin/python
 AT     := $(if $(TEMP),--at temp=$(TEMP))
 OUT    := build/$(CORNER)$(if $(TEMP),_$(TEMP)C)
 LABEL   = schematic, $(CORNER)$(if $(TEMP), at $(TEMP) C)
@@ -22,11 +28,17 @@ BENCHES := sparams noise p1db power
 REVIEWS := review_zb1 review_load review_bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all $(BENCHES) review check test pending clean
+.PHONY: all $(BENCHES) review check test pending clean venv
 all: sparams
 
+venv: $(VENV)/.installed
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check $(PYPKGS)
+	touch $@
+
 # One bench at one corner; the run folder is the newest under the bench's sim folder.
-$(BENCHES):
+$(BENCHES): venv
 	@mkdir -p $(OUT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) --samples 0 | tee $(OUT)/$@.log
 	@run=$$(ls -td build/signoff/ouruwb.sim.$@/spec/$@/*/ | head -n 1); \
@@ -39,12 +51,12 @@ $(BENCHES):
 	  echo "figures and curves in $(OUT)/"
 	@! grep -q "gave no value\|not measured\|ngspice:" $(OUT)/$@.log
 
-review:
+review: venv
 	@for b in $(REVIEWS); do signoff sim $(CONFIG) $$b --corner $(CORNER) $(AT) --samples 0 | head -n 1 || exit 1; done
 
 # The project's test command: every configuration signed off (SIGNOFF OPEN holds only what
 # signoff/pending lists), the project's own Python tests, and the pending list printed.
-check:
+check: venv
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build
 	@for c in $(CONFIGS); do \
@@ -54,7 +66,7 @@ check:
 	$(PYTHON) -m pytest -q tests
 	@$(MAKE) --no-print-directory pending
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 pending:

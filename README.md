@@ -71,7 +71,9 @@ make check              # signoff run on each configuration in signoff/, pytest,
 
 Other targets: `make noise`, `make p1db`, `make power` (each with `CORNER=` and `TEMP=`), and
 `make review` (the design review's block decks). Figures and curves land in `build/CORNER[_TEMP]/`
-(`ouruwb.s2p`, `fig_*.png`). `.ci/run` installs the Python packages in a venv and calls `make check`.
+(`ouruwb.s2p`, `fig_*.png`). On first use make builds `build/venv` with the Python packages the
+project imports (numpy, scipy, scikit-rf, matplotlib, pytest, from PyPI); `.ci/run` adds the Debian
+packages it needs (make, python3-venv) and calls `make check`.
 
 ## Tools it needs
 
