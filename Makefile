@@ -52,7 +52,11 @@ $(BENCHES): venv
 	@! grep -q "gave no value\|not measured\|ngspice:" $(OUT)/$@.log
 
 review: venv
-	@for b in $(REVIEWS); do signoff sim $(CONFIG) $$b --corner $(CORNER) $(AT) --samples 0 | head -n 1 || exit 1; done
+	@mkdir -p $(OUT)
+	@for b in $(REVIEWS); do \
+	  signoff sim $(CONFIG) $$b --corner $(CORNER) $(AT) --samples 0 > $(OUT)/$$b.log || exit 1; \
+	  head -n 1 $(OUT)/$$b.log; ! grep -q "ngspice:\|gave no value" $(OUT)/$$b.log || exit 1; \
+	done
 
 # The project's test command: every configuration signed off (SIGNOFF OPEN holds only what
 # signoff/pending lists), the project's own Python tests, and the pending list printed.
