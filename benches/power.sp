@@ -3,7 +3,9 @@ ouruwb power: supply power after a start-up transient from 0 V, IREF included
 * the self-biased mirror. VCC ramps from 0 V in 200 ns and IREF follows it (its source is fed from VCC),
 * so self-heating and the mirror start from cold and off (tool notes). Figures are averages over the
 * last 100 ns of a 1 us run: p_mw (VCC's power, IREF's included), ic1_ma (across Le's series R),
-* ic3_ma (Q3's collector), iref_ma, and ic1_ratio, bias_ok (1 when Q1 is within 10 % of 10 x IREF).
+* ic3_ma (Q3's collector), iref_ma, and ic1_ratio, bias_ok (1 when Q1 is within 10 % of 10 x IREF);
+* the idle VCE of each device kind for the blocks' bias checks: vce_q1_v, vce_q2_v, vce_q3_v, vce_q4_v,
+* vce_qref_v.
 .include ../cells/lna.sp
 .param vdd=1.8
 
@@ -13,7 +15,8 @@ RSRC RFIN 0 50                                      $ 50 ohm source, idle
 RLOAD RFOUT 0 50                                    $ 50 ohm load
 XDUT RFIN RFOUT VCC 0 IREF lna
 
-.save v(vcc) i(vcc) v(xdut.e1) @q.xdut.xcore.xfol.xq3.qnpn13g2[ic] @biref[i]
+.save v(vcc) i(vcc) v(xdut.e1) @q.xdut.xcore.xfol.xq3.qnpn13g2[ic] @biref[i] v(iref)
++ v(xdut.xcore.xcas.c1) v(xdut.xcore.out) v(xdut.xcore.xfol.e3) v(xdut.xcore.xfol.s4a) v(xdut.xcore.xbias.er)
 .control
 tran 1n 1u 0 1n
 let pvcc = -v(vcc)*i(vcc)
@@ -42,5 +45,26 @@ echo "bias_ok = $&biasok"
 if biasok = 0
   echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed; no figure of this run stands"
 end
+* idle VCE of each device kind at the end of the run (Q4: its first instance)
+let vceq1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
+let vceq2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
+let vceq3 = v(vcc) - v(xdut.xcore.xfol.e3)
+let vceq4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
+let vceqr = v(iref) - v(xdut.xcore.xbias.er)
+meas tran vq1 avg vceq1 from=900n to=1u
+meas tran vq2 avg vceq2 from=900n to=1u
+meas tran vq3 avg vceq3 from=900n to=1u
+meas tran vq4 avg vceq4 from=900n to=1u
+meas tran vqr avg vceqr from=900n to=1u
+let r = floor(vq1*1000+0.5)/1000
+echo "vce_q1_v = $&r"
+let r = floor(vq2*1000+0.5)/1000
+echo "vce_q2_v = $&r"
+let r = floor(vq3*1000+0.5)/1000
+echo "vce_q3_v = $&r"
+let r = floor(vq4*1000+0.5)/1000
+echo "vce_q4_v = $&r"
+let r = floor(vqr*1000+0.5)/1000
+echo "vce_qref_v = $&r"
 .endc
 .end

@@ -13,18 +13,23 @@
 *         real part at B1 is 26-32 ohm from 3.5 to 8.5 GHz at tt with Le = 0.3 nH, well under
 *         2*pi*fT*Le = 70 ohm: Cbc's Miller shunt (DR1, benches/review_zb1.sp). Q1's input capacitance
 *         (Cbe with diffusion, and Cbc) is the T's C2 with Cext in series.
-*   Q2    3 x Nx=10 at 1.7 mA each: fT > 150 GHz, so the cascode pole is far above 30 GHz.
-*   R_L   rsil 4.0 ohm in series with Lp (2.5 nH + 1.57 ohm coil loss): the load is j*omega*Lp in band, so
+*   Q2    3 x Nx=10 at 1.7 mA each: fT ~ 140 GHz (one Nx=10 at VCE 1 V: 126 GHz at 1.4 mA, 185 at 2.7 mA),
+*         so its emitter is a low impedance for Q1's collector to well above the band.
+*   R_L   rsil 4.0 ohm in series with Lp (2.5 nH + 0.94 ohm coil loss): the load is j*omega*Lp in band, so
 *         rsil's x0.68..x1.35 corner spread barely moves the gain (DR2).
 *   R_d   rppd 118 ohm from OUT to VCC: damps the load's pole with C_L (Q2's Cbc + Ccs, Q3's input,
-*         wiring) so the global peak stays within 2 dB of the in-band minimum (DR2).
-*   R1/R2 rppd 1.25k / 7.42k: V(B2) = 0.856*VCC, so Q1's VCE >= 0.45 V at ss_cold and Q2's VCE
-*         <= 1.25 V DC at ff; 0.21 mA at tt.
+*         wiring): tank Q 0.64-0.78 at 10.1-11.6 GHz over the corners (benches/review_load.sp), flat_db
+*         <= 2.07 dB (DR2).
+*   R1/R2 rppd 1.25k / 7.42k: V(B2) = 0.856*VCC, so Q1's VCE stays >= 0.45 V at ss_cold and Q2's VCE
+*         <= 1.25 V DC at ff (the architecture's headroom budget); 1.8 V / 8.67k = 0.21 mA at tt.
 *   C_byp 5.4 pF: Q2's base at AC ground to 30 GHz (3 ohm at 10 GHz).
 *   R_bl2 rppd 92k from Q2's emitter to GND: with IREF = 0 (Q1 off), Q2's emitter would float up to
-*         V(B2) - 0.2 V and Q1 would see ~1.5 V VCE; the bleed holds Q2's Vbe on (10-20 uA), so
-*         Q1's VCE stays near V(B2) - 0.65 V (second review, case 1).
-*   Bias check (tt): Q1 5.0 mA, VCE1 ~ 0.68 V, VCE2 ~ 1.07 V; ss_cold VCE1 ~ 0.45 V; ff VCE2 ~ 1.23 V.
+*         V(B2) less a leakage Vbe, and Q1 saw 1.43 V VCE at 1.98 V, 85 C without it; the bleed
+*         (~8 uA) holds Q2's Vbe on (second review, case 1; p1db's vce_off_max_v).
+*   Bias check (benches/power.sp, idle after start-up, schematic): Q1 5.00 mA at tt (3.86-5.86 mA over
+*         the corners, 10 x IREF, PTAT); VCE1 0.72 tt, 0.51 ss_cold (lowest), 0.83 ff; VCE2 1.01 tt,
+*         1.10 ff (highest DC). p1db's vce_max_v (signal to P1dB, DC, IREF off) is 1.341 V at ff, set
+*         by the IREF-off point; 0.16 V left to 1.5 V.
 *
 .subckt cascode B1 E1 LP OUT VCC GND
 XQ1a C1 B1 E1 GND npn13G2 Nx=10                $ Q1 1 of 16: 0.31 mA each, fT ~ 37 GHz; 16 x Cbe is C2 of the T
