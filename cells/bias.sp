@@ -23,7 +23,7 @@
 *           and Q4 (21*IREF/beta: 2.7 % at tt, 5 % at ss): lowering Qref's base by (IREF/beta)*R_Bc
 *           raises Q1 by x = (IREF*R_Bc/beta)/(Vt + I1*R1 + I1*R_iso/beta); x = 21/beta needs
 *           R_Bc = 21*(Vt + I1*R1)/IREF + 210*R_iso/beta = 1.40k + 0.80k at tt (Vt/IREF is constant
-*           for a PTAT IREF; the beta term is not: ratio 9.81 at ss, beta ~ 420, 10.1 at ss_cold).
+*           for a PTAT IREF; the beta term is not: ratio 9.80 at ss, beta ~ 420, 10.09 at ss_cold).
 *           R_B is ten R_iso units in series, so the 10:1 holds with the contact heads included.
 *   C_B   = 0.1 pF across R_B: X-Qref's loop has a pole at R_B*C(Qref base); without C_B, X's
 *           impedance peaks +4.2 dB at 190 MHz (ff), with it +0.8 dB.
@@ -31,8 +31,8 @@
 *           Qref's and IREF's noise is filtered twice (C_dec, then R_iso with B1's capacitance).
 *   C_vb3 = 2 pF at VB3: Q4's base at AC ground, so Q4's Cbc does not feed E3 back to VB3 and R_b3's
 *           noise is shunted above 30 MHz.
-*   Bias check (benches/review_bias.sp): I(Q1)/IREF = 9.99 tt, 9.81 ss, 10.1 ss_cold, 9.90 ff;
-*           I(Q4)/IREF 9.77..10.1. Qref VCE 0.77..0.84 V; Q1's VCE is the cascode's (0.7 V in the
+*   Bias check (benches/review_bias.sp): I(Q1)/IREF = 9.99 tt, 9.80 ss, 10.09 ss_cold, 9.92 ff;
+*           I(Q4)/IREF 9.76..10.1. Qref VCE 0.77..0.84 V; Q1's VCE is the cascode's (0.7 V in the
 *           deck). IREF's source sees VCC - X >= 0.77 V (ss_cold). No device here near 1.5 V.
 *
 .subckt bias IREF B1 VB3 GND

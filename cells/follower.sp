@@ -20,8 +20,8 @@
 *         VCC - Vbe3(I_bl3) and Q4's VCE = E3. Vbe3 is lowest hot: 1.34 V at 1.98 V, 85 C (1.19 V at
 *         -40 C); 100 kohm gives 1.39 V, 5 kohm 1.30 V (Vbe is logarithmic). Costs 46 uA (tt).
 *   R_bl  1 kohm RFOUT to GND (optional, DR4): the port's load at 0.1 GHz, where Cout opens it.
-*   Bias check (benches/review_bias.sp): I(Q3) 5.05 tt, 5.85 ss, 3.91 ss_cold, 3.97 ff mA
-*         (= 10*IREF + R_bl3's current); I(Q4)/IREF 9.77..10.1. VCE3 0.85 (ss) .. 0.93 V (ss_cold);
+*   Bias check (benches/review_bias.sp): I(Q3) 5.05 tt, 5.84 ss, 3.91 ss_cold, 3.97 ff mA
+*         (= 10*IREF + R_bl3's current); I(Q4)/IREF 9.76..10.1. VCE3 0.85 (ss) .. 0.93 V (ss_cold);
 *         VCE4 0.69 (ss_cold, ~0.4 V clear of saturation) .. 1.06 V (ff: + 0.2 V signal = 1.26 < 1.5 V);
 *         IREF off: VCE4 1.34 V at 1.98 V, 85 C. Re Z(RFOUT) >= 10.5 ohm from 0.1 to 30 GHz at tt/ss/ff
 *         with a stand-in cascode load (9 ohm + 1.5 nH, 100 ohm damping; scratch run, not this deck).
