@@ -30,8 +30,8 @@ echo "p1db_tstep_ns = 30"
 echo "p1db_tmeas_ns = 3"
 echo "p1db_f_ghz = 6"
 op
-* Q1 emitter current, read across the Le coil's series R (0.3 nH: omega*L/10 at 6 GHz = 1.131 ohm)
-let ic1 = v(xdut.e1)/(2*3.14159265*6e9*0.3e-9/10)
+* Q1's emitter current: the current in the Le coil's series R (outside the core, so its name holds)
+let ic1 = @r.xdut.xle.r1[i]
 let iref = @biref[i]
 let r = floor(ic1*1e5+0.5)/100
 echo "ic1_ma = $&r"

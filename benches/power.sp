@@ -2,7 +2,7 @@ ouruwb power: supply power after a start-up transient from 0 V, IREF included
 * Bench for the row power (ouruwb specification, Binding rows; architecture, Benches) and the start-up of
 * the self-biased mirror. VCC ramps from 0 V in 200 ns and IREF follows it (its source is fed from VCC),
 * so self-heating and the mirror start from cold and off (tool notes). Figures are averages over the
-* last 100 ns of a 1 us run: p_mw (VCC's power, IREF's included), ic1_ma (across Le's series R),
+* last 100 ns of a 1 us run: p_mw (VCC's power, IREF's included), ic1_ma (the current in Le's series R),
 * ic3_ma (Q3's collector), iref_ma, and ic1_ratio, bias_ok (1 when Q1 is within 10 % of 10 x IREF);
 * the idle VCE of each device kind for the blocks' bias checks: vce_q1_v, vce_q2_v, vce_q3_v, vce_q4_v,
 * vce_qref_v.
@@ -15,12 +15,12 @@ RSRC RFIN 0 50                                      $ 50 ohm source, idle
 RLOAD RFOUT 0 50                                    $ 50 ohm load
 XDUT RFIN RFOUT VCC 0 IREF lna
 
-.save v(vcc) i(vcc) v(xdut.e1) @q.xdut.xcore.xfol.xq3.qnpn13g2[ic] @biref[i] v(iref)
+.save v(vcc) i(vcc) v(xdut.e1) @r.xdut.xle.r1[i] @q.xdut.xcore.xfol.xq3.qnpn13g2[ic] @biref[i] v(iref)
 + v(xdut.xcore.xcas.c1) v(xdut.xcore.out) v(xdut.xcore.xfol.e3) v(xdut.xcore.xfol.s4a) v(xdut.xcore.xbias.er)
 .control
 tran 1n 1u 0 1n
 let pvcc = -v(vcc)*i(vcc)
-let ic1t = v(xdut.e1)/(2*3.14159265*6e9*0.3e-9/10)
+let ic1t = @r.xdut.xle.r1[i]
 let ic3t = @q.xdut.xcore.xfol.xq3.qnpn13g2[ic]
 let ireft = @biref[i]
 meas tran pavg avg pvcc from=900n to=1u

@@ -36,7 +36,7 @@ XQT CQ BQ 0 0 npn13G2 Nx=10                         $ 1 of Q1's 16 instances
 .control
 optran 1 1 1 0 0 0
 op
-let ic1 = v(e1)/(2*3.14159265*6e9*0.3e-9/10)
+let ic1 = @r.xle.r1[i]
 let r = floor(ic1*1e5+0.5)/100
 echo "ic1_ma = $&r"
 ac lin 1 2e9 2e9
@@ -46,7 +46,7 @@ ac lin 1 2e9 2e9
 let ft = 2e9*mag(i(vic)/i(vib))
 let r = floor(ft/1e7+0.5)/100
 echo "ft_ghz = $&r"
-let reid = 2*3.14159265*ft*0.3e-9
+let reid = 2*3.14159265*ft*@l.xle.l1[inductance]
 let r = floor(reid*10+0.5)/10
 echo "re_ideal_ohm = $&r"
 alter iz acmag = 1

@@ -416,4 +416,3 @@ def run_post(tag, compute):
         return 1
     print("\n".join(lines))
     return 0
-
