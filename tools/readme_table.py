@@ -16,7 +16,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss", "ss_cold", "ff")
 
 
 def main(argv):
@@ -24,23 +23,24 @@ def main(argv):
     run = argv[2] if len(argv) > 2 else "signoff run signoff/ouruwb.toml"
     limits = tomllib.loads((ROOT / "signoff/ouruwb.limits.toml").read_text())
     own = tomllib.loads((ROOT / "signoff/ouruwb.toml").read_text()).get("spec", [])
+    corner_names = [corner["name"] for corner in limits["corner"]]     # the locked corners, in order
     if not values.is_file():
         print(f"readme_table: {values} is missing; run `make check` first", file=sys.stderr)
         return 1
     found = {}
     for rec in csv.DictReader(values.open()):
         found.setdefault(rec["row"], []).append(rec)
-    lines = ["| row | limit | tt | ss | ss_cold | ff | label | run |", "|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(corner_names) + " | label | run |", "|---" * (len(corner_names) + 4) + "|"]
     for row in limits["spec"] + [dict(r, own=True) for r in own]:
         name, unit = row["name"] + (" (own row)" if row.get("own") else ""), row.get("unit", "")
         above = ">" if "exceed" in row.get("about", "") else "≥"      # mu: "it must exceed 1"
         limit = " and ".join(f"{word} {row[key]:g} {unit}".strip() for key, word in (("min", above), ("max", "≤")) if key in row)
         # a row with samples runs at the typical corner only (signoff help spec)
-        corners = row.get("corners", ["tt"] if "samples" in row else CORNERS)
+        corners = row.get("corners", ["tt"] if "samples" in row else corner_names)
         if row.get("stretch"):
             limit += " (stretch)"
         recs, cells, label = found.get(row["name"], []), [], "pending"
-        for corner in CORNERS:
+        for corner in corner_names:
             here = [r for r in recs if r["where"] == corner or r["where"].startswith(corner + " sample")]
             nums = [float(r["value"]) for r in here if r["value"] not in ("", "nan")]
             if not nums:
