@@ -1,11 +1,17 @@
-* coil: lumped model of an off-core spiral or bond-wire coil
-* Q = omega*L/R = 10 at 6 GHz (ouruwb specification, The brief); R is fixed, so
-* Q rises as f below 6 GHz and the DC drop is I*R (design review DR7).
-*
-* A    one end
-* B    other end
-* L    inductance, 0.2n < L < 3n
+*----------------------------------------------------------------------------
+* coil.sp  off-core coil and route models
+*----------------------------------------------------------------------------
+
+*-- coil -----------------------------------------------------------------------
+* Q = 10 at 6 GHz from a fixed series R, so the DC drop is I x omega L / Q.
 .subckt coil A B L=1n
-L1 A M {L}                        $ the coil itself
-R1 M B {2*3.14159265*6e9*L/10}    $ series loss, omega*L/Q at 6 GHz: 0.75 ohm per nH
+L1  A  M  {L}
+R1  M  B  {2*3.14159265*6e9*L/10}            $ 0.75 ohm per nH
 .ends coil
+
+*-- route ----------------------------------------------------------------------
+* A wide TopMetal2 line from the core's edge, about 1 nH/mm and 11 mohm/sq.
+.subckt route A B L=50p R=50m
+L1  A  M  {L}
+R1  M  B  {R}
+.ends route

@@ -1,16 +1,25 @@
-* lna: ouruwb with its three coils (lumped, Q = 10 at 6 GHz, off the drawn core)
-* ouruwb architecture, Blocks
-*
-* RFIN   RF input, 50 ohm source
-* RFOUT  RF output, 50 ohm load
-* VCC    supply, 1.62 < 1.80 < 1.98 V
-* GND    ground
-* IREF   bias reference current in: 0.50 mA*T/300.15 K +-5 %, PTAT
+*----------------------------------------------------------------------------
+* lna.sp  ouruwb with its coils and routes
+*----------------------------------------------------------------------------
+* Route inductance is Grover's flat-strip estimate for the planned lengths, on
+* TopMetal2 at 11 mohm/sq. None of it is extracted.
 .include coil.sp
 .include lna_core.sp
-.subckt lna RFIN RFOUT VCC GND IREF
-Xcore RFIN RFOUT VCC GND IREF N1 E1 LP lna_core
-XL1 N1 GND coil L=1.53n                          $ T's shunt L1: with C1 and C2 sets the 3.3 GHz ripple edge
-XLe E1 GND coil L=0.3n                           $ Le: real part at B1 ~ 50 ohm with Q1's fT (DR1)
-XLp VCC LP coil L=2.5n                           $ Lp: rising load offsets gm's fT/f fall (DR2)
+
+.subckt lna RFIN RFOUT VCC VEE IREF
+Xcore RFIN RFOUT VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
+
+*-- coils, each on its own route -----------------------------------------------
+XRn1  N1       N1_COIL  route  L=30p  R=55m  $ 50 um x 10 um
+XL1   N1_COIL  VEE      coil   L=1.45n       $ shunt arm of the T
+XRe1  E1       E1_COIL  route  L=30p  R=55m  $ 50 um x 10 um
+XLe   E1_COIL  VEE      coil   L=0.289n       $ emitter degeneration
+XRlp  LP       LP_COIL  route  L=30p  R=55m  $ 50 um x 10 um
+XLp   VCC      LP_COIL  coil   L=2.6n        $ shunt-peaking load
+
+*-- supply and ground ----------------------------------------------------------
+XRvcc VCC_CORE VCC      route  L=60p  R=55m  $ 100 um x 20 um strap
+* The ground is a plane along the core's whole lower edge. S11 loses about
+* 0.08 dB per pH here, because C_byp and Q4's collectors return through it.
+XRvee VEE_CORE VEE      route  L=10p  R=5m   $ 50 um x 300 um plane
 .ends lna

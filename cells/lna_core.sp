@@ -1,21 +1,22 @@
-* lna_core: the four blocks of ouruwb wired; the three coils stay outside on N1, E1 and LP
-* ouruwb architecture, Blocks
-*
-* RFIN   RF input, 50 ohm source, DC blocked
-* RFOUT  RF output into 50 ohm, DC blocked
-* VCC    supply, 1.62 < 1.80 < 1.98 V
-* GND    ground and substrate
-* IREF   bias reference current in: 0.50 mA*T/300.15 K +-5 %, PTAT
-* N1     L1 coil terminal (T's shunt arm)
-* E1     Le coil terminal (Q1's emitter degeneration)
-* LP     Lp coil terminal (shunt-peaking load)
+*----------------------------------------------------------------------------
+* lna_core.sp  the drawn core, four blocks wired
+*----------------------------------------------------------------------------
 .include hpf.sp
 .include cascode.sp
 .include follower.sp
 .include bias.sp
-.subckt lna_core RFIN RFOUT VCC GND IREF N1 E1 LP
-Xhpf RFIN N1 B1 hpf                              $ T high-pass into Q1's base
-Xcas B1 E1 LP OUT VCC GND cascode                $ gain stage
-Xfol OUT VB3 RFOUT VCC GND follower              $ 50 ohm driver
-Xbias IREF B1 VB3 GND bias                       $ PTAT mirror to Q1 and Q4
+
+.subckt lna_core RFIN RFOUT VCC VEE IREF N1 E1 LP
+Xhpf  RFIN N1 B1              VEE  hpf
+Xcas  B1   E1 LP  OUT    VCC  VEE  cascode
+Xfol  OUT  VB3 RFOUT     VCC  VEE  follower
+Xbias IREF B1 VB3              VEE  bias
+
+*-- supply decoupling ----------------------------------------------------------
+* Damped, so it cannot ring with the supply route's inductance in band.
+XCsupa VCC  VSUP cap_cmim  w=65.1u l=65.1u   $ 1 of 4, 25.5 pF beside Q3 and R_d
+XCsupb VCC  VSUP cap_cmim  w=65.1u l=65.1u
+XCsupc VCC  VSUP cap_cmim  w=65.1u l=65.1u
+XCsupd VCC  VSUP cap_cmim  w=65.1u l=65.1u
+XRsup  VSUP VEE  VEE  rppd w=37.8u l=0.5u    $ 5.3 ohm, near sqrt(L/C) of the supply loop
 .ends lna_core
