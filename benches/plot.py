@@ -1,15 +1,7 @@
 #!/usr/bin/env python3
-"""One formatter for every datasheet figure, drawn from a bench's run folder.
-
-    python3 benches/plot.py sparams DIR OUTDIR [--label TEXT]  -> OUTDIR/fig_sparams.png
-    python3 benches/plot.py noise   DIR OUTDIR [--label TEXT]  -> OUTDIR/fig_nf.png
-    python3 benches/plot.py p1db    DIR OUTDIR [--label TEXT]  -> OUTDIR/fig_p1db.png
-
-DIR is the run folder of the bench (sparams.txt; noise.txt; p1db.txt and run.log). The label
-says what the curves are ("schematic, tt, 27 C"; "extracted, ss, 85 C"); it goes in the title.
-The specification's limits are drawn from signoff/ouruwb.limits.toml where a row names the figure.
-The numbers come from rfpost, the same arithmetic as the posts.
-"""
+# ----------------------------------------------------------------------------
+# plot.py  datasheet figures from a bench's run folder
+# ----------------------------------------------------------------------------
 import argparse
 import os
 import sys
@@ -23,34 +15,38 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rfpost  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LIMITS = os.path.join(ROOT, "signoff", "ouruwb.limits.toml")
+ROOT     = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS   = os.path.join(ROOT, "signoff", "ouruwb.limits.toml")
 BAND_GHZ = (rfpost.BAND_LO_HZ / 1e9, rfpost.BAND_HI_HZ / 1e9)
-STYLE = {"figure.figsize": (5.6, 4.2), "figure.dpi": 100, "font.size": 8, "axes.grid": True,
-         "grid.alpha": 0.3, "lines.linewidth": 1.2, "legend.fontsize": 7, "legend.frameon": False}
+STYLE    = {"figure.figsize": (5.6, 4.2), "figure.dpi": 100, "font.size": 8, "axes.grid": True,
+            "grid.alpha": 0.3, "lines.linewidth": 1.2, "legend.fontsize": 7, "legend.frameon": False}
 
+
+# -- limits ------------------------------------------------------------------
 
 def limit(figure):
-    """(min, max) of the specification row on figure (e.g. "noise.nf_max_db"), or (None, None)."""
+    """(min, max) of the locked row on figure ("noise.nf_max_db"), or (None, None)."""
     try:
         with open(LIMITS, "rb") as fh:
             rows = tomllib.load(fh).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError):
         return None, None
     for row in rows:
+        # plain rows only
         if row.get("figure") == figure and not row.get("samples") and not row.get("stretch"):
             return row.get("min"), row.get("max")
     return None, None
 
 
 def spec_line(ax, figure, what=""):
-    """The specification's limit on figure as a dashed line, where there is one."""
     for value in limit(figure):
         if value is not None:
             ax.axhline(value, color="0.4", ls="--", lw=0.8)
             ax.annotate(f"spec {what}{value:g}", (1.0, value), xycoords=("axes fraction", "data"),
                         ha="right", va="bottom", fontsize=6, color="0.3")
 
+
+# -- common parts ------------------------------------------------------------
 
 def finish(fig, axes, title, label, out):
     axes[0].set_title(f"ouruwb {title}" + (f" ({label})" if label else ""))
@@ -66,22 +62,29 @@ def band_shade(ax):
     ax.axvspan(*BAND_GHZ, color="tab:green", alpha=0.08, lw=0)
 
 
+# -- figures -----------------------------------------------------------------
+
 def fig_sparams(run, out, label):
     ntwk = rfpost.read_sparams(os.path.join(run, "sparams.txt"))
     f, sdb = ntwk.f / 1e9, ntwk.s_db
     fig, (ax, axm) = plt.subplots(2, 1, sharex=True, height_ratios=(3, 1.2))
+
+    # magnitudes
     for (i, j), name in (((1, 0), "S21"), ((0, 0), "S11"), ((1, 1), "S22")):
         ax.plot(f, sdb[:, i, j], label=name)
     band_shade(ax)
     spec_line(ax, "sparams.peak_s21_db", "peak S21 ")
     spec_line(ax, "sparams.s11_max_db", "S11 ")
     ax.set_ylabel("dB")
+
+    # stability
     axm.plot(f, rfpost.mu(ntwk, "load"), color="tab:purple", label="mu (Edwards-Sinsky)")
     band_shade(axm)
     spec_line(axm, "sparams.mu_min")
     axm.set_ylabel("mu")
     axm.set_xscale("log")
     axm.set_xlabel("frequency (GHz)")
+
     finish(fig, (ax, axm), "S-parameters, 50 ohm", label, os.path.join(out, "fig_sparams.png"))
 
 
@@ -101,6 +104,8 @@ def fig_p1db(run, out, label):
     t, (vout, *_) = rfpost.read_wrdata_real(os.path.join(run, "p1db.txt"), 6)
     pavs, pout = rfpost.p1db_steps(t, vout, log)
     g0, ip1db = rfpost.compression_point(pavs, pout - pavs)
+
+    # output power and gain
     fig, ax = plt.subplots()
     ax.plot(pavs, pout, "o-", ms=3, label="Pout into 50 ohm")
     ax.plot(pavs, pavs + g0, ":", color="0.5", label=f"small-signal, {g0:.1f} dB")
@@ -110,6 +115,8 @@ def fig_p1db(run, out, label):
     axg.plot(pavs, pout - pavs, "s-", ms=3, color="tab:red", label="gain")
     axg.set_ylabel("gain (dB)", color="tab:red")
     axg.grid(False)
+
+    # compression point and limit
     if ip1db is not None:
         ax.axvline(ip1db, color="tab:red", ls="--", lw=0.8)
         ax.annotate(f"IP1dB {ip1db:.1f} dBm", (ip1db, 0.05), xycoords=("data", "axes fraction"),
@@ -119,27 +126,31 @@ def fig_p1db(run, out, label):
         ax.axvline(lo, color="0.4", ls="--", lw=0.8)
         ax.annotate(f"spec {lo:g}", (lo, 0.95), xycoords=("data", "axes fraction"), ha="left",
                     va="top", fontsize=6, color="0.3")
+
+    # one legend for both axes
     handles = [h for a in (ax, axg) for h in a.get_legend_handles_labels()[0]]
     ax.legend(handles=handles, loc="upper left")
     finish(fig, (ax,), "input compression", label, os.path.join(out, "fig_p1db.png"))
 
 
+# -- command line ------------------------------------------------------------
+
 FIGS = {"sparams": fig_sparams, "noise": fig_nf, "p1db": fig_p1db}
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("figure", choices=sorted(FIGS))
-    ap.add_argument("run", help="the bench's run folder")
-    ap.add_argument("out", help="folder for the PNG")
-    ap.add_argument("--label", default="", help='what the curves are, e.g. "schematic, tt, 27 C"')
-    a = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(description="Datasheet figures from a bench's run folder.")
+    parser.add_argument("figure", choices=sorted(FIGS))
+    parser.add_argument("run", help="the bench's run folder")
+    parser.add_argument("out", help="folder for the PNG")
+    parser.add_argument("--label", default="", help='what the curves are, e.g. "schematic, tt, 27 C"')
+    args = parser.parse_args(argv)
     plt.rcParams.update(STYLE)
     try:
-        os.makedirs(a.out, exist_ok=True)
-        FIGS[a.figure](a.run, a.out, a.label)
+        os.makedirs(args.out, exist_ok=True)
+        FIGS[args.figure](args.run, args.out, args.label)
     except (rfpost.PostError, OSError) as e:
-        print(f"plot {a.figure}: {e}", file=sys.stderr)
+        print(f"plot {args.figure}: {e}", file=sys.stderr)
         return 1
     return 0
 

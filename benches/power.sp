@@ -1,24 +1,25 @@
-ouruwb power: supply power after a start-up transient from 0 V, IREF included
-* Bench for the row power (ouruwb specification, Binding rows; architecture, Benches) and the start-up of
-* the self-biased mirror. VCC ramps from 0 V in 200 ns and IREF follows it (its source is fed from VCC),
-* so self-heating and the mirror start from cold and off (tool notes). Figures are averages over the
-* last 100 ns of a 1 us run: p_mw (VCC's power, IREF's included), ic1_ma (the current in Le's series R),
-* ic3_ma (Q3's collector), iref_ma, and ic1_ratio, bias_ok (1 when Q1 is within 10 % of 10 x IREF);
-* the idle VCE of each device kind for the blocks' bias checks: vce_q1_v, vce_q2_v, vce_q3_v, vce_q4_v,
-* vce_qref_v.
+ouruwb power
+*----------------------------------------------------------------------------
+* power.sp  supply power after a start-up from 0 V
+*----------------------------------------------------------------------------
+* VCC ramps from 0 V in 200 ns and IREF follows it, so self-heating and the
+* mirror start cold and off. Figures are averages over the last 100 ns of 1 us.
 .include ../cells/lna.sp
-.param vdd=1.8
+.param vdd=1.8 iref_scale=1
 
-VCC VCC 0 PWL(0 0 200n {vdd})
-BIREF VCC IREF I = {0.5m*(temper+273.15)/300.15}*min(max(v(vcc)/{vdd}, 0), 1)   $ PTAT input, up with VCC
-RSRC RFIN 0 50                                      $ 50 ohm source, idle
-RLOAD RFOUT 0 50                                    $ 50 ohm load
-XDUT RFIN RFOUT VCC 0 IREF lna
+VCC    VCC   0  PWL(0 0 200n {vdd})
+BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}*min(max(v(vcc)/{vdd}, 0), 1)
+RSRC   RFIN  0  50
+RLOAD  RFOUT 0  50
+XDUT   RFIN RFOUT VCC 0 IREF lna
 
-.save v(vcc) i(vcc) v(xdut.e1) @r.xdut.xle.r1[i] @q.xdut.xcore.xfol.xq3.qnpn13g2[ic] @biref[i] v(iref)
-+ v(xdut.xcore.xcas.c1) v(xdut.xcore.out) v(xdut.xcore.xfol.e3) v(xdut.xcore.xfol.s4a) v(xdut.xcore.xbias.er)
+.save v(vcc) i(vcc) v(iref) v(xdut.vcc_core) v(xdut.e1) @r.xdut.xle.r1[i] @biref[i]
++ @q.xdut.xcore.xfol.xq3.qnpn13g2[ic] v(xdut.xcore.xcas.c1) v(xdut.xcore.out)
++ v(xdut.xcore.xfol.e3) v(xdut.xcore.xfol.s4a) v(xdut.xcore.xbias.er)
 .control
 tran 1n 1u 0 1n
+
+*-- power and currents ---------------------------------------------------------
 let pvcc = -v(vcc)*i(vcc)
 let ic1t = @r.xdut.xle.r1[i]
 let ic3t = @q.xdut.xcore.xfol.xq3.qnpn13g2[ic]
@@ -43,12 +44,13 @@ if abs(ic1avg/irefavg/10 - 1) < 0.1
 end
 echo "bias_ok = $&biasok"
 if biasok = 0
-  echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed; no figure of this run stands"
+  echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed"
 end
-* idle VCE of each device kind at the end of the run (Q4: its first instance)
+
+*-- idle VCE of each device kind -----------------------------------------------
 let vceq1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
 let vceq2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
-let vceq3 = v(vcc) - v(xdut.xcore.xfol.e3)
+let vceq3 = v(xdut.vcc_core) - v(xdut.xcore.xfol.e3)
 let vceq4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
 let vceqr = v(iref) - v(xdut.xcore.xbias.er)
 meas tran vq1 avg vceq1 from=900n to=1u

@@ -1,25 +1,26 @@
-ouruwb review_load: the shunt-peaked load's resonance and Q (design review DR2)
-* Block deck: the cascode, follower and bias blocks with Le and Lp at their operating point, B1 driven
-* by nothing but its bias; a 1 A AC current into OUT gives the load impedance Z(OUT) = v(out), with
-* Q2's output, R_L, Lp, R_d and the follower's input all in it. The tank's f0 is where |Z(OUT)| peaks,
-* its Q is f0 over the band where |Z(OUT)| stays within 3 dB of the peak; the impedance at the band
-* edges shows how far the load is inductive in band.
-* Prints: f0_ghz, zpk_ohm, q_tank, zout_3g5_ohm, zout_8g5_ohm.
+ouruwb review_load
+*----------------------------------------------------------------------------
+* review_load.sp  shunt-peaked load's resonance and Q
+*----------------------------------------------------------------------------
+* A 1 A AC current into OUT gives Z(OUT), with Q2's output, R_L, Lp, R_d and
+* the follower's input in it. Q is f0 over the band within 3 dB of the peak.
 .include ../cells/coil.sp
 .include ../cells/cascode.sp
 .include ../cells/follower.sp
 .include ../cells/bias.sp
-.param vdd=1.8
+.param vdd=1.8 iref_scale=1
 
-VCC VCC 0 {vdd}
-BIREF VCC IREF I = {0.5m*(temper+273.15)/300.15}
-Xcas B1 E1 LP OUT VCC 0 cascode
-Xfol OUT VB3 RFOUT VCC 0 follower
-Xbias IREF B1 VB3 0 bias
-XLe E1 0 coil L=0.3n
-XLp VCC LP coil L=2.5n
-RLOAD RFOUT 0 50
-IZ 0 OUT dc 0 ac 1                                  $ 1 A AC into OUT: v(out) is Z(OUT)
+VCC    VCC   0  {vdd}
+BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}
+Xcas   B1 E1 LP OUT VCC 0  cascode
+Xfol   OUT VB3 RFOUT VCC 0  follower
+Xbias  IREF B1 VB3 0  bias
+XRe1   E1  E1C  route  L=30p R=55m
+XLe    E1C 0    coil   L=0.289n
+XRlp   LP  LPC  route  L=30p R=55m
+XLp    VCC LPC  coil   L=2.6n
+RLOAD  RFOUT 0  50
+IZ     0  OUT  dc 0 ac 1                        $ v(out) is Z(OUT)
 
 .control
 optran 1 1 1 0 0 0
@@ -35,8 +36,7 @@ let r = floor(f0/1e7+0.5)/100
 echo "f0_ghz = $&r"
 let r = floor(zpk+0.5)
 echo "zpk_ohm = $&r"
-let q = f0/(fhi-flo)
-let r = floor(q*100+0.5)/100
+let r = floor(f0/(fhi-flo)*100+0.5)/100
 echo "q_tank = $&r"
 meas ac z35 find zm at=3.5e9
 meas ac z85 find zm at=8.5e9

@@ -1,18 +1,6 @@
-"""ouruwb post-processing: the arithmetic behind the sparams, noise and p1db benches.
-
-Pure functions. The only I/O is reading the files that the decks write into the run folder
-($SIGNOFF_DIR): ngspice `wrdata` tables and the deck's own log, run.log. The post scripts beside
-this file print the figures and write the Touchstone file.
-
-A check that can't run fails: every reader and every figure raises PostError when its data is
-missing, unreadable, empty, non-finite or does not cover what the figure needs, and never returns
-a zero in its place.
-
-RF arithmetic that scikit-rf does (Touchstone, |S| in dB, K) is scikit-rf's. scikit-rf 2.3 has no
-Edwards-Sinsky mu, so `mu` below is its one-line formula; tests/test_rfpost.py checks it against a
-closed form, against skrf's K and against its geometric meaning.
-"""
-
+# ----------------------------------------------------------------------------
+# rfpost.py  figures of the sparams, noise and p1db benches
+# ----------------------------------------------------------------------------
 import math
 import os
 import re
@@ -23,41 +11,41 @@ import numpy as np
 import scipy.constants
 import skrf
 
-K_BOLTZMANN = scipy.constants.k   # J/K, exact SI value
-T0_K = 290.0                      # IEEE reference temperature of the noise factor
-RS_OHM = 50.0                     # source resistance of the noise bench
-Z0_OHM = 50.0                     # port and load impedance of every bench
+K_BOLTZMANN = scipy.constants.k        # J/K
+T0_K        = 290.0                    # noise factor reference
+RS_OHM      = 50.0                     # noise bench source
+Z0_OHM      = 50.0                     # ports and loads
 
-F_START_HZ, F_STOP_HZ = 0.1e9, 30e9   # span of the sparams bench
-BAND_LO_HZ, BAND_HI_HZ = 3.5e9, 8.5e9  # the specified band, edges included
-F_REJ_HZ = 1.8e9                       # rejection point
+F_START_HZ, F_STOP_HZ  = 0.1e9, 30e9   # sparams sweep
+BAND_LO_HZ, BAND_HI_HZ = 3.5e9, 8.5e9  # band, edges included
+F_REJ_HZ               = 1.8e9         # rejection point
 
-# A sweep may stop short of its stop frequency (ngspice's dec sweeps end on the last point below
-# it). The missing piece is bridged only if it is shorter than one grid step and than this share.
+# Bridge a sweep end that falls short by less than one grid step and this share of the frequency,
+# because ngspice's dec sweep ends on its last point below the stop frequency.
 SHORT_MAX = 0.03
 
 P1DB_SCHEDULE = ("p1db_pstart_dbm", "p1db_pstep_db", "p1db_nsteps",
                  "p1db_tstep_ns", "p1db_tmeas_ns", "p1db_f_ghz")
-P1DB_NREF = 3            # steps averaged for the small-signal gain
-P1DB_MIN_SPC = 8         # samples per cycle below which the one-bin DFT is not trusted
+P1DB_NREF    = 3                       # small-signal steps
+P1DB_MIN_SPC = 8                       # least samples per cycle
 
-# Printed figures: decimals, and which way to round. A figure held to a minimum is rounded down,
-# one held to a maximum up, so that rounding never turns a miss into a pass.
+# Round a figure held to a minimum down and one held to a maximum up, so that rounding never
+# turns a miss into a pass.
 FIGURES = {
-    "peak_s21_db": (2, "down"),
-    "f_peak_ghz": (3, None),
-    "flat_db": (2, "up"),
-    "s11_max_db": (2, "up"),
-    "s22_max_db": (2, "up"),
-    "rej_1g8_db": (2, "down"),
-    "mu_min": (3, "down"),
+    "peak_s21_db":  (2, "down"),
+    "f_peak_ghz":   (3, None),
+    "flat_db":      (2, "up"),
+    "s11_max_db":   (2, "up"),
+    "s22_max_db":   (2, "up"),
+    "rej_1g8_db":   (2, "down"),
+    "mu_min":       (3, "down"),
     "f_mu_min_ghz": (3, None),
-    "nf_max_db": (2, "up"),
-    "nf_min_db": (2, None),
+    "nf_max_db":    (2, "up"),
+    "nf_min_db":    (2, None),
     "f_nf_max_ghz": (3, None),
-    "ip1db_dbm": (2, "down"),
-    "gain_6g_db": (2, None),
-    "vce_max_v": (3, "up"),
+    "ip1db_dbm":    (2, "down"),
+    "gain_6g_db":   (2, None),
+    "vce_max_v":    (3, "up"),
 }
 
 
@@ -65,19 +53,17 @@ class PostError(Exception):
     """A figure can't be computed from what the deck wrote."""
 
 
-# ---------------------------------------------------------------- reading
+# -- reading -----------------------------------------------------------------
 
 def read_table(path, ncols):
-    """The rows of an ngspice `wrdata` file as an (n, ncols) array.
-
-    '#' lines are skipped (test cases carry their derivation there), and so is one leading line
-    of vector names (`set wr_vecnames`)."""
+    """Rows of an ngspice `wrdata` file as an (n, ncols) array."""
     try:
         with warnings.catch_warnings():
-            warnings.simplefilter("ignore")          # numpy warns on an empty file; we raise
+            warnings.simplefilter("ignore")          # empty file raises below
             try:
                 a = np.loadtxt(path, comments="#", ndmin=2)
             except ValueError:
+                # vector names line (wr_vecnames)
                 a = np.loadtxt(path, comments="#", ndmin=2, skiprows=1)
     except FileNotFoundError:
         raise PostError(f"{path}: missing") from None
@@ -96,7 +82,7 @@ def read_table(path, ncols):
 
 
 def _scale_and_columns(path, a, width):
-    """Split wrdata columns into one scale and the vectors; every vector repeats the scale."""
+    """The scale column, checked against every vector's copy of it."""
     scale = a[:, 0]
     for c in range(width, a.shape[1], width):
         if not np.allclose(a[:, c], scale, rtol=1e-9, atol=0):
@@ -107,14 +93,14 @@ def _scale_and_columns(path, a, width):
 
 
 def read_wrdata_complex(path, nvec):
-    """Frequency and nvec complex vectors from `wrdata` (frequency, real, imaginary per vector)."""
+    """Frequency and nvec complex vectors (frequency, real, imaginary per vector)."""
     a = read_table(path, 3 * nvec)
     f = _scale_and_columns(path, a, 3)
     return f, [a[:, 3 * i + 1] + 1j * a[:, 3 * i + 2] for i in range(nvec)]
 
 
 def read_wrdata_real(path, nvec):
-    """Scale and nvec real vectors from `wrdata` (scale, value per vector)."""
+    """Scale and nvec real vectors (scale, value per vector)."""
     a = read_table(path, 2 * nvec)
     x = _scale_and_columns(path, a, 2)
     return x, [a[:, 2 * i + 1] for i in range(nvec)]
@@ -124,10 +110,7 @@ _LOG_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 
 def read_log_values(path, required=(), optional=()):
-    """The `name = value` lines of a deck's log (echo, print, meas) as {name: float}.
-
-    A name printed twice keeps its last value. Each name in `required` must be there and finite,
-    each in `optional` finite if it is there."""
+    """The `name = value` lines of a deck's log as {name: float}; the last of a repeated name wins."""
     try:
         with open(path, encoding="utf-8", errors="replace") as fh:
             lines = fh.read().splitlines()
@@ -142,7 +125,9 @@ def read_log_values(path, required=(), optional=()):
             try:
                 values[m.group(1)] = float(m.group(2).rstrip(",;"))
             except ValueError:
-                pass                                   # not a number: not a figure line
+                pass                                   # not a figure line
+
+    # required names present, all finite
     missing = [n for n in required if n not in values]
     if missing:
         raise PostError(f"{path}: no line for {', '.join(missing)}")
@@ -152,15 +137,14 @@ def read_log_values(path, required=(), optional=()):
     return values
 
 
-# ---------------------------------------------------------------- dB
+# -- dB ----------------------------------------------------------------------
 
 def db20(x):
-    """Voltage ratio (or |S|) in dB."""
+    """20 log10 |x|, for a voltage ratio or |S|."""
     return 20.0 * np.log10(np.abs(x))
 
 
 def db10(p):
-    """Power ratio in dB."""
     return 10.0 * np.log10(p)
 
 
@@ -173,14 +157,14 @@ def dbm_to_w(p_dbm):
 
 
 def vpeak_to_dbm(v_peak, r_ohm=Z0_OHM):
-    """Power of a sine of peak amplitude v_peak across r_ohm, in dBm."""
+    """Power of a sine of peak v_peak across r_ohm, v_peak^2 / (2 r_ohm), in dBm."""
     return w_to_dbm(np.asarray(v_peak) ** 2 / (2.0 * r_ohm))
 
 
-# ---------------------------------------------------------------- grids
+# -- grids -------------------------------------------------------------------
 
 def _reach(x, what, end, xq):
-    """Raise unless a sweep that ends at x[end] stops short of xq by less than one step and SHORT_MAX."""
+    """Raise unless the sweep's end x[end] is short of xq by less than a step and SHORT_MAX."""
     if end == -1:
         short, step = xq - x[-1], (x[-1] - x[-2]) * x[-1] / x[-2]
     else:
@@ -191,7 +175,6 @@ def _reach(x, what, end, xq):
 
 
 def check_span(f, lo, hi, what="sweep"):
-    """Raise unless f covers lo to hi (each end within one grid step, see SHORT_MAX)."""
     if f[0] > lo:
         _reach(f, what, 0, lo)
     if f[-1] < hi:
@@ -199,7 +182,7 @@ def check_span(f, lo, hi, what="sweep"):
 
 
 def value_at(f, y, fq, what="value"):
-    """y at fq, linear in f between grid points; just past an end (see SHORT_MAX), from the last two."""
+    """y at fq, linear in f; just past an end, extrapolated from the last two points."""
     if f[0] <= fq <= f[-1]:
         return float(np.interp(fq, f, y))
     if fq > f[-1]:
@@ -212,7 +195,7 @@ def value_at(f, y, fq, what="value"):
 
 
 def band(f, y, lo, hi, what="band"):
-    """(f, y) from lo to hi inclusive; the edges are added by value_at where they are not grid points."""
+    """(f, y) from lo to hi inclusive, with the edges added by value_at."""
     tol = 1e-9 * hi
     inside = (f > lo + tol) & (f < hi - tol)
     fb = np.concatenate(([lo], f[inside], [hi]))
@@ -220,16 +203,10 @@ def band(f, y, lo, hi, what="band"):
     return fb, yb
 
 
-def within(f, lo, hi):
-    """Mask of the grid points from lo to hi (a whole-span figure takes no more than its span)."""
-    tol = 1e-9 * hi
-    return (f >= lo - tol) & (f <= hi + tol)
-
-
-# ---------------------------------------------------------------- S-parameters
+# -- S-parameters ------------------------------------------------------------
 
 def read_sparams(path):
-    """skrf.Network from `wrdata sparams.txt s_1_1 s_2_1 s_1_2 s_2_2` (50 ohm ports)."""
+    """skrf.Network from `wrdata sparams.txt s_1_1 s_2_1 s_1_2 s_2_2`, 50 ohm ports."""
     f, (s11, s21, s12, s22) = read_wrdata_complex(path, 4)
     s = np.empty((len(f), 2, 2), dtype=complex)
     s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
@@ -237,13 +214,15 @@ def read_sparams(path):
                         name="ouruwb")
 
 
+# Written out here because scikit-rf 2.3 has no Edwards-Sinsky mu.
 def mu(ntwk, side="load"):
-    """Edwards-Sinsky geometric stability factor; > 1 at a frequency iff unconditionally stable there.
+    """Edwards-Sinsky geometric stability factor, above 1 where unconditionally stable.
 
-    side="load":   mu  = (1-|S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), the distance from the
-                   centre of the load-plane Smith chart to the nearest load that makes |Gin| = 1;
-    side="source": mu' = (1-|S22|^2) / (|S11 - D conj(S22)| + |S12 S21|), the same in the source
-                   plane. D = S11 S22 - S12 S21. (M. L. Edwards, J. H. Sinsky, IEEE T-MTT 40(12), 1992.)"""
+    load:   mu  = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|)
+    source: mu' = (1 - |S22|^2) / (|S11 - D conj(S22)| + |S12 S21|)
+    with D = S11 S22 - S12 S21. mu is the distance from the centre of the load plane to the
+    nearest load that makes |Gin| = 1, and mu' the same for sources (M. L. Edwards and
+    J. H. Sinsky, IEEE Trans. Microwave Theory Tech., vol. 40, no. 12, 1992)."""
     s11, s12, s21, s22 = ntwk.s[:, 0, 0], ntwk.s[:, 0, 1], ntwk.s[:, 1, 0], ntwk.s[:, 1, 1]
     d = s11 * s22 - s12 * s21
     if side == "source":
@@ -254,17 +233,20 @@ def mu(ntwk, side="load"):
 
 
 def sparams_figures(ntwk, span=(F_START_HZ, F_STOP_HZ), lo=BAND_LO_HZ, hi=BAND_HI_HZ, f_rej=F_REJ_HZ):
-    """The sparams bench's figures (unrounded) from a 2-port Network."""
+    """The sparams bench's figures, unrounded."""
     f = ntwk.f
     check_span(f, *span, what="sparams")
-    sdb = ntwk.s_db                                    # skrf: 20 log10 |S|
+    sdb = ntwk.s_db
     s11, s21, s22 = sdb[:, 0, 0], sdb[:, 1, 0], sdb[:, 1, 1]
-    whole = within(f, *span)
-    fw = f[whole]
-    i_pk = int(np.argmax(s21[whole]))
-    peak = float(s21[whole][i_pk])
-    mus = mu(ntwk, "load")[whole]          # the Edwards-Sinsky mu itself (load plane); mu' agrees on > 1
+
+    # Peak and mu over the whole span, with its ends interpolated, so that a grid whose last
+    # point falls short of 30 GHz still judges 30 GHz.
+    fw, s21w = band(f, s21, *span, "S21")
+    i_pk = int(np.argmax(s21w))
+    peak = float(s21w[i_pk])
+    fm, mus = band(f, mu(ntwk, "load"), *span, "mu")   # mu' agrees on > 1
     i_mu = int(np.argmin(mus))
+
     return {
         "peak_s21_db": peak,
         "f_peak_ghz": fw[i_pk] / 1e9,
@@ -273,18 +255,16 @@ def sparams_figures(ntwk, span=(F_START_HZ, F_STOP_HZ), lo=BAND_LO_HZ, hi=BAND_H
         "s22_max_db": float(band(f, s22, lo, hi, "S22")[1].max()),
         "rej_1g8_db": peak - value_at(f, s21, f_rej, "S21"),
         "mu_min": float(mus[i_mu]),
-        "f_mu_min_ghz": fw[i_mu] / 1e9,
+        "f_mu_min_ghz": fm[i_mu] / 1e9,
     }
 
 
-# ---------------------------------------------------------------- noise
+# -- noise -------------------------------------------------------------------
 
+# Add the source's noise here at T0 and keep the deck's 50 ohm source noiseless (noisy=0), because
+# an instance temp=16.85 on an ngspice 45 resistor gave 317 K whatever the circuit's temperature.
 def noise_factor(inoise):
-    """F from the input-referred noise density (V/sqrt(Hz)) of the amplifier alone: the deck's 50 ohm
-    source resistor is noiseless (noisy=0), so inoise^2 is the noise the amplifier adds, referred to the
-    source, and F = 1 + inoise^2 / (4 k T0 Rs) with the source's own noise at T0 = 290 K. (An instance
-    temp=16.85 on an ngspice 45 resistor gave 317 K here, whatever the circuit's temperature, so the
-    source's noise is put in by this formula, not by the resistor.)"""
+    """F = 1 + inoise^2 / (4 k T0 Rs), with inoise the added noise in V/sqrt(Hz) at the source."""
     return 1.0 + np.asarray(inoise) ** 2 / (4.0 * K_BOLTZMANN * T0_K * RS_OHM)
 
 
@@ -297,23 +277,22 @@ def read_noise(path):
 
 
 def noise_figures(f, inoise, lo=BAND_LO_HZ, hi=BAND_HI_HZ):
-    """nf_max_db, nf_min_db and f_nf_max_ghz over lo to hi inclusive."""
     fb, nf = band(f, db10(noise_factor(inoise)), lo, hi, "noise")
     i = int(np.argmax(nf))
     return {"nf_max_db": float(nf[i]), "nf_min_db": float(nf.min()), "f_nf_max_ghz": fb[i] / 1e9}
 
 
-# ---------------------------------------------------------------- P1dB
+# -- P1dB --------------------------------------------------------------------
 
 def tone_amplitude(v, t0, dt, f):
-    """Peak amplitude of the tone at f in samples v[n] at t0 + n dt: one-bin DFT, 2/N |sum v e^-jwt|.
-    Exact for a window of whole cycles on a uniform grid."""
+    """Peak amplitude at f of samples v[n] at t0 + n dt, 2/N |sum v exp(-j w t)|.
+
+    Exact for whole cycles on a uniform grid."""
     n = np.arange(len(v))
     return float(2.0 / len(v) * abs(np.sum(v * np.exp(-2j * np.pi * f * (t0 + n * dt)))))
 
 
 def uniform_step(t, what="transient"):
-    """The time step of a linearized transient; raises if the grid is not uniform."""
     dt = (t[-1] - t[0]) / (len(t) - 1)
     if np.max(np.abs(np.diff(t) - dt)) > 0.01 * dt:
         raise PostError(f"{what}: the time grid is not uniform (linearize before wrdata)")
@@ -321,9 +300,10 @@ def uniform_step(t, what="transient"):
 
 
 def p1db_steps(t, vout, sched, what="p1db"):
-    """Per step of the schedule: available input power (dBm) and output power into Z0_OHM (dBm).
+    """Available input power and output power into Z0_OHM, in dBm, per step.
 
-    Step k runs from k tstep to (k+1) tstep; its fundamental is taken over the last tmeas of it."""
+    Step k runs from k tstep to (k + 1) tstep, and its tone is taken over its last tmeas."""
+    # schedule
     n = sched["p1db_nsteps"]
     if n != round(n) or n < P1DB_NREF + 1:
         raise PostError(f"{what}: p1db_nsteps = {n:g}, needs a whole number above {P1DB_NREF}")
@@ -338,6 +318,8 @@ def p1db_steps(t, vout, sched, what="p1db"):
     dt = uniform_step(t, what)
     if 1.0 / (f * dt) < P1DB_MIN_SPC:
         raise PostError(f"{what}: {1 / (f * dt):.1f} samples per cycle, needs {P1DB_MIN_SPC}")
+
+    # output tone per step
     pout = np.empty(n)
     for k in range(n):
         i0 = ((k + 1) * tstep - tmeas - t[0]) / dt
@@ -356,8 +338,8 @@ def p1db_steps(t, vout, sched, what="p1db"):
 def compression_point(pavs, gain, drop_db=1.0, nref=P1DB_NREF):
     """(small-signal gain, input power where the gain first falls drop_db below it, or None).
 
-    The small-signal gain is the mean of the first nref steps; the crossing is interpolated
-    linearly between the two steps around it."""
+    The small-signal gain is the mean of the first nref steps, and the crossing is linear
+    between its two steps."""
     g0 = float(np.mean(gain[:nref]))
     target = g0 - drop_db
     for k in range(1, len(gain)):
@@ -368,16 +350,15 @@ def compression_point(pavs, gain, drop_db=1.0, nref=P1DB_NREF):
 
 
 def vce_peak(t, vces, pavs, ip1db, tstep_ns):
-    """Highest VCE over all columns, from the start up to the end of the first step whose input is
-    at or above ip1db (the next step's samples, from its start on, are not counted)."""
-    k = int(np.argmax(pavs >= ip1db - 1e-9))       # ip1db lies between two steps, so one exists
+    """Highest VCE of all columns up to the end of the first step at or above ip1db."""
+    k = int(np.argmax(pavs >= ip1db - 1e-9))       # such a step exists
     i_end = int(round(((k + 1) * tstep_ns * 1e-9 - t[0]) / uniform_step(t)))
     if i_end < 1:
         raise PostError("p1db: the transient starts after the compression step")
     return float(max(np.max(v[:i_end]) for v in vces))
 
 
-# ---------------------------------------------------------------- printing
+# -- printing ----------------------------------------------------------------
 
 def format_figure(name, value):
     """'name = value', rounded as FIGURES says."""
@@ -388,24 +369,21 @@ def format_figure(name, value):
     x = math.floor(x + 1e-6) if toward == "down" else math.ceil(x - 1e-6) if toward == "up" else round(x)
     text = f"{x / 10 ** decimals:.{decimals}f}"
     if float(text) == 0:
-        text = text.lstrip("-")
+        text = text.lstrip("-")                        # no negative zero
     return f"{name} = {text}"
 
 
 def figure_lines(figs, names):
-    """The lines to print for names, in that order; raises if one is missing or not finite."""
     missing = [n for n in names if n not in figs]
     if missing:
         raise PostError(f"no value for {', '.join(missing)}")
     return [format_figure(n, figs[n]) for n in names]
 
 
-# ---------------------------------------------------------------- running a post
+# -- running a post ----------------------------------------------------------
 
 def run_post(tag, compute):
-    """The body of every bench post: compute(run_folder) returns the lines to print. Any PostError
-    or OSError (a missing, empty or unreadable file, a NaN, a missing log line) goes to stderr with
-    the post's tag and exits 1, so a figure that can't be computed is never printed."""
+    """Print compute(run folder)'s lines and return 0, or print the reason to stderr and return 1."""
     run = os.environ.get("SIGNOFF_DIR", "")
     try:
         if not os.path.isdir(run):

@@ -1,8 +1,6 @@
-"""Tests of benches/rfpost.py and the three bench posts, against hand-computed cases.
-
-Each case in tests/cases/ says in its '#' header how its expected values were computed by hand,
-and lists them as '# expect NAME = VALUE' lines, which these tests read.
-"""
+# ----------------------------------------------------------------------------
+# test_rfpost.py  bench figures against hand-computed cases
+# ----------------------------------------------------------------------------
 import os
 import re
 import shutil
@@ -24,7 +22,9 @@ NUMBER = r"-?\d+\.\d+"
 
 
 def expected(case):
-    """{name: value} from the case's '# expect name = value' lines."""
+    """{name: value} from the case's '# expect name = value' lines.
+
+    Each case derives its expected values by hand in its '#' header."""
     text = (CASES / case).read_text()
     return {m[1]: float(m[2]) for m in re.finditer(r"^# expect (\w+) = (\S+)$", text, re.M)}
 
@@ -59,7 +59,7 @@ NOISE = {"noise_band.txt": "noise.txt"}
 P1DB = {"p1db_amp.txt": "p1db.txt", "p1db_amp.log": "run.log"}
 
 
-# ---------------------------------------------------------------- dB and printing
+# -- dB and printing ---------------------------------------------------------
 
 def test_db_conversions():
     assert rfpost.db20(10.0) == pytest.approx(20.0)
@@ -88,7 +88,7 @@ def test_format_rounds_toward_the_failing_side():
         f("nf_max_db", float("nan"))
 
 
-# ---------------------------------------------------------------- reading
+# -- reading -----------------------------------------------------------------
 
 def test_read_table_skips_a_names_line(tmp_path):
     p = tmp_path / "x.txt"
@@ -128,7 +128,7 @@ def test_read_log_values(tmp_path):
         rfpost.read_log_values(tmp_path / "none.log")
 
 
-# ---------------------------------------------------------------- grids
+# -- grids -------------------------------------------------------------------
 
 def test_band_edges_interpolated():
     f = np.array([1.0, 3.0, 4.0, 6.0, 8.0, 9.0]) * 1e9
@@ -141,12 +141,12 @@ def test_band_edges_interpolated():
 
 
 def test_band_short_sweep():
-    """ngspice's dec sweep ends on the last point below its stop: 100/decade from 3.5 GHz ends at
-    8.3959 GHz, 1.2 % short of 8.5 GHz and within a step, so 8.5 GHz is extrapolated from the last
-    two points; 10/decade ends at 6.98 GHz and fails."""
+    # 100 points a decade from 3.5 GHz ends at 8.3959 GHz, 1.2 % short and within a step
     f = 3.5e9 * 10 ** (np.arange(39) / 100)
     fb, yb = rfpost.band(f, 2 * f / 1e9, 3.5e9, 8.5e9)
     assert fb[-1] == 8.5e9 and yb[-1] == pytest.approx(17.0)            # y linear in f: exact
+
+    # 10 points a decade: 6.98 GHz
     f = 3.5e9 * 10 ** (np.arange(4) / 10)
     with pytest.raises(rfpost.PostError, match="does not reach 8.5 GHz"):
         rfpost.band(f, f, 3.5e9, 8.5e9)
@@ -154,13 +154,45 @@ def test_band_short_sweep():
         rfpost.check_span(np.linspace(0.1e9, 25e9, 100), 0.1e9, 30e9)
 
 
-# ---------------------------------------------------------------- S-parameters
+# -- S-parameters ------------------------------------------------------------
 
 def test_sparams_figures_by_hand():
     want = expected("sparams_band.txt")
     figs = rfpost.sparams_figures(rfpost.read_sparams(CASES / "sparams_band.txt"))
     for name, value in want.items():
         assert figs[name] == pytest.approx(value, abs=1e-6), name
+
+
+def _unilateral(f_ghz, s21_db, s22_mag):
+    """S12 near 0 and S11 = 0.1, so mu = 1 / |S22| within 1e-7."""
+    n = len(f_ghz)
+    s = np.zeros((n, 2, 2), complex)
+    s[:, 0, 0] = 0.1
+    s[:, 0, 1] = 1e-9
+    s[:, 1, 0] = 10 ** (np.asarray(s21_db) / 20)
+    s[:, 1, 1] = s22_mag
+    return skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(f_ghz) * 1e9, unit="hz"), s=s, z0=50)
+
+
+def test_span_end_interpolated_and_nothing_past_it():
+    # 30 GHz lies midway between 29.5 and 30.5 GHz: S21 (10 + 20) / 2 = 15 dB there, above the 12 dB
+    # in band; mu = 1/|S22| goes 1.25 -> 1/0.95 = 1.0526, so 1.1513 at 30 GHz; 31 GHz's dip is outside.
+    f = [0.1, 1, 3, 4, 6, 8, 9, 20, 29.5, 30.5, 31]
+    s21 = [-30, -20, 5, 10, 12, 10, 9, 5, 10, 20, 30]
+    s22 = [0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.8, 0.95, 0.999]
+    figs = rfpost.sparams_figures(_unilateral(f, s21, s22))
+    assert figs["peak_s21_db"] == pytest.approx(15.0, abs=1e-9)
+    assert figs["f_peak_ghz"] == pytest.approx(30.0)
+    assert figs["mu_min"] == pytest.approx((1.25 + 1 / 0.95) / 2, abs=1e-6)
+    assert figs["f_mu_min_ghz"] == pytest.approx(30.0)
+
+
+def test_span_start_point_counts():
+    # mu lowest at 0.1 GHz (1/0.9), the span's first point
+    f = [0.1, 1, 3, 4, 6, 8, 9, 29.5, 30.5]
+    figs = rfpost.sparams_figures(_unilateral(f, [0, 1, 5, 10, 12, 10, 9, 0, 0], [0.9] + [0.5] * 8))
+    assert figs["mu_min"] == pytest.approx(1 / 0.9, abs=1e-6)
+    assert figs["f_mu_min_ghz"] == pytest.approx(0.1)
 
 
 def test_sparams_post_prints_and_writes_touchstone(tmp_path):
@@ -183,7 +215,7 @@ def test_mu_by_hand_and_k_crosschecked():
     ntwk = rfpost.read_sparams(CASES / "sparams_mu.txt")
     at5 = np.isclose(ntwk.f, 5e9)
     mu_s, mu_l, k = rfpost.mu(ntwk, "source"), rfpost.mu(ntwk, "load"), ntwk.stability
-    assert mu_l[at5] == pytest.approx(want["mu_min"], abs=1e-9)          # the printed mu (load plane)
+    assert mu_l[at5] == pytest.approx(want["mu_min"], abs=1e-9)          # printed mu, load plane
     assert mu_s[at5] == pytest.approx(want["mu_source_min"], abs=1e-9)
     assert k[at5] == pytest.approx(want["k_min"], abs=1e-9)             # skrf's K
     assert mu_s[~at5] == pytest.approx(want["mu_other"], abs=1e-9)
@@ -221,8 +253,9 @@ def test_mu_agrees_with_k_on_stability():
 
 
 def test_mu_sides_are_distances_to_unstable_terminations():
-    """mu (load) is the distance from the centre of the load plane to the nearest load with
-    |Gin| = 1; mu' (source) the same for sources and |Gout|. Brute force on a polar grid."""
+    """mu is the distance to the nearest load with |Gin| = 1, and mu' to the nearest source
+    with |Gout| = 1, in the reflection plane."""
+    # brute force, polar grid
     s11, s12, s21, s22 = 0.3 + 0.4j, 0.2 - 0.1j, 2.0 + 1.0j, 0.5 - 0.2j
     s = np.array([[[s11, s12], [s21, s22]]])
     ntwk = skrf.Network(frequency=skrf.Frequency.from_f([1e9], unit="hz"), s=s, z0=50)
@@ -233,7 +266,7 @@ def test_mu_sides_are_distances_to_unstable_terminations():
     assert rfpost.mu(ntwk, "source")[0] == pytest.approx(abs(g)[abs(gout) >= 1].min(), abs=2e-3)
 
 
-# ---------------------------------------------------------------- noise
+# -- noise -------------------------------------------------------------------
 
 def test_noise_constants():
     assert rfpost.K_BOLTZMANN == 1.380649e-23
@@ -266,10 +299,10 @@ def test_noise_post(tmp_path):
     assert out["f_nf_max_ghz"] == 5.0
 
 
-# ---------------------------------------------------------------- P1dB
+# -- P1dB --------------------------------------------------------------------
 
 def test_tone_amplitude_rejects_harmonics_and_dc():
-    f, dt = 6e9, 1 / 48e9                                   # 8 samples a cycle, 3 cycles
+    f, dt = 6e9, 1 / 48e9                                   # 8 samples/cycle, 3 cycles
     t0 = 5e-9
     t = t0 + np.arange(24) * dt
     v = 0.3 + 0.25 * np.cos(2 * np.pi * f * t + 1.0) + 0.1 * np.cos(2 * np.pi * 3 * f * t)
@@ -280,7 +313,7 @@ def test_compression_point_interpolates():
     pavs = np.array([-20.0, -18, -16, -14, -12, -10])
     g0, ip = rfpost.compression_point(pavs, np.array([10, 10.2, 9.8, 9.6, 8.8, 7.5]))
     assert g0 == pytest.approx(10.0)
-    assert ip == pytest.approx(-14 + 2 * 0.6 / 0.8)          # 9 dB between 9.6 and 8.8
+    assert ip == pytest.approx(-14 + 2 * 0.6 / 0.8)          # 9 dB crossed, 9.6 to 8.8
     assert rfpost.compression_point(pavs, np.full(6, 10.0)) == (10.0, None)
 
 
@@ -313,13 +346,13 @@ def _edit_log(run, drop=(), add=""):
     log.write_text("\n".join(lines) + "\n" + add)
 
 
-def test_p1db_post_dc_figures(tmp_path):
+def test_p1db_post_dc_figure(tmp_path):
     run = case_dir(tmp_path, P1DB)
-    _edit_log(run, drop=("vce_off_max_v",))
+    _edit_log(run, drop=("vce_dc_max_v",))
     r = run_post("p1db_post.py", run)
-    assert r.returncode == 1 and r.stdout == ""                         # IREF off is a required figure
-    assert "vce_off_max_v" in r.stderr
-    _edit_log(run, add="vce_off_max_v = 1.4\n")                        # IREF off is worse
+    assert r.returncode == 1 and r.stdout == ""                         # DC point required
+    assert "vce_dc_max_v" in r.stderr
+    _edit_log(run, add="vce_dc_max_v = 1.4\n")                         # DC above the signal peaks
     r = run_post("p1db_post.py", run)
     assert r.returncode == 0 and printed(r.stdout)["vce_max_v"] == 1.4
 
@@ -333,7 +366,7 @@ def test_p1db_post_fails_without_compression(tmp_path):
     assert list(printed(r.stdout)) == ["gain_6g_db"]
 
 
-# ---------------------------------------------------------------- every post fails when it can't run
+# -- failing posts -----------------------------------------------------------
 
 def _nan(path):
     lines = path.read_text().splitlines()
@@ -372,7 +405,7 @@ def test_post_fails(tmp_path, script, files, name, how):
     elif how == "nan":
         _nan(path)
     else:
-        _edit_log(run, drop=(how,))                                    # a schedule line gone
+        _edit_log(run, drop=(how,))                                    # schedule line gone
     r = run_post(script, run)
     assert r.returncode != 0
     assert r.stdout == ""
@@ -385,7 +418,7 @@ def test_post_fails_without_signoff_dir(tmp_path, script):
     assert r.returncode != 0 and r.stdout == "" and "SIGNOFF_DIR" in r.stderr
 
 
-# ---------------------------------------------------------------- plots
+# -- plots -------------------------------------------------------------------
 
 @pytest.mark.parametrize("fig, files, png", [("sparams", SPARAMS, "fig_sparams.png"),
                                              ("noise", NOISE, "fig_nf.png"),

@@ -1,0 +1,33 @@
+ouruwb iref_off
+*----------------------------------------------------------------------------
+* iref_off.sp  VCE of every npn13G2 with IREF off
+*----------------------------------------------------------------------------
+* The row that reads this deck sets VCC to 1.98 V at both temperature ends.
+.include ../cells/lna.sp
+.param vdd=1.98
+
+VCC    VCC   0  {vdd}
+BIREF  VCC   IREF  I = 0
+RSRC   RFIN  0  50
+RLOAD  RFOUT 0  50
+XDUT   RFIN RFOUT VCC 0 IREF lna
+
+* Newton starts near the answer. Q4 is off, so E3 sits a weak Vbe below VCC.
+.nodeset v(xdut.xcore.xfol.e3)=1.3
+
+.control
+* No transient fallback: an operating point that fails prints nothing.
+optran 1 1 1 0 0 0
+op
+
+*-- every device kind ----------------------------------------------------------
+let vce_q1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
+let vce_q2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
+let vce_q3 = v(xdut.vcc_core) - v(xdut.xcore.xfol.e3)
+let vce_q4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
+let vce_qr = v(iref) - v(xdut.xcore.xbias.er)
+define mx(u, w) (u gt w)*u + (u le w)*w
+let r = floor(mx(mx(mx(mx(vce_q1, vce_q2), vce_q3), vce_q4), vce_qr)*1000+0.5)/1000
+echo "vce_off_max_v = $&r"
+.endc
+.end
