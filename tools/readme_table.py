@@ -1,67 +1,183 @@
 #!/usr/bin/env python3
-"""Write the README's table of results from a signoff run's spec/values.csv.
-
-    python3 tools/readme_table.py [build/signoff/ouruwb/spec/values.csv] [RUN-NAME]
-
-Replaces the lines between the README's '<!-- results:begin -->' and '<!-- results:end -->' markers
-with one row per [[spec]] row of signoff/ouruwb.limits.toml, then the project's own rows of
-signoff/ouruwb.toml: its limit, its figure at each locked
-corner (the worst of the mismatch samples for a row with samples), and the label of the netlist
-(schematic or extracted). A row with no figure reads 'pending'. Exits 1 when the CSV or a marker
-is missing, so a stale table is never taken for a fresh one.
-"""
+# ----------------------------------------------------------------------------
+# readme_table.py  README results table from a signoff run
+# ----------------------------------------------------------------------------
+import argparse
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT    = Path(__file__).resolve().parent.parent
+VALUES  = ROOT / "build/signoff/ouruwb/spec/values.csv"
+CONFIG  = ROOT / "signoff/ouruwb.toml"
+README  = ROOT / "README.md"
+RUN     = "signoff run signoff/ouruwb.toml"
+BEGIN   = "<!-- results:begin -->"
+END     = "<!-- results:end -->"
+COLUMNS = ("row", "where", "value", "netlist")
+
+POINT_UNITS = {"temp": "C", "vdd": "V"}
+POINT_WIDTH = 12                       # widest point label
 
 
-def main(argv):
-    values = Path(argv[1] if len(argv) > 1 else ROOT / "build/signoff/ouruwb/spec/values.csv")
-    run = argv[2] if len(argv) > 2 else "signoff run signoff/ouruwb.toml"
-    limits = tomllib.loads((ROOT / "signoff/ouruwb.limits.toml").read_text())
-    own = tomllib.loads((ROOT / "signoff/ouruwb.toml").read_text()).get("spec", [])
-    corner_names = [corner["name"] for corner in limits["corner"]]     # the locked corners, in order
-    if not values.is_file():
-        print(f"readme_table: {values} is missing; run `make check` first", file=sys.stderr)
-        return 1
+class TableError(Exception):
+    pass
+
+
+# -- reading -----------------------------------------------------------------
+
+def read_rows(config):
+    """Corner names, then the locked rows followed by the project's own rows."""
+    own = tomllib.loads(config.read_text())
+    if "include" not in own:
+        raise TableError(f"{config} includes no limits file")
+    limits = tomllib.loads((ROOT / own["include"]).read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    return corners, limits["spec"] + [dict(row, own=True) for row in own.get("spec", [])]
+
+
+def read_values(path):
+    """{row name: [(where, value, netlist)]}, values as floats and None where not measured."""
+    if not path.is_file():
+        raise TableError(f"{path} is missing; run `make check` first")
     found = {}
-    for rec in csv.DictReader(values.open()):
-        found.setdefault(rec["row"], []).append(rec)
-    lines = ["| row | limit | " + " | ".join(corner_names) + " | label | run |", "|---" * (len(corner_names) + 4) + "|"]
-    for row in limits["spec"] + [dict(r, own=True) for r in own]:
-        name, unit = row["name"] + (" (own row)" if row.get("own") else ""), row.get("unit", "")
-        above = ">" if "exceed" in row.get("about", "") else "≥"      # mu: "it must exceed 1"
-        limit = " and ".join(f"{word} {row[key]:g} {unit}".strip() for key, word in (("min", above), ("max", "≤")) if key in row)
-        # a row with samples runs at the typical corner only (signoff help spec)
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not set(COLUMNS) <= set(reader.fieldnames):
+            raise TableError(f"{path}: header is not {','.join(COLUMNS)},...")
+        for record in reader:
+            if None in record.values() or None in record:
+                raise TableError(f"{path}: line {reader.line_num} has the wrong number of fields")
+            text = record["value"].strip()
+            try:
+                value = float(text) if text else None
+            except ValueError:
+                raise TableError(f"{path}: line {reader.line_num}, {text!r} is not a number") from None
+            if value is not None and math.isnan(value):
+                value = None                                       # failed run, as if absent
+            found.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
+    return found
+
+
+def parse_where(where):
+    """(corner, {key: value}) of a 'where' field: "ss", "tt sample 3" or "ff temp=85 vdd=1.98"."""
+    words = where.split()
+    if not words:
+        raise TableError("a line has an empty 'where'")
+    corner, point, rest = words[0], {}, words[1:]
+    while rest:
+        if rest[0] == "sample" and len(rest) > 1 and rest[1].isdigit():
+            rest = rest[2:]
+        elif "=" in rest[0]:
+            key, value = rest[0].split("=", 1)
+            point[key] = value
+            rest = rest[1:]
+        else:
+            raise TableError(f"'where' {where!r} is neither a sample nor key=value")
+    return corner, point
+
+
+# -- cells -------------------------------------------------------------------
+
+def point_text(key, value):
+    return f"{value} {POINT_UNITS[key]}" if key in POINT_UNITS else f"{key}={value}"
+
+
+def point_label(row, point):
+    """The varied `at` keys of the worst point ("85 C"), or '' where the widest would crowd the cell."""
+    at = row.get("at", {})
+    varied = [key for key, values in at.items() if isinstance(values, list) and len(values) > 1]
+    widest = ", ".join(max((point_text(key, value) for value in at[key]), key=len) for key in varied)
+    if not varied or len(widest) > POINT_WIDTH or not all(key in point for key in varied):
+        return ""
+    return ", ".join(point_text(key, point[key]) for key in varied)
+
+
+def corner_cell(row, lines):
+    """Worst value of one corner's lines, with its point for an `at` row or its count otherwise."""
+    measured = [(value, point) for value, point in lines if value is not None]
+    unmeasured = len(lines) - len(measured)
+    pick = min if "min" in row else max
+    value, point = pick(measured, key=lambda pair: pair[0])      # first of equal values
+    text = f"{value:g}"
+
+    # A point with no value would hide a miss behind the others' worst, so it is named.
+    if unmeasured:
+        return text + f" ({unmeasured} of {len(lines)} not measured)"
+    if "at" in row:
+        label = point_label(row, point)
+        return text + (f" ({label})" if label else "")
+    return text + (f" (worst of {len(measured)})" if len(measured) > 1 else "")
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    above = ">" if "exceed" in row.get("about", "") else "≥"      # mu must exceed 1
+    text = " and ".join(f"{word} {row[key]:g} {unit}".strip()
+                        for key, word in (("min", above), ("max", "≤")) if key in row)
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def table_lines(corner_names, rows, found, run):
+    lines = ["| row | limit | " + " | ".join(corner_names) + " | label | run |",
+             "|---" * (len(corner_names) + 4) + "|"]
+    for row in rows:
+        name = row["name"] + (" (own row)" if row.get("own") else "")
+
+        # Rows with samples run at the typical corner only, so other corners read n/a.
         corners = row.get("corners", ["tt"] if "samples" in row else corner_names)
-        if row.get("stretch"):
-            limit += " (stretch)"
-        recs, cells, label = found.get(row["name"], []), [], "pending"
+
+        by_corner = {}
+        for where, value, netlist in found.get(row["name"], []):
+            corner, point = parse_where(where)
+            by_corner.setdefault(corner, []).append((value, point, netlist))
+
+        cells, label = [], "pending"
         for corner in corner_names:
-            here = [r for r in recs if r["where"] == corner or r["where"].startswith(corner + " sample")]
-            nums = [float(r["value"]) for r in here if r["value"] not in ("", "nan")]
-            if not nums:
+            here = by_corner.get(corner, [])
+            if not any(value is not None for value, _, _ in here):
                 cells.append("pending" if corner in corners else "n/a")
                 continue
-            worst = min(nums) if "min" in row else max(nums)
-            cells.append(f"{worst:g}" + (f" (worst of {len(nums)})" if len(nums) > 1 else ""))
-            label = here[0]["netlist"] or label
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {label} | {run} |")
-    readme = ROOT / "README.md"
+            cells.append(corner_cell(row, [(value, point) for value, point, _ in here]))
+            label = here[0][2] or label
+        lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {label} | {run} |")
+    return lines
+
+
+# -- writing -----------------------------------------------------------------
+
+def write_table(readme, values, lines):
+    """Replace what lies between the README's markers."""
+    if not readme.is_file():
+        raise TableError(f"{readme} is missing")
     text = readme.read_text()
-    begin, end = "<!-- results:begin -->", "<!-- results:end -->"
-    if begin not in text or end not in text:
-        print("readme_table: README.md has no results markers", file=sys.stderr)
+    if BEGIN not in text or END not in text.split(BEGIN, 1)[1]:
+        raise TableError(f"{readme} has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    source = values.relative_to(ROOT) if values.is_relative_to(ROOT) else values
+    note = f"<!-- generated by tools/readme_table.py from {source}; do not edit by hand -->"
+    readme.write_text(head + BEGIN + "\n" + note + "\n" + "\n".join(lines) + "\n" + END + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the README's results table from values.csv.")
+    parser.add_argument("values", nargs="?", type=Path, default=VALUES, help="a run's spec/values.csv")
+    parser.add_argument("run", nargs="?", default=RUN, help="the command that made it")
+    parser.add_argument("--readme", type=Path, default=README)
+    parser.add_argument("--config", type=Path, default=CONFIG, help="configuration with its own rows")
+    args = parser.parse_args(argv)
+    try:
+        corner_names, rows = read_rows(args.config)
+        lines = table_lines(corner_names, rows, read_values(args.values), args.run)
+        write_table(args.readme, args.values, lines)
+    except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as e:
+        print(f"readme_table: {e}", file=sys.stderr)
         return 1
-    head, rest = text.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    note = f"<!-- generated by tools/readme_table.py from {values.relative_to(ROOT) if values.is_relative_to(ROOT) else values}; do not edit by hand -->"
-    readme.write_text(head + begin + "\n" + note + "\n" + "\n".join(lines) + "\n" + end + tail)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())
