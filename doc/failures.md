@@ -1,0 +1,88 @@
+# Design failures met, with cause and fix
+
+Each entry gives what failed, the run that showed it, the cause and the change. Every figure here is
+schematic. Entries 1–12 are from the first cut, without wire loads.
+
+1. **S11 −6.0 to −6.7 dB in the upper band with the plan's first cut** (scratch harness, four corners:
+   C1 0.87 pF, L1 2 nH, Cext 2.4 pF, Le 0.35 nH, Lp 1.6 nH, R_L 9 Ω, R_d 100 Ω). Cause: the real part at B1
+   is 26–32 Ω, not 2π·fT·Le ≈ 70 Ω (Cbc's Miller shunt, DR1), and C2 = Cext in series with Cbe was too
+   small. Fix: C1, L1, Cext, Le, Lp, R_L and R_d fitted together in ngspice at all four corners (Nelder–Mead
+   on S11, flatness, rejection, peak gain and NF): C1 1.49 pF, Cext 5.4 pF, L1 1.53 nH, Le 0.3 nH,
+   Lp 2.5 nH, R_L 4.0 Ω, R_d 118 Ω. s11_max_db was then −9.68 dB at worst (ff).
+2. **The plan's R_L ≈ 8–10 Ω and R_d ≈ 100 Ω left S11 and flatness short together.** The fit moved R_L to
+   4 Ω (the smallest rsil it was allowed) and let Lp rise to 2.5 nH (its bound); a free fit went to a
+   20 dB, 6 GHz tank (Lp 4 nH), which was not taken: it would trade P1dB and corner spread for gain.
+3. **mu = 1.00 at 0.1 GHz** (first harness). Cause: with Cout alone the output is open at 0.1 GHz,
+   |S22| → 1. Fix: the 1 kΩ rppd bleed at RFOUT (DR4); mu_min was then ≥ 1.104 at every corner.
+4. **The stability factor was first computed in the source plane** (mu' = (1−|S22|²)/…, in the first
+   post script). It agrees with mu on "> 1" but is not the Edwards–Sinsky mu the specification names; the
+   post prints mu = (1−|S11|²)/(|S22 − Δ·S11*| + |S12·S21|), and the tests read both.
+5. **Mirror ratio low (9.76 × IREF at tt, 9.46 at ss) with R_B = 10·R_iso alone** (review_bias). Cause: X
+   loses the base currents of Qref, Q1 and Q4 (21·IREF/β). Fix: R_Bc 2.2 kΩ in series with R_B; the ratio
+   was then 9.82–10.08 over the corners.
+6. **Netlist name clash**: XRB3 (an R_B unit) and XRb3 (R_b3) are one name to ngspice ("device already
+   exists"). The R_B units are XRU1–XRU10.
+7. **IREF-off operating point did not converge** (NaN in the HBT thermal limiter, X floats on leakage).
+   Fix: `.nodeset` on Q3's emitter and the transient fallback switched off (`optran 1 1 1 0 0 0`), so an
+   op that fails prints no figure and the bench fails rather than passing silently.
+8. **Q4 saw 1.68 V and Q1 1.43 V with IREF off at 1.98 V, 85 °C** (review table S1; scratch run
+   with the bleeds taken out). Fix: R_bl3 20 kΩ at Q3's emitter, R_bl2 92 kΩ at Q2's emitter: 1.34 V.
+9. **ngspice `meas` on an `.sp` analysis crashed ngspice 45 (segmentation fault)** after `let` on S
+   vectors. The sparams deck only writes the S-parameters (`wrdata`); scikit-rf computes the figures.
+10. **A source resistor with `temp=16.85` gave 317 K of noise, not 290 K** (one resistor, ngspice 45, at
+    27 °C and 85 °C alike), against the tool notes. The noise deck's source resistor is noiseless and the
+    post adds the source's own 4kT0Rs: F = 1 + inoise²/(4kT0Rs).
+11. **`$tname eq 'hot'` in a control `if`** is read as a vector name in ngspice 45 ("vector hot is not
+    available"); the IREF-off loop compares the temperature number instead.
+12. **A user function's parameter named `c` read 2.998e8** (p1db deck, `define vce5(a, b, c, d, e)`):
+    ngspice 45 takes `c` and `e` as its constants (speed of light, Euler's number) inside a `define`.
+    vce_max_v read 3e8 V at tt, so the parameters were renamed u1–u5.
+
+
+## Wire loads, routes and the refit
+
+Entries 13–18 come from giving the schematic its wire loads and routes. The refits were Nelder–Mead
+runs of plain ngspice at the five corners with the corner headers that signoff writes; the figures in
+them are those runs' worst over the corners. The values that stand were then run through
+`signoff sim signoff/ouruwb.toml` (every bench, five corners).
+
+13. **Oscillation near 4.4 GHz once the ground had a route** (sparams, tt, first cut with wire loads, ground
+    and supply routes of 1 nH/mm: S11 +3.3 dB, mu −0.53). Cause: 0.1 nH between the core's ground and the
+    ground that the ports and coils return to is common to the input and the output. C_byp held Q2's base
+    to the core's ground, so the output current's bounce reached Q1's collector and came back through its
+    Cbc. Fix: the routes were re-estimated with Grover's flat-strip formula (ground plane 10 pH, VCC strap
+    60 pH, coil routes 30 pH). S11 still loses about 0.08 dB per pH of ground route, which is recorded.
+14. **The on-core supply decoupling rang with the supply route** (5 pF MIM from VCC to VEE, with 60 pH and
+    10 pH routes: flat_db 7.7–11.4 dB at tt). Fix: 4 Ω rppd in series (near √(L/C) of the loop). Flatness
+    then rose by less than 0.1 dB against no decoupling at all.
+15. **S11 −6.3 to −7.0 dB at every corner with wire loads, first-cut values** (stage run of all benches,
+    five corners). Cause: 58–73 fF of MIM bottom plates on N1 (0.03 dB/fF), 16 fF on B1 and the ground
+    route. Attempts, each a Nelder–Mead refit at the five corners:
+    1. C1, Cext, L1, Le, Lp, R_L, R_d, balanced against S11, flatness, rejection, peak and mu: best
+       S11 −7.29 dB with flatness 2.45 dB.
+    2. C1's bottom plate moved from N1 to RFIN, where the 50 Ω source swamps it (on N1 it resonates with
+       L1 near 15 GHz); Cext free from 1.5 pF; weighted to S11 alone: −7.46 dB.
+    3. Structural variants, each refitted on S11: C_byp with an ideal quiet return (an upper bound of any
+       ground fix) −8.15 dB; Q1 as 12 instances −7.37 dB; the sink at 16 instances −7.79 dB; Cext's plate
+       on B1 −7.70 dB; Q1 at 13.3 × IREF −7.53 dB.
+    4. Q2's base bypassed to Q1's emitter E1 instead of VEE, with a damped bypass to VEE above the band:
+       in band Q1's collector follows its emitter, so Cbc's Miller shunt at B1 falls. Refitted: S11
+       −9.37 dB worst, flatness 2.05 dB, mu 1.103, before C_byp's own bottom plate was modelled.
+16. **mu −0.09 at 29.5 GHz (ff) once C_byp's bottom plate was modelled** (54 fF on B2 or on E1). Cause: the
+    plate resonates with Le near 43 GHz, and Q2 in common base with an inductive base impedance shows
+    negative resistance. A base resistor in Q2 restores mu but costs S11 about 2.3 dB per 10 Ω, because it
+    sits in the bootstrap path.
+17. **The first bootstrapped fit was fragile on the route estimates** (scratch runs, same cells): a 30 pH
+    ground route gave mu 0.94 and flat_db 3.31 dB at ff, and a 120 pH VCC route flat_db 3.43 dB, because
+    the 5 pF supply decoupling then resonated in band. A larger decoupling alone fixed flatness but
+    lowered mu above 30 GHz to 0.71–0.83. Fix: a refit of thirteen values (the seven above, C_hf, R_hf,
+    C_byp, a base stopper R_b2 in Q2's base, the decoupling and its series R) held to the targets at the
+    nominal routes at five corners, and to S11 ≤ −8.6 dB, flatness ≤ 2.8 dB and mu ≥ 1.02 to 100 GHz with
+    the ground route at 3×, the VCC route at 2× and the E1 route at 1.5× of their estimates, at tt, ss,
+    ff and ff_slowrc, with NF ≤ 4.5 dB at ss. C_byp came down to 0.47 pF and the decoupling up to
+    25.5 pF with 5.3 Ω. With every route variant, mu is 1.103 or more from 0.1 to 100 GHz.
+18. **"The temperature limiting function received NaN" in some run logs since the routes went in.** The
+    HBT model's self-heating limiter prints it when ngspice's first Newton attempt at the operating point
+    diverges. ngspice then converges by gmin stepping, and each bench's bias check passes (Q1 within
+    10 % of 10 × IREF), so the figures stand. It is recorded here so that the message is not mistaken
+    for a failed run.
