@@ -57,6 +57,9 @@ ff_slowrc, 2.30 dB against 3 dB; S11 at ss_cold, −9.31 dB against −8 dB. The
 does not run, are in `doc/`. They cover 200 mismatch samples at tt (`make mismatch`), IREF at ±5 % at
 ss, ff and ff_slowrc (`make iref`), and the crossings of the specification's ranges (`make crossings`).
 
+`.ci/run` on a fresh clone with an empty HOME gave the same table in 157 s on this machine's eight
+cores (`make check` alone, 129 s).
+
 The last line of that run was `SIGNOFF OPEN`: every row above is met on the schematic, and what is open
 is listed in `signoff/pending` (the drawn core and its extraction, the model, fault F2 and F3, the
 datasheet). Only `SIGNOFF PASS` is signed off.
