@@ -57,12 +57,12 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - A follower biased by an rsil emitter resistor runs 3.0–9.6 mA over the corners.
      - medium
      - Q3's current comes from the mirrored sink Q4.
-     - ``power`` ic3_ma 5.85–8.71 mA = 15 × IREF within 2 %. ``review_bias`` ratio4 14.61–15.16.
+     - ``power`` ic3_ma 5.85–8.71 mA = 15 × IREF within 3 %. ``review_bias`` ratio4 14.61–15.16.
    * - DR6
      - Gain and S11 follow Q1's current steeply, and a 1–2 instance reference mismatches by 8–10 %.
      - medium
      - IREF is ±5 % by condition, Qref is four separate instances, and both sweeps are recorded.
-     - ``make mismatch`` (mismatch record): 200 of 200 samples meet every limit, ic1_ratio 9.38–10.80.
+     - ``make mismatch`` (mismatch record): 200 of 200 samples meet every limit, ic1_ratio 9.38–10.79.
        ``make iref`` (IREF record). ``peak_s21_mismatch`` row, 20 samples.
    * - DR7
      - Le's series R drops Q1's current by 16 %.
