@@ -46,16 +46,6 @@ if biasok = 0
   echo "Error: Q1's current is not within 10 % of 10 x IREF, so the operating point failed"
 end
 
-*-- VCE at DC ------------------------------------------------------------------
-define mx(u, w) (u gt w)*u + (u le w)*w
-let vce_q1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
-let vce_q2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
-let vce_q3 = v(xdut.vcc_core) - v(xdut.xcore.xfol.e3)
-let vce_q4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
-let vce_qr = v(iref) - v(xdut.xcore.xbias.er)
-let r = floor(mx(mx(mx(mx(vce_q1, vce_q2), vce_q3), vce_q4), vce_qr)*1000+0.5)/1000
-echo "vce_dc_max_v = $&r"
-
 *-- stepped transient, 32 points a cycle ---------------------------------------
 tran 5.2083333p 600n 0 5.2083333p
 let vce_q1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
@@ -63,6 +53,12 @@ let vce_q2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
 let vce_q3 = v(xdut.vcc_core) - v(xdut.xcore.xfol.e3)
 let vce_q4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
 let vce_qr = v(iref) - v(xdut.xcore.xbias.er)
+
+* The transient starts from the DC operating point (the source is 0 at t = 0),
+* so its first point gives the VCE at DC.
+define mx(u, w) (u gt w)*u + (u le w)*w
+let r = floor(mx(mx(mx(mx(vce_q1[0], vce_q2[0]), vce_q3[0]), vce_q4[0]), vce_qr[0])*1000+0.5)/1000
+echo "vce_dc_max_v = $&r"
 linearize v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_qr
 wrdata p1db.txt v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_qr
 .endc
