@@ -1,14 +1,18 @@
 # ----------------------------------------------------------------------------
 # Makefile  ouruwb benches, sweeps and sign-off
 # ----------------------------------------------------------------------------
+#   make layout                          the drawn core: build/gds/lna_core.gds and doc/fig_layout.png
+#   make layout extract                  then DRC, LVS, extraction and the core's row (signoff/core.toml)
 #   make sparams [CORNER=tt] [TEMP=27]   S11, S21, S22, mu from 0.1 to 30 GHz: figures, ouruwb.s2p, fig_sparams.png
 #   make noise | p1db | power | iref_off the other benches, same options
+#   make schematic                       every bench at tt on the cells instead of the extraction
 #   make review                          block decks (Z at B1, the load's Q, the mirror ratios)
 #   make mismatch | iref | crossings     recorded sweeps beyond CI
 #   make check                           signoff run on each configuration in signoff/, pytest, the pending list
 #
 # Every bench runs through `signoff sim`, so a designer's run and the sign-off use the same models,
-# corners and cells. Curves of a run land in build/CORNER[_TEMP]/.
+# corners and netlists: the drawn core's extraction, with the coils and routes of cells/lna.sp.
+# Curves of a run land in build/CORNER[_TEMP]/.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -16,7 +20,7 @@ SHELL := /bin/bash
 # Python packages the project imports live in a venv that make builds; benches' post scripts run
 # as `python3` through signoff, so the venv leads PATH for every recipe.
 VENV   := build/venv
-PYPKGS := numpy scipy scikit-rf matplotlib pytest
+PYPKGS := numpy scipy scikit-rf matplotlib pytest klayout
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CORNER ?= tt
@@ -25,13 +29,15 @@ CONFIG := signoff/ouruwb.toml
 PYTHON := $(VENV)/bin/python
 AT     := $(if $(TEMP),--at temp=$(TEMP))
 OUT    := build/$(CORNER)$(if $(TEMP),_$(TEMP)C)
-LABEL   = schematic, $(CORNER)$(if $(TEMP), at $(TEMP) C)
+LABEL   = extracted, $(CORNER)$(if $(TEMP), at $(TEMP) C)
 
 BENCHES := sparams noise p1db power iref_off
 REVIEWS := review_zb1 review_load review_bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all $(BENCHES) review mismatch iref crossings check test pending clean venv
+GDS := build/gds/lna_core.gds
+
+.PHONY: all $(BENCHES) schematic review mismatch iref crossings gds layout extract check test pending clean venv
 all: sparams
 
 venv: $(VENV)/.installed
@@ -40,8 +46,20 @@ $(VENV)/.installed:
 	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check $(PYPKGS)
 	touch $@
 
+# The drawn core: klayout.db script, then DRC, LVS, extraction and the core's row.
+gds: venv
+	$(PYTHON) layout/lna_core.py $(GDS)
+
+layout: gds
+	$(PYTHON) tools/layout_png.py $(GDS) doc/fig_layout.png
+
+extract: gds
+	@mkdir -p build
+	signoff run signoff/core.toml | tee build/extract.log
+	@tail -n 1 build/extract.log | grep -q "^SIGNOFF \(PASS\|OPEN\)"
+
 # One bench at one corner; the run folder is the newest under the bench's sim folder.
-$(BENCHES): venv
+$(BENCHES): gds
 	@mkdir -p $(OUT)
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) --samples 0 | tee $(OUT)/$@.log
 	@run=$$(ls -td build/signoff/ouruwb.sim.$@/spec/$@/*/ | head -n 1); \
@@ -56,35 +74,41 @@ $(BENCHES): venv
 
 # The specification's crossings, once, outside CI: every bench at corners beyond the locked five.
 CROSSINGS := x_ss_cold_hv,x_ff_hot_lv,x_slowhbt_fastrc_hot,x_slowhbt_fastrc_cold,x_fasthbt_slowrc_hot
-crossings: venv
+crossings: gds
 	rm -rf build/$@
 	signoff sim benches/crossings.toml sparams noise power iref_off p1db review_zb1 review_load review_bias \
-	  --corner $(CROSSINGS) --samples 0 --schematic -j 2 --out build/$@ | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
+	  --corner $(CROSSINGS) --samples 0 -j 2 --out build/$@ | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
 	@! grep -q "gave no value\|not measured" build/$@.log
 
-review: venv
+# The cells as drawn, without the extraction's wiring, for the README's schematic column.
+schematic: gds
+	rm -rf build/$@
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --schematic -j 2 --out build/$@ | tee build/$@.log
+	@! grep -q "gave no value\|not measured\|ngspice:" build/$@.log
+
+review: gds
 	@mkdir -p $(OUT)
 	@for b in $(REVIEWS); do \
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) $(AT) --samples 0 > $(OUT)/$$b.log || exit 1; \
 	  head -n 1 $(OUT)/$$b.log; ! grep -q "ngspice:\|gave no value" $(OUT)/$$b.log || exit 1; \
 	done
 
-# Recorded sweeps beyond CI, on the schematic.
+# Recorded sweeps beyond CI, on the extraction.
 MISMATCH_SAMPLES := 200
 IREF_CORNERS     := ss,ff,ff_slowrc
 IREF_SCALES      := 0.95,1.05
-MISMATCH_SIM := signoff sim $(CONFIG) sparams --corner tt --samples $(MISMATCH_SAMPLES) --schematic -j 2 --out build/mismatch
-IREF_SIM     := signoff sim $(CONFIG) sparams p1db --corner $(IREF_CORNERS) --at iref_scale=$(IREF_SCALES) --samples 0 --schematic -j 2 --out build/iref
+MISMATCH_SIM := signoff sim $(CONFIG) sparams --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch
+IREF_SIM     := signoff sim $(CONFIG) sparams p1db --corner $(IREF_CORNERS) --at iref_scale=$(IREF_SCALES) --samples 0 -j 2 --out build/iref
 
 # signoff sim exits 1 when a row misses and when a run fails; a failed run leaves a figure missing,
 # which sweep.py refuses. The folder is removed first, so a run that stops early leaves no old samples.
-mismatch: venv
+mismatch: gds
 	rm -rf build/$@
 	$(MISMATCH_SIM) | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
 	$(PYTHON) tools/sweep.py mismatch build/$@ --benches sparams --corners tt --samples $(MISMATCH_SAMPLES) \
 	  --command "$(MISMATCH_SIM)" --target $@ --record build/$@/record.md
 
-iref: venv
+iref: gds
 	rm -rf build/$@
 	$(IREF_SIM) | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
 	$(PYTHON) tools/sweep.py iref build/$@ --benches sparams,p1db --corners $(IREF_CORNERS) --scales $(IREF_SCALES) \
@@ -92,7 +116,7 @@ iref: venv
 
 # The project's test command: every configuration signed off (SIGNOFF OPEN holds only what
 # signoff/pending lists), the project's own Python tests, and the pending list printed.
-check: venv
+check: gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build
 	@for c in $(CONFIGS); do \

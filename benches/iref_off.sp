@@ -10,10 +10,11 @@ VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = 0
 RSRC   RFIN  0  50
 RLOAD  RFOUT 0  50
-XDUT   RFIN RFOUT VCC 0 IREF lna
+XDUT   RFIN RFOUT VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
+XBRD   N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
 
 * Newton starts near the answer. Q4 is off, so E3 sits a weak Vbe below VCC.
-.nodeset v(xdut.xcore.xfol.e3)=1.3
+.nodeset v(xdut.xfol.e3)=1.3
 
 .control
 * No transient fallback: an operating point that fails prints nothing.
@@ -21,11 +22,11 @@ optran 1 1 1 0 0 0
 op
 
 *-- every device kind ----------------------------------------------------------
-let vce_q1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
-let vce_q2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
-let vce_q3 = v(xdut.vcc_core) - v(xdut.xcore.xfol.e3)
-let vce_q4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
-let vce_qr = v(iref) - v(xdut.xcore.xbias.er)
+let vce_q1 = v(xdut.xcas.c1) - v(e1)
+let vce_q2 = v(xdut.out) - v(xdut.xcas.c1)
+let vce_q3 = v(vcc_core) - v(xdut.xfol.e3)
+let vce_q4 = v(xdut.xfol.e3) - v(xdut.xfol.s4a)
+let vce_qr = v(iref) - v(xdut.xbias.er)
 define mx(u, w) (u gt w)*u + (u le w)*w
 let r = floor(mx(mx(mx(mx(vce_q1, vce_q2), vce_q3), vce_q4), vce_qr)*1000+0.5)/1000
 echo "vce_off_max_v = $&r"

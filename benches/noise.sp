@@ -12,14 +12,15 @@ BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from V
 VSRC   SRC   0  dc 0 ac 1
 RSRC   SRC   RFIN   50  noisy=0
 RLOAD  RFOUT 0      50  noisy=0
-XDUT   RFIN RFOUT VCC 0 IREF lna
+XDUT   RFIN RFOUT VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
+XBRD   N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
 
 .control
 optran 1 1 1 0 0 0
 op
 
 *-- bias check -----------------------------------------------------------------
-let ic1 = @r.xdut.xle.r1[i]
+let ic1 = @r.xbrd.xle.r1[i]
 let iref = @biref[i]
 let r = floor(ic1*1e5+0.5)/100
 echo "ic1_ma = $&r"

@@ -15,11 +15,12 @@ BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from V
 BSRC   SRC   0  V = {voc0}*pow(10, {pstep}/20*min(floor(time/{tstep}), {nsteps}-1))*sin(2*pi*{fsig}*time)
 RSRC   SRC   RFIN   50
 RLOAD  RFOUT 0      50
-XDUT   RFIN RFOUT VCC 0 IREF lna
-.nodeset v(xdut.xcore.xfol.e3)=0.95
+XDUT   RFIN RFOUT VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
+XBRD   N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
+.nodeset v(xdut.xfol.e3)=0.95
 
-.save v(rfout) v(iref) v(xdut.vcc_core) v(xdut.e1) v(xdut.xcore.xcas.c1) v(xdut.xcore.out)
-+ v(xdut.xcore.xfol.e3) v(xdut.xcore.xfol.s4a) v(xdut.xcore.xbias.er)
+.save v(rfout) v(iref) v(vcc_core) v(e1) v(xdut.xcas.c1) v(xdut.out)
++ v(xdut.xfol.e3) v(xdut.xfol.s4a) v(xdut.xbias.er)
 .control
 optran 1 1 1 0 0 0
 
@@ -33,7 +34,7 @@ echo "p1db_f_ghz = 6"
 
 *-- bias check -----------------------------------------------------------------
 op
-let ic1 = @r.xdut.xle.r1[i]
+let ic1 = @r.xbrd.xle.r1[i]
 let iref = @biref[i]
 let r = floor(ic1*1e5+0.5)/100
 echo "ic1_ma = $&r"
@@ -48,11 +49,11 @@ end
 
 *-- stepped transient, 32 points a cycle ---------------------------------------
 tran 5.2083333p 600n 0 5.2083333p
-let vce_q1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
-let vce_q2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
-let vce_q3 = v(xdut.vcc_core) - v(xdut.xcore.xfol.e3)
-let vce_q4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
-let vce_qr = v(iref) - v(xdut.xcore.xbias.er)
+let vce_q1 = v(xdut.xcas.c1) - v(e1)
+let vce_q2 = v(xdut.out) - v(xdut.xcas.c1)
+let vce_q3 = v(vcc_core) - v(xdut.xfol.e3)
+let vce_q4 = v(xdut.xfol.e3) - v(xdut.xfol.s4a)
+let vce_qr = v(iref) - v(xdut.xbias.er)
 
 * The transient starts from the DC operating point (the source is 0 at t = 0),
 * so its first point gives the VCE at DC.

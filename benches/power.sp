@@ -11,29 +11,32 @@ VCC    VCC   0  PWL(0 0 200n {vdd})
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}*min(max(v(vcc)/{vdd}, 0), 1)
 RSRC   RFIN  0  50
 RLOAD  RFOUT 0  50
-XDUT   RFIN RFOUT VCC 0 IREF lna
+XDUT   RFIN RFOUT VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
+XBRD   N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
 
-.save v(vcc) i(vcc) v(iref) v(xdut.vcc_core) v(xdut.e1) @r.xdut.xle.r1[i] @biref[i]
-+ @q.xdut.xcore.xfol.xq3.qnpn13g2[ic] v(xdut.xcore.xcas.c1) v(xdut.xcore.out)
-+ v(xdut.xcore.xfol.e3) v(xdut.xcore.xfol.s4a) v(xdut.xcore.xbias.er)
+.save v(vcc) i(vcc) v(iref) v(vcc_core) v(e1) @r.xbrd.xle.r1[i] @biref[i]
++ @r.xbrd.xrvcc.r1[i] v(xdut.xcas.c1) v(xdut.out)
++ v(xdut.xfol.e3) v(xdut.xfol.s4a) v(xdut.xbias.er)
 .control
 tran 1n 1u 0 1n
 
 *-- power and currents ---------------------------------------------------------
 let pvcc = -v(vcc)*i(vcc)
-let ic1t = @r.xdut.xle.r1[i]
-let ic3t = @q.xdut.xcore.xfol.xq3.qnpn13g2[ic]
+let ic1t = @r.xbrd.xle.r1[i]
+* The core's own VCC current (Q3, R_d and the divider) stands in for Q3's: the
+* extraction renames devices inside the core, so a device probe can't reach Q3.
+let icoret = @r.xbrd.xrvcc.r1[i]
 let ireft = @biref[i]
 meas tran pavg avg pvcc from=900n to=1u
 meas tran ic1avg avg ic1t from=900n to=1u
-meas tran ic3avg avg ic3t from=900n to=1u
+meas tran icoreavg avg icoret from=900n to=1u
 meas tran irefavg avg ireft from=900n to=1u
 let r = floor(pavg*1e4+0.5)/10
 echo "p_mw = $&r"
 let r = floor(ic1avg*1e5+0.5)/100
 echo "ic1_ma = $&r"
-let r = floor(ic3avg*1e5+0.5)/100
-echo "ic3_ma = $&r"
+let r = floor(icoreavg*1e5+0.5)/100
+echo "ivcc_core_ma = $&r"
 let r = floor(irefavg*1e5+0.5)/100
 echo "iref_ma = $&r"
 let r = floor(ic1avg/irefavg*100+0.5)/100
@@ -48,11 +51,11 @@ if biasok = 0
 end
 
 *-- idle VCE of each device kind -----------------------------------------------
-let vceq1 = v(xdut.xcore.xcas.c1) - v(xdut.e1)
-let vceq2 = v(xdut.xcore.out) - v(xdut.xcore.xcas.c1)
-let vceq3 = v(xdut.vcc_core) - v(xdut.xcore.xfol.e3)
-let vceq4 = v(xdut.xcore.xfol.e3) - v(xdut.xcore.xfol.s4a)
-let vceqr = v(iref) - v(xdut.xcore.xbias.er)
+let vceq1 = v(xdut.xcas.c1) - v(e1)
+let vceq2 = v(xdut.out) - v(xdut.xcas.c1)
+let vceq3 = v(vcc_core) - v(xdut.xfol.e3)
+let vceq4 = v(xdut.xfol.e3) - v(xdut.xfol.s4a)
+let vceqr = v(iref) - v(xdut.xbias.er)
 meas tran vq1 avg vceq1 from=900n to=1u
 meas tran vq2 avg vceq2 from=900n to=1u
 meas tran vq3 avg vceq3 from=900n to=1u

@@ -13,7 +13,7 @@ VCC    VCC   0  {vdd}
 BIREF  VCC   X_IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}
 XBIAS  X_IREF B1 VB3 0  bias
 VC1    C1  0  0.7
-RE1    E1  0  1.145                             $ Le's R with its route's
+RE1    E1  0  1.311                             $ Le's R with its route's
 XQ1a   C1 B1 E1 0 npn13G2 Nx=10
 XQ1b   C1 B1 E1 0 npn13G2 Nx=10
 XQ1c   C1 B1 E1 0 npn13G2 Nx=10

@@ -15,9 +15,9 @@ BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}
 Xcas   B1 E1 LP OUT VCC 0  cascode
 Xfol   OUT VB3 RFOUT VCC 0  follower
 Xbias  IREF B1 VB3 0  bias
-XRe1   E1  E1C  route  L=30p R=55m
-XLe    E1C 0    coil   L=0.289n
-XRlp   LP  LPC  route  L=30p R=55m
+XRe1   E1  E1C  route  L=80p R=0.41
+XLe    E1C 0    coil   L=0.239n
+XRlp   LP  LPC  route  L=73p R=0.56
 XLp    VCC LPC  coil   L=2.6n
 RLOAD  RFOUT 0  50
 IZ     0  OUT  dc 0 ac 1                        $ v(out) is Z(OUT)

@@ -9,7 +9,8 @@ VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from VCC
 VIN    RFIN  0  dc 0 ac 1 portnum 1 z0 50
 VOUT   RFOUT 0  dc 0 ac 0 portnum 2 z0 50
-XDUT   RFIN RFOUT VCC 0 IREF lna
+XDUT   RFIN RFOUT VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
+XBRD   N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
 
 .control
 * No transient fallback: an operating point that fails prints nothing.
@@ -17,7 +18,7 @@ optran 1 1 1 0 0 0
 op
 
 *-- bias check -----------------------------------------------------------------
-let ic1 = @r.xdut.xle.r1[i]
+let ic1 = @r.xbrd.xle.r1[i]
 let iref = @biref[i]
 let r = floor(ic1*1e5+0.5)/100
 echo "ic1_ma = $&r"

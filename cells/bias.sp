@@ -10,7 +10,7 @@ XQRa  IREF BR ER  VEE  npn13G2  Nx=4         $ 1 of 4, ratio 10 to Q1, 15 to Q4
 XQRb  IREF BR ER  VEE  npn13G2  Nx=4
 XQRc  IREF BR ER  VEE  npn13G2  Nx=4
 XQRd  IREF BR ER  VEE  npn13G2  Nx=4
-XRE   ER   VEE  VEE  rppd     w=17.5u l=0.5u    $ 11.4 ohm = 10 x (Le's R + E1 route's R)
+XRE   ER   VEE  VEE  rppd     w=15.27u l=0.5u   $ 13.1 ohm = 10 x (Le's R + E1 route's R)
 
 *-- base feed ------------------------------------------------------------------
 * R_B is ten R_iso in series, so Qref's base drop equals Q1's. R_Bc returns the
@@ -34,11 +34,5 @@ XRb3  IREF VB3  VEE  rppd     w=1u  l=7.47u     $ 2 kohm, Q4 draws 1.5 x Q1's ba
 XCdec IREF VEE       cap_cmim w=57.7u l=57.7u   $ 5 pF, X at AC ground
 XCvb3 VB3  VEE       cap_cmim w=36.5u l=36.5u   $ 2 pF, Q4's base at AC ground
 
-*-- wire loads -----------------------------------------------------------------
-Cw_x    IREF VEE  9f                         $ X to R_iso, R_b3, R_B and Qref, 100 um Metal2
-Cw_br   BR   VEE  4f                         $ Qref bases inside Q1's array
-Cp_cb   BR   VEE  1f                         $ C_B bottom plate
-Cw_er   ER   VEE  3f                         $ Qref emitters to R_E
-Cw_riso B1   VEE  1f                         $ R_iso head at Q1's spine
 
 .ends bias

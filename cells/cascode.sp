@@ -34,8 +34,15 @@ XRL   OUT LP  VEE      rsil     w=4u  l=5.3u      $ R_L 11.5 ohm, small against 
 XRd   OUT VCC VEE      rppd     w=2u  l=1.24u     $ R_d 196 ohm, damps the load pole
 
 *-- cascode base ---------------------------------------------------------------
-XR1   VCC B2  VEE      rppd     w=1u  l=4.6u      $ 1.25 kohm, V(B2) = 0.856 VCC
-XR2   B2  VEE VEE      rppd     w=1u  l=28.6u     $ 7.42 kohm
+* Seven equal units, interdigitated in layout, so V(B2) = 6/7 VCC tracks
+* through process and temperature. R1 is one unit, R2 six in series.
+XR1   VCC B2  VEE      rppd     w=1u  l=4.6u      $ 1.27 kohm unit, V(B2) = 0.857 VCC
+XR2a  B2  D2a VEE      rppd     w=1u  l=4.6u
+XR2b  D2a D2b VEE      rppd     w=1u  l=4.6u
+XR2c  D2b D2c VEE      rppd     w=1u  l=4.6u
+XR2d  D2c D2d VEE      rppd     w=1u  l=4.6u
+XR2e  D2d D2e VEE      rppd     w=1u  l=4.6u
+XR2f  D2e VEE VEE      rppd     w=1u  l=4.6u
 * Q2's base is bypassed to Q1's emitter, not to VEE. Q1's collector then follows
 * its emitter in band, so Cbc's Miller shunt at B1 falls, and ground-route bounce
 * stays out of the input. Above the band E1 turns inductive and would make Q2 an
@@ -47,16 +54,7 @@ XRhf  BHF VEE VEE      rppd     w=10u l=0.89u     $ R_hf 30 ohm, damps C_hf agai
 
 * With IREF off Q2's emitter would float up to V(B2) and put 1.43 V across Q1
 * at 1.98 V, 85 C. The bleed keeps Q2 conducting a few microamps.
-XRbl2 C1  VEE VEE      rppd     w=0.5u l=180u     $ 92 kohm IREF-off bleed
+XRbl2 C1  VEE VEE      rppd     w=0.5u l=89.64u b=1 $ 92 kohm IREF-off bleed, one bend
 
-*-- wire loads -----------------------------------------------------------------
-Cw_b1   B1  VEE  12f                         $ Metal2 spine and row links over Q1's bases
-Cw_e1   E1  VEE  40f                         $ Metal3 emitter grid and strap to the E1 pin
-Cw_c1   C1  VEE  36f                         $ Metal2 collector rows to Q2's emitters
-Cw_out  OUT VEE  18f                         $ Q2 to R_L, R_d and Q3's base, 210 um Metal3
-Cw_lp   LP  VEE  2f                          $ R_L to the LP edge pin
-Cw_b2   B2  VEE  4f                          $ Q2's bases to the divider
-Cp_cbyp B2  VEE  4.6f                        $ C_byp bottom plate, 15 aF/um2
-Cp_chf  BHF VEE  3.2f                        $ C_hf bottom plate
 
 .ends cascode

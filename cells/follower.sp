@@ -12,7 +12,7 @@ XRbl  RFOUT VEE VEE     rppd     w=1u  l=3.6u      $ 1 kohm, loads the port at 0
 
 * With IREF off Q4 is off and Q3's base sits at VCC, so E3 floats up and Q4
 * would see 1.68 V at 1.98 V, 85 C. The bleed holds Q3's Vbe up.
-XRbl3 E3  VEE VEE       rppd     w=0.5u l=38.7u    $ 20 kohm IREF-off bleed
+XRbl3 E3  VEE VEE       rppd     w=0.5u l=18.99u b=1 $ 20 kohm IREF-off bleed, one bend
 
 *-- sink -----------------------------------------------------------------------
 * Q1's copy at 15 x IREF, so Q3's current follows IREF and not VCC, and its
@@ -66,11 +66,5 @@ XR4w  S4w VEE VEE       rppd     w=10.9u l=0.5u
 XQ4x  E3  VB3 S4x  VEE  npn13G2  Nx=10
 XR4x  S4x VEE VEE       rppd     w=10.9u l=0.5u
 
-*-- wire loads -----------------------------------------------------------------
-Cw_e3    E3    VEE  55f                      $ Metal2 collector rows of Q4 and riser to Q3
-Cw_eo    EO    VEE  2f                       $ R_o to Cout
-Cp_cout  RFOUT VEE  40f                      $ Cout bottom plate, 15 aF/um2
-Cw_rfout RFOUT VEE  2f                       $ to the RFOUT edge pin
-Cw_vb3   VB3   VEE  48f                      $ Metal2 comb over Q4's bases
 
 .ends follower

@@ -9,15 +9,17 @@
 
 *-- series arms ----------------------------------------------------------------
 XC1    N1   RFIN cap_cmim  w=27.7u l=27.7u   $ C1 1.16 pF, with L1 sets the edge
-XCext  B1   N1   cap_cmim  w=47.3u l=47.3u   $ Cext 3.37 pF, blocks B1's bias from L1
+XCext  BX   N1   cap_cmim  w=47.3u l=47.3u   $ Cext 3.37 pF, blocks B1's bias from L1
 * Bottom plates (Metal5) face away from B1. C1's sits on RFIN, where the 50 ohm
 * source swamps it, since on N1 it would resonate with L1 near 15 GHz.
 
-*-- wire loads -----------------------------------------------------------------
-Cw_rfin  RFIN VEE  3f                        $ 20 um TopMetal2 from the edge
-Cw_n1    N1   VEE  4f                        $ 40 um Metal5 strap to the N1 edge pin
-Cp_c1    RFIN VEE  11.5f                     $ C1 bottom plate, 15 aF/um2
-Cp_cext  N1   VEE  33.6f                     $ Cext bottom plate, 15 aF/um2
-Cw_b1    B1   VEE  3f                        $ Cext top plate riser
+*-- base stopper ----------------------------------------------------------------
+* The emitter's wiring capacitance turns E1 capacitive above its resonance with
+* Le near 33 GHz, and Q1's input then shows negative resistance. R_stop holds
+* the input's real part positive there, so mu stays above 1.
+XRsta  BX   B1   VEE  rppd  w=16.7u l=0.5u    $ 1 of 4 in parallel, R_stop 3.0 ohm
+XRstb  BX   B1   VEE  rppd  w=16.7u l=0.5u
+XRstc  BX   B1   VEE  rppd  w=16.7u l=0.5u
+XRstd  BX   B1   VEE  rppd  w=16.7u l=0.5u
 
 .ends hpf

@@ -12,7 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TOOL = ROOT / "tools" / "readme_table.py"
 CONFIG = CASES / "readme_ouruwb.toml"
+DRAWN = CASES / "readme_drawn.toml"
 VALUES = CASES / "readme_values.csv"
+SCHEMATIC = CASES / "readme_schematic.csv"
 sys.path.insert(0, str(ROOT / "tools"))
 import readme_table  # noqa: E402
 
@@ -41,10 +43,18 @@ def readme_copy(tmp_path, markers=True):
     return readme
 
 
-def run_tool(values, readme, config=CONFIG, run="test run"):
+def run_tool(values, readme, config=CONFIG, run="test run", schematic=None):
+    extra = ["--schematic", str(schematic)] if schematic else []
     return subprocess.run([sys.executable, str(TOOL), str(values), run, "--readme", str(readme),
-                           "--config", str(config)], cwd=ROOT, capture_output=True, text=True,
+                           "--config", str(config), *extra], cwd=ROOT, capture_output=True, text=True,
                           timeout=60)
+
+
+def configured(tmp_path):
+    """readme_values.csv as a run of the configured netlists."""
+    values = tmp_path / "configured.csv"
+    values.write_text(VALUES.read_text().replace(",schematic\n", ",configured\n"))
+    return values
 
 
 def table(readme):
@@ -99,6 +109,52 @@ def test_project_configuration(tmp_path):
     assert header[2:-2] == [corner["name"] for corner in limits["corner"]]
     assert rows["peak_s21"][1:-1] == EXPECTED["peak_s21"][1:-1]
     assert (ROOT / "README.md").read_bytes() == real
+
+
+# -- extracted figures beside the schematic's --------------------------------
+
+def test_configured_with_layout_is_extracted(tmp_path):
+    readme = readme_copy(tmp_path)
+    r = run_tool(configured(tmp_path), readme, config=DRAWN)
+    assert r.returncode == 0, r.stderr
+    rows = table(readme)[1]
+    assert rows["peak_s21"] == EXPECTED["peak_s21"][:-1] + ["extracted"]
+    assert rows["iip3"][-1] == "pending"
+
+
+def test_configured_without_layout_is_schematic(tmp_path):
+    readme = readme_copy(tmp_path)
+    assert run_tool(configured(tmp_path), readme).returncode == 0
+    assert table(readme)[1] == EXPECTED
+
+
+def test_schematic_column(tmp_path):
+    readme = readme_copy(tmp_path)
+    r = run_tool(configured(tmp_path), readme, config=DRAWN, schematic=SCHEMATIC)
+    assert r.returncode == 0, r.stderr
+    header, rows = table(readme)
+    assert header == ["row", "limit", *CORNERS, "label", "tt, schematic", "run"]
+    column = {name: cells[-1] for name, cells in rows.items()}
+    assert column == {"peak_s21": "15.1", "peak_s21_mismatch": "14.9",
+                      "flatness": "1.8", "mu": "1.2", "power": "pending", "iip3": "pending",
+                      "vce_iref_off (own row)": "1.36 (-40 C)"}
+    assert [cells[-2] for cells in rows.values()].count("extracted") == 6
+
+
+def test_schematic_column_refuses_an_extracted_run(tmp_path):
+    readme = readme_copy(tmp_path)
+    before = readme.read_text()
+    r = run_tool(configured(tmp_path), readme, config=DRAWN, schematic=configured(tmp_path))
+    assert r.returncode == 1 and "schematic run" in r.stderr
+    assert readme.read_text() == before
+
+
+def test_unknown_netlist_fails(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES.read_text().replace("peak_s21,tt,14.67,dB,schematic", "peak_s21,tt,14.67,dB,guessed"))
+    readme = readme_copy(tmp_path)
+    r = run_tool(values, readme)
+    assert r.returncode == 1 and "guessed" in r.stderr
 
 
 # -- the point of an `at` row ------------------------------------------------

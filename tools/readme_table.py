@@ -29,13 +29,24 @@ class TableError(Exception):
 # -- reading -----------------------------------------------------------------
 
 def read_rows(config):
-    """Corner names, then the locked rows followed by the project's own rows."""
+    """Corner names, the locked rows followed by the project's own rows, and whether the
+    configuration names a layout (its 'configured' netlists are then extractions)."""
     own = tomllib.loads(config.read_text())
     if "include" not in own:
         raise TableError(f"{config} includes no limits file")
     limits = tomllib.loads((ROOT / own["include"]).read_text())
     corners = [corner["name"] for corner in limits["corner"]]
-    return corners, limits["spec"] + [dict(row, own=True) for row in own.get("spec", [])]
+    drawn = bool(own.get("library", {}).get("layout")) or any(cell.get("layout") for cell in own.get("cell", []))
+    return corners, limits["spec"] + [dict(row, own=True) for row in own.get("spec", [])], drawn
+
+
+def netlist_label(netlist, drawn):
+    """The label of a values.csv line: schematic or extracted."""
+    if netlist == "schematic" or (netlist == "configured" and not drawn):
+        return "schematic"
+    if netlist == "configured":
+        return "extracted"
+    raise TableError(f"netlist {netlist!r} is neither 'configured' nor 'schematic'")
 
 
 def read_values(path):
@@ -120,9 +131,24 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def table_lines(corner_names, rows, found, run):
-    lines = ["| row | limit | " + " | ".join(corner_names) + " | label | run |",
-             "|---" * (len(corner_names) + 4) + "|"]
+def schematic_cell(row, lines):
+    """The tt figure of a schematic run, for the column beside the extracted corners."""
+    here = []
+    for where, value, netlist in lines:
+        corner, point = parse_where(where)
+        if netlist != "schematic":
+            raise TableError(f"the schematic run's line for {row['name']} at {where} reads {netlist!r}")
+        if corner == "tt":
+            here.append((value, point))
+    if not any(value is not None for value, _ in here):
+        return "pending" if "tt" in row.get("corners", ["tt"]) else "n/a"
+    return corner_cell(row, here)
+
+
+def table_lines(corner_names, rows, found, run, drawn=False, schematic=None):
+    extra = ["tt, schematic"] if schematic is not None else []
+    lines = ["| row | limit | " + " | ".join(corner_names + ["label"] + extra) + " | run |",
+             "|---" * (len(corner_names) + 4 + len(extra)) + "|"]
     for row in rows:
         name = row["name"] + (" (own row)" if row.get("own") else "")
 
@@ -141,8 +167,11 @@ def table_lines(corner_names, rows, found, run):
                 cells.append("pending" if corner in corners else "n/a")
                 continue
             cells.append(corner_cell(row, [(value, point) for value, point, _ in here]))
-            label = here[0][2] or label
-        lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {label} | {run} |")
+            label = netlist_label(here[0][2], drawn)
+        cells.append(label)
+        if schematic is not None:
+            cells.append(schematic_cell(row, schematic.get(row["name"], [])))
+        lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {run} |")
     return lines
 
 
@@ -168,10 +197,12 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default=RUN, help="the command that made it")
     parser.add_argument("--readme", type=Path, default=README)
     parser.add_argument("--config", type=Path, default=CONFIG, help="configuration with its own rows")
+    parser.add_argument("--schematic", type=Path, help="values.csv of a --schematic run, for a tt column")
     args = parser.parse_args(argv)
     try:
-        corner_names, rows = read_rows(args.config)
-        lines = table_lines(corner_names, rows, read_values(args.values), args.run)
+        corner_names, rows, drawn = read_rows(args.config)
+        schematic = read_values(args.schematic) if args.schematic else None
+        lines = table_lines(corner_names, rows, read_values(args.values), args.run, drawn, schematic)
         write_table(args.readme, args.values, lines)
     except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as e:
         print(f"readme_table: {e}", file=sys.stderr)

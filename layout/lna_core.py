@@ -1,0 +1,588 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# lna_core.py  the drawn ouruwb core, in klayout.db
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+PDK_PY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [PDK_PY, os.path.join(PDK_PY, "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
+
+# -- layers ------------------------------------------------------------------
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+LAYER = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+         "TopMetal1": 126, "TopMetal2": 134}
+VIA = {"Metal1": 19, "Metal2": 29, "Metal3": 49, "Metal4": 66, "Metal5": 125, "TopMetal1": 133}
+
+# Via size, pitch, and the enclosure kept on every side (lower, upper metal).
+VIA_RULE = {"Metal1": (0.19, 0.48, 0.06, 0.06), "Metal2": (0.19, 0.48, 0.06, 0.06),
+            "Metal3": (0.19, 0.48, 0.06, 0.06), "Metal4": (0.19, 0.48, 0.06, 0.06),
+            "Metal5": (0.42, 0.84, 0.1, 0.42), "TopMetal1": (0.9, 1.96, 0.5, 0.5)}
+
+ly = db.Layout()
+ly.dbu = 0.001
+LIB = db.Library.library_by_name("SG13_dev")
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def layer(name, datatype=0):
+    return ly.layer(LAYER[name], datatype)
+
+
+def box(cell, metal, x1, y1, x2, y2):
+    cell.shapes(layer(metal)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def via(cell, x1, y1, x2, y2, lower, upper):
+    """Metal on every level from lower to upper over the box, and via arrays between them."""
+    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+    first, last = METALS.index(lower), METALS.index(upper)
+    for level in range(first, last + 1):
+        box(cell, METALS[level], x1, y1, x2, y2)
+    for level in range(first, last):
+        metal = METALS[level]
+        size, pitch, inset_lo, inset_hi = VIA_RULE[metal]
+        inset = max(inset_lo, inset_hi)
+        nx = int((x2 - x1 - 2 * inset - size) // pitch) + 1
+        ny = int((y2 - y1 - 2 * inset - size) // pitch) + 1
+        if nx < 1 or ny < 1:
+            raise ValueError(f"via box {x1},{y1};{x2},{y2} too small for {metal}")
+        ox = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
+        oy = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
+        shapes = cell.shapes(ly.layer(VIA[metal], 0))
+        for i in range(nx):
+            for j in range(ny):
+                shapes.insert(db.DBox(ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size))
+
+
+def pin(cell, metal, x1, y1, x2, y2, name):
+    box(cell, metal, x1, y1, x2, y2)
+    cell.shapes(layer(metal, 2)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    cell.shapes(layer(metal, 25)).insert(db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
+
+def label(cell, metal, x, y, name):
+    cell.shapes(layer(metal, 25)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+_variants = {}
+
+
+def device(cell, pcell, x, y, rotation=0, **params):
+    """Place one kit PCell with its origin at (x, y); variants are built once."""
+    key = (pcell, tuple(sorted(params.items())))
+    if key not in _variants:
+        decl = LIB.layout().pcell_declaration(pcell)
+        values = {p.name: p.default for p in decl.get_parameters()}
+        values.update(params)
+        _variants[key] = ly.create_cell(pcell, "SG13_dev", values)
+    variant = _variants[key]
+    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(rotation, False, db.DVector(x, y))))
+    return variant.dbbox().transformed(db.DTrans(rotation, False, db.DVector(x, y)))
+
+
+# -- floorplan ---------------------------------------------------------------
+PITCH = 8.0              # HBT rows, 0.9 um between device outlines
+ROW0 = 24.0              # origin of row 0
+XA = 85.0                # column A: Q1 with Qref inside, then Q2
+XB = 121.0               # column B: Q4, then Q3
+ROWS_A = 26
+ROWS_B = 27
+
+
+def row_y(row):
+    return ROW0 + row * PITCH
+
+
+def hbt_right(nx):
+    return 1.85 * (nx - 1) + 0.925
+
+
+# -- matched HBT array ---------------------------------------------------------
+def hbt(cell, x, y, nx, base=None, collector=None, emitter=None, dummy=None):
+    """One npn13G2 at (x, y). base, collector: rail x on Metal2 (left, right);
+    emitter: (x1, x2) of a Metal3 rail over the bar, or a Metal3 stub end x;
+    dummy: rail x on the left that ties a shorted dummy to VEE."""
+    device(cell, "npn13G2", x, y, Nx=nx)
+    right = hbt_right(nx)
+    if dummy is not None:
+        box(cell, "Metal1", x - 0.975, y - 1.26, x + right + 0.05, y + 1.46)
+        base = dummy
+    if base is not None:
+        box(cell, "Metal1", base, y - 1.26, x - 0.975, y - 1.02)
+        via(cell, base - 0.3, y - 1.44, base + 0.3, y - 0.84, "Metal1", "Metal2")
+    if collector is not None:
+        box(cell, "Metal1", x + right, y + 1.02, collector, y + 1.46)
+        via(cell, collector - 0.3, y + 0.94, collector + 0.3, y + 1.54, "Metal1", "Metal2")
+    if isinstance(emitter, tuple):
+        x1, x2 = max(emitter[0], x - 0.825), min(emitter[1], x + right - 0.1)
+        via(cell, x1, y - 0.785, x2, y + 0.77, "Metal2", "Metal3")
+    elif emitter is not None:
+        via(cell, x + 0.2, y - 0.785, x + right - 0.2, y + 0.77, "Metal2", "Metal3")
+        box(cell, "Metal3", x + right - 0.2, y - 0.785, emitter, y + 0.77)
+
+
+def rail(cell, metal, x, y1, y2, width=0.6):
+    box(cell, metal, x - width / 2, y1, x + width / 2, y2)
+
+
+# Rails beside each column (Metal2), x from the device origin
+A_B1, A_BR, A_B2Q, A_VEE = XA - 4.2, XA - 5.4, XA - 6.6, XA - 7.8
+A_C1, A_IREF, A_OUT = XA + 21.0, XA + 22.2, XA + 23.4
+A_ER = (XA + 0.6, XA + 3.0)      # Metal3 and Metal4 over Qref's bars
+A_E1 = (XA + 7.0, XA + 17.2)     # Metal3 and Metal4 over Q1's bars
+B_VB3, B_OUT, B_VEE = XB - 4.2, XB - 5.4, XB - 6.6
+B_E3, B_VCC = XB + 21.0, XB + 22.2
+R4_X = XB + 27.0                 # Q4's emitter resistors
+R4_VEE = XB + 37.5               # their VEE taps, under a Metal3 and Metal4 strip
+R4_STRIP = (XB + 29.0, XB + 39.0)
+
+# Column A from the bottom: dummy, 20 matched places (Qref at 2, 7, 12 and 17,
+# so its centroid is the array's), dummy, Q2 three times, dummy.
+A_ORDER = ["D"] + ["R" if i in (2, 7, 12, 17) else "Q1" for i in range(20)] + ["D", "Q2", "Q2", "Q2", "D"]
+B_ORDER = ["D"] + ["Q4"] * 24 + ["D", "Q3"]
+
+
+def draw_array(cell):
+    rows = {"A": {}, "B": {}}
+    for row, kind in enumerate(A_ORDER):
+        y = row_y(row)
+        rows["A"].setdefault(kind, []).append(row)
+        if kind == "D":
+            hbt(cell, XA, y, 10, dummy=A_VEE)
+        elif kind == "Q1":
+            hbt(cell, XA, y, 10, base=A_B1, collector=A_C1, emitter=A_E1)
+        elif kind == "R":
+            hbt(cell, XA, y, 4, base=A_BR, collector=A_IREF, emitter=A_ER)
+        elif kind == "Q2":
+            hbt(cell, XA, y, 10, base=A_B2Q, collector=A_OUT, emitter=A_C1 + 0.3)
+            via(cell, A_C1 - 0.3, y - 0.785, A_C1 + 0.3, y + 0.77, "Metal2", "Metal3")
+
+    for row, kind in enumerate(B_ORDER):
+        y = row_y(row)
+        rows["B"].setdefault(kind, []).append(row)
+        if kind == "D":
+            hbt(cell, XB, y, 10, dummy=B_VEE)
+        elif kind == "Q4":
+            hbt(cell, XB, y, 10, base=B_VB3, collector=B_E3, emitter=R4_X + 0.65)
+            device(cell, "rppd", R4_X, y - 0.25, w="10.9u", l="0.5u")
+            via(cell, R4_X + 0.05, y - 0.93, R4_X + 0.65, y - 0.33, "Metal1", "Metal3")
+            via(cell, R4_VEE - 0.3, y + 0.28, R4_VEE + 0.3, y + 0.78, "Metal1", "Metal3")
+        elif kind == "Q3":
+            hbt(cell, XB, y, 10, base=B_OUT, collector=B_VCC, emitter=B_E3 + 0.3)
+            via(cell, B_E3 - 0.3, y - 0.785, B_E3 + 0.3, y + 0.77, "Metal2", "Metal3")
+
+    def span(column, kinds, below=0.0, above=0.0):
+        rs = [r for k in kinds for r in rows[column].get(k, [])]
+        return row_y(min(rs)) - 1.6 - below, row_y(max(rs)) + 1.6 + above
+
+    # rails
+    rail(cell, "Metal2", A_B1, *span("A", ["Q1"]))
+    rail(cell, "Metal2", A_BR, *span("A", ["R"]))
+    rail(cell, "Metal2", A_B2Q, *span("A", ["Q2"]))
+    rail(cell, "Metal2", A_C1, *span("A", ["Q1", "Q2"]))
+    rail(cell, "Metal2", A_IREF, *span("A", ["R"]))
+    rail(cell, "Metal2", A_OUT, *span("A", ["Q2"]))
+    rail(cell, "Metal2", B_VB3, *span("B", ["Q4"]))
+    rail(cell, "Metal2", B_OUT, *span("B", ["Q3"]))
+    rail(cell, "Metal2", B_E3, *span("B", ["Q4", "Q3"]))
+    rail(cell, "Metal2", B_VCC, *span("B", ["Q3"]))
+    for x, column in ((A_VEE, "A"), (B_VEE, "B")):
+        rail(cell, "Metal2", x, *span(column, ["D"]))
+    # Emitter rails are two metals thick: the extraction has no wire
+    # resistance, so what the wiring would add must stay small.
+    y1, y2 = span("A", ["R"])
+    via(cell, A_ER[0], y1, A_ER[1], y2, "Metal3", "Metal4")
+    for row in rows["A"]["Q1"]:
+        via(cell, A_E1[0], row_y(row) - 0.785, A_E1[1], row_y(row) + 0.77, "Metal3", "Metal4")
+    box(cell, "Metal4", A_E1[0], *span("A", ["Q1"])[:1], A_E1[1], span("A", ["Q1"])[1])
+    via(cell, R4_STRIP[0], 8.5, R4_STRIP[1], span("B", ["Q4"])[1], "Metal3", "Metal4")
+    for metal in ("Metal3", "Metal4"):
+        box(cell, metal, R4_STRIP[0], 1.0, R4_STRIP[1], 8.5)
+    return rows
+
+
+# -- passive helpers -----------------------------------------------------------
+def mim(cell, x, y, size):
+    """cap_cmim with its MIM at (x, y); returns the top plate (TopMetal1) and
+    bottom plate (Metal5) boxes."""
+    device(cell, "cmim", x, y, w=f"{size}u", l=f"{size}u")
+    return (x + 0.55, y + 0.55, x + size - 0.55, y + size - 0.55), (x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)
+
+
+def rppd_contacts(x, y, w, l, rotation=0):
+    """Bottom and top contact strips (Metal1) of a straight rppd at (x, y)."""
+    bottom = (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13)
+    top = (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
+    if rotation == 1:    # 90 degrees: (u, v) -> (x - v, y + u)
+        bottom = (x + 0.13, y + 0.02, x + 0.43, y + w - 0.02)
+        top = (x - l - 0.43, y + 0.02, x - l - 0.13, y + w - 0.02)
+    return bottom, top
+
+
+def resistor(cell, kind, x, y, w, l, rotation=0, **extra):
+    device(cell, kind, x, y, rotation, w=f"{w}u", l=f"{l}u", **extra)
+    if kind == "rsil":
+        return (x + 0.02, y - 0.33, x + w - 0.02, y - 0.07), (x + 0.02, y + l + 0.07, x + w - 0.02, y + l + 0.33)
+    return rppd_contacts(x, y, w, l, rotation)
+
+
+def tap(cell, contact, upper, side=None, height=0.5):
+    """Via stack from a resistor's contact strip (Metal1) up to upper."""
+    x1, y1, x2, y2 = contact
+    if side == "left":
+        x2 = min(x2, x1 + 0.6)
+    elif side == "right":
+        x1 = max(x1, x2 - 0.6)
+    if y2 - y1 < x2 - x1:
+        yc = (y1 + y2) / 2
+        via(cell, x1 + 0.04, yc - height / 2, x2 - 0.04, yc + height / 2, "Metal1", upper)
+    else:
+        xc = (x1 + x2) / 2
+        via(cell, xc - height / 2, y1 + 0.04, xc + height / 2, y2 - 0.04, "Metal1", upper)
+
+
+# -- T high-pass ---------------------------------------------------------------
+def draw_hpf(cell):
+    c1_top, c1_bottom = mim(cell, 8.0, 84.0, 27.7)       # N1 over RFIN
+    cext_top, cext_bottom = mim(cell, 8.0, 122.0, 47.3)  # B1 over N1
+
+    # N1 joins C1's top plate to Cext's bottom plate between them
+    box(cell, "Metal5", 7.4, 114.5, 55.9, 121.4)
+    box(cell, "TopMetal1", c1_top[0], c1_top[3] - 0.2, c1_top[2], 120.3)
+    via(cell, 9.0, 115.0, 34.7, 120.3, "Metal5", "TopMetal1")
+    box(cell, "Metal5", 0.0, 114.5, 7.4, 121.4)
+    box(cell, "Metal5", 0.0, 90.0, 7.4, 100.0)
+
+    # base stopper: four R_stop units in parallel, Cext's side on Metal2 at
+    # their left ends, B1's on Metal3 at their right ends
+    for k in range(4):
+        bx, b1 = resistor(cell, "rppd", 57.5, 120.0 + 3.0 * k, 16.7, 0.5)
+        via(cell, bx[0] + 0.04, bx[1] - 0.1, bx[0] + 0.64, bx[3] + 0.1, "Metal1", "Metal2")
+        via(cell, b1[2] - 0.64, b1[1] - 0.1, b1[2] - 0.04, b1[3] + 0.1, "Metal1", "Metal3")
+    box(cell, "Metal2", 57.56, 119.4, 58.16, 136.0)
+    box(cell, "Metal3", 73.52, 120.5, 74.12, 141.0)
+    via(cell, 57.0, 133.0, 59.0, 136.0, "Metal2", "TopMetal1")
+    box(cell, "TopMetal1", cext_top[2] - 1.0, 133.0, 59.0, 136.0)
+
+
+# -- bias ----------------------------------------------------------------------
+RU_X, RU_Y, RU_L = 40.0, 80.0, 11.4
+RU_ORDER = ["U1", "U2", "U3", "U4", "U5", "Riso", "U6", "U7", "U8", "U9", "U10"]
+TRUNK = (65.4, 67.0)             # IREF on Metal4
+
+
+def draw_bias(cell):
+    cdec_top, cdec_bottom = mim(cell, 6.0, 14.0, 57.7)   # X over VEE
+    box(cell, "Metal5", cdec_bottom[0], 0.0, cdec_bottom[2], cdec_bottom[1])
+    box(cell, "TopMetal1", 0.0, 30.0, cdec_top[0], 36.0)
+
+    # IREF trunk, Cdec to the resistor row and C_B
+    box(cell, "Metal4", TRUNK[0], 26.0, TRUNK[1], 104.0)
+    box(cell, "TopMetal1", cdec_top[2] - 1.0, 60.5, TRUNK[1] + 0.2, 69.5)
+    via(cell, TRUNK[0], 60.5, TRUNK[1] + 0.2, 69.5, "Metal4", "TopMetal1")
+
+    # R_b3 from X to VB3
+    vb3, x = resistor(cell, "rppd", 68.0, 27.0, 1, 7.47)
+    tap(cell, x, "Metal4")
+    box(cell, "Metal4", TRUNK[0], x[1] - 0.1, x[2] - 0.04, x[3] + 0.1)
+    tap(cell, vb3, "Metal5")
+    box(cell, "Metal5", vb3[0] + 0.04, 11.0, vb3[2] - 0.04, vb3[3] + 0.1)
+
+    # R_E under the array, from Qref's emitters to VEE
+    vee, er = resistor(cell, "rppd", 70.0, 13.0, 15.27, 0.5)
+    tap(cell, vee, "Metal3", side="left")
+    box(cell, "Metal3", vee[0] + 0.04, 1.0, vee[0] + 0.56, vee[3] + 0.1)
+    tap(cell, er, "Metal3", side="right")
+    box(cell, "Metal3", er[2] - 0.56, er[1] - 0.1, A_ER[1], row_y(3) - 1.6)
+
+    # R_B units and R_iso in one row, R_iso in the middle
+    contacts = {}
+    for k, name in enumerate(RU_ORDER):
+        contacts[name] = resistor(cell, "rppd", RU_X + 2.2 * k, RU_Y, 1, RU_L)
+    rbc = resistor(cell, "rppd", RU_X + 2.2 * len(RU_ORDER), RU_Y, 1, 10.25)
+    contacts["RBc"] = rbc
+
+    def bridge(a, b, end):
+        first, second = contacts[a][end], contacts[b][end]
+        box(cell, "Metal1", first[0], first[1], second[2], second[3])
+
+    for a, b in (("U1", "U2"), ("U3", "U4"), ("U7", "U8"), ("U9", "U10")):
+        bridge(a, b, 1)
+    for a, b in (("U2", "U3"), ("U4", "U5"), ("U6", "U7"), ("U8", "U9"), ("U10", "RBc")):
+        bridge(a, b, 0)
+
+    # RB5 jumps R_iso on Metal2
+    for name in ("U5", "U6"):
+        tap(cell, contacts[name][1], "Metal2")
+    box(cell, "Metal2", contacts["U5"][1][0] + 0.04, contacts["U5"][1][1] - 0.1,
+        contacts["U6"][1][2] - 0.04, contacts["U6"][1][3] + 0.1)
+
+    # X to U1 and R_iso on Metal2, then to the trunk
+    for name in ("U1", "Riso"):
+        tap(cell, contacts[name][0], "Metal2")
+    bottom = contacts["U1"][0]
+    box(cell, "Metal2", bottom[0] + 0.04, bottom[1] - 0.1, TRUNK[1], bottom[3] + 0.1)
+    via(cell, TRUNK[0], bottom[1] - 0.1, TRUNK[1], bottom[3] + 0.1, "Metal2", "Metal4")
+
+    # R_iso's head at B1, on Metal5 to the array
+    head = contacts["Riso"][1]
+    box(cell, "Metal1", head[0], head[1], head[2], 94.2)
+    via(cell, head[0] + 0.04, 93.4, head[2] - 0.04, 94.2, "Metal1", "Metal5")
+    box(cell, "Metal5", head[0] + 0.04, 93.4, A_B1 + 0.3, 94.2)
+    via(cell, A_B1 - 0.3, 93.4, A_B1 + 0.3, 94.2, "Metal2", "Metal5")
+
+    # R_Bc's head at BR: the array's BR rail and C_B's bottom plate
+    head = rbc[1]
+    tap(cell, head, "Metal3")
+    box(cell, "Metal3", head[0] + 0.04, head[1] - 0.1, A_BR + 0.3, head[3] + 0.1)
+    via(cell, A_BR - 0.3, head[1] - 0.15, A_BR + 0.3, head[3] + 0.15, "Metal2", "Metal3")
+    cb_top, cb_bottom = mim(cell, 56.0, 98.0, 8)
+    box(cell, "Metal5", 60.0, 95.0, cb_bottom[2], cb_bottom[1])
+    via(cell, 62.9, 95.2, 64.5, 96.9, "Metal3", "Metal5")
+    box(cell, "Metal3", 62.9, head[1] - 0.1, head[2] - 0.04, 96.9)
+    box(cell, "TopMetal1", cb_top[2] - 1.0, 100.0, TRUNK[1] + 0.2, 104.0)
+    via(cell, TRUNK[0], 100.0, TRUNK[1] + 0.2, 104.0, "Metal4", "TopMetal1")
+
+    # Qref's collectors cross the array on Metal5
+    box(cell, "Metal5", TRUNK[0], 59.0, A_IREF + 0.3, 61.0)
+    via(cell, A_IREF - 0.3, 59.0, A_IREF + 0.3, 61.0, "Metal2", "Metal5")
+
+
+# -- cascode passives ----------------------------------------------------------
+DIV_X, DIV_Y, DIV_L = 8.0, 230.0, 4.6
+DIV_ORDER = ["D1", "D2", "D3", "R1", "D4", "D5", "D6"]
+
+
+def draw_cascode(cell):
+    cbyp_top, cbyp_bottom = mim(cell, 55.0, 176.0, 17.6)        # E1 over B2
+    chf_top, chf_bottom = mim(cell, 55.0, 200.0, 14.6)          # B2 over BHF
+
+    # B2 from C_byp's bottom plate to C_hf's top plate
+    box(cell, "Metal5", 54.4, cbyp_bottom[1], 73.2, 197.2)
+    box(cell, "TopMetal1", chf_top[0], 195.3, chf_top[2], chf_top[1] + 0.2)
+    via(cell, chf_top[0] + 0.05, 195.3, chf_top[2] - 0.05, 197.2, "Metal5", "TopMetal1")
+
+    # R_hf from BHF to VEE
+    bhf, vee = resistor(cell, "rppd", 57.0, 219.0, 10, 0.89)
+    box(cell, "Metal5", bhf[0] + 0.04, chf_bottom[3] - 0.2, bhf[2] - 0.04, bhf[3] + 0.1)
+    tap(cell, bhf, "Metal5")
+    tap(cell, vee, "Metal5")
+    box(cell, "Metal5", vee[0] + 0.04, vee[1] - 0.1, vee[2] - 0.04, 249.6)
+
+    # R_b2 stands beside the array, from B2 to Q2's bases
+    b2q, b2 = resistor(cell, "rppd", 75.5, 150.0, 69, 0.5, rotation=1)
+    for y in (204.0, 212.0):
+        box(cell, "Metal1", b2q[0], y, A_B2Q + 0.3, y + 0.3)
+        via(cell, A_B2Q - 0.3, y - 0.15, A_B2Q + 0.3, y + 0.45, "Metal1", "Metal2")
+    via(cell, b2[0] - 0.1, 185.0, b2[2] + 0.1, 192.0, "Metal1", "Metal5")
+    box(cell, "Metal5", 73.2, 185.0, b2[2] + 0.1, 192.0)
+
+    # IREF-off bleed in the gap between the columns
+    device(cell, "rppd", 110.6, 36.2, w="0.5u", l="89.64u", b=1)
+    box(cell, "Metal1", A_C1 - 0.3, 35.77, 110.62, 36.07)
+    via(cell, A_C1 - 0.3, 35.62, A_C1 + 0.3, 36.22, "Metal1", "Metal2")
+    box(cell, "Metal1", 111.76, 35.77, B_VEE + 0.3, 36.07)
+    via(cell, B_VEE - 0.3, 35.62, B_VEE + 0.3, 36.22, "Metal1", "Metal2")
+
+    # R1 and R2's six units in one row, R1 in the middle
+    contacts = {}
+    for k, name in enumerate(DIV_ORDER):
+        contacts[name] = resistor(cell, "rppd", DIV_X + 2.2 * k, DIV_Y, 1, DIV_L)
+
+    def bridge(a, b, end):
+        first, second = contacts[a][end], contacts[b][end]
+        box(cell, "Metal1", first[0], first[1], second[2], second[3])
+
+    bridge("D3", "R1", 0)
+    bridge("D2", "D3", 1)
+    bridge("D1", "D2", 0)
+    bridge("D4", "D5", 0)
+    bridge("D5", "D6", 1)
+    for name in ("D1", "D4"):
+        tap(cell, contacts[name][1], "Metal2")
+    box(cell, "Metal2", contacts["D1"][1][0] + 0.04, contacts["D1"][1][1] - 0.1,
+        contacts["D4"][1][2] - 0.04, contacts["D1"][1][3] + 0.1)
+
+    # B2 on Metal3 from the divider to R_b2's head, below the row's feet
+    foot = contacts["D3"][0]
+    box(cell, "Metal1", foot[0], 226.3, foot[2], foot[3])
+    via(cell, foot[0] + 0.04, 226.3, foot[2] - 0.04, 226.9, "Metal1", "Metal3")
+    box(cell, "Metal3", foot[0] + 0.04, 226.3, b2[2] + 0.1, 226.9)
+    box(cell, "Metal3", b2[0] - 0.1, 185.0, b2[2] + 0.1, 226.9)
+
+    # VCC at R1's head, VEE at the last unit's foot (C_vb3's bottom plate)
+    head = contacts["R1"][1]
+    box(cell, "Metal1", head[0], head[1], head[2], 237.1)
+    via(cell, head[0] + 0.04, 236.3, head[2] - 0.04, 237.1, "Metal1", "Metal5")
+    box(cell, "Metal5", head[0] + 0.04, 236.3, head[2] - 0.04, 296.0)
+    via(cell, head[0] - 0.6, 292.4, head[2] + 0.6, 296.0, "Metal5", "TopMetal1")
+    foot = contacts["D6"][0]
+    tap(cell, foot, "Metal5")
+    box(cell, "Metal5", foot[0] + 0.04, foot[1] - 0.1, foot[2] - 0.04, 250.0)
+    box(cell, "Metal5", foot[0] + 0.04, 248.0, 30.0, 250.0)
+
+    # load: R_L to the LP pin, R_d to VCC
+    out_l, lp = resistor(cell, "rsil", 100.0, 242.0, 4, 5.3)
+    out_d, vcc = resistor(cell, "rppd", 105.5, 242.0, 2, 1.24)
+    tap(cell, out_l, "Metal3")
+    tap(cell, out_d, "Metal3")
+    box(cell, "Metal3", out_l[0] + 0.04, out_d[1] - 0.1, out_d[2] - 0.04, out_l[3] + 0.12)
+    tap(cell, lp, "Metal3")
+    via(cell, 100.5, lp[1] - 0.12, 103.5, 300.0, "Metal3", "Metal5")
+    tap(cell, vcc, "Metal5")
+    box(cell, "Metal5", vcc[0] + 0.04, vcc[1] - 0.1, vcc[2] - 0.04, 296.0)
+    via(cell, vcc[0] - 0.1, 292.4, vcc[2] + 0.1, 296.0, "Metal5", "TopMetal1")
+
+    # OUT from Q2's collectors and Q3's base up to the load
+    box(cell, "Metal3", 106.9, 226.8, B_OUT + 0.3, 228.0)
+    box(cell, "Metal3", 106.9, 226.8, 108.0, out_d[3] + 0.1)
+    via(cell, A_OUT - 0.3, 226.8, A_OUT + 0.3, 228.0, "Metal2", "Metal3")
+    via(cell, B_OUT - 0.3, 226.8, B_OUT + 0.3, 228.0, "Metal2", "Metal3")
+    rail(cell, "Metal2", A_OUT, 217.0, 228.0)
+    rail(cell, "Metal2", B_OUT, 226.8, 231.0)
+
+    # E1 from the array's emitter rail to C_byp's top plate
+    via(cell, A_E1[0] + 0.5, 178.0, A_E1[1] - 0.5, 185.2, "Metal4", "TopMetal1")
+    box(cell, "TopMetal1", cbyp_top[0], cbyp_top[1], A_E1[1] - 0.5, 185.2)
+
+
+# -- follower --------------------------------------------------------------------
+def draw_follower(cell):
+    e3, eo = resistor(cell, "rppd", 125.0, 241.0, 50, 0.5)       # R_o
+    via(cell, e3[0] + 0.04, e3[1] - 0.1, e3[2] - 0.04, e3[3] + 0.1, "Metal1", "Metal3")
+    box(cell, "Metal3", e3[0] + 0.04, row_y(26) - 0.785, 138.0, e3[3] + 0.1)
+    via(cell, eo[0] + 0.04, eo[1] - 0.1, eo[2] - 0.04, eo[3] + 0.1, "Metal1", "Metal5")
+    box(cell, "Metal5", eo[0] + 0.04, eo[1] - 0.1, eo[2] - 0.04, 246.5)
+    via(cell, eo[0] + 0.5, 243.0, eo[2] - 0.5, 246.5, "Metal5", "TopMetal1")
+
+    cout_top, cout_bottom = mim(cell, 180.0, 238.0, 51.6)       # EO over RFOUT
+    box(cell, "TopMetal1", eo[2] - 0.5, 243.0, cout_top[0] + 1.0, 246.5)
+    box(cell, "Metal5", cout_bottom[2], 255.0, 300.0, 265.0)
+
+    # Q3's collector to the VCC bus, round R_o
+    rail(cell, "Metal2", B_VCC, 233.0, 240.0)
+    via(cell, B_VCC - 0.3, 234.0, B_VCC + 0.3, 240.0, "Metal2", "Metal4")
+    box(cell, "Metal4", B_VCC - 0.3, 234.0, 186.0, 240.0)
+    via(cell, 176.0, 234.0, 186.0, 292.4, "Metal3", "Metal4")
+    via(cell, 176.0, 292.4, 186.0, 296.0, "Metal3", "TopMetal1")
+
+    # port bleed, RFOUT to the VEE trunk on the right edge
+    vee, rfout = resistor(cell, "rppd", 245.0, 244.0, 1, 3.6)
+    tap(cell, rfout, "Metal5")
+    box(cell, "Metal5", rfout[0] + 0.04, rfout[1] - 0.1, rfout[2] - 0.04, 255.0)
+    tap(cell, vee, "Metal3")
+    box(cell, "Metal3", vee[0] + 0.04, vee[1] - 0.1, 299.5, vee[3] + 0.1)
+
+    # IREF-off bleed, from the sink's collectors to VEE
+    device(cell, "rppd", 161.0, 36.2, w="0.5u", l="18.99u", b=1)
+    box(cell, "Metal1", B_E3 - 0.3, 35.77, 161.48, 36.07)
+    via(cell, B_E3 - 0.3, 35.62, B_E3 + 0.3, 36.22, "Metal1", "Metal2")
+    via(cell, 161.72, 35.67, 162.14, 36.17, "Metal1", "Metal3")
+    box(cell, "Metal3", R4_STRIP[1] - 0.5, 35.67, 162.14, 36.17)
+
+
+# -- supply decoupling -----------------------------------------------------------
+def draw_decap(cell):
+    for x in (166.0, 233.0):
+        for y in (15.0, 82.0):
+            mim(cell, x, y, 65.1)                              # VCC over VSUP
+    box(cell, "Metal5", 165.4, 14.4, 298.7, 147.7)
+    box(cell, "TopMetal1", 170.0, 79.0, 294.0, 83.0)
+    box(cell, "TopMetal1", 230.0, 20.0, 234.0, 142.0)
+    box(cell, "TopMetal1", 285.0, 140.0, 297.5, 300.0)
+
+    # R_sup damps the decoupling against the supply route
+    vsup, vee = resistor(cell, "rppd", 175.0, 150.0, 37.8, 0.5)
+    tap(cell, vsup, "Metal5")
+    box(cell, "Metal5", vsup[0] + 0.04, 147.0, vsup[2] - 0.04, vsup[3] + 0.1)
+    tap(cell, vee, "Metal3")
+    box(cell, "Metal3", R4_STRIP[1] - 0.5, vee[1] - 0.1, vee[2] - 0.04, vee[3] + 0.1)
+
+
+# -- core ------------------------------------------------------------------------
+WIDTH, HEIGHT = 300.0, 300.0
+
+
+def draw_core():
+    top = ly.create_cell("lna_core")
+    for name, draw in (("array", draw_array), ("hpf", draw_hpf), ("bias", draw_bias),
+                       ("cascode", draw_cascode), ("follower", draw_follower)):
+        block = ly.create_cell(name)
+        draw(block)
+        top.insert(db.DCellInstArray(block.cell_index(), db.DTrans()))
+    draw_decap(top)
+
+    # C_vb3, VB3 on Metal5 under the array and TopMetal1 over it
+    cvb3_top, cvb3_bottom = mim(top, 30.0, 250.0, 36.5)
+    box(top, "Metal5", 67.9, 11.0, B_VB3 + 0.3, 13.0)
+    via(top, B_VB3 - 0.3, 11.0, B_VB3 + 0.3, 13.0, "Metal2", "Metal5")
+    rail(top, "Metal2", B_VB3, 11.0, 30.4)
+    rail(top, "Metal2", B_VB3, 217.0, 244.0)
+    via(top, B_VB3 - 1.0, 240.0, B_VB3 + 1.0, 244.0, "Metal2", "TopMetal1")
+    box(top, "TopMetal1", B_VB3 - 1.0, 240.0, B_VB3 + 1.0, 274.0)
+    box(top, "TopMetal1", cvb3_top[2] - 1.0, 270.0, B_VB3 + 1.0, 274.0)
+    box(top, "Metal5", cvb3_bottom[2], 249.4, A_VEE + 0.3, 252.0)
+    via(top, A_VEE - 0.3, 249.4, A_VEE + 0.3, 252.0, "Metal2", "Metal5")
+    rail(top, "Metal2", A_VEE, 225.0, 252.0)
+
+    # B1 from Cext's riser to the array
+    box(top, "Metal3", 73.52, 139.0, A_B1 + 0.3, 141.0)
+    via(top, A_B1 - 0.3, 139.0, A_B1 + 0.3, 141.0, "Metal2", "Metal3")
+
+    # E1 down to its pin
+    box(top, "Metal4", A_E1[0], 0.0, A_E1[1], row_y(1))
+
+    # VEE along the lower edge, joined over E1 on TopMetal2 only, to keep
+    # E1's capacitance to ground small
+    box(top, "TopMetal2", 0.0, 0.0, WIDTH, 8.0)
+    for x1, x2 in ((0.0, A_E1[0] - 1.5), (A_E1[1] + 1.5, WIDTH)):
+        box(top, "Metal5", x1, 0.0, x2, 8.0)
+        via(top, x1 + 0.5, 0.5, x2 - 0.5, 7.5, "Metal3", "Metal5")
+        via(top, x1 + 1.0, 0.0, x1 + 9.0, 8.0, "Metal5", "TopMetal2")
+    box(top, "Metal3", 296.0, 0.0, 299.5, 250.0)
+    for x in (A_VEE, B_VEE):
+        rail(top, "Metal2", x, 1.0, 40.0)
+        via(top, x - 0.3, 1.0, x + 0.3, 7.0, "Metal2", "Metal3")
+    # TopMetal2 brings VEE to the upper left: R_hf, C_vb3 and the divider's foot
+    via(top, 20.0, 1.0, 26.0, 7.0, "Metal5", "TopMetal2")
+    box(top, "TopMetal2", 20.0, 1.0, 26.0, 262.0)
+    via(top, 20.0, 254.0, 26.0, 262.0, "Metal5", "TopMetal2")
+    box(top, "Metal5", 20.0, 254.0, cvb3_bottom[0] + 1.0, 262.0)
+    device(top, "ptap1", 30.0, 2.0)
+    via(top, 30.14, 2.14, 30.64, 2.64, "Metal1", "Metal3")
+
+    # VCC along the upper edge
+    box(top, "TopMetal1", 10.0, 292.0, WIDTH, HEIGHT)
+
+    # ports
+    pin(top, "Metal5", 0.0, 90.0, 2.0, 100.0, "RFIN")
+    pin(top, "Metal5", 0.0, 114.5, 2.0, 121.4, "N1")
+    pin(top, "TopMetal1", 0.0, 30.0, 2.0, 36.0, "IREF")
+    pin(top, "Metal4", A_E1[0], 0.0, A_E1[1], 2.0, "E1")
+    pin(top, "Metal5", 10.0, 0.0, 20.0, 2.0, "VEE")
+    pin(top, "Metal3", 100.5, 298.0, 103.5, HEIGHT, "LP")
+    pin(top, "TopMetal1", 150.0, 296.0, 160.0, HEIGHT, "VCC")
+    pin(top, "Metal5", 298.0, 255.0, WIDTH, 265.0, "RFOUT")
+
+    # inner nets that the benches probe, named as in the flat extraction
+    label(top, "Metal2", A_C1, row_y(1) + 4.0, "xcas_c1")
+    label(top, "Metal3", 110.0, 227.4, "out")
+    label(top, "Metal2", B_E3, row_y(2) + 4.0, "xfol_e3")
+    label(top, "Metal3", R4_X - 1.0, row_y(1), "xfol_s4a")
+    label(top, "Metal3", sum(A_ER) / 2, row_y(2), "xbias_er")
+    return top
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    core = draw_core()
+    ly.write(out)
+    print(f"{out}: lna_core {core.dbbox().width():.1f} x {core.dbbox().height():.1f} um")

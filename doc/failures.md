@@ -86,3 +86,43 @@ them are those runs' worst over the corners. The values that stand were then run
     diverges. ngspice then converges by gmin stepping, and each bench's bias check passes (Q1 within
     10 % of 10 × IREF), so the figures stand. It is recorded here so that the message is not mistaken
     for a failed run.
+
+## The drawn core
+
+19. **DRC: 16,416 Via2 shapes off the 5 nm grid** (first array, `make extract`). The via arrays were
+    centred in their boxes without snapping. Fix: every via origin is snapped to 5 nm. Later, 144 Via4
+    and 273 Via3 width and space errors came from a via stack laid over the VEE bus's own via array.
+    Fix: stacks that meet the bus start above it.
+20. **LVS: B2 shorted to VEE** (first full core). The divider's B2 strap on Metal3 ran across the last
+    unit's foot, whose VEE via stack had a Metal3 pad. Fix: B2 leaves the divider below the feet.
+21. **Every probe inside the core was missing on the extraction** (power at tt: "no such vector as
+    'vceq1'"). signoff renames `xdut.x1.n` to `xdut.x1_n` only for an instance of the drawn cell in the
+    deck itself, and the benches instantiated `lna`, which holds the core one level down. Fix: the decks
+    instantiate `lna_core` as XDUT and the coils and routes as `lna_board`. A device probe such as
+    `@q.xdut.xfol.xq3.qnpn13g2[ic]` is not renamed either, so the power bench prints the core's own VCC
+    current (`ivcc_core_ma`: Q3, R_d and the divider) in place of Q3's current. The probed inner nets
+    (C1, OUT, E3, ER and Q4a's emitter) are labelled in the layout, so the probes also hold under a layout
+    fault, when LVS can't name them.
+22. **mu 0.912 at ff on the first extraction, 0.828 after the E1 route was re-estimated** (sparams to
+    100 GHz, minimum near 31 GHz at ff and ff_slowrc). Cause: E1's extracted capacitance (58.5 fF to VEE,
+    24 fF to ER, against 40 fF estimated) resonates with Le and its route near 33 GHz. Above that E1 is
+    capacitive, and Q1's input then shows negative resistance. Attempts, on the extraction at five
+    corners:
+    1. Less capacitance on E1: ER narrowed and moved 4 µm away, E1 on Metal4 with Metal3 only at the
+       vias, and the VEE bus over E1 on TopMetal2 only. E1 to VEE fell from 58.5 to 52.6 fF (most of it
+       is the HBTs' own emitter metal) and ER's share halved: mu 0.918.
+    2. C_byp, C_hf and R_hf refitted over 18 combinations: mu reached 1.045 only with C_byp at 15 µm,
+       which cost S11 (−8.04 dB) and flatness (2.97 dB).
+    3. An RC snubber from E1 to VEE (50–200 fF with 15–50 Ω): mu 0.53–0.96, since it lowers the
+       resonance further.
+    4. Fix: a 3.0 Ω base stopper R_stop between Cext and B1 (four rppd in parallel). mu is 1.102 or more
+       from 0.1 to 100 GHz at five corners, with its minimum back at 0.1 GHz. S11 improved by 0.5 to
+       1 dB, peak S21 fell by 0.4 dB and NF at ss rose to 4.99 dB. A 2 Ω rsil stopper gave mu 1.07 at ff,
+       where rsil runs low, so rppd was kept.
+23. **Wire resistance that the extraction leaves out** (`parasitics = "c"`, and Magic gives the wires to
+    an npn13G2 no resistance). Found by reading the drawn core: Q4's 24 emitter resistors returned to VEE
+    over a 0.6 µm Metal2 rail of about 29 Ω, and R_hf's VEE ran 225 µm of Metal2 (about 33 Ω, which
+    would double R_hf). Fixes: a 10 µm Metal3 and Metal4 strip under Q4's resistors, and R_hf's VEE on
+    Metal5 to C_vb3's plate with a TopMetal2 trunk to the lower edge. E1's rail (0.35 Ω, 50 pH) and the LP
+    riser (0.5 Ω, 43 pH) are lumped into their routes in cells/lna.sp, Le is 50 pH smaller so that the
+    emitter's total inductance stays 319 pH, and R_E follows (13.1 Ω = 10 × (Le's R + E1 route's R)).
