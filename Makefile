@@ -106,13 +106,13 @@ mismatch: gds
 	rm -rf build/$@
 	$(MISMATCH_SIM) | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
 	$(PYTHON) tools/sweep.py mismatch build/$@ --benches sparams --corners tt --samples $(MISMATCH_SAMPLES) \
-	  --command "$(MISMATCH_SIM)" --target $@ --record build/$@/record.md
+	  --command "$(MISMATCH_SIM)" --target $@ --label extracted --record build/$@/record.md
 
 iref: gds
 	rm -rf build/$@
 	$(IREF_SIM) | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
 	$(PYTHON) tools/sweep.py iref build/$@ --benches sparams,p1db --corners $(IREF_CORNERS) --scales $(IREF_SCALES) \
-	  --command "$(IREF_SIM)" --target $@ --record build/$@/record.md
+	  --command "$(IREF_SIM)" --target $@ --label extracted --record build/$@/record.md
 
 # The project's test command: every configuration signed off (SIGNOFF OPEN holds only what
 # signoff/pending lists), the project's own Python tests, and the pending list printed.

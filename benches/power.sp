@@ -25,7 +25,7 @@ let pvcc = -v(vcc)*i(vcc)
 let ic1t = @r.xbrd.xle.r1[i]
 * The core's own VCC current (Q3, R_d and the divider) stands in for Q3's: the
 * extraction renames devices inside the core, so a device probe can't reach Q3.
-let icoret = @r.xbrd.xrvcc.r1[i]
+let icoret = -@r.xbrd.xrvcc.r1[i]
 let ireft = @biref[i]
 meas tran pavg avg pvcc from=900n to=1u
 meas tran ic1avg avg ic1t from=900n to=1u

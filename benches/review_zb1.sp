@@ -19,7 +19,7 @@ Xbias  IREF B1 VB3 0  bias
 XRe1   E1  E1C  route  L=80p R=0.41
 XLe    E1C 0    coil   L=0.239n
 XRlp   LP  LPC  route  L=73p R=0.56
-XLp    VCC LPC  coil   L=2.6n
+XLp    VCC LPC  coil   L=2.3n
 RLOAD  RFOUT 0  50
 IZ     0  B1  dc 0 ac 1                         $ v(b1) is Z(B1)
 

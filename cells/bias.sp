@@ -10,7 +10,9 @@ XQRa  IREF BR ER  VEE  npn13G2  Nx=4         $ 1 of 4, ratio 10 to Q1, 15 to Q4
 XQRb  IREF BR ER  VEE  npn13G2  Nx=4
 XQRc  IREF BR ER  VEE  npn13G2  Nx=4
 XQRd  IREF BR ER  VEE  npn13G2  Nx=4
-XRE   ER   VEE  VEE  rppd     w=15.27u l=0.5u   $ 13.1 ohm = 10 x (Le's R + E1 route's R)
+* With ER's own wiring (about 0.75 ohm), R_E is ten times Le's R and the E1
+* route's, which holds the core's emitter rail.
+XRE   ER   VEE  VEE  rppd     w=16.18u l=0.5u   $ 12.4 ohm
 
 *-- base feed ------------------------------------------------------------------
 * R_B is ten R_iso in series, so Qref's base drop equals Q1's. R_Bc returns the

@@ -30,7 +30,7 @@ XQ2b  OUT B2Q C1  VEE  npn13G2  Nx=10
 XQ2c  OUT B2Q C1  VEE  npn13G2  Nx=10
 
 *-- load -----------------------------------------------------------------------
-XRL   OUT LP  VEE      rsil     w=4u  l=5.3u      $ R_L 11.5 ohm, small against j omega Lp in band
+XRL   OUT LP  VEE      rsil     w=8u  l=11.87u    $ R_L 11.5 ohm, small against j omega Lp in band; 8 um for 5 mA
 XRd   OUT VCC VEE      rppd     w=2u  l=1.24u     $ R_d 196 ohm, damps the load pole
 
 *-- cascode base ---------------------------------------------------------------

@@ -17,9 +17,9 @@ XCext  BX   N1   cap_cmim  w=47.3u l=47.3u   $ Cext 3.37 pF, blocks B1's bias fr
 * The emitter's wiring capacitance turns E1 capacitive above its resonance with
 * Le near 33 GHz, and Q1's input then shows negative resistance. R_stop holds
 * the input's real part positive there, so mu stays above 1.
-XRsta  BX   B1   VEE  rppd  w=16.7u l=0.5u    $ 1 of 4 in parallel, R_stop 3.0 ohm
-XRstb  BX   B1   VEE  rppd  w=16.7u l=0.5u
-XRstc  BX   B1   VEE  rppd  w=16.7u l=0.5u
-XRstd  BX   B1   VEE  rppd  w=16.7u l=0.5u
+XRsta  BX   B1   VEE  rppd  w=14.3u l=0.5u    $ 1 of 4 in parallel, R_stop 3.5 ohm
+XRstb  BX   B1   VEE  rppd  w=14.3u l=0.5u
+XRstc  BX   B1   VEE  rppd  w=14.3u l=0.5u
+XRstd  BX   B1   VEE  rppd  w=14.3u l=0.5u
 
 .ends hpf

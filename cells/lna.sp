@@ -11,12 +11,12 @@
 *-- coils, each on its own route -----------------------------------------------
 XRn1  N1       N1_COIL  route  L=30p  R=55m  $ 50 um x 10 um
 XL1   N1_COIL  VEE      coil   L=1.45n       $ shunt arm of the T
-* E1's route holds the core's own emitter rail too (50 pH, 0.35 ohm from its
-* Metal3 and Metal4 over Q1's rows), so Le is smaller by as much.
+* E1's route holds the core's own emitter rail too (50 pH, and 0.35 ohm from
+* its Metal4 and Metal5 over Q1's rows), so Le is smaller by as much.
 XRe1  E1       E1_COIL  route  L=80p  R=0.41 $ 50 um x 10 um, and the rail
 XLe   E1_COIL  VEE      coil   L=0.239n      $ emitter degeneration
 XRlp  LP       LP_COIL  route  L=73p  R=0.56 $ 50 um x 10 um, and 52 um of Metal3-5 inside
-XLp   VCC      LP_COIL  coil   L=2.6n        $ shunt-peaking load
+XLp   VCC      LP_COIL  coil   L=2.3n        $ shunt-peaking load
 
 *-- supply and ground ----------------------------------------------------------
 XRvcc VCC_CORE VCC      route  L=60p  R=55m  $ 100 um x 20 um strap

@@ -107,8 +107,8 @@ def hbt_right(nx):
 # -- matched HBT array ---------------------------------------------------------
 def hbt(cell, x, y, nx, base=None, collector=None, emitter=None, dummy=None):
     """One npn13G2 at (x, y). base, collector: rail x on Metal2 (left, right);
-    emitter: (x1, x2) of a Metal3 rail over the bar, or a Metal3 stub end x;
-    dummy: rail x on the left that ties a shorted dummy to VEE."""
+    emitter: (x1, x2) of a rail over the bar, reached by Via2; dummy: rail x on
+    the left that ties a shorted dummy to VEE."""
     device(cell, "npn13G2", x, y, Nx=nx)
     right = hbt_right(nx)
     if dummy is not None:
@@ -118,30 +118,43 @@ def hbt(cell, x, y, nx, base=None, collector=None, emitter=None, dummy=None):
         box(cell, "Metal1", base, y - 1.26, x - 0.975, y - 1.02)
         via(cell, base - 0.3, y - 1.44, base + 0.3, y - 0.84, "Metal1", "Metal2")
     if collector is not None:
-        box(cell, "Metal1", x + right, y + 1.02, collector, y + 1.46)
+        box(cell, "Metal1", x + right, y + 1.02, collector + 0.3, y + 1.46)
         via(cell, collector - 0.3, y + 0.94, collector + 0.3, y + 1.54, "Metal1", "Metal2")
-    if isinstance(emitter, tuple):
+    if emitter is not None:
         x1, x2 = max(emitter[0], x - 0.825), min(emitter[1], x + right - 0.1)
         via(cell, x1, y - 0.785, x2, y + 0.77, "Metal2", "Metal3")
-    elif emitter is not None:
-        via(cell, x + 0.2, y - 0.785, x + right - 0.2, y + 0.77, "Metal2", "Metal3")
-        box(cell, "Metal3", x + right - 0.2, y - 0.785, emitter, y + 0.77)
+    return right
+
+
+def collector_strip(cell, x, y, right, upper, cuts=None):
+    """Cuts up from the collector strip, for a device whose current is too
+    large for one: along the whole strip, or at `cuts` places spread over it
+    (fewer Metal2 pads beside the emitter bar, so less collector-emitter
+    capacitance)."""
+    if cuts is None:
+        via(cell, x - 0.825, y + 1.02, x + right - 0.1, y + 1.46, "Metal1", upper)
+        return
+    pitch = (right + 0.825 - 0.6) / (cuts - 1)
+    for k in range(cuts):
+        x1 = snap(x - 0.825 + k * pitch)
+        via(cell, x1, y + 1.0, x1 + 0.6, y + 1.48, "Metal1", upper)
 
 
 def rail(cell, metal, x, y1, y2, width=0.6):
     box(cell, metal, x - width / 2, y1, x + width / 2, y2)
 
 
-# Rails beside each column (Metal2), x from the device origin
+# Rails beside each column (Metal2 unless named), x from the device origin
 A_B1, A_BR, A_B2Q, A_VEE = XA - 4.2, XA - 5.4, XA - 6.6, XA - 7.8
-A_C1, A_IREF, A_OUT = XA + 21.0, XA + 22.2, XA + 23.4
-A_ER = (XA + 0.6, XA + 3.0)      # Metal3 and Metal4 over Qref's bars
-A_E1 = (XA + 7.0, XA + 17.2)     # Metal3 and Metal4 over Q1's bars
+A_C1 = (XA + 19.5, XA + 22.5)    # Q1's collectors to Q2's emitters, Metal3 too over Q1
+A_IREF = XA + 23.6               # Qref's collectors
+A_OUT = (XA + 25.0, XA + 27.6)   # Q2's collectors, Metal3, kept 2.5 um from C1
+A_ER = (XA + 0.6, XA + 4.6)      # Metal3 and Metal4 over Qref's bars
+A_E1 = (XA + 7.0, XA + 17.2)     # Metal4 and Metal5 over Q1's bars, Metal3 only at the vias
 B_VB3, B_OUT, B_VEE = XB - 4.2, XB - 5.4, XB - 6.6
-B_E3, B_VCC = XB + 21.0, XB + 22.2
+B_E3 = (XB + 19.5, XB + 24.5)    # Q3's emitter to the sink's collectors
 R4_X = XB + 27.0                 # Q4's emitter resistors
-R4_VEE = XB + 37.5               # their VEE taps, under a Metal3 and Metal4 strip
-R4_STRIP = (XB + 29.0, XB + 39.0)
+R4_STRIP = (XB + 29.0, XB + 39.0)  # their VEE, Metal4 and Metal5
 
 # Column A from the bottom: dummy, 20 matched places (Qref at 2, 7, 12 and 17,
 # so its centroid is the array's), dummy, Q2 three times, dummy.
@@ -151,18 +164,22 @@ B_ORDER = ["D"] + ["Q4"] * 24 + ["D", "Q3"]
 
 def draw_array(cell):
     rows = {"A": {}, "B": {}}
+    c1_tap = A_C1[0] + 0.6
     for row, kind in enumerate(A_ORDER):
         y = row_y(row)
         rows["A"].setdefault(kind, []).append(row)
         if kind == "D":
             hbt(cell, XA, y, 10, dummy=A_VEE)
         elif kind == "Q1":
-            hbt(cell, XA, y, 10, base=A_B1, collector=A_C1, emitter=A_E1)
+            hbt(cell, XA, y, 10, base=A_B1, collector=c1_tap, emitter=A_E1)
         elif kind == "R":
             hbt(cell, XA, y, 4, base=A_BR, collector=A_IREF, emitter=A_ER)
         elif kind == "Q2":
-            hbt(cell, XA, y, 10, base=A_B2Q, collector=A_OUT, emitter=A_C1 + 0.3)
-            via(cell, A_C1 - 0.3, y - 0.785, A_C1 + 0.3, y + 0.77, "Metal2", "Metal3")
+            # emitter bar straight into C1 on Metal2, collector on Metal3 to OUT
+            right = hbt(cell, XA, y, 10, base=A_B2Q)
+            box(cell, "Metal2", XA + right, y - 0.785, A_C1[0] + 1.0, y + 0.77)
+            collector_strip(cell, XA, y, right, "Metal3", cuts=6)
+            box(cell, "Metal3", XA - 0.825, y + 1.0, A_OUT[1], y + 2.4)
 
     for row, kind in enumerate(B_ORDER):
         y = row_y(row)
@@ -170,41 +187,57 @@ def draw_array(cell):
         if kind == "D":
             hbt(cell, XB, y, 10, dummy=B_VEE)
         elif kind == "Q4":
-            hbt(cell, XB, y, 10, base=B_VB3, collector=B_E3, emitter=R4_X + 0.65)
-            device(cell, "rppd", R4_X, y - 0.25, w="10.9u", l="0.5u")
-            via(cell, R4_X + 0.05, y - 0.93, R4_X + 0.65, y - 0.33, "Metal1", "Metal3")
-            via(cell, R4_VEE - 0.3, y + 0.28, R4_VEE + 0.3, y + 0.78, "Metal1", "Metal3")
-        elif kind == "Q3":
-            hbt(cell, XB, y, 10, base=B_OUT, collector=B_VCC, emitter=B_E3 + 0.3)
-            via(cell, B_E3 - 0.3, y - 0.785, B_E3 + 0.3, y + 0.77, "Metal2", "Metal3")
+            hbt(cell, XB, y, 10, base=B_VB3, collector=B_E3[0] + 0.6, emitter=(XB, R4_X - 0.5))
+            box(cell, "Metal3", XB + 17.0, y - 0.785, R4_X - 0.5, y + 0.77)
 
-    def span(column, kinds, below=0.0, above=0.0):
-        rs = [r for k in kinds for r in rows[column].get(k, [])]
-        return row_y(min(rs)) - 1.6 - below, row_y(max(rs)) + 1.6 + above
+            # R4 with cuts along both contacts: S4 on Metal3, VEE up to the strip
+            s4, vee = resistor(cell, "rppd", R4_X, y - 0.25, 10.9, 0.5)
+            box(cell, "Metal3", R4_X - 0.5, y - 0.785, s4[0] + 0.5, s4[3] + 0.1)
+            via(cell, s4[0] + 0.04, s4[1] - 0.1, s4[2] - 0.04, s4[3] + 0.1, "Metal1", "Metal3")
+            via(cell, R4_STRIP[0] + 0.1, vee[1] - 0.1, vee[2] - 0.04, vee[3] + 0.1, "Metal1", "Metal4")
+        elif kind == "Q3":
+            # Emitter up through Metal3 pads to Metal4 (E3), collector along its
+            # strip to a Metal3 plate (VCC): each carries 7.5 to 9 mA.
+            right = hbt_right(10)
+            hbt(cell, XB, y, 10, base=B_OUT, emitter=(XB - 1.0, XB + right))
+            via(cell, XB + 0.2, y - 0.785, XB + right - 0.2, y + 0.77, "Metal3", "Metal4")
+            via(cell, B_E3[0], y - 0.785, B_E3[1], y + 0.77, "Metal2", "Metal4")
+            box(cell, "Metal4", XB + 0.2, y - 0.785, B_E3[1], y + 0.77)
+            collector_strip(cell, XB, y, right, "Metal3")
+            box(cell, "Metal3", XB - 0.825, y + 1.02, XB + right - 0.1, y + 5.0)
+
+    def span(column, kinds):
+        found = [row for kind in kinds for row in rows[column].get(kind, [])]
+        return row_y(min(found)) - 1.6, row_y(max(found)) + 1.6
 
     # rails
     rail(cell, "Metal2", A_B1, *span("A", ["Q1"]))
     rail(cell, "Metal2", A_BR, *span("A", ["R"]))
     rail(cell, "Metal2", A_B2Q, *span("A", ["Q2"]))
-    rail(cell, "Metal2", A_C1, *span("A", ["Q1", "Q2"]))
     rail(cell, "Metal2", A_IREF, *span("A", ["R"]))
-    rail(cell, "Metal2", A_OUT, *span("A", ["Q2"]))
     rail(cell, "Metal2", B_VB3, *span("B", ["Q4"]))
     rail(cell, "Metal2", B_OUT, *span("B", ["Q3"]))
-    rail(cell, "Metal2", B_E3, *span("B", ["Q4", "Q3"]))
-    rail(cell, "Metal2", B_VCC, *span("B", ["Q3"]))
     for x, column in ((A_VEE, "A"), (B_VEE, "B")):
         rail(cell, "Metal2", x, *span(column, ["D"]))
-    # Emitter rails are two metals thick: the extraction has no wire
-    # resistance, so what the wiring would add must stay small.
-    y1, y2 = span("A", ["R"])
-    via(cell, A_ER[0], y1, A_ER[1], y2, "Metal3", "Metal4")
+
+    # Wide straps where the current is large: the extraction gives wires no
+    # resistance, so their drop must stay small. E1 keeps to Metal4 and Metal5
+    # between the rows, which holds its capacitance to ground down.
+    y1, y2 = span("A", ["Q1", "Q2"])
+    box(cell, "Metal2", A_C1[0], y1, A_C1[1], y2)
+    y1, y2 = span("A", ["Q1"])
+    via(cell, A_C1[0], y1, A_C1[1], y2, "Metal2", "Metal3")
+    via(cell, A_E1[0], y1, A_E1[1], y2, "Metal4", "Metal5")
     for row in rows["A"]["Q1"]:
         via(cell, A_E1[0], row_y(row) - 0.785, A_E1[1], row_y(row) + 0.77, "Metal3", "Metal4")
-    box(cell, "Metal4", A_E1[0], *span("A", ["Q1"])[:1], A_E1[1], span("A", ["Q1"])[1])
-    via(cell, R4_STRIP[0], 8.5, R4_STRIP[1], span("B", ["Q4"])[1], "Metal3", "Metal4")
-    for metal in ("Metal3", "Metal4"):
-        box(cell, metal, R4_STRIP[0], 1.0, R4_STRIP[1], 8.5)
+    y1, y2 = span("A", ["R"])
+    via(cell, A_ER[0], y1, A_ER[1], y2, "Metal3", "Metal4")
+    y1, y2 = span("A", ["Q2"])
+    box(cell, "Metal3", A_OUT[0], y1, A_OUT[1], y2)
+    box(cell, "Metal2", B_E3[0], span("B", ["Q4"])[0], B_E3[1], row_y(B_ORDER.index("Q3")) + 0.77)
+    via(cell, R4_STRIP[0], 8.5, R4_STRIP[1], span("B", ["Q4"])[1], "Metal4", "Metal5")
+    box(cell, "Metal4", R4_STRIP[0], 1.0, R4_STRIP[1], 8.5)
+    box(cell, "Metal5", R4_STRIP[0], 1.0, R4_STRIP[1], 8.5)
     return rows
 
 
@@ -249,9 +282,12 @@ def tap(cell, contact, upper, side=None, height=0.5):
 
 
 # -- T high-pass ---------------------------------------------------------------
+RSTOP_W = 14.3                   # R_stop unit width, 14 ohm each
+RSTOP_B1 = 57.5 + RSTOP_W - 0.36  # its B1 bar on Metal3
+
 def draw_hpf(cell):
     c1_top, c1_bottom = mim(cell, 8.0, 84.0, 27.7)       # N1 over RFIN
-    cext_top, cext_bottom = mim(cell, 8.0, 122.0, 47.3)  # B1 over N1
+    cext_top, cext_bottom = mim(cell, 8.0, 122.0, 47.3)  # R_stop's far end over N1
 
     # N1 joins C1's top plate to Cext's bottom plate between them
     box(cell, "Metal5", 7.4, 114.5, 55.9, 121.4)
@@ -263,11 +299,11 @@ def draw_hpf(cell):
     # base stopper: four R_stop units in parallel, Cext's side on Metal2 at
     # their left ends, B1's on Metal3 at their right ends
     for k in range(4):
-        bx, b1 = resistor(cell, "rppd", 57.5, 120.0 + 3.0 * k, 16.7, 0.5)
-        via(cell, bx[0] + 0.04, bx[1] - 0.1, bx[0] + 0.64, bx[3] + 0.1, "Metal1", "Metal2")
-        via(cell, b1[2] - 0.64, b1[1] - 0.1, b1[2] - 0.04, b1[3] + 0.1, "Metal1", "Metal3")
+        bx, b1 = resistor(cell, "rppd", 57.5, 120.0 + 3.0 * k, RSTOP_W, 0.5)
+        tap(cell, bx, "Metal2")
+        via(cell, 58.6, b1[1] - 0.1, b1[2] - 0.04, b1[3] + 0.1, "Metal1", "Metal3")
     box(cell, "Metal2", 57.56, 119.4, 58.16, 136.0)
-    box(cell, "Metal3", 73.52, 120.5, 74.12, 141.0)
+    box(cell, "Metal3", RSTOP_B1 - 0.3, 120.5, RSTOP_B1 + 0.3, 141.0)
     via(cell, 57.0, 133.0, 59.0, 136.0, "Metal2", "TopMetal1")
     box(cell, "TopMetal1", cext_top[2] - 1.0, 133.0, 59.0, 136.0)
 
@@ -293,14 +329,18 @@ def draw_bias(cell):
     tap(cell, x, "Metal4")
     box(cell, "Metal4", TRUNK[0], x[1] - 0.1, x[2] - 0.04, x[3] + 0.1)
     tap(cell, vb3, "Metal5")
-    box(cell, "Metal5", vb3[0] + 0.04, 11.0, vb3[2] - 0.04, vb3[3] + 0.1)
+    box(cell, "Metal5", vb3[0] + 0.04, 13.0, vb3[2] - 0.04, vb3[3] + 0.1)
+    via(cell, 67.5, 13.0, 69.5, 15.4, "Metal5", "TopMetal2")
 
     # R_E under the array, from Qref's emitters to VEE
-    vee, er = resistor(cell, "rppd", 70.0, 13.0, 15.27, 0.5)
-    tap(cell, vee, "Metal3", side="left")
-    box(cell, "Metal3", vee[0] + 0.04, 1.0, vee[0] + 0.56, vee[3] + 0.1)
-    tap(cell, er, "Metal3", side="right")
-    box(cell, "Metal3", er[2] - 0.56, er[1] - 0.1, A_ER[1], row_y(3) - 1.6)
+    vee, er = resistor(cell, "rppd", 78.2, 13.0, 16.18, 0.5)
+    # Cuts along both contacts; the taps are kept low so that the wide VEE
+    # strap stays 0.6 um from ER.
+    tap(cell, vee, "Metal3", height=0.44)
+    box(cell, "Metal3", vee[0] + 0.04, 1.0, vee[2] - 0.04, 12.94)
+    tap(cell, er, "Metal3", height=0.44)
+    box(cell, "Metal3", er[0] + 0.04, 13.56, A_ER[1], 14.0)
+    box(cell, "Metal3", A_ER[0], 13.56, A_ER[1], row_y(3) - 1.6)
 
     # R_B units and R_iso in one row, R_iso in the middle
     contacts = {}
@@ -350,9 +390,9 @@ def draw_bias(cell):
     box(cell, "TopMetal1", cb_top[2] - 1.0, 100.0, TRUNK[1] + 0.2, 104.0)
     via(cell, TRUNK[0], 100.0, TRUNK[1] + 0.2, 104.0, "Metal4", "TopMetal1")
 
-    # Qref's collectors cross the array on Metal5
-    box(cell, "Metal5", TRUNK[0], 59.0, A_IREF + 0.3, 61.0)
-    via(cell, A_IREF - 0.3, 59.0, A_IREF + 0.3, 61.0, "Metal2", "Metal5")
+    # Qref's collectors cross the array on TopMetal1, above E1's Metal5
+    box(cell, "TopMetal1", TRUNK[0], 59.2, A_IREF + 2.0, 61.2)
+    via(cell, A_IREF, 59.2, A_IREF + 2.0, 61.2, "Metal2", "TopMetal1")
 
 
 # -- cascode passives ----------------------------------------------------------
@@ -378,17 +418,19 @@ def draw_cascode(cell):
 
     # R_b2 stands beside the array, from B2 to Q2's bases
     b2q, b2 = resistor(cell, "rppd", 75.5, 150.0, 69, 0.5, rotation=1)
+    tap(cell, b2q, "Metal3")
+    tap(cell, b2, "Metal3")
     for y in (204.0, 212.0):
-        box(cell, "Metal1", b2q[0], y, A_B2Q + 0.3, y + 0.3)
-        via(cell, A_B2Q - 0.3, y - 0.15, A_B2Q + 0.3, y + 0.45, "Metal1", "Metal2")
-    via(cell, b2[0] - 0.1, 185.0, b2[2] + 0.1, 192.0, "Metal1", "Metal5")
+        box(cell, "Metal3", b2q[0] - 0.1, y, A_B2Q + 0.3, y + 0.5)
+        via(cell, A_B2Q - 0.3, y, A_B2Q + 0.3, y + 0.5, "Metal2", "Metal3")
+    via(cell, b2[0] - 0.1, 185.0, b2[2] + 0.1, 192.0, "Metal3", "Metal5")
     box(cell, "Metal5", 73.2, 185.0, b2[2] + 0.1, 192.0)
 
     # IREF-off bleed in the gap between the columns
-    device(cell, "rppd", 110.6, 36.2, w="0.5u", l="89.64u", b=1)
-    box(cell, "Metal1", A_C1 - 0.3, 35.77, 110.62, 36.07)
-    via(cell, A_C1 - 0.3, 35.62, A_C1 + 0.3, 36.22, "Metal1", "Metal2")
-    box(cell, "Metal1", 111.76, 35.77, B_VEE + 0.3, 36.07)
+    device(cell, "rppd", 111.6, 36.2, w="0.5u", l="89.64u", b=1)
+    box(cell, "Metal1", A_C1[1] - 0.6, 35.77, 111.62, 36.07)
+    via(cell, A_C1[1] - 0.6, 35.62, A_C1[1], 36.22, "Metal1", "Metal2")
+    box(cell, "Metal1", 112.76, 35.77, B_VEE + 0.3, 36.07)
     via(cell, B_VEE - 0.3, 35.62, B_VEE + 0.3, 36.22, "Metal1", "Metal2")
 
     # R1 and R2's six units in one row, R1 in the middle
@@ -429,35 +471,33 @@ def draw_cascode(cell):
     box(cell, "Metal5", foot[0] + 0.04, 248.0, 30.0, 250.0)
 
     # load: R_L to the LP pin, R_d to VCC
-    out_l, lp = resistor(cell, "rsil", 100.0, 242.0, 4, 5.3)
-    out_d, vcc = resistor(cell, "rppd", 105.5, 242.0, 2, 1.24)
+    out_l, lp = resistor(cell, "rsil", 100.0, 242.0, 8, 11.87)
+    out_d, vcc = resistor(cell, "rppd", 110.2, 242.0, 2, 1.24)
     tap(cell, out_l, "Metal3")
     tap(cell, out_d, "Metal3")
-    box(cell, "Metal3", out_l[0] + 0.04, out_d[1] - 0.1, out_d[2] - 0.04, out_l[3] + 0.12)
+    box(cell, "Metal3", out_l[0] + 0.04, 241.3, out_d[2] - 0.04, 242.1)
     tap(cell, lp, "Metal3")
     via(cell, 100.5, lp[1] - 0.12, 103.5, 300.0, "Metal3", "Metal5")
     tap(cell, vcc, "Metal5")
     box(cell, "Metal5", vcc[0] + 0.04, vcc[1] - 0.1, vcc[2] - 0.04, 296.0)
     via(cell, vcc[0] - 0.1, 292.4, vcc[2] + 0.1, 296.0, "Metal5", "TopMetal1")
 
-    # OUT from Q2's collectors and Q3's base up to the load
-    box(cell, "Metal3", 106.9, 226.8, B_OUT + 0.3, 228.0)
-    box(cell, "Metal3", 106.9, 226.8, 108.0, out_d[3] + 0.1)
-    via(cell, A_OUT - 0.3, 226.8, A_OUT + 0.3, 228.0, "Metal2", "Metal3")
+    # OUT from Q2's collectors up to the load, and across to Q3's base
+    box(cell, "Metal3", A_OUT[0], 215.0, A_OUT[1], 242.1)
+    box(cell, "Metal3", A_OUT[0], 226.8, B_OUT + 0.3, 228.0)
     via(cell, B_OUT - 0.3, 226.8, B_OUT + 0.3, 228.0, "Metal2", "Metal3")
-    rail(cell, "Metal2", A_OUT, 217.0, 228.0)
     rail(cell, "Metal2", B_OUT, 226.8, 231.0)
 
     # E1 from the array's emitter rail to C_byp's top plate
-    via(cell, A_E1[0] + 0.5, 178.0, A_E1[1] - 0.5, 185.2, "Metal4", "TopMetal1")
+    via(cell, A_E1[0] + 0.5, 178.0, A_E1[1] - 0.5, 185.2, "Metal5", "TopMetal1")
     box(cell, "TopMetal1", cbyp_top[0], cbyp_top[1], A_E1[1] - 0.5, 185.2)
 
 
 # -- follower --------------------------------------------------------------------
 def draw_follower(cell):
     e3, eo = resistor(cell, "rppd", 125.0, 241.0, 50, 0.5)       # R_o
-    via(cell, e3[0] + 0.04, e3[1] - 0.1, e3[2] - 0.04, e3[3] + 0.1, "Metal1", "Metal3")
-    box(cell, "Metal3", e3[0] + 0.04, row_y(26) - 0.785, 138.0, e3[3] + 0.1)
+    via(cell, e3[0] + 0.04, e3[1] - 0.1, e3[2] - 0.04, e3[3] + 0.1, "Metal1", "Metal4")
+    box(cell, "Metal4", e3[0] + 0.04, row_y(26) - 0.785, 138.0, e3[3] + 0.1)
     via(cell, eo[0] + 0.04, eo[1] - 0.1, eo[2] - 0.04, eo[3] + 0.1, "Metal1", "Metal5")
     box(cell, "Metal5", eo[0] + 0.04, eo[1] - 0.1, eo[2] - 0.04, 246.5)
     via(cell, eo[0] + 0.5, 243.0, eo[2] - 0.5, 246.5, "Metal5", "TopMetal1")
@@ -466,11 +506,10 @@ def draw_follower(cell):
     box(cell, "TopMetal1", eo[2] - 0.5, 243.0, cout_top[0] + 1.0, 246.5)
     box(cell, "Metal5", cout_bottom[2], 255.0, 300.0, 265.0)
 
-    # Q3's collector to the VCC bus, round R_o
-    rail(cell, "Metal2", B_VCC, 233.0, 240.0)
-    via(cell, B_VCC - 0.3, 234.0, B_VCC + 0.3, 240.0, "Metal2", "Metal4")
-    box(cell, "Metal4", B_VCC - 0.3, 234.0, 186.0, 240.0)
-    via(cell, 176.0, 234.0, 186.0, 292.4, "Metal3", "Metal4")
+    # Q3's collector plate to the VCC bus, round R_o
+    y = row_y(B_ORDER.index("Q3"))
+    box(cell, "Metal3", XB + 17.0, y + 1.02, 186.0, y + 5.0)
+    via(cell, 176.0, y + 1.02, 186.0, 292.4, "Metal3", "Metal4")
     via(cell, 176.0, 292.4, 186.0, 296.0, "Metal3", "TopMetal1")
 
     # port bleed, RFOUT to the VEE trunk on the right edge
@@ -482,10 +521,10 @@ def draw_follower(cell):
 
     # IREF-off bleed, from the sink's collectors to VEE
     device(cell, "rppd", 161.0, 36.2, w="0.5u", l="18.99u", b=1)
-    box(cell, "Metal1", B_E3 - 0.3, 35.77, 161.48, 36.07)
-    via(cell, B_E3 - 0.3, 35.62, B_E3 + 0.3, 36.22, "Metal1", "Metal2")
-    via(cell, 161.72, 35.67, 162.14, 36.17, "Metal1", "Metal3")
-    box(cell, "Metal3", R4_STRIP[1] - 0.5, 35.67, 162.14, 36.17)
+    box(cell, "Metal1", B_E3[1] - 0.6, 35.77, 161.48, 36.07)
+    via(cell, B_E3[1] - 0.6, 35.62, B_E3[1], 36.22, "Metal1", "Metal2")
+    via(cell, 161.72, 35.67, 162.14, 36.17, "Metal1", "Metal4")
+    box(cell, "Metal4", R4_STRIP[1] - 0.5, 35.67, 162.14, 36.17)
 
 
 # -- supply decoupling -----------------------------------------------------------
@@ -502,8 +541,8 @@ def draw_decap(cell):
     vsup, vee = resistor(cell, "rppd", 175.0, 150.0, 37.8, 0.5)
     tap(cell, vsup, "Metal5")
     box(cell, "Metal5", vsup[0] + 0.04, 147.0, vsup[2] - 0.04, vsup[3] + 0.1)
-    tap(cell, vee, "Metal3")
-    box(cell, "Metal3", R4_STRIP[1] - 0.5, vee[1] - 0.1, vee[2] - 0.04, vee[3] + 0.1)
+    tap(cell, vee, "Metal4")
+    box(cell, "Metal4", R4_STRIP[1] - 0.5, vee[1] - 0.1, vee[2] - 0.04, vee[3] + 0.1)
 
 
 # -- core ------------------------------------------------------------------------
@@ -519,11 +558,11 @@ def draw_core():
         top.insert(db.DCellInstArray(block.cell_index(), db.DTrans()))
     draw_decap(top)
 
-    # C_vb3, VB3 on Metal5 under the array and TopMetal1 over it
+    # C_vb3, VB3 on TopMetal2 under the array and TopMetal1 over it
     cvb3_top, cvb3_bottom = mim(top, 30.0, 250.0, 36.5)
-    box(top, "Metal5", 67.9, 11.0, B_VB3 + 0.3, 13.0)
-    via(top, B_VB3 - 0.3, 11.0, B_VB3 + 0.3, 13.0, "Metal2", "Metal5")
-    rail(top, "Metal2", B_VB3, 11.0, 30.4)
+    box(top, "TopMetal2", 67.5, 13.0, B_VB3 + 1.0, 15.4)
+    via(top, B_VB3 - 1.0, 13.0, B_VB3 + 1.0, 15.4, "Metal2", "TopMetal2")
+    rail(top, "Metal2", B_VB3, 13.0, 30.4)
     rail(top, "Metal2", B_VB3, 217.0, 244.0)
     via(top, B_VB3 - 1.0, 240.0, B_VB3 + 1.0, 244.0, "Metal2", "TopMetal1")
     box(top, "TopMetal1", B_VB3 - 1.0, 240.0, B_VB3 + 1.0, 274.0)
@@ -533,11 +572,11 @@ def draw_core():
     rail(top, "Metal2", A_VEE, 225.0, 252.0)
 
     # B1 from Cext's riser to the array
-    box(top, "Metal3", 73.52, 139.0, A_B1 + 0.3, 141.0)
+    box(top, "Metal3", RSTOP_B1 - 0.3, 139.0, A_B1 + 0.3, 141.0)
     via(top, A_B1 - 0.3, 139.0, A_B1 + 0.3, 141.0, "Metal2", "Metal3")
 
     # E1 down to its pin
-    box(top, "Metal4", A_E1[0], 0.0, A_E1[1], row_y(1))
+    via(top, A_E1[0], 0.0, A_E1[1], row_y(1) - 1.6, "Metal4", "Metal5")
 
     # VEE along the lower edge, joined over E1 on TopMetal2 only, to keep
     # E1's capacitance to ground small
@@ -566,15 +605,15 @@ def draw_core():
     pin(top, "Metal5", 0.0, 114.5, 2.0, 121.4, "N1")
     pin(top, "TopMetal1", 0.0, 30.0, 2.0, 36.0, "IREF")
     pin(top, "Metal4", A_E1[0], 0.0, A_E1[1], 2.0, "E1")
-    pin(top, "Metal5", 10.0, 0.0, 20.0, 2.0, "VEE")
+    pin(top, "Metal5", A_E1[1] + 2.5, 0.0, A_E1[1] + 12.5, 2.0, "VEE")    # beside E1, for Le's return
     pin(top, "Metal3", 100.5, 298.0, 103.5, HEIGHT, "LP")
     pin(top, "TopMetal1", 150.0, 296.0, 160.0, HEIGHT, "VCC")
     pin(top, "Metal5", 298.0, 255.0, WIDTH, 265.0, "RFOUT")
 
     # inner nets that the benches probe, named as in the flat extraction
-    label(top, "Metal2", A_C1, row_y(1) + 4.0, "xcas_c1")
+    label(top, "Metal2", sum(A_C1) / 2, row_y(1) + 4.0, "xcas_c1")
     label(top, "Metal3", 110.0, 227.4, "out")
-    label(top, "Metal2", B_E3, row_y(2) + 4.0, "xfol_e3")
+    label(top, "Metal2", sum(B_E3) / 2, row_y(2) + 4.0, "xfol_e3")
     label(top, "Metal3", R4_X - 1.0, row_y(1), "xfol_s4a")
     label(top, "Metal3", sum(A_ER) / 2, row_y(2), "xbias_er")
     return top

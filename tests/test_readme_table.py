@@ -102,12 +102,14 @@ def test_project_configuration(tmp_path):
     # project's config, real README untouched
     real = (ROOT / "README.md").read_bytes()
     limits = tomllib.loads((ROOT / "signoff" / "ouruwb.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff" / "ouruwb.toml").read_text())
     readme = readme_copy(tmp_path)
     r = run_tool(VALUES, readme, config=ROOT / "signoff" / "ouruwb.toml")
     assert r.returncode == 0, r.stderr
     header, rows = table(readme)
-    assert header[2:-2] == [corner["name"] for corner in limits["corner"]]
-    assert rows["peak_s21"][1:-1] == EXPECTED["peak_s21"][1:-1]
+    locked = [corner["name"] for corner in limits["corner"]]
+    assert header[2:-2] == locked + [corner["name"] for corner in own.get("corner", [])]
+    assert rows["peak_s21"][1:len(locked) + 1] == EXPECTED["peak_s21"][1:-1]
     assert (ROOT / "README.md").read_bytes() == real
 
 
@@ -118,7 +120,8 @@ def test_configured_with_layout_is_extracted(tmp_path):
     r = run_tool(configured(tmp_path), readme, config=DRAWN)
     assert r.returncode == 0, r.stderr
     rows = table(readme)[1]
-    assert rows["peak_s21"] == EXPECTED["peak_s21"][:-1] + ["extracted"]
+    # the project's own corner x_hot has no line, so it reads pending
+    assert rows["peak_s21"] == EXPECTED["peak_s21"][:-1] + ["pending", "extracted"]
     assert rows["iip3"][-1] == "pending"
 
 
@@ -133,7 +136,7 @@ def test_schematic_column(tmp_path):
     r = run_tool(configured(tmp_path), readme, config=DRAWN, schematic=SCHEMATIC)
     assert r.returncode == 0, r.stderr
     header, rows = table(readme)
-    assert header == ["row", "limit", *CORNERS, "label", "tt, schematic", "run"]
+    assert header == ["row", "limit", *CORNERS, "x_hot", "label", "tt, schematic", "run"]
     column = {name: cells[-1] for name, cells in rows.items()}
     assert column == {"peak_s21": "15.1", "peak_s21_mismatch": "14.9",
                       "flatness": "1.8", "mu": "1.2", "power": "pending", "iip3": "pending",

@@ -57,14 +57,16 @@ def run_sweep(*words):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-def mismatch(runs, record, samples=4, limits=LIMITS):
+def mismatch(runs, record, samples=4, limits=LIMITS, label="schematic"):
     return run_sweep("mismatch", runs, "--benches", "sparams", "--corners", "tt", "--samples", samples,
-                     "--command", "signoff sim made-up", "--limits", limits, "--record", record)
+                     "--command", "signoff sim made-up", "--limits", limits, "--record", record,
+                     *(["--label", label] if label else []))
 
 
-def iref(runs, record, limits=LIMITS):
+def iref(runs, record, limits=LIMITS, label="extracted"):
     return run_sweep("iref", runs, "--benches", "sparams,p1db", "--corners", "ss,ff", "--scales", "0.95,1.05",
-                     "--command", "signoff sim made-up", "--limits", limits, "--record", record)
+                     "--command", "signoff sim made-up", "--limits", limits, "--record", record,
+                     *(["--label", label] if label else []))
 
 
 def summaries(runs):
@@ -134,7 +136,7 @@ def test_mismatch_record(runs, tmp_path):
     assert done.returncode == 0, done.stderr
     text = record.read_text()
     assert "signoff sim made-up" in text and "tools/sweep.py mismatch" in text
-    assert "schematic" in text
+    assert "Every figure is schematic" in text
     assert "| sparams.peak_s21_db | 4 | 8 | 11 | 2.58 | 14 | 8 | ≥ 9 dB | 75.0 % (3 of 4) |" in text
     assert "| sparams.mu_min | 4 | 1 | 1.15 | 0.129 | 1.3 | 1 | > 1 | 75.0 % (3 of 4) |" in text
     assert "sparams.peak_s21_db" in done.stdout
@@ -152,6 +154,14 @@ def test_iref_record(runs, tmp_path):
     assert "| p1db.gain_6g_db | ≥ 14 dB (tt only) | 14 | 15 | 13 | 16 |" in text
     assert "| sparams.mu_min | > 1 | 1.2 met | 1 missed | 1.1 met | 1.3 met |" in text
     assert "| figure | limit | ss ×0.95 | ss ×1.05 | ff ×0.95 | ff ×1.05 |" in text
+    assert "Every figure is extracted" in text
+
+
+def test_label_is_required(runs, tmp_path):
+    record = tmp_path / "record.md"
+    done = mismatch(runs, record, label=None)
+    assert done.returncode != 0 and "--label" in done.stderr
+    assert not record.exists()
 
 
 # ----------------------------------------------------------------------------

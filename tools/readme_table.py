@@ -29,13 +29,14 @@ class TableError(Exception):
 # -- reading -----------------------------------------------------------------
 
 def read_rows(config):
-    """Corner names, the locked rows followed by the project's own rows, and whether the
-    configuration names a layout (its 'configured' netlists are then extractions)."""
+    """Corner names (the locked ones, then the project's own), the locked rows followed by the
+    project's own rows, and whether the configuration names a layout (its 'configured' netlists
+    are then extractions)."""
     own = tomllib.loads(config.read_text())
     if "include" not in own:
         raise TableError(f"{config} includes no limits file")
     limits = tomllib.loads((ROOT / own["include"]).read_text())
-    corners = [corner["name"] for corner in limits["corner"]]
+    corners = [corner["name"] for corner in limits["corner"] + own.get("corner", [])]
     drawn = bool(own.get("library", {}).get("layout")) or any(cell.get("layout") for cell in own.get("cell", []))
     return corners, limits["spec"] + [dict(row, own=True) for row in own.get("spec", [])], drawn
 

@@ -285,6 +285,8 @@ def main(argv):
     parser.add_argument("--corners", required=True)
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples expected")
     parser.add_argument("--scales", default="", help="iref_scale values")
+    parser.add_argument("--label", required=True, choices=("schematic", "extracted"),
+                        help="what the runs simulated: the cells (--schematic) or the drawn core's extraction")
     args = parser.parse_args(argv[1:])
     benches, corners, scales = words(args.benches), words(args.corners), words(args.scales)
     made_by = (f"Made by `make {args.target}`, which ran these commands from the project's root:"
@@ -304,7 +306,7 @@ def main(argv):
             short = [summary.figure for summary in summaries
                      if any(met < summary.count for _, met in summary.yields())]
             title = f"Mismatch sweep: {benches[0]} at {corners[0]}"
-            intro = (f"Every figure is schematic, from {args.samples} fixed-seed mismatch samples at "
+            intro = (f"Every figure is {args.label}, from {args.samples} fixed-seed mismatch samples at "
                     f"{corners[0]} with signoff's own seeds. Limits are the specification's rows. "
                     "Sigma is the sample standard deviation, worst is the sample nearest its limit's "
                     "failing side, and the yield is the share of samples that meet the limit.")
@@ -317,7 +319,7 @@ def main(argv):
             head, body = iref_table(cells, corners, scales, limits)
             judged = [verdict for row in cells.values() for _, verdict in row.values() if verdict is not None]
             title = f"IREF sweep: {', '.join(benches)} at ×{', ×'.join(scales)} of nominal IREF"
-            intro = ("Every figure is schematic, with IREF scaled by iref_scale at each corner. Each cell is "
+            intro = (f"Every figure is {args.label}, with IREF scaled by iref_scale at each corner. Each cell is "
                     "marked met or missed against the specification's limit where the figure has one.")
             closing = f"{judged.count(False)} of {len(judged)} judged cells missed their limit."
 

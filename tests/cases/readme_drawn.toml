@@ -7,6 +7,12 @@ cells = ["lna_core"]
 layout = "build/gds/{cell}.gds"
 schematic = "cells/{cell}.sp"
 
+[[corner]]
+name = "x_hot"
+process = "ss"
+vdd = 1.62
+temp = 85
+
 [[spec]]
 name = "vce_iref_off"
 figure = "iref_off.vce_off_max_v"
