@@ -7,13 +7,16 @@ ouruwb design review
 ====================
 
 The plan was reviewed before any circuit existed (DR1–DR8), again for two cases (S1, S2), after the
-first cut (R1–R8), and once more when the wire-loaded schematic needed a change to the cascode base
-(C1–C8). Each row gives the failing case, its severity, the fix or the reason for none, and the run
-or test that covers it, with its figure. Every figure is **schematic**, because no layout is drawn
-yet. Unless a row names another run, figures come from ``signoff sim signoff/ouruwb.toml
-sparams noise power iref_off p1db review_zb1 review_load review_bias --corner
-tt,ss,ss_cold,ff,ff_slowrc`` on the cells as committed, and the rows' own figures also from
-``signoff run signoff/ouruwb.toml`` (``make check``).
+first cut (R1–R8), once more when the wire-loaded schematic needed a change to the cascode base
+(C1–C8), and finally on the drawn core (K1 onwards). Each row gives the failing case, its severity,
+the fix or the reason for none, and the run or test that covers it, with its figure.
+
+Figures of ``sparams``, ``noise``, ``p1db``, ``power`` and ``iref_off`` are **extracted**: they
+simulate the drawn core's Magic extraction with the coils and routes of ``cells/lna.sp``, from
+``signoff run signoff/ouruwb.toml`` (``make check``) or, for figures that no row reads, from
+``signoff sim signoff/ouruwb.toml BENCH --corner tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot``. The block decks
+``review_zb1``, ``review_load`` and ``review_bias`` instantiate the cells, so their figures are
+**schematic**. A figure from an earlier stage is labelled with it.
 
 1. Review of the plan
 ---------------------
@@ -35,40 +38,42 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - high
      - The T is fitted against the simulated impedance at B1, with Le and the load. Q2's base is
        now bypassed partly to E1 (C1–C8), which lowers the Miller shunt.
-     - ``review_zb1``: Re Z(B1) 27–41 Ω from 3.5 to 8.5 GHz over the corners against 2π·fT·Le of
-       62–90 Ω. ``sparams`` s11_max_db −9.31 dB worst (ss_cold).
+     - ``review_zb1`` (schematic): Re Z(B1) 25.1–42.6 Ω from 3.5 to 8.5 GHz over six corners against 2π·fT·Le of 60.7–88.8 Ω. ``sparams`` s11_max_db −8.90 dB worst (ff).
    * - DR2
      - A high-Q load resonance above the band spoils flatness (7.8 dB with mid values).
      - high
      - R_d damps the load, R_L is small against jωLp in band.
-     - ``review_load``: f0 9.3–12.0 GHz, tank Q 0.77–0.85. ``sparams`` flat_db 1.93–2.30 dB.
+     - ``review_load`` (schematic): f0 10.0–12.5 GHz, tank Q 0.67–0.79. ``sparams`` flat_db 2.25–2.79 dB (worst ss).
    * - DR3
      - A band edge on 3.5 GHz fails S11 at ff and rejection at ss.
      - medium
      - The edge is placed below the band and the skirt is kept at 1.8 GHz.
-     - ``sparams`` s11_max_db ≤ −9.31 dB and rej_1g8_db ≥ 12.11 dB (ss) at every corner.
+     - ``sparams`` s11_max_db ≤ −8.90 dB and rej_1g8_db ≥ 12.05 dB (ss) at every corner.
    * - DR4
      - mu ≤ 1 at ff near 10–12 GHz, and mu ≈ 1/\|S22\| at 0.1 GHz.
      - high
      - Damped load, bounded Q3 current, one Nx=10 for Q3, R_o, and a 1 kΩ bleed at RFOUT.
      - ``sparams`` mu_min ≥ 1.102 at every corner, at 0.1 GHz. Up to 100 GHz (scratch sweep of the
-       committed cells, five corners): mu ≥ 1.103.
+       extraction, five corners): mu ≥ 1.102, with the base stopper R_stop (K-rows, failure notes).
    * - DR5
      - A follower biased by an rsil emitter resistor runs 3.0–9.6 mA over the corners.
      - medium
      - Q3's current comes from the mirrored sink Q4.
-     - ``power`` ic3_ma 5.85–8.71 mA = 15 × IREF within 3 %. ``review_bias`` ratio4 14.61–15.16.
+     - ``power`` at five corners: ivcc_core_ma 6.41–9.54 mA over six corners (Q3 with R_d and the divider; the extraction
+       renames Q3, so its own current can't be probed). ``review_bias`` (schematic): ratio1 9.56–10.06, ratio4 14.63–15.36.
    * - DR6
      - Gain and S11 follow Q1's current steeply, and a 1–2 instance reference mismatches by 8–10 %.
      - medium
      - IREF is ±5 % by condition, Qref is four separate instances, and both sweeps are recorded.
-     - ``make mismatch`` (mismatch record): 200 of 200 samples meet every limit, ic1_ratio 9.38–10.79.
-       ``make iref`` (IREF record). ``peak_s21_mismatch`` row, 20 samples.
+     - ``make mismatch`` (mismatch record, extracted): 200 of 200 samples meet every limit,
+       ic1_ratio 9.37–10.66. ``make iref`` (IREF record, extracted): 0 of 42 judged cells missed; worst S11 −8.89 dB (ff ×1.05), flatness 2.85 dB (ss ×1.05), IP1dB −22.74 dBm (ff_slowrc ×0.95).
+       ``peak_s21_mismatch`` row, 20 samples: 13.55 dB worst.
    * - DR7
      - Le's series R drops Q1's current by 16 %.
      - medium
      - R_E = 10 × (Le's R + the E1 route's R) in Qref's emitter, and R_Bc returns the base currents.
-     - ``power`` ic1_ratio 9.76 (ss) to 10.19 (ff_slowrc).
+     - ``sparams`` ic1_ratio 9.76 (ss) to 10.2 (ff_slowrc). R_E now follows the E1 route with the
+       core's own emitter rail (13.1 Ω).
    * - DR8
      - A model built from an HPF-only deck misses Cbc's coupling by 0.5–2 dB.
      - medium
@@ -92,12 +97,13 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - high
      - Bleeds at Q3's emitter (20 kΩ) and at Q2's emitter (92 kΩ).
      - Own row ``vce_iref_off`` (bench ``iref_off``): 1.347 V worst (ff_slowrc, 85 °C). Fault
-       ``no_e3_bleed`` fails it (1.666 V at ff, 85 °C).
+       ``no_e3_bleed``, planted in the cell and the layout script, fails it (1.666 V at ff, 85 °C).
    * - S2
      - Most extracted rows would never see the wiring of the assembled core.
      - high
      - The drawn unit is the whole core, and every row runs on its extraction.
-     - Not built: the layout is on the pending list.
+     - ``signoff/ouruwb.toml`` lists ``lna_core`` with its layout key, so every locked row runs on
+       the extraction at five corners (``make check``), the wiring between the blocks included.
 
 3. Review of the first cut
 --------------------------
@@ -117,43 +123,50 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - Every block carries its planned route capacitance and MIM bottom plates (15 aF/µm²). C1, L1,
        Cext, Le, Lp and the load were refitted to S11 ≤ −9 dB, flatness ≤ 2.5 dB and IP1dB ≥
        −23 dBm at five corners.
-     - With wire loads and the first-cut values, S11 was −6.33 dB (ff). After the refit:
-       s11_max_db −9.31 dB, flat_db 2.30 dB, ip1db −22.58 dBm, each at its worst corner.
+     - Schematic with wire loads: S11 −6.33 dB (ff) with first-cut values, −9.31 dB after the refit.
+       Extracted: s11_max_db −8.90 dB (ff), flat_db 2.79 dB (ss), ip1db −22.58 dBm (ff_slowrc).
+       The drawn B1 carries 96 fF of wiring (45 fF to VEE, 27 fF to E1) against the 19 fF
+       estimated, over the plan's 20 fF budget; the rows hold because R_stop moved S11 by 0.5 to
+       1 dB. E1's on-core rail adds about 50 pH, over the 0.03 nH budget, so Le is 50 pH smaller.
    * - R2
      - Cext's bottom plate on B1 (54 fF), and a Cext seven times Q1's input capacitance.
      - high
      - Cext is written top plate first, so its plate sits on N1. It is now 3.37 pF (34 fF of plate).
        C1's plate faces RFIN, since on N1 it would resonate with L1 near 15 GHz.
-     - ``cells/hpf.sp``. ``sparams`` s11_max_db as above.
+     - ``cells/hpf.sp`` and the drawn core: N1 carries 44.5 fF extracted, RFIN 13.7 fF.
+       ``sparams`` s11_max_db as above.
    * - R3
      - The ground port was GND (node 0 in every subcircuit), and no bench saw supply or ground routes.
      - medium
      - Ground ports are VEE. ``cells/lna.sp`` lumps the coil, VCC and ground routes. A damped
        25.5 pF decoupling (5.3 Ω) sits from VCC to VEE.
-     - ``sparams`` with routes, as above. Route variants (scratch sweep, five corners): ground at
-       0 and 30 pH, E1 route at 15 and 45 pH, VCC route at 120 pH give S11 −8.54 dB (ground 30 pH)
-       and flatness 2.86 dB at worst, and mu ≥ 1.103 up to 100 GHz.
+     - ``sparams`` with routes, as above; the routes in ``cells/lna.sp`` were re-estimated from the
+       drawn core. Route variants on the schematic with wire loads (before the layout): ground at
+       0 and 30 pH, E1 route at 15 and 45 pH, VCC route at 120 pH gave S11 −8.54 dB (ground 30 pH)
+       and flatness 2.86 dB at worst, and mu ≥ 1.103 up to 100 GHz. On the extraction: K-rows.
    * - R4
      - Fast HBTs with slow passives were worst and no corner had them.
      - medium
      - Locked as corner ff_slowrc.
-     - Every row at ff_slowrc: S11 −9.37 dB, flatness 2.30 dB, ip1db −22.58 dBm (worst of all).
+     - Every row at ff_slowrc, extracted: S11 −9.06 dB, flatness 2.25 dB, ip1db −22.58 dBm (the
+       worst of all corners for IP1dB).
    * - R5
      - A circuit fault patched into cells/ will not reach an extraction, and F1 could not fail mu.
      - high
-     - F1 now names flatness. Faults are to be planted in the layout script too once it exists.
-     - Fault ``cbyp_in_ff`` (C_byp sized in fF) fails flatness (3.20 dB at ss) and S11 at every
-       corner, and mu holds (1.102). The layout half is on the pending list.
+     - F1 names flatness. Each circuit fault patches the cell and ``layout/lna_core.py`` both,
+       with ``build = "make layout"``.
+     - Fault ``cbyp_in_ff`` (C_byp drawn at the kit's smallest MIM, about 2 fF) fails flatness on
+       the extraction (3.25 dB at ss, 2 of 5 corners outside). Fault ``no_e3_bleed`` as in S1.
    * - R6
      - IP1dB is set by Q3's class-A current, which is 3.9 mA at −40 °C: −22.87 dBm at ff.
      - medium
      - The sink is 24 instances, so Q3 runs at 15 × IREF (7.5 mA at 27 °C).
-     - ``p1db`` ip1db_dbm −22.58 dBm worst (ff_slowrc), −18.04 dBm at ss. ``power`` 23.9 mW at tt.
+     - ``p1db`` ip1db_dbm −22.58 dBm worst (ff_slowrc), −18.0 dBm at ss. ``power`` 24.1 mW at tt.
    * - R7
      - S22 is about −3.5 dB in band, and no row asks for it.
      - low
      - Stated in the datasheet.
-     - ``sparams`` s22_max_db −2.88 (ff) to −3.48 dB (ss_cold). The datasheet is pending.
+     - ``sparams`` s22_max_db −2.82 (ff) to −3.42 dB (ss_cold). The datasheet is pending.
    * - R8
      - No review table with severities, project files citing documents by file name, and long file
        headers.
@@ -185,7 +198,8 @@ C8 partly by reasoning. The fix column gives what the final values do.
      - high
      - Refit with mu held to 100 GHz at nominal and stressed routes. C_byp 0.47 pF, C_hf 0.32 pF
        with R_hf 30 Ω, a 2.9 Ω stopper R_b2 in Q2's base.
-     - ``sparams`` mu_min ≥ 1.102. Up to 100 GHz (scratch sweep, five corners): mu ≥ 1.103.
+     - ``sparams`` mu_min ≥ 1.102 (extracted). Up to 100 GHz: mu ≥ 1.103 on the schematic with
+       wire loads; on the extraction it fell to 0.83–0.91 near 31 GHz until R_stop (K-rows).
    * - C2
      - A larger C_byp was the destabilising direction, and the plan asked for C_byp ≥ 5 pF.
      - high
@@ -206,7 +220,8 @@ C8 partly by reasoning. The fix column gives what the final values do.
      - NF 4.63 dB at ss against the plan's 4 dB budget. Q2's noise reaches E1 through C_byp.
      - medium
      - NF held to 4.5 dB at ss in the refit. The plan's 4 dB is not met, and the 5.5 dB limit is.
-     - ``noise`` nf_max_db 4.50 dB (ss, 8.5 GHz), 2.18–3.25 dB elsewhere.
+     - ``noise`` nf_max_db 4.99 dB extracted (ss, 8.5 GHz, with R_stop's 3 Ω), 2.60–3.69 dB
+       elsewhere. Schematic with wire loads, before R_stop: 4.50 dB.
    * - C6
      - A 1 ns VCC ramp put 1.98 V across Q2 at ff, because B2 lags VCC.
      - low
@@ -222,5 +237,75 @@ C8 partly by reasoning. The fix column gives what the final values do.
      - Power margin 8 % at tt, against the plan's 26 %.
      - low
      - None. The margin was spent on input P1dB (R6).
-     - ``power`` 23.9 mW at tt, 25.1 mW at tt with IREF +5 % (``signoff sim signoff/ouruwb.toml
-       power --corner tt --at iref_scale=1.05``).
+     - ``power`` 24.1 mW at tt, extracted. Schematic with wire loads: 23.9 mW, and 25.1 mW with
+       IREF +5 % (``signoff sim signoff/ouruwb.toml power --corner tt --at iref_scale=1.05``).
+
+5. Review of the drawn core
+---------------------------
+
+The drawn core, its extraction and the base stopper R_stop were reviewed on a copy of the project,
+with scratch runs of every bench on the extraction and with the wiring and via resistance that the
+extraction leaves out put back by hand (9 Ω a cut and 88 mΩ/sq for Via1–Via4 and Metal2–Metal5,
+from the kit's typical interconnect file). The fix column gives what the committed core does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - R_E and Q4's 24 emitter resistors were joined by one cut at each end, about 36 Ω each way:
+       Q1 at 14.1 × IREF and 29.4 mW at tt once put back.
+     - high
+     - Cuts along the whole of both contacts of every resistor that carries current (R_E, Q4's
+       resistors, R_stop, R_b2, R_L, R_o, R_sup), and R_E re-derived with ER's own wiring.
+     - ``make extract`` (DRC, LVS). ``sparams`` ic1_ratio 9.59 (x_slowhbt_fastrc_hot) to 10.1 (extracted). The failure notes,
+       entry 25.
+   * - K2
+     - The C1 rail from Q1's collectors to Q2's emitters was one 0.6 µm Metal2 line of 27 Ω: NF at
+       ss 6.06 dB once put back.
+     - high
+     - A 3 µm Metal2 rail with Metal3 along Q1's rows (about 0.3 Ω end to end); Q2's emitter bars
+       run straight into it.
+     - ``noise`` nf_max_db 5.12 dB (ss, extracted), with the rail's remaining resistance left out.
+   * - K3
+     - Q3's 9 mA collector went through one Via1 and a 0.44 µm strip; the E3 rail, Q2's collectors and
+       R_E's cuts were 1.5 to 22 times over the kit's current limits.
+     - high
+     - Q3's emitter leaves through 108 Via2 cuts to Metal4 and a 5 µm E3 rail, its collector through
+       a row of cuts along its strip to a Metal3 plate; Q2's collectors through six cuts each to Metal3
+       plates and a 2.6 µm strap; R_L is 8 µm wide, for 16 cuts.
+     - Reading of ``layout/lna_core.py`` against the limits (2 mA/µm on Metal2–Metal5, 0.4 mA a cut).
+       No check in CI counts cuts.
+   * - K4
+     - R_stop and R_b2 were several times their values through single cuts: 10.8 Ω for R_stop (NF at
+       ss 5.76 dB), over 12 Ω for R_b2 (flatness 3.12 dB at ss).
+     - medium
+     - Cuts along the whole contacts (K1). R_stop is now 3.5 Ω (the failure notes, entry 24).
+     - ``make extract``; ``noise`` and ``sparams`` as above.
+   * - K5
+     - The ground route has little margin on the extraction: 15 pH gave flatness 3.02 dB at ss, and
+       30 pH failed flatness and S11 at most corners.
+     - medium
+     - VEE's pin label now sits beside E1, where Le returns, and the README's pin table states the
+       condition. Ground route on the final core (scratch sweep, extraction, six corners and the cold
+       crossing): 15 pH flatness 2.65 dB, S11 −8.55 dB; 20 pH 2.84 dB, −8.28 dB; 30 pH
+       3.17 dB, −7.86 dB (fails). Without a route: 2.53 dB, −9.52 dB.
+     - The VEE row of the README's pin table: joined within 15 pH.
+   * - K6
+     - The E1 rail's estimate assumed Metal3 and Metal4 where only Metal4 was drawn (0.70 Ω, not
+       0.35 Ω), and the power bench printed ivcc_core_ma negative.
+     - low
+     - E1 is now Metal4 and Metal5 (0.35 Ω, so the route's 0.41 Ω holds). The current's sign is mended.
+     - ``cells/lna.sp``; ``power`` ivcc_core_ma 8.3 mA at tt.
+
+Checked and holding in the same review: DRC and LVS on a rebuild; every bench's row on the extraction
+at five corners; mu ≥ 1.103 from 0.1 to 100 GHz with the E1 route at ±50 % and the VCC route at 2×;
+NF at ss 4.92–5.07 dB with IREF at ±5 % and 4.85–5.14 dB over 10 mismatch samples (all before the
+fixes above); Qref's common centroid (rows 3, 8, 13 and 18 against Q1's sixteen, both averaging row
+10.5); the LP riser's 0.51 Ω. Not checked: substrate coupling (one ptap1, and the HBTs' rings
+have no contacts), thermal coupling in the mirror, and p1db with the resistances put back.

@@ -8,8 +8,15 @@ import sys
 PDK_PY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [PDK_PY, os.path.join(PDK_PY, "pycell4klayout-api/source/python")]
 
+import tempfile
+
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
+
+# The kit's PCell library writes preprocessed modules under the temporary
+# folder and deletes them; two builds at once (parallel fault copies) collide
+# there, so each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_")
+import sg13g2_pycell_lib  # noqa: E402, F401, registers the library SG13_dev
 
 # -- layers ------------------------------------------------------------------
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -259,20 +266,16 @@ def rppd_contacts(x, y, w, l, rotation=0):
     return bottom, top
 
 
-def resistor(cell, kind, x, y, w, l, rotation=0, **extra):
-    device(cell, kind, x, y, rotation, w=f"{w}u", l=f"{l}u", **extra)
+def resistor(cell, kind, x, y, w, l, rotation=0):
+    device(cell, kind, x, y, rotation, w=f"{w}u", l=f"{l}u")
     if kind == "rsil":
         return (x + 0.02, y - 0.33, x + w - 0.02, y - 0.07), (x + 0.02, y + l + 0.07, x + w - 0.02, y + l + 0.33)
     return rppd_contacts(x, y, w, l, rotation)
 
 
-def tap(cell, contact, upper, side=None, height=0.5):
-    """Via stack from a resistor's contact strip (Metal1) up to upper."""
+def tap(cell, contact, upper, height=0.5):
+    """Via stack along a resistor's whole contact strip (Metal1) up to upper."""
     x1, y1, x2, y2 = contact
-    if side == "left":
-        x2 = min(x2, x1 + 0.6)
-    elif side == "right":
-        x1 = max(x1, x2 - 0.6)
     if y2 - y1 < x2 - x1:
         yc = (y1 + y2) / 2
         via(cell, x1 + 0.04, yc - height / 2, x2 - 0.04, yc + height / 2, "Metal1", upper)

@@ -115,14 +115,47 @@ them are those runs' worst over the corners. The values that stand were then run
        which cost S11 (−8.04 dB) and flatness (2.97 dB).
     3. An RC snubber from E1 to VEE (50–200 fF with 15–50 Ω): mu 0.53–0.96, since it lowers the
        resonance further.
-    4. Fix: a 3.0 Ω base stopper R_stop between Cext and B1 (four rppd in parallel). mu is 1.102 or more
-       from 0.1 to 100 GHz at five corners, with its minimum back at 0.1 GHz. S11 improved by 0.5 to
-       1 dB, peak S21 fell by 0.4 dB and NF at ss rose to 4.99 dB. A 2 Ω rsil stopper gave mu 1.07 at ff,
-       where rsil runs low, so rppd was kept.
-23. **Wire resistance that the extraction leaves out** (`parasitics = "c"`, and Magic gives the wires to
-    an npn13G2 no resistance). Found by reading the drawn core: Q4's 24 emitter resistors returned to VEE
-    over a 0.6 µm Metal2 rail of about 29 Ω, and R_hf's VEE ran 225 µm of Metal2 (about 33 Ω, which
-    would double R_hf). Fixes: a 10 µm Metal3 and Metal4 strip under Q4's resistors, and R_hf's VEE on
-    Metal5 to C_vb3's plate with a TopMetal2 trunk to the lower edge. E1's rail (0.35 Ω, 50 pH) and the LP
-    riser (0.5 Ω, 43 pH) are lumped into their routes in cells/lna.sp, Le is 50 pH smaller so that the
-    emitter's total inductance stays 319 pH, and R_E follows (13.1 Ω = 10 × (Le's R + E1 route's R)).
+    4. Fix: a base stopper R_stop between Cext and B1 (rppd units in parallel), first 3.0 Ω and later
+       3.5 Ω (entry 24). mu is 1.102 or more from 0.1 to 100 GHz at every corner, with its minimum back
+       at 0.1 GHz. S11 improved by 0.5 to 1 dB, peak S21 fell by 0.4 dB and NF at ss rose by about
+       0.3 dB. A 2 Ω rsil stopper gave mu 1.07 at ff, where rsil runs low, so rppd was kept.
+23. **Wire resistance that the extraction leaves out, first pass** (`parasitics = "c"`, and Magic gives
+    the wires to an npn13G2 no resistance). Found by reading the drawn core: Q4's 24 emitter resistors
+    returned to VEE over a 0.6 µm Metal2 rail of about 29 Ω, and R_hf's VEE ran 225 µm of Metal2 (about
+    33 Ω, which would double R_hf). Fixes: a 10 µm strip under Q4's resistors, and R_hf's VEE on Metal5
+    to C_vb3's plate with a TopMetal2 trunk to the lower edge. E1's rail and the LP riser were lumped
+    into their routes in cells/lna.sp, and Le became 50 pH smaller so that the emitter's total
+    inductance stays 319 pH.
+24. **Flatness 3.04 dB at the crossing of slow HBTs with fast passives, hot, 1.62 V** (`make crossings`
+    on the first extraction, x_slowhbt_fastrc_hot; the upper band edge droops to 9.0 dB at 8.5 GHz
+    against a 12.0 dB peak at 5 GHz). Attempts, each judged at the five corners and both slow-HBT,
+    fast-passive crossings with the sparams deck on the extraction, worst flatness given (the scratch
+    sweep read 2.90 dB where the bench read 3.04 dB):
+    1. More peaking, Lp 2.8 and 3.0 nH: 3.39 and 3.86 dB, since the mid-band peak rises faster than
+       the gain at 8.5 GHz.
+    2. The load's resistors: R_d 165 Ω instead of 196 Ω, 3.20 dB; R_L 9.2 or 14.5 Ω instead of
+       11.5 Ω, 2.93 and 2.87 dB.
+    3. Less peaking, Lp 2.4 nH, with R_stop raised to 3.5 Ω to win back S11: 2.37 dB, S11 −8.81 dB,
+       NF at ss about 5.04 dB.
+    Fix: the third, then Lp 2.3 nH after the wiring rework of entry 25 had put flatness back to
+    2.72 dB. The crossing is now a corner of its own in signoff/ouruwb.toml, so every row is held
+    there in CI.
+25. **The drawn core's cuts and straps were too small for their currents** (review of the drawn core,
+    K1 to K4 and K6). Each Via1 to Via4 cut is 9 Ω, and the mirror's emitter resistors, R_stop and R_b2
+    were joined by one or two cuts, the C1 rail from Q1's collectors to Q2's emitters was one 0.6 µm
+    Metal2 line of 27 Ω, and the paths of Q2's and Q3's currents exceeded the kit's current limits up
+    to 22 times (one Via1 for Q3's 9 mA collector). With these resistances put back by hand, NF at ss
+    reached 6.1 to 7.2 dB and power at tt 28.9 mW. Fixes:
+    - Cuts along every contact that carries current: R_E, Q4's emitter resistors, R_stop, R_b2, R_L.
+    - C1 a 3 µm Metal2 rail (Metal3 too along Q1), Q2's emitter bars straight into it on Metal2, and
+      Q2's collectors cut up at six places along each strip to Metal3 plates and a Metal3 strap.
+    - Q3's emitter through Metal3 pads to Metal4 (to R_o and to a 5 µm E3 rail), its collector along
+      the strip to a Metal3 plate and the VCC strap.
+    - E1 on Metal4 and Metal5 (0.35 Ω with the pin's run). Qref's collectors now cross E1 on
+      TopMetal1, and VB3 runs under the array on TopMetal2, to make room for it.
+    - R_L 8 µm wide (same 11.5 Ω), for 6.4 mA of cuts.
+    - R_E re-derived as 10 × (Le's R + E1 route's R) less ER's own wiring (about 0.75 Ω): 12.4 Ω.
+26. **Collector-emitter capacitance of Q2 from its own collector cuts** (extraction after entry 25):
+    OUT to C1 rose from 5.5 to 17.8 fF, because a Metal2 pad ran beside each emitter bar along the
+    whole collector strip and the OUT strap abutted the C1 rail. Flatness rose 0.3 dB. Fix: six cuts
+    spread along each strip instead of a full row, and the OUT strap 2.5 µm from C1: 11.1 fF.
