@@ -10,7 +10,7 @@ and the follower's sink from one reference input. The supply is 1.62–1.98 V an
 Q2's base is bypassed partly to Q1's emitter (C_byp) and partly to VEE through a damped capacitor
 (C_hf, R_hf). In band, Q1's collector then follows its emitter, which lowers Cbc's Miller shunt at B1
 and keeps ground bounce out of the input. A 2.9 Ω base stopper holds Q2 stable above the band, and a
-3.0 Ω stopper R_stop between Cext and B1 holds Q1's input resistance positive near 33 GHz, where the
+3.5 Ω stopper R_stop between Cext and B1 holds Q1's input resistance positive near 33 GHz, where the
 emitter's wiring capacitance resonates with Le.
 
 ```
@@ -71,9 +71,8 @@ run, are in `doc/`. They cover 200 mismatch samples at tt (`make mismatch`), IRE
 ff_slowrc (`make iref`), and the crossings of the specification's ranges (`make crossings`), all on
 the extraction.
 
-The table comes from the `make check` run on the working tree before its last change (the layout
-script's private temporary folder, which does not move any figure). `.ci/run` has not yet been run on
-a fresh clone of this state; the last fresh-clone run, before the core was drawn, took 157 s.
+The table comes from `.ci/run` (`make check`) on a fresh clone of 5c6e4de with an empty HOME, which
+passed in 302 s; its values are the same as those of the working tree's `make check` before it.
 
 The last line of the `signoff/ouruwb.toml` run was `SIGNOFF OPEN`: every locked row is met on the
 extraction at five corners except `model_match`, and what is open is listed in `signoff/pending` (the
