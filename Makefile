@@ -8,6 +8,10 @@
 #   make schematic                       every bench at tt on the cells instead of the extraction
 #   make review                          block decks (Z at B1, the load's Q, the mirror ratios)
 #   make mismatch | iref | crossings     recorded sweeps beyond CI
+#   make model [CORNER=tt]               the model fitted from block decks, beside the transistors
+#   make pulse [CORNER=tt]               a Gaussian monocycle through that model: ringing, fig_pulse.png
+#   make touchstone                      one extracted .s2p per corner in build/touchstone/
+#   make transients                      two-tone IIP3 and monocycle ringing of the extracted core at tt
 #   make check                           signoff run on each configuration in signoff/, pytest, the pending list
 #
 # Every bench runs through `signoff sim`, so a designer's run and the sign-off use the same models,
@@ -31,13 +35,14 @@ AT     := $(if $(TEMP),--at temp=$(TEMP))
 OUT    := build/$(CORNER)$(if $(TEMP),_$(TEMP)C)
 LABEL   = extracted, $(CORNER)$(if $(TEMP), at $(TEMP) C)
 
-BENCHES := sparams noise p1db power iref_off
+BENCHES := sparams noise p1db power iref_off model
 REVIEWS := review_zb1 review_load review_bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := build/gds/lna_core.gds
 
-.PHONY: all $(BENCHES) schematic review mismatch iref crossings gds layout extract check test pending clean venv
+.PHONY: all $(BENCHES) schematic review mismatch iref crossings pulse touchstone transients gds layout extract check test \
+        pending clean venv
 all: sparams
 
 venv: $(VENV)/.installed
@@ -71,6 +76,34 @@ $(BENCHES): gds
 	  esac; \
 	  echo "figures and curves in $(OUT)/"
 	@! grep -q "gave no value\|not measured\|ngspice:" $(OUT)/$@.log
+
+# The monocycle through the model fitted at CORNER, from that corner's block decks.
+pulse: gds
+	@mkdir -p $(OUT)
+	rm -rf build/$@_$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) $(AT) --samples 0 --out build/$@_$(CORNER) | tee $(OUT)/$@.log
+	@! grep -q "gave no value\|not measured" $(OUT)/$@.log
+	@run=$$(ls -td build/$@_$(CORNER)/spec/model/*/ | head -n 1); \
+	  test -n "$$run" || { echo "no run folder for the model" >&2; exit 1; }; \
+	  $(PYTHON) model/pulse.py $$run/model.json $(OUT) --label "fitted on the extracted core, $(CORNER)"
+
+# One extracted Touchstone file per corner of the configuration.
+TOUCHSTONE_CORNERS := tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot
+touchstone: gds
+	rm -rf build/$@
+	signoff sim $(CONFIG) sparams --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 2 --out build/$@/runs | tee build/$@.log
+	@! grep -q "gave no value\|not measured\|ngspice:" build/$@.log
+	@for run in build/$@/runs/spec/sparams/*/; do \
+	  corner=$$(basename $$run); cp $$run/ouruwb.s2p build/$@/ouruwb_$$corner.s2p || exit 1; \
+	  echo "build/$@/ouruwb_$$corner.s2p"; \
+	done
+
+# The specification's two transients of the extracted core at tt, once, outside CI.
+transients: gds
+	rm -rf build/checks
+	OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt --samples 0 -j 1 \
+	  --out build/checks | tee build/checks.log
+	@! grep -q "gave no value\|not measured\|ngspice:" build/checks.log
 
 # The specification's crossings, once, outside CI: every bench at corners beyond the locked five.
 CROSSINGS := x_ss_cold_hv,x_ff_hot_lv,x_slowhbt_fastrc_hot,x_slowhbt_fastrc_cold,x_fasthbt_slowrc_hot

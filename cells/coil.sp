@@ -6,7 +6,7 @@
 * Q = 10 at 6 GHz from a fixed series R, so the DC drop is I x omega L / Q.
 .subckt coil A B L=1n
 L1  A  M  {L}
-R1  M  B  {2*3.14159265*6e9*L/10}            $ 0.75 ohm per nH
+R1  M  B  {2*3.14159265*6e9*L/10}            $ 3.77 ohm per nH
 .ends coil
 
 *-- route ----------------------------------------------------------------------

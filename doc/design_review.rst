@@ -12,7 +12,7 @@ first cut (R1–R8), once more when the wire-loaded schematic needed a change to
 the fix or the reason for none, and the run or test that covers it, with its figure.
 
 Figures of ``sparams``, ``noise``, ``p1db``, ``power`` and ``iref_off`` are **extracted**: they
-simulate the drawn core's Magic extraction with the coils and routes of ``cells/lna.sp``, from
+simulate the drawn core's Magic extraction with the coils and routes of ``cells/board.sp``, from
 ``signoff run signoff/ouruwb.toml`` (``make check``) or, for figures that no row reads, from
 ``signoff sim signoff/ouruwb.toml BENCH --corner tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot``. The block decks
 ``review_zb1``, ``review_load`` and ``review_bias`` instantiate the cells, so their figures are
@@ -38,7 +38,7 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - high
      - The T is fitted against the simulated impedance at B1, with Le and the load. Q2's base is
        now bypassed partly to E1 (C1–C8), which lowers the Miller shunt.
-     - ``review_zb1`` (schematic): Re Z(B1) 25.1–42.6 Ω from 3.5 to 8.5 GHz over six corners against 2π·fT·Le of 60.7–88.8 Ω. ``sparams`` s11_max_db −8.90 dB worst (ff).
+     - ``review_zb1`` (schematic): Re Z(B1) 25.1–42.6 Ω from 3.5 to 8.5 GHz over six corners against 2π·fT·Le of 60.7–88.8 Ω. ``sparams`` s11_max_db −8.86 dB worst (ff), extracted, ``make check``.
    * - DR2
      - A high-Q load resonance above the band spoils flatness (7.8 dB with mid values).
      - high
@@ -66,19 +66,22 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - medium
      - IREF is ±5 % by condition, Qref is four separate instances, and both sweeps are recorded.
      - ``make mismatch`` (mismatch record, extracted): 200 of 200 samples meet every limit,
-       ic1_ratio 9.37–10.66. ``make iref`` (IREF record, extracted): 0 of 42 judged cells missed; worst S11 −8.89 dB (ff ×1.05), flatness 2.85 dB (ss ×1.05), IP1dB −22.74 dBm (ff_slowrc ×0.95).
-       ``peak_s21_mismatch`` row, 20 samples: 13.55 dB worst.
+       ic1_ratio 9.27–10.61. ``make iref`` (IREF record, extracted): 0 of 42 judged cells missed; worst S11 −8.84 dB (ff ×1.05), flatness 2.57 dB (ff_slowrc ×0.95), IP1dB −22.26 dBm (ff_slowrc ×0.95).
+       ``peak_s21_mismatch`` row, 20 samples: 12.88 dB worst (``make check``).
    * - DR7
      - Le's series R drops Q1's current by 16 %.
      - medium
      - R_E = 10 × (Le's R + the E1 route's R) in Qref's emitter, and R_Bc returns the base currents.
      - ``sparams`` ic1_ratio 9.76 (ss) to 10.2 (ff_slowrc). R_E now follows the E1 route with the
-       core's own emitter rail (13.1 Ω).
+       core's own emitter rail (12.4 Ω).
    * - DR8
      - A model built from an HPF-only deck misses Cbc's coupling by 0.5–2 dB.
      - medium
-     - The input is to be fitted as one two-port with Q1 and Le.
-     - Not built: the model is on the pending list.
+     - The input is fitted as one two-port from one deck. The cut is at OUT, not at C1, because
+       Q2's base is bypassed to E1, so the input reaches OUT through both of Q2's terminals; a first
+       cut at C1 erred by 2 dB at 8.5 GHz (design failure 27).
+     - ``model`` peak_err_db 0.011 (ff_slowrc) to 0.028 dB (x_slowhbt_fastrc_hot), extracted block
+       decks against the extracted amplifier.
 
 2. Second review of the plan
 ----------------------------
@@ -138,9 +141,9 @@ The first eight findings were found by hand analysis from the kit's model cards.
    * - R3
      - The ground port was GND (node 0 in every subcircuit), and no bench saw supply or ground routes.
      - medium
-     - Ground ports are VEE. ``cells/lna.sp`` lumps the coil, VCC and ground routes. A damped
+     - Ground ports are VEE. ``cells/board.sp`` lumps the coil, VCC and ground routes. A damped
        25.5 pF decoupling (5.3 Ω) sits from VCC to VEE.
-     - ``sparams`` with routes, as above; the routes in ``cells/lna.sp`` were re-estimated from the
+     - ``sparams`` with routes, as above; the routes in ``cells/board.sp`` were re-estimated from the
        drawn core. Route variants on the schematic with wire loads (before the layout): ground at
        0 and 30 pH, E1 route at 15 and 45 pH, VCC route at 120 pH gave S11 −8.54 dB (ground 30 pH)
        and flatness 2.86 dB at worst, and mu ≥ 1.103 up to 100 GHz. On the extraction: K-rows.
@@ -148,15 +151,17 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - Fast HBTs with slow passives were worst and no corner had them.
      - medium
      - Locked as corner ff_slowrc.
-     - Every row at ff_slowrc, extracted: S11 −9.06 dB, flatness 2.25 dB, ip1db −22.58 dBm (the
-       worst of all corners for IP1dB).
+     - Every row at ff_slowrc, extracted (``make check``): S11 −9.03 dB, flatness 2.55 dB, ip1db
+       −22.07 dBm (the worst of all corners for IP1dB).
    * - R5
      - A circuit fault patched into cells/ will not reach an extraction, and F1 could not fail mu.
      - high
-     - F1 names flatness. Each circuit fault patches the cell and ``layout/lna_core.py`` both,
-       with ``build = "make layout"``.
-     - Fault ``cbyp_in_ff`` (C_byp drawn at the kit's smallest MIM, about 2 fF) fails flatness on
-       the extraction (3.25 dB at ss, 2 of 5 corners outside). Fault ``no_e3_bleed`` as in S1.
+     - F1 first named flatness and now names S11, which it fails at every corner. Each circuit
+       fault patches the cell and ``layout/lna_core.py`` both, with ``build = "make layout"``.
+     - Fault ``cbyp_in_ff`` (C_byp drawn at the kit's smallest MIM, about 2 fF) fails s11 on the
+       extraction (−7.16 dB at x_slowhbt_fastrc_hot, 6 of 6 corners outside, ``make check``). Fault
+       ``no_e3_bleed`` fails vce_iref_off (1.666 V at ff). F2, ``ro_decade_off``, fails
+       model_peak_s21 (7.54 dB at x_slowhbt_fastrc_hot).
    * - R6
      - IP1dB is set by Q3's class-A current, which is 3.9 mA at −40 °C: −22.87 dBm at ff.
      - medium
@@ -166,7 +171,8 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - S22 is about −3.5 dB in band, and no row asks for it.
      - low
      - Stated in the datasheet.
-     - ``sparams`` s22_max_db −2.82 (ff) to −3.42 dB (ss_cold). The datasheet is pending.
+     - ``sparams`` s22_max_db −2.83 (ff) to −3.42 dB (ss_cold), stated in the datasheet's section on
+       S22.
    * - R8
      - No review table with severities, project files citing documents by file name, and long file
        headers.
@@ -237,8 +243,9 @@ C8 partly by reasoning. The fix column gives what the final values do.
      - Power margin 8 % at tt, against the plan's 26 %.
      - low
      - None. The margin was spent on input P1dB (R6).
-     - ``power`` 24.1 mW at tt, extracted. Schematic with wire loads: 23.9 mW, and 25.1 mW with
-       IREF +5 % (``signoff sim signoff/ouruwb.toml power --corner tt --at iref_scale=1.05``).
+     - ``power`` 23.9 mW at tt, extracted (``make check``), and 23.9 mW on the schematic (``make
+       schematic``). Earlier, on the schematic with wire loads, 25.1 mW with IREF +5 % (``signoff sim
+       signoff/ouruwb.toml power --corner tt --at iref_scale=1.05``).
 
 5. Review of the drawn core
 ---------------------------
@@ -301,7 +308,7 @@ from the kit's typical interconnect file). The fix column gives what the committ
        0.35 Ω), and the power bench printed ivcc_core_ma negative.
      - low
      - E1 is now Metal4 and Metal5 (0.35 Ω, so the route's 0.41 Ω holds). The current's sign is mended.
-     - ``cells/lna.sp``; ``power`` ivcc_core_ma 8.3 mA at tt.
+     - ``cells/board.sp``; ``power`` ivcc_core_ma 8.3 mA at tt.
 
 Checked and holding in the same review: DRC and LVS on a rebuild; every bench's row on the extraction
 at five corners; mu ≥ 1.103 from 0.1 to 100 GHz with the E1 route at ±50 % and the VCC route at 2×;

@@ -222,3 +222,15 @@ def test_garbled_csv_fails(tmp_path, text):
     r = run_tool(values, readme)
     assert r.returncode == 1 and r.stderr.startswith("readme_table: ")
     assert readme.read_text() == before
+
+
+def test_model_rows_say_model(tmp_path):
+    values = configured(tmp_path)
+    values.write_text(values.read_text() + "iip3,tt,-6.14,dBm,configured\n")
+    readme = readme_copy(tmp_path)
+    r = run_tool(values, readme, config=DRAWN)
+    assert r.returncode == 0, r.stderr
+    rows = table(readme)[1]
+    assert rows["iip3"][1] == "-6.14"
+    assert rows["iip3"][-1] == "model, on extracted block decks"
+    assert rows["peak_s21"][-1] == "extracted"

@@ -169,6 +169,9 @@ def table_lines(corner_names, rows, found, run, drawn=False, schematic=None):
                 continue
             cells.append(corner_cell(row, [(value, point) for value, point, _ in here]))
             label = netlist_label(here[0][2], drawn)
+        # The model's figures come from its fit to block decks of that netlist.
+        if row.get("figure", "").startswith("model.") and label != "pending":
+            label = f"model, on {label} block decks"
         cells.append(label)
         if schematic is not None:
             cells.append(schematic_cell(row, schematic.get(row["name"], [])))

@@ -1,0 +1,25 @@
+*----------------------------------------------------------------------------
+* board.sp  the coils and routes off the core
+*----------------------------------------------------------------------------
+* Route inductance is Grover's flat-strip estimate for the planned lengths, on
+* TopMetal2 at 11 mohm/sq. None of it is extracted.
+.include coil.sp
+
+.subckt lna_board N1 E1 LP VCC_CORE VEE_CORE VCC VEE
+
+*-- coils, each on its own route -----------------------------------------------
+XRn1  N1       N1_COIL  route  L=30p  R=55m  $ 50 um x 10 um
+XL1   N1_COIL  VEE      coil   L=1.45n       $ shunt arm of the T
+* E1's route holds the core's own emitter rail too (50 pH, and 0.35 ohm from
+* its Metal4 and Metal5 over Q1's rows), so Le is smaller by as much.
+XRe1  E1       E1_COIL  route  L=80p  R=0.41 $ 50 um x 10 um, and the rail
+XLe   E1_COIL  VEE      coil   L=0.239n      $ emitter degeneration
+XRlp  LP       LP_COIL  route  L=73p  R=0.56 $ 50 um x 10 um, and 52 um of Metal3-5 inside
+XLp   VCC      LP_COIL  coil   L=2.3n        $ shunt-peaking load
+
+*-- supply and ground ----------------------------------------------------------
+XRvcc VCC_CORE VCC      route  L=60p  R=55m  $ 100 um x 20 um strap
+* The ground is a plane along the core's whole lower edge. S11 loses about
+* 0.08 dB per pH here, because C_byp and Q4's collectors return through it.
+XRvee VEE_CORE VEE      route  L=10p  R=5m   $ 50 um x 300 um plane
+.ends lna_board

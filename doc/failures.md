@@ -159,3 +159,28 @@ them are those runs' worst over the corners. The values that stand were then run
     OUT to C1 rose from 5.5 to 17.8 fF, because a Metal2 pad ran beside each emitter bar along the
     whole collector strip and the OUT strap abutted the C1 rail. Flatness rose 0.3 dB. Fix: six cuts
     spread along each strip instead of a full row, and the OUT strap 2.5 µm from C1: 11.1 fF.
+27. **The model's first cut at C1 missed the amplifier by 2 dB at 8.5 GHz** (model bench, extracted,
+    tt; 8 dB at 15 GHz). The input deck held C1 at AC ground and the load deck injected current into
+    C1. The product of the blocks assumed that the input reaches OUT only through C1. Cause: Q2's
+    base is bypassed to E1 (C_byp), so the input also drives Q2's base, and OUT swung 2.7 V per volt
+    of EMF with C1 held. Fix: the cut is at OUT. The input two-port runs from the EMF to the cascode's
+    current into a held OUT, and the load is the impedance at OUT. The product of the blocks then
+    matches the amplifier within 0.02 dB in band, and the model's peak within 0.028 dB at every
+    corner.
+28. **A fitted pole in the right half-plane** (model bench on the schematic at tt: +535 GHz). The
+    rational fit placed one far pole on the wrong side. It is harmless to the magnitude, but the
+    pulse response would not be causal. Fix: such a pole is reflected into the left half-plane and
+    the zeros are fitted again, as vector fitting does. The bench still fails a block whose fit misses
+    its run by more than 0.1 dB in band.
+29. **The first ringing figure measured the monocycle's own envelope** (model and `make transients`,
+    tt: 15.1 and 15.5 dB). The envelope of the analytic signal of a Gaussian monocycle is only 29 dB
+    down 150 ps after its peak, even through a flat amplifier, so it hid ringing of the same order.
+    Fix: ringing is the highest |RFOUT| from 150 ps after the main peak on, in dB below that peak. A
+    flat amplifier then reads more than 60 dB (`tests/test_model.py`), and the model and the
+    extracted core both read 16.8 dB at tt.
+30. **Two first choices of fault F2 could not be drawn** (fault trials on a copy, extracted, tt). C1
+    drawn 2.77 µm square left RFIN's strap short of its bottom plate, so a plate floated and no
+    operating point was found. R_d drawn 0.124 µm long was clamped by the PCell to 0.5 µm (79 Ω),
+    which mismatches the schematic, and the model's peak only fell to 10.44 dB. Fix: F2 is R_o drawn
+    5 µm wide where 50 µm was meant (about 40 Ω). The layout's connections follow its contacts, and
+    the model's peak falls to 7.54 dB at x_slowhbt_fastrc_hot in `make check`, so model_peak_s21 fails.

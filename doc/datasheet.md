@@ -1,0 +1,399 @@
+# ouruwb datasheet
+
+ouruwb is a low-noise amplifier for 3.5 to 8.5 GHz on IHP SG13G2, built for the receive channel of an
+impulse-radar imaging sensor. It runs from one supply of 1.62 to 1.98 V over −40 to 85 °C, takes a PTAT
+reference current at IREF, and has 50 Ω input and output ports. It is untrimmed.
+
+## 1. Description
+
+The input device is part of a third-order T high-pass. Series C1, shunt L1 and a series arm made of Cext
+in series with Q1's own input capacitance form the T, which is terminated by the real part at Q1's base.
+The T sets the lower band edge, the input match and the rejection at 1.8 GHz. Q1 is an npn13G2 cascode
+input with inductive emitter degeneration (Le). Above the edge its transconductance falls with
+frequency, and a shunt-peaked load (Lp with an rsil resistor, damped by an rppd resistor) rises to
+offset the fall. The load pole with the follower's input capacitance sets the upper edge. An emitter
+follower, AC-coupled through a series resistor and a MIM capacitor, drives the 50 Ω output. A PTAT
+mirror biases Q1 at 10 × IREF and the follower's current sink at 15 × IREF.
+
+Q2's base is bypassed in part to Q1's emitter (C_byp) and in part to VEE through a damped capacitor
+(C_hf with R_hf). In band, Q1's collector then follows its emitter, which lowers the Miller shunt of
+Q1's collector-base capacitance at the base and keeps ground bounce out of the input. Two small base
+stoppers keep the stability factor above 1 up to 30 GHz. R_b2 acts in Q2's base, and R_stop acts between
+Cext and Q1's base, where the emitter's wiring capacitance resonates with Le near 33 GHz.
+
+The block diagram below shows the signal path. The three coils sit outside the drawn core, each on a
+separate route.
+
+```
+                 N1 ── L1* ── VEE          E1 ── Le* ── VEE     LP ── Lp* ── VCC
+                 │                         │                    │
+ RFIN ──[ T high-pass: C1, Cext, R_stop ]──B1──[ cascode: Q1, Q2, R_L, R_d ]──OUT──[ follower: Q3, R_o, Cout ]── RFOUT
+                                           │     B2: R1/R2 divider,                     │
+                                           │     C_byp to E1, C_hf + R_hf to VEE        Q4 sink (15 x IREF)
+                                        R_iso                                           │ VB3
+ IREF ──────────────────────[ bias: Qref (diode), R_B, R_E, R_b3 ]──────────────────────┘
+ * coil: lumped L with series R, Q = 10 at 6 GHz, off the core
+```
+
+The core holds everything except the three coils and measures 300 × 300 µm. It is drawn by one
+klayout.db script. The HBTs share one matched array in which Qref's four instances sit inside Q1's column
+of sixteen, with Q4's twenty-four beside them and a dummy at each column's end. The block values are
+given in the table below, as the cells hold them.
+
+| block | device | value | purpose |
+|---|---|---|---|
+| T high-pass | C1, Cext | 1.16 pF, 3.37 pF (cap_cmim) | series arms of the T |
+| T high-pass | R_stop | 3.5 Ω (four rppd units in parallel) | input real part positive near 33 GHz |
+| cascode | Q1 | 16 × npn13G2 Nx=10 | input device, 10 × IREF |
+| cascode | Q2 | 3 × npn13G2 Nx=10 | cascode device |
+| cascode | R_L, R_d | 11.5 Ω rsil, 196 Ω rppd | shunt-peaked load and its damping |
+| cascode | R1/R2 | seven 1.27 kΩ rppd units | V(B2) = 6/7 VCC |
+| cascode | C_byp, C_hf, R_hf, R_b2 | 0.47 pF, 0.32 pF, 30 Ω, 2.9 Ω | cascode base bypass and stopper |
+| cascode | R_bl2 | 92 kΩ rppd | IREF-off bleed at Q2's emitter |
+| follower | Q3 | 1 × npn13G2 Nx=10 | emitter follower |
+| follower | R_o, Cout | 4.0 Ω rppd, 4 pF | series output and DC block |
+| follower | R_bl, R_bl3 | 1 kΩ at RFOUT, 20 kΩ at Q3's emitter | stability at 0.1 GHz, IREF-off bleed |
+| follower | Q4 | 24 × npn13G2 Nx=10, 18.3 Ω each | current sink, 15 × IREF |
+| bias | Qref, R_E | 4 × npn13G2 Nx=4, 12.4 Ω | reference at Q1's current density |
+| bias | R_B, R_Bc, R_iso, R_b3 | 10 × 3.0 kΩ, 2.72 kΩ, 3.0 kΩ, 2 kΩ | base feed, base-current return, isolation |
+| bias | C_dec, C_vb3, C_B | 5 pF, 2 pF, 0.1 pF | decoupling of X and VB3, loop damping |
+| core | supply decoupling | 25.5 pF with 5.3 Ω in series | damped against the supply route |
+
+## 2. Pins
+
+The IP's pins are listed in the table below.
+
+| pin | type | description | condition |
+|---|---|---|---|
+| RFIN | RF input | input of the T high-pass | 50 Ω source, DC blocked by C1 |
+| RFOUT | RF output | follower output | 50 Ω load, DC blocked by Cout, 1 kΩ to VEE |
+| VCC | supply | supply and the load coil's return | 1.62 to 1.98 V, rise time of 20 ns or more |
+| VEE | ground | ground and substrate | joined to the ports' and coils' ground within 15 pH |
+| IREF | bias input | reference current into the diode-connected Qref | 0.50 mA·T/300.15 K (PTAT) ±5 %, sourced from VCC |
+
+The core also brings out three coil terminals on its edge. The coils are lumped inductors with a
+fixed series resistance that gives Q = 10 at 6 GHz, as the specification prescribes, and they are part
+of all benches. Their values and routes are given in the table below.
+
+| terminal | coil | inductance | series R (Q = 10 at 6 GHz) | route to the core (estimated) |
+|---|---|---|---|---|
+| N1 | L1, N1 to VEE | 1.45 nH | 5.47 Ω | 30 pH, 55 mΩ |
+| E1 | Le, E1 to VEE | 0.239 nH | 0.90 Ω | 80 pH, 0.41 Ω, the core's emitter rail included |
+| LP | Lp, VCC to LP | 2.3 nH | 8.67 Ω | 73 pH, 0.56 Ω, the core's riser included |
+
+The VCC route is estimated at 60 pH and 55 mΩ, and the ground route at 10 pH and 5 mΩ. RFIN, N1 and
+IREF are on the core's left edge, E1 and VEE on its lower edge (Le returns to VEE beside E1), LP and VCC
+on its upper edge, and RFOUT on its right edge. The coils and routes are modelled by `lna_board` in
+`cells/board.sp`.
+
+## 3. Operating conditions
+
+The figures in this datasheet hold only within the conditions in the table below.
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| supply VCC | 1.62 | 1.80 | 1.98 | V | rise time of 20 ns or more |
+| temperature | −40 | 27 | 85 | °C | |
+| IREF | 0.95 | 1.00 | 1.05 | × 0.50 mA·T/300.15 K | PTAT, drawn from VCC, its power counted |
+| source and load impedance | | 50 | | Ω | |
+| ground route from VEE to the ports' and coils' ground | | 10 | 15 | pH | |
+| coil Q at 6 GHz | | 10 | | | L1, Le and Lp as in section 2 |
+
+At 27 °C IREF is 0.50 mA, so Q1 runs near 5 mA and Q3 near 7.5 mA. A VCC ramp faster than 20 ns is
+outside the conditions because the cascode base lags VCC. With a 1 ns ramp, Q2 reached 1.90 to 1.93 V
+at ff and ff_slowrc in a scratch transient (doc/design_review.rst, row C6). The ground route matters to
+the input match, as section 9 states.
+
+## 4. Electrical characteristics
+
+The corners are listed in the table below. The first five are the specification's locked corners, and
+the sixth is a crossing of the specification's ranges that the project holds as a corner of its own.
+
+| corner | HBT | resistors and MIM | VCC | temperature |
+|---|---|---|---|---|
+| tt | typical | typical | 1.80 V | 27 °C |
+| ss | slow | slow | 1.62 V | 85 °C |
+| ss_cold | slow | slow | 1.62 V | −40 °C |
+| ff | fast | fast | 1.98 V | −40 °C |
+| ff_slowrc | fast | slow | 1.98 V | −40 °C |
+| x_slowhbt_fastrc_hot | slow | fast | 1.62 V | 85 °C |
+
+The figures below are measured with a 50 Ω source and load, the coils and routes of section 2 and the
+nominal IREF. Each is the worst over the run's points at that corner. Three runs supply the figures.
+
+- **Extracted** figures come from `make check` (`signoff run signoff/ouruwb.toml`) on the circuit and
+  layout that this datasheet describes, and `.ci/run` on a fresh clone repeated them. The benches
+  simulate the Magic extraction of the drawn core (wiring capacitance only) with the coils and routes
+  around it.
+- **Model** figures come from the command bench `model` in the same `make check`, the model of
+  section 5 fitted on the extracted core's block decks at each corner.
+- **Schematic** figures come from `make schematic`, which runs the benches and the model at tt on the
+  cells, without wiring. In the column "tt, schematic", a model line is the model fitted on the cells in
+  that run.
+
+The specification's rows, with the project's own row vce_iref_off, are given in the table below.
+
+| row | limit | figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
+|---|---|---|---|---|---|---|---|---|---|
+| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 13.2 | 12.2 | 12.73 | 13.91 | 14.73 | 11.35 | 13.08 |
+| peak S21 (dB), row model_peak_s21 | ≥ 9 | model | 13.22 | 12.23 | 12.76 | 13.92 | 14.75 | 11.38 | 13.09 |
+| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 12.88 | n/a | n/a | n/a | n/a | n/a | not run |
+| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 2.01 | 2.35 | 2.16 | 2.33 | 2.55 | 2.58 | 2.07 |
+| flatness (dB) | ≤ 3 | model | 2.03 | 2.32 | 2.14 | 2.35 | 2.56 | 2.57 | 2.09 |
+| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | −9.47 | −9.76 | −9.5 | −8.86 | −9.03 | −9.14 | −9.99 |
+| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.72 | 12.08 | 12.92 | 15.37 | 13.81 | 13.83 | 13.56 |
+| mu, 0.1 to 30 GHz | > 1 | extracted | 1.11 | 1.102 | 1.104 | 1.121 | 1.103 | 1.12 | 1.111 |
+| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.8 | 5.12 | 3.69 | 2.77 | 2.7 | 5.06 | 3.49 |
+| NF (dB) | ≤ 5.5 | model | 3.79 | 5.09 | 3.67 | 2.70 | 2.69 | 5.05 | 3.49 |
+| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | −19.44 | −17.61 | −21.25 | −21.84 | −22.07 | −17.14 | −18.63 |
+| VCE of any npn13G2 (V) | ≤ 1.5 | extracted | 1.194 | 1.139 | 1.208 | 1.262 | 1.251 | 1.128 | 1.216 |
+| power (mW) | ≤ 26 at tt | extracted | 23.9 | n/a | n/a | n/a | n/a | n/a | 23.9 |
+| VCE with IREF off (V), own row vce_iref_off | ≤ 1.5 | extracted | 1.337 | 1.331 | 1.331 | 1.341 | 1.347 | 1.325 | 1.337 |
+
+All rows are met at all corners in these runs. The mismatch row is defined at tt only, and the power
+row is bounded at tt only, so their other cells are n/a. `make schematic` runs no mismatch samples. The
+row vce_iref_off is taken with IREF off and VCC at 1.98 V at each corner's process, at 85 °C and −40 °C.
+The table gives the 85 °C figure, which is the higher at each corner. The thinnest margins
+(extracted) are NF at ss (5.12 dB, at 8.5 GHz), flatness at x_slowhbt_fastrc_hot (2.58 dB) and S11 at
+ff (−8.86 dB). The stability factor mu has its minimum at 0.1 GHz at all six corners.
+
+The operating point at tt (extracted, from the sparams and power benches of the same `make check`) is
+given in the table below.
+
+| quantity | value |
+|---|---|
+| IREF | 0.50 mA |
+| Q1 collector current | 4.97 mA (9.93 × IREF) |
+| core VCC current (Q3, R_d and the divider) | 8.3 mA |
+| VCE of Q1, Q2, Q3, Q4, Qref | 0.724, 0.976, 0.954, 0.84, 0.777 V |
+| frequency of peak S21 | 5.888 GHz |
+
+The rows that come from the model are given in the table below. Peak S21 of the transistors is the
+whole extracted amplifier simulated by the model bench on a separate frequency grid from 0.2 to 30 GHz, so
+it can differ from the sparams figure above by 0.01 dB.
+
+| row | limit | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
+|---|---|---|---|---|---|---|---|---|
+| peak S21 of the transistors (dB) | none | 13.21 | 12.21 | 12.74 | 13.91 | 14.74 | 11.35 | 13.09 |
+| model_match (dB) | ≤ 0.5 | 0.016 | 0.022 | 0.023 | 0.013 | 0.011 | 0.028 | 0.002 |
+| iip3 (dBm), stretch | ≥ −12 | −6.14 | −4.86 | −7.86 | −8.24 | −7.98 | −4.80 | −5.40 |
+| gd_spread (ps), stretch | ≤ 40 | 64.1 | 58.6 | 58.2 | 72.3 | 52.8 | 78.2 | 66.7 |
+| ringing (dB) | none | 16.8 | 19.0 | 17.5 | 14.8 | 17.3 | 15.9 | 19.9 |
+
+The model agrees with the transistors' peak S21 within 0.028 dB at every corner, and the IIP3 stretch
+row is met with at least 3.76 dB of margin. The group-delay spread stretch row is **not met** at any
+corner. Its best figure is 52.8 ps at ff_slowrc against the 40 ps limit. Ringing has no limit and is
+defined in section 6.
+
+## 5. The model
+
+The model in `model/lna_model.py` describes the amplifier as three blocks in cascade. Each block is a
+ratio of polynomials in s, fitted at the corner of the run to a deck that drives and probes the
+extracted core at its inner nets:
+
+```
+S21(f) = 2 · Y_T(f) · Z_L(f) · A_f(f)
+
+Y_T  source EMF to the cascode's current into OUT, with OUT held at AC ground   (T, Q1, Le, Q2, C_byp)
+Z_L  impedance at OUT                                                           (Lp, R_L, R_d, Q2, Q3's input)
+A_f  voltage gain from OUT to RFOUT into 50 Ω                                   (Q3, Q4, R_o, Cout)
+```
+
+The factor 2 turns the output voltage per volt of source EMF into S21. The cut between the blocks is
+at OUT. Q2's base is bypassed to E1, so the input reaches OUT through both of Q2's terminals, and the
+node between Q1 and Q2 (C1) is not a cut at which the input and the load separate. A first cut there
+missed the amplifier by 2 dB at 8.5 GHz (doc/failures.md, entry 27). The input and load blocks are
+fitted with six poles each and the follower with four. A pole fitted in the right half-plane is
+reflected into the left one, and the bench fails if a block's fit misses its deck by more than
+0.1 dB in band. In the model run the largest in-band fit error was 0.059 dB (the follower at ss).
+
+The noise factor adds each block's own sources. ngspice's `.noise` at the held OUT gives each device's
+share, which is split into the load's devices (R_L, R_d, Lp and its route) and all the others. The
+follower's noise at RFOUT comes from the follower deck. With x = f / 6 GHz, R_S = 50 Ω and each density in
+units of 4kT0:
+
+```
+F(f) = 1 + (n0 + n2·x² + n−2/x²)                       T, Q1, Le, Q2 and the bias
+         + (g0 + g−2/x²) / (R_S·|Y_T|²)                 the load's current into OUT
+         + (q0 + q2·x²)  / (R_S·|S21/2|²)                the follower's voltage at RFOUT
+```
+
+Each stage holds one cubic, y = u + c·u³, where u is the stage's linear output. The coefficient c comes
+from a two-level transient at 4.25 GHz through each block deck (source EMF 4 mV then 40 mV for the
+input, 0.1 mA then 1 mA into OUT for the load, 10 mV then 60 mV at OUT for the follower). The
+fundamental at the two levels gives c = (4/3)·(y_large/u_large − 1)/u_large². A large signal passes
+each stage linearly in the frequency domain and then through its cubic.
+
+The figures follow from these equations.
+
+- For the IIP3, two tones at 4 and 4.5 GHz, each −40 dBm available from 50 Ω, pass through the three
+  stages. IIP3 = P_in + (P_fund − P_im3)/2, with the product at 3.5 GHz against the 4 GHz tone.
+- The group-delay spread is the largest less the smallest −dφ/dω of the model's S21 at 101 points
+  from 3.5 to 8.5 GHz.
+- The ringing is that of the Gaussian monocycle of section 6 through the three stages.
+
+The model's agreement with the transistors was checked in three ways. First, the model bench
+simulates the whole extracted amplifier beside the fit, and the row model_match holds the difference of
+the peaks to 0.5 dB. The worst difference is 0.028 dB, at x_slowhbt_fastrc_hot. Second, the model's
+flatness and NF are within 0.03 dB and 0.07 dB of the extracted benches at every corner (section 4).
+Third, two transients of the extracted core at tt were run once outside CI by `make transients`
+(doc/transients.md). They gave an IIP3 of −6.00 dBm against the model's −6.14 dBm and a ringing of
+16.8 dB against the model's 16.8 dB. The model bench also prints the transistors' own group-delay spread
+(`amp_gd_spread_ps`, on the sweep's points from 3.50 to 8.43 GHz). At tt the amplifier deck of the
+`make check` run gives 65.0 ps against the model's 64.1 ps.
+
+## 6. Typical curves
+
+Figures 1 to 3 are extracted at tt, Figure 4 is the layout, and Figure 5 is the model fitted on the
+extracted core at tt.
+
+![S-parameters and mu](fig_sparams.png)
+
+Figure 1. S11, S21, S22 and mu from 0.1 to 30 GHz (extracted, tt, from `make sparams`).
+
+![Noise figure](fig_nf.png)
+
+Figure 2. Noise figure from 3.5 to 8.5 GHz with the source at 290 K (extracted, tt, from `make noise`).
+
+![Input compression](fig_p1db.png)
+
+Figure 3. Output power and gain at 6 GHz against available input power
+(extracted, tt, from `make p1db`).
+
+![Drawn core](fig_layout.png)
+
+Figure 4. The drawn core, 300 × 300 µm (layout, from `make layout`).
+
+![Monocycle through the model](fig_pulse.png)
+
+Figure 5. A Gaussian monocycle through the model, source EMF and RFOUT into 50 Ω (model fitted on the
+extracted core, tt, from `make pulse CORNER=tt`).
+
+The pulse's source EMF is the first derivative of a Gaussian, 10 mV at its peak, whose spectrum peaks
+at 6 GHz. The ringing is the highest |RFOUT| from 150 ps after the main peak of |RFOUT| onward,
+expressed in dB below that peak, so a larger figure means less ringing. Through a flat amplifier this
+measure reads more than 60 dB. The tail that remains here is the band-pass's single undershoot after
+the main lobe, near 1.2 ns in Figure 5.
+
+Scattering parameters for use in a system simulation are written by `make touchstone`, which runs the
+sparams bench at the six corners and leaves one extracted file per corner in
+`build/touchstone/ouruwb_CORNER.s2p`. The files are generated and are not kept in the repository.
+
+## 7. Mismatch, IREF and crossing records
+
+Four records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
+are extracted.
+
+- **Mismatch** (doc/mismatch.md). `make mismatch` ran 200 fixed-seed mismatch samples of the sparams
+  bench at tt, and all of them meet all the limits. Peak S21 lies between 12.78 and 13.85 dB (sigma 0.212 dB),
+  flatness reaches 2.36 dB, S11 −9.26 dB and mu 1.107 at worst. Q1's current ratio to IREF lies between
+  9.27 and 10.61. CI itself runs 20 samples at tt for the row peak_s21_mismatch.
+- **IREF** (doc/iref.md). `make iref` ran the sparams and p1db benches with IREF at 0.95 and 1.05 of
+  nominal at ss, ff and ff_slowrc. None of the 42 judged cells misses its limit. The worst cells are
+  S11 −8.84 dB (ff, ×1.05), flatness 2.57 dB (ff_slowrc, ×0.95) and input P1dB −22.26 dBm (ff_slowrc,
+  ×0.95).
+- **Crossings** (doc/crossings.md). `make crossings` ran each bench once at five crossings of the
+  specification's ranges, on the extraction of commit d0a8cce, whose circuit and layout are unchanged
+  since. All rows are met and all blocks keep working. The thinnest figures are NF 5.06 dB and
+  flatness 2.58 dB with slow HBTs and fast passives at 85 °C, and S11 −8.99 dB with the same process at
+  −40 °C. The p1db bench at the fast-HBT, slow-passive hot crossing needed a longer time-out and was
+  run again alone, and its post was then run by hand.
+- **Transients** (doc/transients.md). `make transients` ran a two-tone test and the monocycle through
+  the extracted core at tt, against the model (section 5). Upper-side and lower-side IIP3 are −6.00 and
+  −5.63 dBm, and the gain at 4 GHz is 12.18 dB against the model's 12.19 dB.
+
+## 8. Output match (S22)
+
+The output is not matched to 50 Ω, and no row of the specification asks for it (doc/design_review.rst,
+row R7). The highest S22 from 3.5 to 8.5 GHz, printed by the sparams bench as s22_max_db, is given in
+the table below.
+
+| run | label | S22, highest in band (dB) |
+|---|---|---|
+| `make check`, tt | extracted | −3.1 |
+| `make check`, six corners | extracted | −2.83 (ff) to −3.42 (ss_cold) |
+| `make crossings`, five crossings | extracted | −2.81 (fast and hot, low supply) to −3.43 (slow and cold, high supply) |
+| `make mismatch`, 200 samples at tt | extracted | −2.92 to −3.32 |
+| `make iref`, ±5 % at ss, ff and ff_slowrc | extracted | −2.78 (ff, ×1.05) to −3.47 (ss, ×0.95) |
+| `make schematic`, tt | schematic | −3.21 |
+
+The emitter follower with R_o is a low-impedance source. Converted from S22 in the extracted tt
+Touchstone file of the sparams bench, its output impedance is about 9.3 − j11 Ω at 3.5 GHz and
+10.5 − j4.7 Ω at 8.5 GHz, close to 10 Ω with Cout's reactance at the lower edge.
+
+For the user this has the following consequences:
+
+- The gain into a load other than 50 Ω changes little. Into a high-impedance input the voltage at
+  RFOUT rises by at most about 1.6 dB over its value into 50 Ω.
+- A wave reflected by the next stage is reflected again at RFOUT with about 0.7 of its amplitude. If
+  the interconnect to the next stage is not short against the pulse, each round trip adds a delayed
+  echo of the received pulse and a ripple in the gain. With a next stage of −10 dB return loss, the
+  echo sits about 13 dB below the pulse, which is comparable to the ringing of section 6 and can read as
+  a false target.
+- The next stage should therefore sit close to RFOUT or be well matched, or a resistive pad should be
+  added. The system should be simulated with the Touchstone files of section 6 and the input impedance
+  of the next stage.
+- mu exceeds 1 from 0.1 to 30 GHz at every corner, so the amplifier is unconditionally stable in that
+  range with any passive load and source.
+- RFOUT sits at VEE's DC level through 1 kΩ, so a next stage with a DC bias must be AC-coupled.
+
+## 9. What is not verified
+
+The following items were not run, or were run only in part, and each limits the figures above.
+
+- **Wiring inductance and resistance.** The extraction holds capacitance only. The routes to the coils,
+  the supply and the ground, with the core's emitter rail and load riser, are estimated by hand from the
+  drawn lengths and lumped in `cells/board.sp`. Wire and via resistance inside the core was put back by
+  hand once in a scratch review (doc/design_review.rst, rows K1 to K6), and input P1dB was not checked
+  with it. The current density of cuts and straps was checked by reading the layout script, and no
+  check in CI counts cuts.
+- **Coils.** L1, Le and Lp are lumped inductors with a fixed series resistance (Q = 10 at 6 GHz). No coil
+  is drawn, so their self-resonance, their coupling to each other and to the core, and a Q that varies
+  with frequency are not modelled.
+- **No EM simulation** of the core, the coils or the routes was run. Substrate coupling (one substrate
+  tap, no contacts in the HBTs' rings) and thermal coupling in the mirror were not checked.
+- **Ground route.** The match depends on the ground route. On the extraction, a scratch sweep at six
+  corners and the cold crossing gave flatness 2.65 dB and S11 −8.55 dB at 15 pH, 2.84 dB and −8.28 dB at
+  20 pH, and a failure of both rows at 30 pH (doc/design_review.rst, row K5). The 15 pH condition of
+  section 3 is therefore binding.
+- **Noise.** NF comes from a small-signal `.noise` analysis at the operating point. ngspice has no
+  periodic noise analysis, so noise under a large signal was not simulated.
+- **Start-up.** Start-up was simulated only by the power bench's transient from 0 V at tt. The IREF-off
+  state is checked at DC by the row vce_iref_off. The 20 ns rise time rests on a scratch transient.
+- **Input P1dB and power on the schematic.** The specification holds input P1dB on the schematic at
+  every corner and power on the schematic at tt. The schematic was run at tt only. The corners were run
+  on the extraction.
+- **Group-delay spread.** The stretch row gd_spread is unmet at every corner (52.8 to 78.2 ps, model).
+  The transistors' own spread at tt is 65.0 ps (section 5). Most of it comes from the input two-port
+  (81 ps alone at tt in the model), at the T's third-order edge near 3.5 GHz, and no circuit attempt to
+  reduce it is recorded.
+- **Mismatch.** CI runs 20 samples at tt for peak S21 only. The 200-sample record covers the sparams
+  bench at tt only. No mismatch was run for NF, input P1dB or at any other corner.
+- **IREF tolerance** was run for sparams and p1db at ss, ff and ff_slowrc, not for noise or at the other
+  corners.
+- **Crossings** were run once outside CI, at commit d0a8cce.
+- **Transients** of the extracted core were run once outside CI, at tt only.
+- **Stability above 30 GHz.** mu is judged from 0.1 to 30 GHz in CI. Up to 100 GHz it was checked only
+  in scratch sweeps (doc/design_review.rst, rows DR4 and C1).
+- **ESD.** No ESD protection is included at any pin.
+
+The figures of section 4 come from one `make check` and one `make schematic` of the same circuit
+and layout. The crossings were run on that circuit and layout too. Figures 1 to 3 were drawn from
+runs of the same circuit before the model was added.
+
+The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is
+`SIGNOFF PASS`, and so is that of `signoff/ouruwb.toml`. The stretch row gd_spread is unmet at every
+corner. In the sign-off tool's words a stretch row is printed and gates nothing, so it stands in
+`signoff/pending` under a key of the project's own, with its analysis.
+
+Four planted faults show that the checks catch typical slips. Each is a patch applied to a copy of
+the project, in the cell and in the layout script both, with the layout rebuilt:
+
+- `no_e3_bleed` leaves out the IREF-off bleed at Q3's emitter and fails its row vce_iref_off in
+  `make check`.
+- `cbyp_in_ff` draws C_byp at the kit's smallest MIM (a size typed in fF) and fails its row S11 in
+  `make check`.
+- `ro_decade_off` draws R_o 5 µm wide where 50 µm was meant (about 40 Ω for 4 Ω). The model's fit takes
+  the slip in, and the fault fails its row model_peak_s21 in `make check`.
+- `f3_dropped_via` drops the via stack that joins C_byp's plate to the cascode-base net and fails LVS in
+  `signoff/core.toml`.

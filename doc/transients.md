@@ -1,0 +1,84 @@
+# ouruwb transients of the extracted core against the model
+
+## 1. What was run
+
+The specification asks for two transients of the extracted core at tt, each run once and recorded
+beside the behavioural model: a two-tone test at one input level for the input IP3, and the model's
+Gaussian monocycle for the ringing. Both ran on `lna_core` as extracted from its layout, with the
+coils and routes of `lna_board`, at tt (1.8 V, 27 °C). `benches/checks.toml` adds the two benches
+to the project's configuration, and CI does not run it. `make transients` ran them in 71 s:
+
+    OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt --samples 0 -j 1 \
+      --out build/checks
+
+The model's figures come from the model fitted on the same extraction at tt by `make pulse CORNER=tt`
+(which runs `signoff sim signoff/ouruwb.toml model --corner tt`). It gave an IIP3 of −6.14 dBm and a
+ringing of 16.8 dB.
+
+## 2. Input IP3
+
+Two tones at 4 and 4.5 GHz come from a 50 Ω source, each at −40 dBm available, the level at which
+the model computes its own IIP3. The bias network settles for 30 ns, three times its time constant,
+and the spectrum is taken over the next 10 ns, five whole periods of the tones' common 2 ns, at
+3.906 ps steps. The post reads each tone's power from the EMF and the output powers into the 50 Ω
+load, and gives IIP3 = Pin + (P_fund − P_im3)/2 on each side, the 3.5 GHz product against the 4 GHz
+tone and the 5 GHz product against the 4.5 GHz tone. The figures are in the table below.
+
+| figure | extracted | model | extracted less model |
+|---|---|---|---|
+| output at 4 GHz | −27.83 dBm | | |
+| third-order product at 3.5 GHz | −96.58 dBm | | |
+| third-order product at 5 GHz | −95.31 dBm | | |
+| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.63 dBm | −6.14 dBm | +0.51 dB |
+| IIP3, upper side (4.5 and 5 GHz) | −6.00 dBm | | |
+| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −6.00 dBm | −6.14 dBm | +0.14 dB |
+
+The gain at 4 GHz is 12.18 dB extracted and 12.19 dB in the model. The model's IIP3 agrees with the
+transistors within 0.6 dB on either side.
+
+The level and the step were checked by hand, outside signoff. Copies of the bench's run folder were
+edited (the tone level or the step in `run.sp`), run with `ngspice -b run.sp` and read by the same
+post; the table below lists them. At −40 dBm the third-order product rises 3.0 dB for each dB of
+input, and halving the step moves the IIP3 by at most 0.05 dB. At −30 dBm, which was the first level tried,
+the products already rise 3.2 dB a dB, as fifth-order terms set in, and the IIP3 reads 0.7 dB lower;
+the model's IIP3 does not move with the level (−6.14 dBm at −30 dBm too), since each of its stages
+holds only a cubic. At −42 dBm the 3.906 ps step is too coarse, by 0.2 to 0.3 dB.
+
+| tone level | step | IIP3, lower side | IIP3, upper side |
+|---|---|---|---|
+| −42 dBm | 1.953 ps | −5.59 dBm | −6.03 dBm |
+| −42 dBm | 3.906 ps | −5.41 dBm | −5.72 dBm |
+| −40 dBm | 1.953 ps | −5.60 dBm | −6.05 dBm |
+| −40 dBm | 3.906 ps (the bench) | −5.63 dBm | −6.00 dBm |
+| −36 dBm | 3.906 ps | −5.67 dBm | −6.05 dBm |
+| −30 dBm | 3.906 ps | −6.32 dBm | −6.66 dBm |
+| −30 dBm | 1.953 ps | −6.27 dBm | −6.59 dBm |
+| −24 dBm | 3.906 ps | −8.66 dBm | −8.75 dBm |
+
+## 3. Pulse ringing
+
+The source EMF is the model's monocycle, 10 mV peak with its spectrum centred at 6 GHz, centred at
+20 ns, and the transient runs at 0.5 ps steps. The post resamples RFOUT at 512 GHz over the 4 ns
+from 1 ns before the pulse's centre, as the model's pulse record, takes off the level of the first
+0.5 ns (2 µV), checks the EMF against the model's monocycle, and applies the model's own ringing
+function. The ringing is the highest |RFOUT| from 150 ps after the main peak on, in dB below that
+peak. The figures are in the table below.
+
+| figure | extracted | model | extracted less model |
+|---|---|---|---|
+| ringing | 16.8 dB | 16.8 dB | 0.0 dB |
+
+The first definition used the envelope (the magnitude of the analytic signal) in place of |RFOUT|.
+It read 15.5 dB extracted and 15.1 dB in the model, but it could not tell ringing from the
+monocycle's own envelope tail, which is only 29 dB down at 150 ps even through a flat amplifier
+(the model's test `test_a_flat_amplifier_does_not_ring`). With |RFOUT| the flat amplifier reads
+more than 60 dB. The tail that remains is the band-pass's one undershoot after the main lobe (about
+1.2 ns in the datasheet's pulse plot), and it agrees between the model and the extracted core.
+
+## 4. Notes
+
+Each deck prints "The temperature limiting function received NaN" during its operating point, as
+the other benches do; the bias check after it reads 4.97 mA in Q1 (bias_ok = 1). The monocycle's
+time constant is written out in the deck, because `pi` is not defined inside a `.param` expression
+in ngspice 45. The tone level cannot be swept with `--at`, since signoff takes only a parameter that
+the deck uses as `{name}`, and the deck uses it inside the amplitude's expression.
