@@ -77,12 +77,13 @@ cover 200 mismatch samples at tt (`make mismatch`), IREF at ±5 % at ss, ff and 
 iref`), the crossings of the specification's ranges (`make crossings`), and the two-tone and monocycle
 transients of the extracted core at tt (`make transients`), all on the extraction.
 
-The table comes from `make check` on the working tree of CI_COMMIT, whose values `.ci/run` on a fresh
-clone repeated; CI passed there in CI_SECONDS s with an empty HOME.
+The table comes from `make check` on the working tree of db12707, whose values `.ci/run` on a fresh
+clone of db12707 repeated; CI passed there in 481 s with an empty HOME.
 
-The last line of the `signoff/ouruwb.toml` run was `SIGNOFF OPEN`. Every binding row is met on the
+The last line of the `signoff/ouruwb.toml` run was `SIGNOFF PASS`. Every binding row is met on the
 extraction at the six corners, and so are the project's own rows; the faults no_e3_bleed, cbyp_in_ff
-and ro_decade_off (F2) are caught. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the
+and ro_decade_off (F2) are caught. The stretch row gd_spread is printed unmet and gates nothing. `signoff run --release` on both configurations,
+on the tree of db12707, also ended `SIGNOFF PASS`. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the
 extracted core, and the layout fault F3) ended `SIGNOFF PASS`. Only `SIGNOFF PASS` on both is
 signed off.
 

@@ -157,6 +157,17 @@ The table gives the 85 °C figure, which is the higher at each corner. The thinn
 (extracted) are NF at ss (5.12 dB, at 8.5 GHz), flatness at x_slowhbt_fastrc_hot (2.58 dB) and S11 at
 ff (−8.86 dB). The stability factor mu has its minimum at 0.1 GHz at all six corners.
 
+The specification states input P1dB on the schematic at every corner. CI holds the row on the
+extraction, and the p1db bench was also run once on the cells at the six corners by `signoff sim
+signoff/ouruwb.toml p1db --corner tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot --schematic
+--samples 0 -j 2`. Its figures (schematic) are given in the table below, beside the extracted ones.
+
+| figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
+|---|---|---|---|---|---|---|
+| input P1dB (dBm), schematic | −18.63 | −16.78 | −20.38 | −21.05 | −21.08 | −16.53 |
+| input P1dB (dBm), extracted | −19.44 | −17.61 | −21.25 | −21.84 | −22.07 | −17.14 |
+| highest VCE (V), schematic | 1.216 | 1.164 | 1.225 | 1.260 | 1.267 | 1.151 |
+
 The operating point at tt (extracted, from the sparams and power benches of the same `make check`) is
 given in the table below.
 
@@ -178,6 +189,7 @@ it can differ from the sparams figure above by 0.01 dB.
 | model_match (dB) | ≤ 0.5 | 0.016 | 0.022 | 0.023 | 0.013 | 0.011 | 0.028 | 0.002 |
 | iip3 (dBm), stretch | ≥ −12 | −6.14 | −4.86 | −7.86 | −8.24 | −7.98 | −4.80 | −5.40 |
 | gd_spread (ps), stretch | ≤ 40 | 64.1 | 58.6 | 58.2 | 72.3 | 52.8 | 78.2 | 66.7 |
+| group-delay spread of the transistors (ps), extracted, from `.ci/run` of db12707 | none | 65.0 | 59.3 | 59.1 | 73.3 | 53.5 | 79.4 | — |
 | ringing (dB) | none | 16.8 | 19.0 | 17.5 | 14.8 | 17.3 | 15.9 | 19.9 |
 
 The model agrees with the transistors' peak S21 within 0.028 dB at every corner, and the IIP3 stretch
@@ -239,8 +251,8 @@ flatness and NF are within 0.03 dB and 0.07 dB of the extracted benches at every
 Third, two transients of the extracted core at tt were run once outside CI by `make transients`
 (doc/transients.md). They gave an IIP3 of −6.00 dBm against the model's −6.14 dBm and a ringing of
 16.8 dB against the model's 16.8 dB. The model bench also prints the transistors' own group-delay spread
-(`amp_gd_spread_ps`, on the sweep's points from 3.50 to 8.43 GHz). At tt the amplifier deck of the
-`make check` run gives 65.0 ps against the model's 64.1 ps.
+(`amp_gd_spread_ps`, extracted, on the sweep's points from 3.50 to 8.43 GHz). It lies within 1.2 ps of
+the model's at every corner (65.0 ps against 64.1 ps at tt).
 
 ## 6. Typical curves
 
@@ -360,9 +372,9 @@ The following items were not run, or were run only in part, and each limits the 
   periodic noise analysis, so noise under a large signal was not simulated.
 - **Start-up.** Start-up was simulated only by the power bench's transient from 0 V at tt. The IREF-off
   state is checked at DC by the row vce_iref_off. The 20 ns rise time rests on a scratch transient.
-- **Input P1dB and power on the schematic.** The specification holds input P1dB on the schematic at
-  every corner and power on the schematic at tt. The schematic was run at tt only. The corners were run
-  on the extraction.
+- **Input P1dB on the schematic.** The specification states input P1dB on the schematic at every
+  corner. CI holds it on the extraction at every corner, and on the schematic it was run once outside
+  CI (section 4).
 - **Group-delay spread.** The stretch row gd_spread is unmet at every corner (52.8 to 78.2 ps, model).
   The transistors' own spread at tt is 65.0 ps (section 5). Most of it comes from the input two-port
   (81 ps alone at tt in the model), at the T's third-order edge near 3.5 GHz, and no circuit attempt to
@@ -384,7 +396,9 @@ runs of the same circuit before the model was added.
 The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is
 `SIGNOFF PASS`, and so is that of `signoff/ouruwb.toml`. The stretch row gd_spread is unmet at every
 corner. In the sign-off tool's words a stretch row is printed and gates nothing, so it stands in
-`signoff/pending` under a key of the project's own, with its analysis.
+`signoff/pending` under a key of the project's own, with its analysis. The release bars were run on both
+configurations with `signoff run --release` on the same circuit and layout, and both ended `SIGNOFF
+PASS`.
 
 Four planted faults show that the checks catch typical slips. Each is a patch applied to a copy of
 the project, in the cell and in the layout script both, with the layout rebuilt:
