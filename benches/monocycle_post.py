@@ -50,13 +50,8 @@ def figures(run):
     v = v - dc
     ringing = float(ringing_db(grid, v))
     peak = float(np.max(envelope(v)))
-    values = (("ringing_db",    ringing,   1),
-              ("rfout_peak_mv", peak * 1e3, 2),
-              ("rfout_dc_mv",   dc * 1e3,  3))
-    for name, value, _ in values:
-        if not np.isfinite(value):
-            raise rfpost.PostError(f"{name} is not a finite number")
-    return [f"{name} = {value:.{decimals}f}" for name, value, decimals in values]
+    return rfpost.figure_lines({"ringing_db": ringing, "rfout_peak_mv": peak * 1e3, "rfout_dc_mv": dc * 1e3},
+                               ["ringing_db", "rfout_peak_mv", "rfout_dc_mv"])
 
 
 if __name__ == "__main__":

@@ -46,6 +46,17 @@ FIGURES = {
     "ip1db_dbm":    (2, "down"),
     "gain_6g_db":   (2, None),
     "vce_max_v":    (3, "up"),
+    # two-tone and monocycle transients, recorded outside CI
+    "tone_dbm":         (2, None),
+    "pout_4g_dbm":      (2, None),
+    "pout_im3_3g5_dbm": (2, None),
+    "pout_im3_5g_dbm":  (2, None),
+    "iip3_lo_dbm":      (2, None),
+    "iip3_hi_dbm":      (2, None),
+    "iip3_dbm":         (2, None),
+    "ringing_db":       (1, None),
+    "rfout_peak_mv":    (2, None),
+    "rfout_dc_mv":      (3, None),
 }
 
 

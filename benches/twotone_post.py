@@ -51,17 +51,14 @@ def figures(run):
     out = {f: tone_dbm(vout, f) for f in (F_LOW_HZ, F_HIGH_HZ, F_IM3_LOW_HZ, F_IM3_HIGH_HZ)}
     iip3_low = p_tone + (out[F_LOW_HZ] - out[F_IM3_LOW_HZ]) / 2
     iip3_high = p_tone + (out[F_HIGH_HZ] - out[F_IM3_HIGH_HZ]) / 2
-    values = (("tone_dbm",         p_tone,                   2),
-              ("pout_4g_dbm",      out[F_LOW_HZ],            2),
-              ("pout_im3_3g5_dbm", out[F_IM3_LOW_HZ],        2),
-              ("pout_im3_5g_dbm",  out[F_IM3_HIGH_HZ],       2),
-              ("iip3_lo_dbm",      iip3_low,                 2),
-              ("iip3_hi_dbm",      iip3_high,                2),
-              ("iip3_dbm",         min(iip3_low, iip3_high), 2))
-    for name, value, _ in values:
-        if not np.isfinite(value):
-            raise rfpost.PostError(f"{name} is not a finite number")
-    return [f"{name} = {value:.{decimals}f}" for name, value, decimals in values]
+    figs = {"tone_dbm":         p_tone,
+            "pout_4g_dbm":      out[F_LOW_HZ],
+            "pout_im3_3g5_dbm": out[F_IM3_LOW_HZ],
+            "pout_im3_5g_dbm":  out[F_IM3_HIGH_HZ],
+            "iip3_lo_dbm":      iip3_low,
+            "iip3_hi_dbm":      iip3_high,
+            "iip3_dbm":         min(iip3_low, iip3_high)}
+    return rfpost.figure_lines(figs, list(figs))
 
 
 if __name__ == "__main__":

@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import fit
+import rfpost
 from lna_model import K_B, T0, R_S, F_NORM, Model, s21, noise_factor, iip3_dbm, group_delay_s, \
     pulse, ringing_db
 
@@ -71,19 +73,8 @@ def simulate(run, deck, outputs, osdi):
     return text
 
 
-def columns(path, count):
-    """wrdata's complex vectors: frequency, real and imaginary for each."""
-    data = np.loadtxt(path)
-    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
-
-
 def interpolate(f, h, f_new):
     return np.interp(f_new, f, h.real) + 1j * np.interp(f_new, f, h.imag)
-
-
-def tran(path, count):
-    data = np.loadtxt(path)
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
 def load_devices(core):
@@ -161,12 +152,12 @@ def main():
         simulate(run, deck, outputs, osdi)
 
     # gain: three blocks, each its own poles and zeros
-    f, (i_sense,) = columns(run / "input_ac.txt", 1)
+    f, (i_sense,) = rfpost.read_wrdata_complex(run / "input_ac.txt", 1)
     y_t_sim = i_sense                                                      # into the held OUT
-    _, (z_l_sim,) = columns(run / "load_ac.txt", 1)
-    _, (v_rfout, v_out) = columns(run / "follower_ac.txt", 2)
+    _, (z_l_sim,) = rfpost.read_wrdata_complex(run / "load_ac.txt", 1)
+    _, (v_rfout, v_out) = rfpost.read_wrdata_complex(run / "follower_ac.txt", 2)
     a_f_sim = v_rfout / v_out
-    _, (v_amp,) = columns(run / "amplifier_ac.txt", 1)
+    _, (v_amp,) = rfpost.read_wrdata_complex(run / "amplifier_ac.txt", 1)
     s21_sim = 2 * v_amp
 
     band = (f >= BAND[0]) & (f <= BAND[1])
@@ -185,7 +176,7 @@ def main():
 
     # noise: each block's own sources, at the held OUT and at RFOUT
     f_n, shares = noise_shares(run / "input_noise.raw", load_devices(run / "core.spice"))
-    _, (s_follower,) = tran(run / "follower_noise.txt", 1)
+    _, (s_follower,) = rfpost.read_wrdata_real(run / "follower_noise.txt", 1)
     x = f_n / F_NORM
     y_t = interpolate(f, y_t_sim, f_n)                                     # the run, not the fit
     f1_excess = shares["input"] / (4 * K_B * T0 * R_S * abs(y_t)**2)
@@ -195,11 +186,11 @@ def main():
 
     # cubic: two levels at 4.25 GHz through each block
     input_text = (DECKS / "input.sp").read_text()
-    t, (i_sense_t,) = tran(run / "input_tran.txt", 1)
+    t, (i_sense_t,) = rfpost.read_wrdata_real(run / "input_tran.txt", 1)
     c_input = fit.cubic(*levels(t, i_sense_t, input_text))
-    t, (v_out_t,) = tran(run / "load_tran.txt", 1)
+    t, (v_out_t,) = rfpost.read_wrdata_real(run / "load_tran.txt", 1)
     c_load = fit.cubic(*levels(t, v_out_t, (DECKS / "load.sp").read_text()))
-    t, (v_rfout_t, v_out_f) = tran(run / "follower_tran.txt", 2)
+    t, (v_rfout_t, v_out_f) = rfpost.read_wrdata_real(run / "follower_tran.txt", 2)
     follower_text = (DECKS / "follower.sp").read_text()
     small_in, large_in, _ = levels(t, v_out_f, follower_text)
     small_out, large_out, _ = levels(t, v_rfout_t, follower_text)
@@ -230,4 +221,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except rfpost.PostError as error:
+        fail(str(error))

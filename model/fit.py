@@ -1,9 +1,14 @@
 #----------------------------------------------------------------------------
 # fit.py  poles, noise terms and cubics from block runs
 #----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
 import numpy as np
 
-from lna_model import F_NORM, Rational
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import rfpost  # noqa: E402
+from lna_model import F_NORM, Rational  # noqa: E402
 
 
 class FitError(Exception):
@@ -65,8 +70,7 @@ def terms(x, basis, y):
 def fundamental(t, x, f, start, stop):
     """Amplitude at f over a window holding a whole number of cycles."""
     window = (t >= start) & (t < stop)
-    phase = np.exp(-2j * np.pi * f * t[window])
-    return 2 * abs(np.mean(x[window] * phase))
+    return rfpost.tone_amplitude(x[window], t[window][0], rfpost.uniform_step(t[window]), f)
 
 
 def cubic(y_small, y_large, level_ratio):

@@ -105,13 +105,50 @@ def test_load_resistors_in_a_schematic():
     assert "n.xdut.xcas.xr1.nr1" not in names
 
 
-def test_noise_shares_split_and_add_up():
-    f, shares = bench.noise_shares(CASES / "noise.raw", {"n.xdut.x2.nr1", "r.xbrd.xlp.r1"})
+# A cut-down ngspice ASCII noise plot, two points, written out by the tests.
+NOISE_RAW = """Title: cut-down noise plot
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+	0	frequency	frequency
+	1	onoise_spectrum	voltage-density
+	2	onoise_n.xdut.x2.nr1	voltage-density
+	3	onoise_n.xdut.x2.nr1_body thermal noise	voltage-density
+	4	onoise_r.xbrd.xlp.r1	voltage-density
+	5	onoise_q.xdut.x71.qnpn13g2	voltage-density
+Values:
+ 0	4e9
+	5e-12
+	3e-12
+	3e-12
+	0
+	4e-12
+ 1	8e9
+	5e-12
+	0
+	0
+	3e-12
+	4e-12
+"""
+
+
+@pytest.fixture
+def noise_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(NOISE_RAW)
+    return path
+
+
+def test_noise_shares_split_and_add_up(noise_raw):
+    f, shares = bench.noise_shares(noise_raw, {"n.xdut.x2.nr1", "r.xbrd.xlp.r1"})
     assert list(f) == [4e9, 8e9]
     assert shares["load"] == pytest.approx([9e-24, 9e-24])
     assert shares["input"] == pytest.approx([16e-24, 16e-24])
 
 
-def test_noise_shares_refuse_a_missing_device():
+def test_noise_shares_refuse_a_missing_device(noise_raw):
     with pytest.raises(SystemExit):
-        bench.noise_shares(CASES / "noise.raw", {"n.xdut.x9.nr1"})
+        bench.noise_shares(noise_raw, {"n.xdut.x9.nr1"})
