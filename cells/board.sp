@@ -5,14 +5,16 @@
 * TopMetal2 at 11 mohm/sq. None of it is extracted.
 .include coil.sp
 
-.subckt lna_board N1 E1 LP VCC_CORE VEE_CORE VCC VEE
+* e1_rail is the core's own E1 rail, an estimate from its drawn Metal4 and
+* Metal5. The wired bench sets it to 0, because it draws that rail itself.
+.subckt lna_board N1 E1 LP VCC_CORE VEE_CORE VCC VEE e1_rail=0.355
 
 *-- coils, each on its own route -----------------------------------------------
 XRn1  N1       N1_COIL  route  L=30p  R=55m  $ 50 um x 10 um
 XL1   N1_COIL  VEE      coil   L=1.45n       $ shunt arm of the T
-* E1's route holds the core's own emitter rail too (50 pH, and 0.35 ohm from
-* its Metal4 and Metal5 over Q1's rows), so Le is smaller by as much.
-XRe1  E1       E1_COIL  route  L=80p  R=0.41 $ 50 um x 10 um, and the rail
+* E1's route holds the core's own emitter rail too (50 pH over Q1's rows), so
+* Le is smaller by as much.
+XRe1  E1       E1_COIL  route  L=80p  R={0.055+e1_rail} $ 50 um x 10 um, and the rail
 XLe   E1_COIL  VEE      coil   L=0.239n      $ emitter degeneration
 XRlp  LP       LP_COIL  route  L=73p  R=0.56 $ 50 um x 10 um, and 52 um of Metal3-5 inside
 XLp   VCC      LP_COIL  coil   L=2.3n        $ shunt-peaking load
