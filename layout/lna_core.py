@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # lna_core.py  the drawn ouruwb core, in klayout.db
 # ----------------------------------------------------------------------------
+import json
 import os
 import sys
 
@@ -23,6 +24,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 LAYER = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
          "TopMetal1": 126, "TopMetal2": 134}
 VIA = {"Metal1": 19, "Metal2": 29, "Metal3": 49, "Metal4": 66, "Metal5": 125, "TopMetal1": 133}
+VIA_NAME = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1",
+            "TopMetal1": "TopVia2"}
 
 # Via size, pitch, and the enclosure kept on every side (lower, upper metal).
 VIA_RULE = {"Metal1": (0.19, 0.48, 0.06, 0.06), "Metal2": (0.19, 0.48, 0.06, 0.06),
@@ -46,18 +49,30 @@ def box(cell, metal, x1, y1, x2, y2):
     cell.shapes(layer(metal)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+def cut_grid(x1, y1, x2, y2, lower):
+    """Columns and rows of cuts that fit in a box above the level lower."""
+    size, pitch, inset_lo, inset_hi = VIA_RULE[lower]
+    inset = max(inset_lo, inset_hi)
+    return int((x2 - x1 - 2 * inset - size) // pitch) + 1, int((y2 - y1 - 2 * inset - size) // pitch) + 1
+
+
+def cut_count(x1, y1, x2, y2, lower):
+    nx, ny = cut_grid(x1, y1, x2, y2, lower)
+    return nx * ny
+
+
 def via(cell, x1, y1, x2, y2, lower, upper):
-    """Metal on every level from lower to upper over the box, and via arrays between them."""
+    """Metal on every level from lower to upper over the box, and via arrays
+    between them; returns [(via layer, cuts)] from the lowest level up."""
     x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
     first, last = METALS.index(lower), METALS.index(upper)
     for level in range(first, last + 1):
         box(cell, METALS[level], x1, y1, x2, y2)
+    counts = []
     for level in range(first, last):
         metal = METALS[level]
-        size, pitch, inset_lo, inset_hi = VIA_RULE[metal]
-        inset = max(inset_lo, inset_hi)
-        nx = int((x2 - x1 - 2 * inset - size) // pitch) + 1
-        ny = int((y2 - y1 - 2 * inset - size) // pitch) + 1
+        size, pitch = VIA_RULE[metal][:2]
+        nx, ny = cut_grid(x1, y1, x2, y2, metal)
         if nx < 1 or ny < 1:
             raise ValueError(f"via box {x1},{y1};{x2},{y2} too small for {metal}")
         ox = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
@@ -66,6 +81,50 @@ def via(cell, x1, y1, x2, y2, lower, upper):
         for i in range(nx):
             for j in range(ny):
                 shapes.insert(db.DBox(ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size))
+        counts.append((VIA_NAME[metal], nx * ny))
+    return counts
+
+
+# -- wiring record ---------------------------------------------------------------
+# The extraction gives wires no resistance, so the wires that carry the input
+# pair's signal or large currents are recorded as they are drawn, and the wired
+# bench puts them back. Nodes: CLASS.K.PIN is a terminal of the K-th instance of
+# a class below, a name with '/' is a node of the wiring, any other is a net of
+# the extraction.
+DEVICES = {
+    "Q1":    {"model": "npn13g2",  "nets": {"c": "xcas_c1", "b": "b1", "e": "E1"}, "count": 16},
+    "Q2":    {"model": "npn13g2",  "nets": {"c": "out", "b": "xcas_b2q", "e": "xcas_c1"}, "count": 3},
+    "Q3":    {"model": "npn13g2",  "nets": {"c": "VCC", "b": "out", "e": "xfol_e3"}, "count": 1},
+    "Rstop": {"model": "rppd",     "nets": ["b1", "xhpf_bx"], "count": 4},
+    "Rb2":   {"model": "rppd",     "nets": ["xcas_b2", "xcas_b2q"], "count": 1},
+    "Cbyp":  {"model": "cap_cmim", "nets": ["E1", "xcas_b2"], "count": 1},
+}
+WIRES = []
+
+
+def wire(net, a, b, metals, length, width, distributed=False):
+    """One strap from a to b, on each of metals in parallel; distributed when
+    its current leaves evenly along it."""
+    for metal in metals:
+        element = {"net": net, "a": a, "b": b, "layer": metal, "length_um": round(length, 3),
+                   "width_um": round(width, 3)}
+        if distributed:
+            element["distributed"] = True
+        WIRES.append(element)
+
+
+def stack(net, a, b, counts):
+    """A via stack from a up to b, with the cut counts that via() drew."""
+    nodes = [a] + [f"{a}/{layer}" for layer, _ in counts[:-1]] + [b]
+    for (layer, cuts), lower, upper in zip(counts, nodes, nodes[1:]):
+        WIRES.append({"net": net, "a": lower, "b": upper, "layer": layer, "cuts": cuts})
+
+
+def ladder(net, metals, width, points):
+    """A rail along y on metals, through (y, node) points in any order."""
+    points = sorted(points)
+    for (y1, a), (y2, b) in zip(points, points[1:]):
+        wire(net, a, b, metals, y2 - y1, width)
 
 
 def pin(cell, metal, x1, y1, x2, y2, name):
@@ -139,8 +198,7 @@ def collector_strip(cell, x, y, right, upper, cuts=None):
     (fewer Metal2 pads beside the emitter bar, so less collector-emitter
     capacitance)."""
     if cuts is None:
-        via(cell, x - 0.825, y + 1.02, x + right - 0.1, y + 1.46, "Metal1", upper)
-        return
+        return via(cell, x - 0.825, y + 1.02, x + right - 0.1, y + 1.46, "Metal1", upper)
     pitch = (right + 0.825 - 0.6) / (cuts - 1)
     for k in range(cuts):
         x1 = snap(x - 0.825 + k * pitch)
@@ -152,7 +210,9 @@ def rail(cell, metal, x, y1, y2, width=0.6):
 
 
 # Rails beside each column (Metal2 unless named), x from the device origin
-A_B1, A_BR, A_B2Q, A_VEE = XA - 4.2, XA - 5.4, XA - 6.6, XA - 7.8
+A_BR, A_VEE = XA - 5.4, XA - 7.8
+A_B1 = (XA - 3.6, XA - 1.6)      # Q1's bases, Metal4 and Metal5, high to keep B1's capacitance down
+A_B2Q = (XA - 7.2, XA - 6.0)     # Q2's bases, under a Metal3 and Metal4 bar from R_b2
 A_C1 = (XA + 19.5, XA + 22.5)    # Q1's collectors to Q2's emitters, Metal3 too over Q1
 A_IREF = XA + 23.6               # Qref's collectors
 A_OUT = (XA + 25.0, XA + 27.6)   # Q2's collectors, Metal3, kept 2.5 um from C1
@@ -162,6 +222,14 @@ B_VB3, B_OUT, B_VEE = XB - 4.2, XB - 5.4, XB - 6.6
 B_E3 = (XB + 19.5, XB + 24.5)    # Q3's emitter to the sink's collectors
 R4_X = XB + 27.0                 # Q4's emitter resistors
 R4_STRIP = (XB + 29.0, XB + 39.0)  # their VEE, Metal4 and Metal5
+Q3_PLATE = 7.5                   # Q3's collector plate, Metal3 and Metal4, above its row
+Q2_BAR = []                      # Q2's base taps on R_b2's bar, (y, node)
+VCC_PIN = 155.0                  # middle of the VCC pin on the upper edge
+
+# PCell strips, from the device origin (npn13G2, Nx=10)
+STRIP_B = (-0.975, 17.625)       # base, Metal1, 0.24 um
+STRIP_C = (-0.925, 17.575)       # collector, Metal1, 0.44 um
+BAR_E = (-0.925, 17.575)         # emitter, Metal2, 1.555 um
 
 # Column A from the bottom: dummy, 20 matched places (Qref at 2, 7, 12 and 17,
 # so its centroid is the array's), dummy, Q2 three times, dummy.
@@ -169,22 +237,72 @@ A_ORDER = ["D"] + ["R" if i in (2, 7, 12, 17) else "Q1" for i in range(20)] + ["
 B_ORDER = ["D"] + ["Q4"] * 24 + ["D", "Q3"]
 
 
+def base_link(cell, x, y, rail, upper):
+    """A wide base link from a rail (x1, x2) to the device's base strip, with
+    two rows of cuts under the rail; returns the link's length and the cuts."""
+    box(cell, "Metal1", rail[0], y - 1.84, x + STRIP_B[0] + 0.2, y - 1.02)
+    counts = via(cell, rail[0], y - 1.84, rail[1], y - 1.02, "Metal1", upper)
+    return x + STRIP_B[0] - (rail[0] + rail[1]) / 2, counts
+
+
 def draw_array(cell):
     rows = {"A": {}, "B": {}}
-    c1_tap = A_C1[0] + 0.6
+    c1_tap = (A_C1[0], A_C1[0] + 1.7)
+    index = {}
+    points = {"b1": [], "E1": [], "c1": [], "b2q": []}
+
+    def next_index(kind):
+        index[kind] = index.get(kind, -1) + 1
+        return index[kind]
+
     for row, kind in enumerate(A_ORDER):
         y = row_y(row)
         rows["A"].setdefault(kind, []).append(row)
         if kind == "D":
             hbt(cell, XA, y, 10, dummy=A_VEE)
         elif kind == "Q1":
-            hbt(cell, XA, y, 10, base=A_B1, collector=c1_tap, emitter=A_E1)
+            k = next_index("Q1")
+            hbt(cell, XA, y, 10, emitter=A_E1)
+            length, counts = base_link(cell, XA, y, A_B1, "Metal4")
+            tap_b = f"b1/rail.{k}"
+            stack("b1", f"Q1.{k}.b/link", tap_b, counts)
+            wire("b1", f"Q1.{k}.b", f"Q1.{k}.b/strip", ["Metal1"], STRIP_B[1] - STRIP_B[0], 0.24, True)
+            wire("b1", f"Q1.{k}.b/strip", f"Q1.{k}.b/link", ["Metal1"], length, 0.82)
+            points["b1"].append((y - 1.43, tap_b))
+
+            # collector: three cuts onto the C1 rail
+            box(cell, "Metal1", XA + hbt_right(10), y + 1.02, c1_tap[1], y + 1.46)
+            counts = via(cell, c1_tap[0], y + 0.94, c1_tap[1], y + 1.54, "Metal1", "Metal2")
+            wire("c1", f"Q1.{k}.c", f"Q1.{k}.c/strip", ["Metal1"], STRIP_C[1] - STRIP_C[0], 0.44, True)
+            wire("c1", f"Q1.{k}.c/strip", f"Q1.{k}.c/link", ["Metal1"],
+                 sum(c1_tap) / 2 - XA - STRIP_C[1], 0.44)
+            stack("c1", f"Q1.{k}.c/link", f"c1/rail.{k}", counts)
+            points["c1"].append((y + 1.24, f"c1/rail.{k}"))
+
+            # emitter: the bar, then Via2 and Via3 onto E1
+            x1, x2 = max(A_E1[0], XA - 0.825), min(A_E1[1], XA + hbt_right(10) - 0.1)
+            wire("E1", f"Q1.{k}.e", f"Q1.{k}.e/bar", ["Metal2"], BAR_E[1] - BAR_E[0], 1.555, True)
+            stack("E1", f"Q1.{k}.e/bar", f"E1/rail.{k}", [
+                ("Via2", cut_count(x1, y - 0.785, x2, y + 0.77, "Metal2")),
+                ("Via3", cut_count(A_E1[0], y - 0.785, A_E1[1], y + 0.77, "Metal3"))])
+            points["E1"].append((y, f"E1/rail.{k}"))
         elif kind == "R":
             hbt(cell, XA, y, 4, base=A_BR, collector=A_IREF, emitter=A_ER)
         elif kind == "Q2":
+            k = next_index("Q2")
             # emitter bar straight into C1 on Metal2, collector on Metal3 to OUT
-            right = hbt(cell, XA, y, 10, base=A_B2Q)
+            right = hbt(cell, XA, y, 10)
+            length, counts = base_link(cell, XA, y, A_B2Q, "Metal2")
+            stack("b2q", f"Q2.{k}.b/link", f"b2q/rail.{k}", counts)
+            wire("b2q", f"Q2.{k}.b", f"Q2.{k}.b/strip", ["Metal1"], STRIP_B[1] - STRIP_B[0], 0.24, True)
+            wire("b2q", f"Q2.{k}.b/strip", f"Q2.{k}.b/link", ["Metal1"], length, 0.82)
+            points["b2q"].append((y - 1.43, f"b2q/rail.{k}"))
             box(cell, "Metal2", XA + right, y - 0.785, A_C1[0] + 1.0, y + 0.77)
+            # the extraction's C1 sits where the lowest Q2 meets the rail
+            tap_e = "xcas_c1" if k == 0 else f"c1/rail.q2.{k}"
+            wire("c1", f"Q2.{k}.e", f"Q2.{k}.e/bar", ["Metal2"], BAR_E[1] - BAR_E[0], 1.555, True)
+            wire("c1", f"Q2.{k}.e/bar", tap_e, ["Metal2"], A_C1[0] + 1.0 - XA - BAR_E[1], 1.555)
+            points["c1"].append((y, tap_e))
             collector_strip(cell, XA, y, right, "Metal3", cuts=6)
             box(cell, "Metal3", XA - 0.825, y + 1.0, A_OUT[1], y + 2.4)
 
@@ -210,33 +328,51 @@ def draw_array(cell):
             via(cell, XB + 0.2, y - 0.785, XB + right - 0.2, y + 0.77, "Metal3", "Metal4")
             via(cell, B_E3[0], y - 0.785, B_E3[1], y + 0.77, "Metal2", "Metal4")
             box(cell, "Metal4", XB + 0.2, y - 0.785, B_E3[1], y + 0.77)
-            collector_strip(cell, XB, y, right, "Metal3")
-            box(cell, "Metal3", XB - 0.825, y + 1.02, XB + right - 0.1, y + 5.0)
+            counts = collector_strip(cell, XB, y, right, "Metal3")
+            box(cell, "Metal3", XB - 0.825, y + 1.02, XB + right - 0.1, y + Q3_PLATE)
+            stack("VCC", "Q3.0.c", "VCC/q3.plate", counts)
 
     def span(column, kinds):
         found = [row for kind in kinds for row in rows[column].get(kind, [])]
         return row_y(min(found)) - 1.6, row_y(max(found)) + 1.6
 
     # rails
-    rail(cell, "Metal2", A_B1, *span("A", ["Q1"]))
     rail(cell, "Metal2", A_BR, *span("A", ["R"]))
-    rail(cell, "Metal2", A_B2Q, *span("A", ["Q2"]))
     rail(cell, "Metal2", A_IREF, *span("A", ["R"]))
     rail(cell, "Metal2", B_VB3, *span("B", ["Q4"]))
     rail(cell, "Metal2", B_OUT, *span("B", ["Q3"]))
     for x, column in ((A_VEE, "A"), (B_VEE, "B")):
         rail(cell, "Metal2", x, *span(column, ["D"]))
 
-    # Wide straps where the current is large: the extraction gives wires no
-    # resistance, so their drop must stay small. E1 keeps to Metal4 and Metal5
+    # B1 beside Q1, fed near its middle by R_stop's strap
+    y1, y2 = span("A", ["Q1"])
+    via(cell, A_B1[0], y1, A_B1[1], y2, "Metal4", "Metal5")
+    ladder("b1", ["Metal4", "Metal5"], A_B1[1] - A_B1[0], points["b1"] + [(B1_FEED, "b1")])
+
+    # Q2's bases: the rail, with cuts along it up to R_b2's bar, each device
+    # taking its share of them
+    y1, y2 = span("A", ["Q2"])
+    cuts = cut_count(A_B2Q[0], y1, A_B2Q[1], y2, "Metal2")
+    via(cell, A_B2Q[0], y1, A_B2Q[1], y2, "Metal2", "Metal3")
+    for y, node in points["b2q"]:
+        WIRES.append({"net": "b2q", "a": node, "b": node.replace("rail", "bar"), "layer": "Via2",
+                      "cuts": cuts // len(points["b2q"])})
+    Q2_BAR.extend((y, node.replace("rail", "bar")) for y, node in points["b2q"])
+
+    # Wide straps where the current is large. E1 keeps to Metal4 and Metal5
     # between the rows, which holds its capacitance to ground down.
     y1, y2 = span("A", ["Q1", "Q2"])
     box(cell, "Metal2", A_C1[0], y1, A_C1[1], y2)
     y1, y2 = span("A", ["Q1"])
     via(cell, A_C1[0], y1, A_C1[1], y2, "Metal2", "Metal3")
+    c1_points = sorted(points["c1"])
+    top_q1 = max(y for y, node in c1_points if node.startswith("c1/rail.") and ".q2." not in node)
+    ladder("c1", ["Metal2", "Metal3"], A_C1[1] - A_C1[0], [p for p in c1_points if p[0] <= top_q1])
+    ladder("c1", ["Metal2"], A_C1[1] - A_C1[0], [p for p in c1_points if p[0] >= top_q1])
     via(cell, A_E1[0], y1, A_E1[1], y2, "Metal4", "Metal5")
     for row in rows["A"]["Q1"]:
         via(cell, A_E1[0], row_y(row) - 0.785, A_E1[1], row_y(row) + 0.77, "Metal3", "Metal4")
+    ladder("E1", ["Metal4", "Metal5"], A_E1[1] - A_E1[0], points["E1"] + [(E1_BYPASS, "E1/bypass"), (0.0, "E1")])
     y1, y2 = span("A", ["R"])
     via(cell, A_ER[0], y1, A_ER[1], y2, "Metal3", "Metal4")
     y1, y2 = span("A", ["Q2"])
@@ -285,8 +421,12 @@ def tap(cell, contact, upper, height=0.5):
 
 
 # -- T high-pass ---------------------------------------------------------------
-RSTOP_W = 14.3                   # R_stop unit width, 14 ohm each
-RSTOP_B1 = 57.5 + RSTOP_W - 0.36  # its B1 bar on Metal3
+RSTOP_X, RSTOP_W = 60.4, 14.3    # R_stop units, 14 ohm each, at 3 um pitch from y = 120
+BX_SPINE = (56.6, 59.8)          # Cext's side, Metal2 up to TopMetal1, 0.7 um from N1's wide Metal5
+B1_STRAP = 75.3                  # B1's side, Metal4 and Metal5 to the rail
+B1_FEED = 124.7                  # where the strap meets the rail
+E1_BYPASS = 181.6                # where C_byp's strap meets E1
+
 
 def draw_hpf(cell):
     c1_top, c1_bottom = mim(cell, 8.0, 84.0, 27.7)       # N1 over RFIN
@@ -299,16 +439,35 @@ def draw_hpf(cell):
     box(cell, "Metal5", 0.0, 114.5, 7.4, 121.4)
     box(cell, "Metal5", 0.0, 90.0, 7.4, 100.0)
 
-    # base stopper: four R_stop units in parallel, Cext's side on Metal2 at
-    # their left ends, B1's on Metal3 at their right ends
+    # Base stopper: four R_stop units in parallel, combed. Each contact has two
+    # rows of cuts up to Metal4 over its whole width, so neither side loses
+    # the stopper's value again along a thin strip.
+    y1, y2 = 120.0 - 1.1, 120.0 + 9.0 + 1.55
     for k in range(4):
-        bx, b1 = resistor(cell, "rppd", 57.5, 120.0 + 3.0 * k, RSTOP_W, 0.5)
-        tap(cell, bx, "Metal2")
-        via(cell, 58.6, b1[1] - 0.1, b1[2] - 0.04, b1[3] + 0.1, "Metal1", "Metal3")
-    box(cell, "Metal2", 57.56, 119.4, 58.16, 136.0)
-    box(cell, "Metal3", RSTOP_B1 - 0.3, 120.5, RSTOP_B1 + 0.3, 141.0)
-    via(cell, 57.0, 133.0, 59.0, 136.0, "Metal2", "TopMetal1")
-    box(cell, "TopMetal1", cext_top[2] - 1.0, 133.0, 59.0, 136.0)
+        y = 120.0 + 3.0 * k
+        resistor(cell, "rppd", RSTOP_X, y, RSTOP_W, 0.5)
+        counts = via(cell, RSTOP_X, y - 1.1, RSTOP_X + RSTOP_W - 0.04, y - 0.13, "Metal1", "Metal4")
+        for metal in ("Metal2", "Metal3", "Metal4"):
+            box(cell, metal, BX_SPINE[1] - 0.2, y - 1.1, RSTOP_X + 0.5, y - 0.13)
+        stack("bx", f"Rstop.{k}.xhpf_bx", f"bx/finger.{k}", counts[:1])
+        wire("bx", f"bx/finger.{k}", "bx/spine", ["Metal2"], RSTOP_X + RSTOP_W - BX_SPINE[1], 0.97, True)
+        counts = via(cell, RSTOP_X + 0.04, y + 0.63, B1_STRAP + 0.5, y + 1.55, "Metal1", "Metal4")
+        stack("b1", f"Rstop.{k}.b1", f"b1/finger.{k}", counts)
+        wire("b1", f"b1/finger.{k}", "b1/strap", ["Metal3", "Metal4"], B1_STRAP - RSTOP_X, 0.92, True)
+
+    # Cext's side: the spine up to a TopMetal1 strap onto Cext's top plate,
+    # which it meets inside the plate's own height
+    counts = via(cell, BX_SPINE[0], y1, BX_SPINE[1], y2, "Metal2", "Metal5")
+    counts += via(cell, BX_SPINE[0], 123.0, BX_SPINE[1], y2, "Metal5", "TopMetal1")
+    box(cell, "TopMetal1", cext_top[2] - 1.0, 123.0, BX_SPINE[1], y2)
+    stack("bx", "bx/spine", "bx/strap", counts)
+    wire("bx", "bx/strap", "xhpf_bx", ["TopMetal1"], BX_SPINE[1] - cext_top[2], y2 - 123.0)
+
+    # B1's side: one strap on Metal4 and Metal5 into the rail near its middle
+    via(cell, B1_STRAP, y1, A_B1[0] - 0.3, y2, "Metal4", "Metal5")
+    for metal in ("Metal4", "Metal5"):
+        box(cell, metal, A_B1[0] - 0.4, y1, A_B1[0] + 0.5, y2)
+    wire("b1", "b1/strap", "b1", ["Metal4", "Metal5"], sum(A_B1) / 2 - B1_STRAP, y2 - y1)
 
 
 # -- bias ----------------------------------------------------------------------
@@ -378,8 +537,7 @@ def draw_bias(cell):
     head = contacts["Riso"][1]
     box(cell, "Metal1", head[0], head[1], head[2], 94.2)
     via(cell, head[0] + 0.04, 93.4, head[2] - 0.04, 94.2, "Metal1", "Metal5")
-    box(cell, "Metal5", head[0] + 0.04, 93.4, A_B1 + 0.3, 94.2)
-    via(cell, A_B1 - 0.3, 93.4, A_B1 + 0.3, 94.2, "Metal2", "Metal5")
+    box(cell, "Metal5", head[0] + 0.04, 93.4, A_B1[0] + 0.5, 94.2)
 
     # R_Bc's head at BR: the array's BR rail and C_B's bottom plate
     head = rbc[1]
@@ -419,15 +577,27 @@ def draw_cascode(cell):
     tap(cell, vee, "Metal5")
     box(cell, "Metal5", vee[0] + 0.04, vee[1] - 0.1, vee[2] - 0.04, 249.6)
 
-    # R_b2 stands beside the array, from B2 to Q2's bases
+    # R_b2 stands beside the array, from B2 to Q2's bases. Both contacts get
+    # two columns of cuts over their whole length: its head on a Metal3 and
+    # Metal4 bar over Q2's base rail, its foot on Metal3 into B2's Metal5.
     b2q, b2 = resistor(cell, "rppd", 75.5, 150.0, 69, 0.5, rotation=1)
-    tap(cell, b2q, "Metal3")
-    tap(cell, b2, "Metal3")
-    for y in (204.0, 212.0):
-        box(cell, "Metal3", b2q[0] - 0.1, y, A_B2Q + 0.3, y + 0.5)
-        via(cell, A_B2Q - 0.3, y, A_B2Q + 0.3, y + 0.5, "Metal2", "Metal3")
-    via(cell, b2[0] - 0.1, 185.0, b2[2] + 0.1, 192.0, "Metal3", "Metal5")
-    box(cell, "Metal5", 73.2, 185.0, b2[2] + 0.1, 192.0)
+    y1, y2 = b2q[1] + 0.08, b2q[3] - 0.08
+    counts = via(cell, b2q[0], y1, b2q[0] + 0.87, y2, "Metal1", "Metal4")
+    via(cell, b2q[0] + 0.87, y1, A_B2Q[1], y2, "Metal3", "Metal4")
+    centre = (y1 + y2) / 2
+    stack("b2q", "xcas_b2q", "b2q/bar.rb2", counts)
+    ladder("b2q", ["Metal3", "Metal4"], A_B2Q[1] - b2q[0], Q2_BAR + [(centre, "b2q/bar.rb2")])
+
+    foot = (b2[2] - 0.97, b2[2])
+    counts = via(cell, foot[0], y1, foot[1], y2, "Metal1", "Metal3")
+    join = (176.0, 197.0)
+    counts_up = via(cell, foot[0], join[0], foot[1] + 0.1, join[1], "Metal3", "Metal5")
+    box(cell, "Metal5", 73.0, join[0], foot[1] + 0.1, join[1])
+    # mean path from the foot, fed evenly along its length, to the join
+    reach = ((join[0] - y1) ** 2 + (y2 - join[1]) ** 2) / (2 * (y2 - y1))
+    stack("b2", "Rb2.0.xcas_b2", "b2/foot", counts)
+    wire("b2", "b2/foot", "b2/join", ["Metal2", "Metal3"], reach, foot[1] - foot[0])
+    stack("b2", "b2/join", "xcas_b2", counts_up)
 
     # IREF-off bleed in the gap between the columns
     device(cell, "rppd", 111.6, 36.2, w="0.5u", l="89.64u", b=1)
@@ -492,8 +662,11 @@ def draw_cascode(cell):
     rail(cell, "Metal2", B_OUT, 226.8, 231.0)
 
     # E1 from the array's emitter rail to C_byp's top plate
-    via(cell, A_E1[0] + 0.5, 178.0, A_E1[1] - 0.5, 185.2, "Metal5", "TopMetal1")
+    counts = via(cell, A_E1[0] + 0.5, 178.0, A_E1[1] - 0.5, 185.2, "Metal5", "TopMetal1")
     box(cell, "TopMetal1", cbyp_top[0], cbyp_top[1], A_E1[1] - 0.5, 185.2)
+    stack("E1", "E1/bypass", "E1/bypass.plate", counts)
+    wire("E1", "E1/bypass.plate", "Cbyp.0.E1", ["TopMetal1"], sum(A_E1) / 2 - (cbyp_top[0] + cbyp_top[2]) / 2,
+         185.2 - cbyp_top[1])
 
 
 # -- follower --------------------------------------------------------------------
@@ -509,11 +682,21 @@ def draw_follower(cell):
     box(cell, "TopMetal1", eo[2] - 0.5, 243.0, cout_top[0] + 1.0, 246.5)
     box(cell, "Metal5", cout_bottom[2], 255.0, 300.0, 265.0)
 
-    # Q3's collector plate to the VCC bus, round R_o
+    # Q3's collector plate to the VCC bus, round R_o: 9 mA at the most, so
+    # Metal3 and Metal4 together past R_o's E3 strap
     y = row_y(B_ORDER.index("Q3"))
-    box(cell, "Metal3", XB + 17.0, y + 1.02, 186.0, y + 5.0)
-    via(cell, 176.0, y + 1.02, 186.0, 292.4, "Metal3", "Metal4")
-    via(cell, 176.0, 292.4, 186.0, 296.0, "Metal3", "TopMetal1")
+    riser = (176.0, 186.0)
+    box(cell, "Metal3", XB + 17.0, y + 1.02, riser[1], y + Q3_PLATE)
+    via(cell, 138.5, y + 1.02, riser[0], y + Q3_PLATE, "Metal3", "Metal4")
+    via(cell, riser[0], y + 1.02, riser[1], 292.4, "Metal3", "Metal4")
+    counts = via(cell, riser[0], 292.4, riser[1], 296.0, "Metal3", "TopMetal1")
+    plate = Q3_PLATE - 1.02
+    wire("VCC", "VCC/q3.plate", "VCC/q3.strap", ["Metal3"], 138.5 - (XB + hbt_right(10) / 2), plate)
+    wire("VCC", "VCC/q3.strap", "VCC/q3.riser", ["Metal3", "Metal4"], sum(riser) / 2 - 138.5, plate)
+    wire("VCC", "VCC/q3.riser", "VCC/q3.top", ["Metal3", "Metal4"], 292.4 - (y + 1.02 + plate / 2),
+         riser[1] - riser[0])
+    stack("VCC", "VCC/q3.top", "VCC/q3.bus", counts)
+    wire("VCC", "VCC/q3.bus", "VCC", ["TopMetal1"], sum(riser) / 2 - VCC_PIN, 8.0)
 
     # port bleed, RFOUT to the VEE trunk on the right edge
     vee, rfout = resistor(cell, "rppd", 245.0, 244.0, 1, 3.6)
@@ -574,10 +757,6 @@ def draw_core():
     via(top, A_VEE - 0.3, 249.4, A_VEE + 0.3, 252.0, "Metal2", "Metal5")
     rail(top, "Metal2", A_VEE, 225.0, 252.0)
 
-    # B1 from Cext's riser to the array
-    box(top, "Metal3", RSTOP_B1 - 0.3, 139.0, A_B1 + 0.3, 141.0)
-    via(top, A_B1 - 0.3, 139.0, A_B1 + 0.3, 141.0, "Metal2", "Metal3")
-
     # E1 down to its pin
     via(top, A_E1[0], 0.0, A_E1[1], row_y(1) - 1.6, "Metal4", "Metal5")
 
@@ -610,7 +789,7 @@ def draw_core():
     pin(top, "Metal4", A_E1[0], 0.0, A_E1[1], 2.0, "E1")
     pin(top, "Metal5", A_E1[1] + 2.5, 0.0, A_E1[1] + 12.5, 2.0, "VEE")    # beside E1, for Le's return
     pin(top, "Metal3", 100.5, 298.0, 103.5, HEIGHT, "LP")
-    pin(top, "TopMetal1", 150.0, 296.0, 160.0, HEIGHT, "VCC")
+    pin(top, "TopMetal1", VCC_PIN - 5.0, 296.0, VCC_PIN + 5.0, HEIGHT, "VCC")
     pin(top, "Metal5", 298.0, 255.0, WIDTH, 265.0, "RFOUT")
 
     # inner nets that the benches probe, named as in the flat extraction
@@ -622,9 +801,17 @@ def draw_core():
     return top
 
 
+def write_wires(path):
+    """The wiring record beside the GDS, for the wired bench."""
+    record = {"generator": "layout/lna_core.py", "cell": "lna_core", "devices": DEVICES, "elements": WIRES}
+    with open(path, "w") as handle:
+        json.dump(record, handle, indent=1)
+
+
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds"
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     core = draw_core()
     ly.write(out)
-    print(f"{out}: lna_core {core.dbbox().width():.1f} x {core.dbbox().height():.1f} um")
+    write_wires(os.path.splitext(out)[0] + ".wires.json")
+    print(f"{out}: lna_core {core.dbbox().width():.1f} x {core.dbbox().height():.1f} um, {len(WIRES)} wires recorded")
