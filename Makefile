@@ -5,6 +5,7 @@
 #   make layout extract                  then DRC, LVS, extraction and the core's row (signoff/core.toml)
 #   make sparams [CORNER=tt] [TEMP=27]   S11, S21, S22, mu from 0.1 to 30 GHz: figures, ouruwb.s2p, fig_sparams.png
 #   make noise | p1db | power | iref_off the other benches, same options
+#   make wired [CORNER=tt]               NF and S21 with the drawn wiring's resistance (build/gds/lna_core.wires.json)
 #   make schematic                       every bench at tt on the cells instead of the extraction
 #   make review                          block decks (Z at B1, the load's Q, the mirror ratios)
 #   make mismatch | iref | crossings     recorded sweeps beyond CI
@@ -35,7 +36,7 @@ AT     := $(if $(TEMP),--at temp=$(TEMP))
 OUT    := build/$(CORNER)$(if $(TEMP),_$(TEMP)C)
 LABEL   = extracted, $(CORNER)$(if $(TEMP), at $(TEMP) C)
 
-BENCHES := sparams noise p1db power iref_off model
+BENCHES := sparams noise p1db power iref_off model wired
 REVIEWS := review_zb1 review_load review_bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

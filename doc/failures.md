@@ -184,3 +184,14 @@ them are those runs' worst over the corners. The values that stand were then run
     which mismatches the schematic, and the model's peak only fell to 10.44 dB. Fix: F2 is R_o drawn
     5 µm wide where 50 µm was meant (about 40 Ω). The layout's connections follow its contacts, and
     the model's peak falls to 7.54 dB at x_slowhbt_fastrc_hot in `make check`, so model_peak_s21 fails.
+31. **NF missed with the drawn wiring's resistance put back** (`wired` bench with the hand-written
+    wiring of the present layout, `tests/cases/wired/wires_sample.json`): 5.94 dB at ss against 5.5 dB,
+    where the C-only extraction reads 5.12 dB, and 6.37 dB with the kit's high-end sheet and cut values.
+    Cause: the B1 feed from R_stop (4 Via2 cuts and a 0.6 µm Metal3 bar) adds 4.71 Ω and the 0.6 µm
+    Metal2 rail with one Via1 cut a base adds 3.73 Ω more to Q1's bases, beside R_stop's 3.5 Ω. Fix: not
+    yet made. The rows nf_wired and peak_s21_wired stand in `signoff/pending` until the layout script
+    writes the wiring file of the rewired core.
+32. **The wired bench found no current for one added resistor** (first run at ss: "no current printed
+    for Rwire103"). ngspice's stdout and stderr went to one file, and a gmin-stepping note on stderr
+    landed inside a buffered `print` line. Fix: the bench writes stderr to its own file and looks for
+    errors in both.
