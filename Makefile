@@ -9,6 +9,7 @@
 #   make schematic                       every bench at tt on the cells instead of the extraction
 #   make review                          block decks (Z at B1, the load's Q, the mirror ratios)
 #   make mismatch | iref | crossings     recorded sweeps beyond CI
+#   make wiring                          the wired bench at ss over IREF's tolerance and 10 mismatch samples
 #   make model [CORNER=tt]               the model fitted from block decks, beside the transistors
 #   make pulse [CORNER=tt]               a Gaussian monocycle through that model: ringing, fig_pulse.png
 #   make touchstone                      one extracted .s2p per corner in build/touchstone/
@@ -42,7 +43,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := build/gds/lna_core.gds
 
-.PHONY: all $(BENCHES) schematic review mismatch iref crossings pulse touchstone transients gds layout extract check test \
+.PHONY: all $(BENCHES) schematic review mismatch iref wiring crossings pulse touchstone transients gds layout extract check test \
         pending clean venv
 all: sparams
 
@@ -141,6 +142,21 @@ mismatch: gds
 	$(MISMATCH_SIM) | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
 	$(PYTHON) tools/sweep.py mismatch build/$@ --benches sparams --corners tt --samples $(MISMATCH_SAMPLES) \
 	  --command "$(MISMATCH_SIM)" --target $@ --label extracted --record build/$@/record.md
+
+# The wired bench at ss with IREF at its tolerance and over mismatch samples.
+WIRING_SAMPLES    := 10
+WIRING_IREF_SIM     := signoff sim $(CONFIG) wired noise --corner ss --at iref_scale=$(IREF_SCALES) --samples 0 -j 2 --out build/wiring_iref
+WIRING_MISMATCH_SIM := signoff sim $(CONFIG) wired --corner ss --samples $(WIRING_SAMPLES) -j 2 --out build/wiring_mismatch
+
+wiring: gds
+	rm -rf build/wiring_iref build/wiring_mismatch
+	$(WIRING_IREF_SIM) | tee build/wiring_iref.log; test $${PIPESTATUS[0]} -le 1
+	$(PYTHON) tools/sweep.py iref build/wiring_iref --benches wired,noise --corners ss --scales $(IREF_SCALES) \
+	  --limits $(CONFIG) --command "$(WIRING_IREF_SIM)" --target $@ --label extracted --record build/wiring_iref/record.md
+	$(WIRING_MISMATCH_SIM) | tee build/wiring_mismatch.log; test $${PIPESTATUS[0]} -le 1
+	$(PYTHON) tools/sweep.py mismatch build/wiring_mismatch --benches wired --corners ss --samples $(WIRING_SAMPLES) \
+	  --limits $(CONFIG) --command "$(WIRING_MISMATCH_SIM)" --target $@ --label extracted \
+	  --record build/wiring_mismatch/record.md
 
 iref: gds
 	rm -rf build/$@

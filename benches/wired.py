@@ -500,12 +500,18 @@ def _substitute(text, pattern, replacement, what, deck):
     return new
 
 
-def wired_deck(text, osdi, deck, after_op=""):
-    """A bench deck on the wired core: header, wired netlist, board, resistor model."""
+def wired_deck(text, osdi, deck, after_op="", header_params=()):
+    """A bench deck on the wired core: header, wired netlist, board, resistor model.
+    The deck's own value of a parameter that the header sets (vdd, and
+    iref_scale under --at) is dropped, since a later .param would win."""
     text = _substitute(text, r"^\.include \.\./cells/lna\.sp\n",
                        ".include header.spice\n.include core_wired.spice\n.include board.sp\n",
                        "'.include ../cells/lna.sp'", deck)
     text = _substitute(text, r"^(\.param\b.*?)\s+vdd=\S+", r"\1", "'vdd=' on a .param line", deck)
+    for name in header_params:
+        if name != "vdd":
+            text = re.sub(rf"^(\.param\b.*?)\s+{re.escape(name)}=\S+", r"\1", text, flags=re.M)
+    text = re.sub(r"^\.param[ \t]*\n", "", text, flags=re.M)      # ngspice refuses an empty one
     text = _substitute(text, r"^\.control\n",
                        lambda m: f".control\nset num_threads=1\npre_osdi {osdi}\n", "'.control'", deck)
     text = _substitute(text, r"^(XBRD\s.*\blna_board)[ \t]*$", r"\1 e1_rail=0",
@@ -583,6 +589,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     if header.resolve() != (run / "header.spice").resolve():
         shutil.copy(header, run / "header.spice")
+    header_params = re.findall(r"^\.param\s+(\w+)\s*=", (run / "header.spice").read_text(), re.M)
     core, resistors, effective = rewire(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                                         wires, sheet, cut)
     (run / "core_wired.spice").write_text(core)
@@ -595,7 +602,7 @@ def main():
     for bench, output, after_op in (("noise", "noise.txt", prints), ("sparams", "sparams.txt", "")):
         deck = f"wired_{bench}.sp"
         text = (BENCHES / f"{bench}.sp").read_text()
-        (run / deck).write_text(wired_deck(text, osdi, deck, after_op))
+        (run / deck).write_text(wired_deck(text, osdi, deck, after_op, header_params))
         logs[bench] = simulate(run, deck, [output])
         values = rfpost.read_log_values(run / deck.replace(".sp", ".log"), ("ic1_ma", "bias_ok"))
         if values["bias_ok"] != 1:

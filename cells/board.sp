@@ -5,9 +5,10 @@
 * TopMetal2 at 11 mohm/sq. None of it is extracted.
 .include coil.sp
 
-* e1_rail is the core's own E1 rail, an estimate from its drawn Metal4 and
-* Metal5. The wired bench sets it to 0, because it draws that rail itself.
-.subckt lna_board N1 E1 LP VCC_CORE VEE_CORE VCC VEE e1_rail=0.355
+* e1_rail is the core's own E1 rail on Metal4, Metal5 and TopMetal1, as the
+* wired bench computes it from the drawing (0.17 ohm); that bench sets it to 0,
+* because it puts the drawn rail in itself.
+.subckt lna_board N1 E1 LP VCC_CORE VEE_CORE VCC VEE e1_rail=0.17
 
 *-- coils, each on its own route -----------------------------------------------
 XRn1  N1       N1_COIL  route  L=30p  R=55m  $ 50 um x 10 um

@@ -50,7 +50,7 @@ XR2f  D2e VEE VEE      rppd     w=1u  l=4.6u
 XCbyp E1  B2           cap_cmim w=17.6u l=17.6u   $ C_byp 0.47 pF, bottom plate on B2
 XChf  B2  BHF          cap_cmim w=14.6u l=14.6u   $ C_hf 0.32 pF
 XRb2  B2  B2Q VEE      rppd     w=69u l=0.5u      $ R_b2 2.9 ohm base stopper
-XRhf  BHF VEE VEE      rppd     w=10u l=0.89u     $ R_hf 30 ohm, damps C_hf against Le
+XRhf  BHF VEE VEE      rppd     w=10u l=0.6u      $ R_hf 22 ohm, damps C_hf against Le; lower is quieter in band
 
 * With IREF off Q2's emitter would float up to V(B2) and put 1.43 V across Q1
 * at 1.98 V, 85 C. The bleed keeps Q2 conducting a few microamps.

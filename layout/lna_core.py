@@ -212,8 +212,8 @@ def rail(cell, metal, x, y1, y2, width=0.6):
 # Rails beside each column (Metal2 unless named), x from the device origin
 A_BR, A_VEE = XA - 5.4, XA - 7.8
 A_B1 = (XA - 3.6, XA - 1.6)      # Q1's bases, Metal4 and Metal5, high to keep B1's capacitance down
-A_B2Q = (XA - 7.2, XA - 6.0)     # Q2's bases, under a Metal3 and Metal4 bar from R_b2
-A_C1 = (XA + 19.5, XA + 22.5)    # Q1's collectors to Q2's emitters, Metal3 too over Q1
+A_B2Q = (XA - 7.2, XA - 2.0)     # Q2's bases, under a Metal3 and Metal4 bar from R_b2
+A_C1 = (XA + 19.5, XA + 22.5)    # Q1's collectors to Q2's emitters, Metal2 to Metal5
 A_IREF = XA + 23.6               # Qref's collectors
 A_OUT = (XA + 25.0, XA + 27.6)   # Q2's collectors, Metal3, kept 2.5 um from C1
 A_ER = (XA + 0.6, XA + 4.6)      # Metal3 and Metal4 over Qref's bars
@@ -247,7 +247,7 @@ def base_link(cell, x, y, rail, upper):
 
 def draw_array(cell):
     rows = {"A": {}, "B": {}}
-    c1_tap = (A_C1[0], A_C1[0] + 1.7)
+    c1_tap = (A_C1[0] + 0.15, A_C1[1] - 0.15)
     index = {}
     points = {"b1": [], "E1": [], "c1": [], "b2q": []}
 
@@ -270,13 +270,15 @@ def draw_array(cell):
             wire("b1", f"Q1.{k}.b/strip", f"Q1.{k}.b/link", ["Metal1"], length, 0.82)
             points["b1"].append((y - 1.43, tap_b))
 
-            # collector: three cuts onto the C1 rail
-            box(cell, "Metal1", XA + hbt_right(10), y + 1.02, c1_tap[1], y + 1.46)
-            counts = via(cell, c1_tap[0], y + 0.94, c1_tap[1], y + 1.54, "Metal1", "Metal2")
-            wire("c1", f"Q1.{k}.c", f"Q1.{k}.c/strip", ["Metal1"], STRIP_C[1] - STRIP_C[0], 0.44, True)
-            wire("c1", f"Q1.{k}.c/strip", f"Q1.{k}.c/link", ["Metal1"],
-                 sum(c1_tap) / 2 - XA - STRIP_C[1], 0.44)
-            stack("c1", f"Q1.{k}.c/link", f"c1/rail.{k}", counts)
+            # Collector: the strip doubled in width above itself, since 0.44 um
+            # of Metal1 would carry up to 0.47 mA under mismatch at ss, then a
+            # link with two rows of cuts onto the C1 rail.
+            box(cell, "Metal1", XA + STRIP_C[0], y + 1.02, c1_tap[1], y + 1.9)
+            counts = via(cell, c1_tap[0], y + 1.02, c1_tap[1], y + 1.9, "Metal1", "Metal2")
+            wire("xcas_c1", f"Q1.{k}.c", f"Q1.{k}.c/strip", ["Metal1"], STRIP_C[1] - STRIP_C[0], 0.88, True)
+            wire("xcas_c1", f"Q1.{k}.c/strip", f"Q1.{k}.c/link", ["Metal1"],
+                 sum(c1_tap) / 2 - XA - STRIP_C[1], 0.88)
+            stack("xcas_c1", f"Q1.{k}.c/link", f"c1/rail.{k}", counts)
             points["c1"].append((y + 1.24, f"c1/rail.{k}"))
 
             # emitter: the bar, then Via2 and Via3 onto E1
@@ -292,16 +294,23 @@ def draw_array(cell):
             k = next_index("Q2")
             # emitter bar straight into C1 on Metal2, collector on Metal3 to OUT
             right = hbt(cell, XA, y, 10)
-            length, counts = base_link(cell, XA, y, A_B2Q, "Metal2")
-            stack("b2q", f"Q2.{k}.b/link", f"b2q/rail.{k}", counts)
-            wire("b2q", f"Q2.{k}.b", f"Q2.{k}.b/strip", ["Metal1"], STRIP_B[1] - STRIP_B[0], 0.24, True)
-            wire("b2q", f"Q2.{k}.b/strip", f"Q2.{k}.b/link", ["Metal1"], length, 0.82)
-            points["b2q"].append((y - 1.43, f"b2q/rail.{k}"))
+
+            # Q2's base is at AC ground, so its strip gets Metal1 below it and
+            # a Metal2 strap with cuts along it, straight from the rail
+            strip = (XA + STRIP_B[0], XA + STRIP_B[1])
+            box(cell, "Metal1", strip[0], y - 2.3, strip[1], y - 1.02)
+            counts = via(cell, strip[0] + 0.1, y - 2.3, strip[1] - 0.1, y - 1.2, "Metal1", "Metal2")
+            box(cell, "Metal2", A_B2Q[0], y - 2.3, strip[1] - 0.1, y - 1.2)
+            stack("xcas_b2q", f"Q2.{k}.b", f"Q2.{k}.b/strap", counts)
+            wire("xcas_b2q", f"Q2.{k}.b/strap", f"Q2.{k}.b/end", ["Metal2"], strip[1] - strip[0], 1.1, True)
+            wire("xcas_b2q", f"Q2.{k}.b/strap", f"Q2.{k}.b/end", ["Metal1"], strip[1] - strip[0], 1.28, True)
+            wire("xcas_b2q", f"Q2.{k}.b/end", f"b2q/rail.{k}", ["Metal2"], strip[0] - sum(A_B2Q) / 2, 1.1)
+            points["b2q"].append((y - 1.75, f"b2q/rail.{k}"))
             box(cell, "Metal2", XA + right, y - 0.785, A_C1[0] + 1.0, y + 0.77)
             # the extraction's C1 sits where the lowest Q2 meets the rail
             tap_e = "xcas_c1" if k == 0 else f"c1/rail.q2.{k}"
-            wire("c1", f"Q2.{k}.e", f"Q2.{k}.e/bar", ["Metal2"], BAR_E[1] - BAR_E[0], 1.555, True)
-            wire("c1", f"Q2.{k}.e/bar", tap_e, ["Metal2"], A_C1[0] + 1.0 - XA - BAR_E[1], 1.555)
+            wire("xcas_c1", f"Q2.{k}.e", f"Q2.{k}.e/bar", ["Metal2"], BAR_E[1] - BAR_E[0], 1.555, True)
+            wire("xcas_c1", f"Q2.{k}.e/bar", tap_e, ["Metal2"], A_C1[0] + 1.0 - XA - BAR_E[1], 1.555)
             points["c1"].append((y, tap_e))
             collector_strip(cell, XA, y, right, "Metal3", cuts=6)
             box(cell, "Metal3", XA - 0.825, y + 1.0, A_OUT[1], y + 2.4)
@@ -355,24 +364,35 @@ def draw_array(cell):
     cuts = cut_count(A_B2Q[0], y1, A_B2Q[1], y2, "Metal2")
     via(cell, A_B2Q[0], y1, A_B2Q[1], y2, "Metal2", "Metal3")
     for y, node in points["b2q"]:
-        WIRES.append({"net": "b2q", "a": node, "b": node.replace("rail", "bar"), "layer": "Via2",
+        WIRES.append({"net": "xcas_b2q", "a": node, "b": node.replace("rail", "bar"), "layer": "Via2",
                       "cuts": cuts // len(points["b2q"])})
     Q2_BAR.extend((y, node.replace("rail", "bar")) for y, node in points["b2q"])
 
     # Wide straps where the current is large. E1 keeps to Metal4 and Metal5
-    # between the rows, which holds its capacitance to ground down.
+    # between the rows, which holds its capacitance to ground down. C1 runs on
+    # four levels up to the lowest Q2, and on Metal2, 4 and 5 past the others,
+    # whose OUT plates cross it on Metal3, with Metal3 islands between them.
     y1, y2 = span("A", ["Q1", "Q2"])
     box(cell, "Metal2", A_C1[0], y1, A_C1[1], y2)
-    y1, y2 = span("A", ["Q1"])
-    via(cell, A_C1[0], y1, A_C1[1], y2, "Metal2", "Metal3")
+    q2_rows = [row_y(row) for row in rows["A"]["Q2"]]
+    top = q2_rows[0] + 0.5
+    via(cell, A_C1[0], span("A", ["Q1"])[0], A_C1[1], top, "Metal2", "Metal5")
+    via(cell, A_C1[0], top + 0.4, A_C1[1], y2, "Metal4", "Metal5")
+    for y in q2_rows[1:]:
+        via(cell, A_C1[0], y - PITCH + 2.9, A_C1[1], y + 0.5, "Metal2", "Metal4")
     c1_points = sorted(points["c1"])
-    top_q1 = max(y for y, node in c1_points if node.startswith("c1/rail.") and ".q2." not in node)
-    ladder("c1", ["Metal2", "Metal3"], A_C1[1] - A_C1[0], [p for p in c1_points if p[0] <= top_q1])
-    ladder("c1", ["Metal2"], A_C1[1] - A_C1[0], [p for p in c1_points if p[0] >= top_q1])
+    ladder("xcas_c1", ["Metal2", "Metal3", "Metal4", "Metal5"], A_C1[1] - A_C1[0],
+           [p for p in c1_points if p[0] <= q2_rows[0]])
+    ladder("xcas_c1", ["Metal2", "Metal4", "Metal5"], A_C1[1] - A_C1[0], [p for p in c1_points if p[0] >= q2_rows[0]])
+    y1, y2 = span("A", ["Q1"])
     via(cell, A_E1[0], y1, A_E1[1], y2, "Metal4", "Metal5")
     for row in rows["A"]["Q1"]:
         via(cell, A_E1[0], row_y(row) - 0.785, A_E1[1], row_y(row) + 0.77, "Metal3", "Metal4")
-    ladder("E1", ["Metal4", "Metal5"], A_E1[1] - A_E1[0], points["E1"] + [(E1_BYPASS, "E1/bypass"), (0.0, "E1")])
+    # E1 on TopMetal1 too, from just above VEE's TopMetal2 on the lower edge
+    via(cell, A_E1[0], E1_DROP, A_E1[1], E1_TOP, "Metal5", "TopMetal1")
+    ladder("E1", ["Metal4", "Metal5", "TopMetal1"], A_E1[1] - A_E1[0],
+           points["E1"] + [(E1_BYPASS, "E1/bypass"), (E1_DROP, "E1/drop")])
+    ladder("E1", ["Metal4", "Metal5"], A_E1[1] - A_E1[0], [(0.0, "E1"), (E1_DROP, "E1/drop")])
     y1, y2 = span("A", ["R"])
     via(cell, A_ER[0], y1, A_ER[1], y2, "Metal3", "Metal4")
     y1, y2 = span("A", ["Q2"])
@@ -426,6 +446,7 @@ BX_SPINE = (56.6, 59.8)          # Cext's side, Metal2 up to TopMetal1, 0.7 um f
 B1_STRAP = 75.3                  # B1's side, Metal4 and Metal5 to the rail
 B1_FEED = 124.7                  # where the strap meets the rail
 E1_BYPASS = 181.6                # where C_byp's strap meets E1
+E1_DROP, E1_TOP = 9.0, 185.2     # E1's TopMetal1
 
 
 def draw_hpf(cell):
@@ -449,8 +470,8 @@ def draw_hpf(cell):
         counts = via(cell, RSTOP_X, y - 1.1, RSTOP_X + RSTOP_W - 0.04, y - 0.13, "Metal1", "Metal4")
         for metal in ("Metal2", "Metal3", "Metal4"):
             box(cell, metal, BX_SPINE[1] - 0.2, y - 1.1, RSTOP_X + 0.5, y - 0.13)
-        stack("bx", f"Rstop.{k}.xhpf_bx", f"bx/finger.{k}", counts[:1])
-        wire("bx", f"bx/finger.{k}", "bx/spine", ["Metal2"], RSTOP_X + RSTOP_W - BX_SPINE[1], 0.97, True)
+        stack("xhpf_bx", f"Rstop.{k}.xhpf_bx", f"bx/finger.{k}", counts[:1])
+        wire("xhpf_bx", f"bx/finger.{k}", "bx/spine", ["Metal2"], RSTOP_X + RSTOP_W - BX_SPINE[1], 0.97, True)
         counts = via(cell, RSTOP_X + 0.04, y + 0.63, B1_STRAP + 0.5, y + 1.55, "Metal1", "Metal4")
         stack("b1", f"Rstop.{k}.b1", f"b1/finger.{k}", counts)
         wire("b1", f"b1/finger.{k}", "b1/strap", ["Metal3", "Metal4"], B1_STRAP - RSTOP_X, 0.92, True)
@@ -460,8 +481,8 @@ def draw_hpf(cell):
     counts = via(cell, BX_SPINE[0], y1, BX_SPINE[1], y2, "Metal2", "Metal5")
     counts += via(cell, BX_SPINE[0], 123.0, BX_SPINE[1], y2, "Metal5", "TopMetal1")
     box(cell, "TopMetal1", cext_top[2] - 1.0, 123.0, BX_SPINE[1], y2)
-    stack("bx", "bx/spine", "bx/strap", counts)
-    wire("bx", "bx/strap", "xhpf_bx", ["TopMetal1"], BX_SPINE[1] - cext_top[2], y2 - 123.0)
+    stack("xhpf_bx", "bx/spine", "bx/strap", counts)
+    wire("xhpf_bx", "bx/strap", "xhpf_bx", ["TopMetal1"], BX_SPINE[1] - cext_top[2], y2 - 123.0)
 
     # B1's side: one strap on Metal4 and Metal5 into the rail near its middle
     via(cell, B1_STRAP, y1, A_B1[0] - 0.3, y2, "Metal4", "Metal5")
@@ -551,9 +572,10 @@ def draw_bias(cell):
     box(cell, "TopMetal1", cb_top[2] - 1.0, 100.0, TRUNK[1] + 0.2, 104.0)
     via(cell, TRUNK[0], 100.0, TRUNK[1] + 0.2, 104.0, "Metal4", "TopMetal1")
 
-    # Qref's collectors cross the array on TopMetal1, above E1's Metal5
-    box(cell, "TopMetal1", TRUNK[0], 59.2, A_IREF + 2.0, 61.2)
-    via(cell, A_IREF, 59.2, A_IREF + 2.0, 61.2, "Metal2", "TopMetal1")
+    # Qref's collectors cross the array on TopMetal2, above E1's TopMetal1
+    box(cell, "TopMetal2", TRUNK[0], 59.2, A_IREF + 2.0, 61.2)
+    via(cell, TRUNK[0], 59.2, TRUNK[0] + 2.0, 61.2, "TopMetal1", "TopMetal2")
+    via(cell, A_IREF, 59.2, A_IREF + 2.0, 61.2, "Metal2", "TopMetal2")
 
 
 # -- cascode passives ----------------------------------------------------------
@@ -571,7 +593,7 @@ def draw_cascode(cell):
     via(cell, chf_top[0] + 0.05, 195.3, chf_top[2] - 0.05, 197.2, "Metal5", "TopMetal1")
 
     # R_hf from BHF to VEE
-    bhf, vee = resistor(cell, "rppd", 57.0, 219.0, 10, 0.89)
+    bhf, vee = resistor(cell, "rppd", 57.0, 219.0, 10, 0.6)
     box(cell, "Metal5", bhf[0] + 0.04, chf_bottom[3] - 0.2, bhf[2] - 0.04, bhf[3] + 0.1)
     tap(cell, bhf, "Metal5")
     tap(cell, vee, "Metal5")
@@ -583,21 +605,23 @@ def draw_cascode(cell):
     b2q, b2 = resistor(cell, "rppd", 75.5, 150.0, 69, 0.5, rotation=1)
     y1, y2 = b2q[1] + 0.08, b2q[3] - 0.08
     counts = via(cell, b2q[0], y1, b2q[0] + 0.87, y2, "Metal1", "Metal4")
-    via(cell, b2q[0] + 0.87, y1, A_B2Q[1], y2, "Metal3", "Metal4")
+    # The bar keeps clear of B1's rail beside Q1, and widens over Q2's rows.
+    narrow, wide_from = 79.0, 190.0
+    via(cell, b2q[0] + 0.87, y1, narrow, wide_from - 0.4, "Metal3", "Metal4")
+    via(cell, b2q[0] + 0.87, wide_from, A_B2Q[1], y2, "Metal3", "Metal4")
     centre = (y1 + y2) / 2
-    stack("b2q", "xcas_b2q", "b2q/bar.rb2", counts)
-    ladder("b2q", ["Metal3", "Metal4"], A_B2Q[1] - b2q[0], Q2_BAR + [(centre, "b2q/bar.rb2")])
+    stack("xcas_b2q", "xcas_b2q", "b2q/bar.rb2", counts)
+    ladder("xcas_b2q", ["Metal3", "Metal4"], narrow - b2q[0], Q2_BAR + [(centre, "b2q/bar.rb2")])
 
     foot = (b2[2] - 0.97, b2[2])
     counts = via(cell, foot[0], y1, foot[1], y2, "Metal1", "Metal3")
     join = (176.0, 197.0)
-    counts_up = via(cell, foot[0], join[0], foot[1] + 0.1, join[1], "Metal3", "Metal5")
+    counts_up = via(cell, foot[0], y1, foot[1] + 0.1, y2, "Metal3", "Metal5")
     box(cell, "Metal5", 73.0, join[0], foot[1] + 0.1, join[1])
     # mean path from the foot, fed evenly along its length, to the join
     reach = ((join[0] - y1) ** 2 + (y2 - join[1]) ** 2) / (2 * (y2 - y1))
-    stack("b2", "Rb2.0.xcas_b2", "b2/foot", counts)
-    wire("b2", "b2/foot", "b2/join", ["Metal2", "Metal3"], reach, foot[1] - foot[0])
-    stack("b2", "b2/join", "xcas_b2", counts_up)
+    stack("xcas_b2", "Rb2.0.xcas_b2", "b2/foot", counts + counts_up)
+    wire("xcas_b2", "b2/foot", "xcas_b2", ["Metal2", "Metal3", "Metal4", "Metal5"], reach, foot[1] - foot[0])
 
     # IREF-off bleed in the gap between the columns
     device(cell, "rppd", 111.6, 36.2, w="0.5u", l="89.64u", b=1)
@@ -662,11 +686,9 @@ def draw_cascode(cell):
     rail(cell, "Metal2", B_OUT, 226.8, 231.0)
 
     # E1 from the array's emitter rail to C_byp's top plate
-    counts = via(cell, A_E1[0] + 0.5, 178.0, A_E1[1] - 0.5, 185.2, "Metal5", "TopMetal1")
-    box(cell, "TopMetal1", cbyp_top[0], cbyp_top[1], A_E1[1] - 0.5, 185.2)
-    stack("E1", "E1/bypass", "E1/bypass.plate", counts)
-    wire("E1", "E1/bypass.plate", "Cbyp.0.E1", ["TopMetal1"], sum(A_E1) / 2 - (cbyp_top[0] + cbyp_top[2]) / 2,
-         185.2 - cbyp_top[1])
+    box(cell, "TopMetal1", cbyp_top[0], cbyp_top[1], A_E1[1] - 0.5, E1_TOP)
+    wire("E1", "E1/bypass", "Cbyp.0.E1", ["TopMetal1"], sum(A_E1) / 2 - (cbyp_top[0] + cbyp_top[2]) / 2,
+         E1_TOP - cbyp_top[1])
 
 
 # -- follower --------------------------------------------------------------------

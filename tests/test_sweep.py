@@ -118,7 +118,7 @@ def test_limits_merge_and_strictness():
     assert mu.strict and not mu.met(1.0) and mu.met(1.001)
     s11 = limits["sparams.s11_max_db"][0]
     assert s11.met(-8) and not s11.met(-7.99) and s11.text() == "≤ -8 dB"
-    assert "noise.nf_max_db" not in limits
+    assert "power.p_mw" not in limits
 
 
 def test_project_limits_are_all_read():
@@ -218,3 +218,30 @@ def test_refuses_bad_limits(runs, tmp_path, text, reason):
         limits.write_text(text)
     done = mismatch(runs, tmp_path / "record.md", limits=limits)
     assert done.returncode != 0 and reason in done.stderr
+
+
+def test_command_bench_read_from_its_own_log(tmp_path):
+    folder = tmp_path / "ss_sample_1"
+    folder.mkdir()
+    values = {name: 1.0 for name in sweep.FIGURES["wired"]}
+    values["nf_max_db"] = 5.39
+    (folder / "command.log").write_text("wired bench\n" + "".join(f"{n} = {v}\n" for n, v in values.items()))
+    assert sweep.read_run(folder, "wired")["nf_max_db"] == 5.39
+
+    # a deck's logs are not where a command bench prints
+    (folder / "command.log").unlink()
+    (folder / "run.log").write_text("".join(f"{n} = {v}\n" for n, v in values.items()))
+    with pytest.raises(sweep.SweepError, match="command.log"):
+        sweep.read_run(folder, "wired")
+
+
+def test_own_rows_limit_the_wired_figures():
+    limits = sweep.read_limits(ROOT / "signoff" / "ouruwb.toml", ["wired"])
+    assert [limit.high for limit in limits["wired.nf_max_db"]] == [5.5]
+    assert [limit.low for limit in limits["wired.peak_s21_db"]] == [9.0]
+
+
+def test_configuration_brings_its_included_limits():
+    limits = sweep.read_limits(ROOT / "signoff" / "ouruwb.toml", ["noise", "wired"])
+    assert [limit.high for limit in limits["noise.nf_max_db"]] == [5.5]
+    assert "wired.nf_max_db" in limits

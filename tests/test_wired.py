@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import copy
 import json
+import re
 import os
 import subprocess
 import sys
@@ -271,6 +272,14 @@ def test_deck_substitutions():
     assert ".control\nset num_threads=1\npre_osdi /kit/r3_cmc.osdi\n" in text
     assert "VCC_CORE VEE_CORE VCC 0 lna_board e1_rail=0\n" in text
     assert "\nop\nprint @r.xdut.rwire0[i]\n" in text
+
+
+def test_header_parameters_win_over_the_deck():
+    text = wired.wired_deck((ROOT / "benches" / "sparams.sp").read_text(), "/kit/r3_cmc.osdi", "sparams.sp",
+                            header_params=["vdd", "iref_scale"])
+    assert "iref_scale=1" not in text and "vdd=1.8" not in text
+    assert not re.search(r"^\.param", text, re.M)              # no empty .param line is left
+    assert "{iref_scale*0.5m" in text
 
 
 def test_deck_without_its_text_fails():

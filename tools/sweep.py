@@ -20,8 +20,13 @@ FIGURES = {
     "sparams": ("peak_s21_db", "f_peak_ghz", "flat_db", "s11_max_db", "s22_max_db", "rej_1g8_db",
                 "mu_min", "f_mu_min_ghz", "ic1_ratio", "iref_ma", "ic1_ma", "bias_ok"),
     "p1db":    ("ip1db_dbm", "gain_6g_db", "vce_max_v", "vce_dc_max_v", "ic1_ma", "bias_ok"),
+    "noise":   ("nf_max_db", "nf_min_db", "f_nf_max_ghz", "ic1_ma", "bias_ok"),
+    "wired":   ("nf_max_db", "peak_s21_db", "flat_db", "s11_max_db", "rej_1g8_db", "mu_min", "ic1_ma",
+                "bias_ok", "em_ratio_max"),
 }
-LOGS = ("run.log", "post.log")
+# A deck prints into run.log and its post into post.log; a command bench prints into command.log.
+LOGS = {"wired": ("command.log",)}
+DECK_LOGS = ("run.log", "post.log")
 LINE = re.compile(r"^([A-Za-z]\w*)\s*=\s*(.*?)\s*$")
 
 
@@ -69,8 +74,12 @@ class Limit:
 
 # rows with equal bounds share one Limit
 def read_limits(path, benches):
+    """The rows of a limits file, or of a configuration and the file it includes."""
     try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+        table = tomllib.loads(Path(path).read_text())
+        rows = table.get("spec", [])
+        if "include" in table:
+            rows = tomllib.loads((ROOT / table["include"]).read_text()).get("spec", []) + rows
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SweepError(f"can't read the limits {path}: {error}") from None
     merged = {}
@@ -110,7 +119,7 @@ def read_run(folder, bench):
     names, found = FIGURES[bench], {}
     if not folder.is_dir():
         raise SweepError(f"the run folder {folder} is missing")
-    for log in LOGS:
+    for log in LOGS.get(bench, DECK_LOGS):
         path = folder / log
         try:
             text = path.read_text(errors="replace")

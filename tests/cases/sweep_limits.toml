@@ -1,7 +1,7 @@
 # sweep_limits.toml  made-up limits for the sweep tests
 # Rows peak and peak_mismatch bound one figure alike, so they merge into one limit.
 # mu's row says "exceed", so 1.0 itself misses. gain_tt holds at tt only, so no cell at ss or ff is judged.
-# The noise row is on a bench the sweeps do not read, so it is left out.
+# The power row is on a bench the sweeps do not read, so it is left out.
 kind = "models"
 kit = "nokit"
 
@@ -56,7 +56,7 @@ unit = "dB"
 corners = ["tt"]
 
 [[spec]]
-name = "nf"
-figure = "noise.nf_max_db"
-max = 5.5
-unit = "dB"
+name = "power"
+figure = "power.p_mw"
+max = 26
+unit = "mW"

@@ -1,0 +1,27 @@
+# IREF sweep: wired, noise at ×0.95, ×1.05 of nominal IREF
+
+Every figure is extracted, with IREF scaled by iref_scale at each corner. Each cell is marked met or missed against the specification's limit where the figure has one.
+
+Made by `make wiring`, which ran these commands from the project's root:
+
+    signoff sim signoff/ouruwb.toml wired noise --corner ss --at iref_scale=0.95,1.05 --samples 0 -j 2 --out build/wiring_iref
+    build/venv/bin/python tools/sweep.py iref build/wiring_iref --benches wired,noise --corners ss --scales 0.95,1.05 --limits signoff/ouruwb.toml --command 'signoff sim signoff/ouruwb.toml wired noise --corner ss --at iref_scale=0.95,1.05 --samples 0 -j 2 --out build/wiring_iref' --target wiring --label extracted --record build/wiring_iref/record.md
+
+| figure | limit | ss ×0.95 | ss ×1.05 |
+|---|---|---|---|
+| wired.nf_max_db | ≤ 5.5 dB | 5.38 met | 5.23 met |
+| wired.peak_s21_db | ≥ 9 dB | 11.85 met | 12.17 met |
+| wired.flat_db | none | 2.25 | 2.36 |
+| wired.s11_max_db | none | -10.21 | -10.35 |
+| wired.rej_1g8_db | none | 11.91 | 11.71 |
+| wired.mu_min | none | 1.102 | 1.102 |
+| wired.ic1_ma | none | 5.56 | 6.16 |
+| wired.bias_ok | none | 1 | 1 |
+| wired.em_ratio_max | none | 0.641 | 0.71 |
+| noise.nf_max_db | ≤ 5.5 dB | 5.12 met | 4.97 met |
+| noise.nf_min_db | none | 3.52 | 3.43 |
+| noise.f_nf_max_ghz | none | 8.5 | 8.5 |
+| noise.ic1_ma | none | 5.56 | 6.16 |
+| noise.bias_ok | none | 1 | 1 |
+
+0 of 6 judged cells missed their limit.
