@@ -116,9 +116,11 @@ crossings: gds
 	@! grep -q "gave no value\|not measured" build/$@.log
 
 # The cells as drawn, without the extraction's wiring, for the README's schematic column.
+# The wired bench needs the drawing, so it has no schematic figure.
 schematic: gds
 	rm -rf build/$@
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --schematic -j 2 --out build/$@ | tee build/$@.log
+	signoff sim $(CONFIG) $(filter-out wired,$(BENCHES)) --corner tt --samples 0 --schematic -j 2 --out build/$@ \
+	  | tee build/$@.log
 	@! grep -q "gave no value\|not measured\|ngspice:" build/$@.log
 
 review: gds

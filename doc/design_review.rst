@@ -8,10 +8,10 @@ ouruwb design review
 
 The plan was reviewed before any circuit existed (DR1–DR8), again for two cases (S1, S2), after the
 first cut (R1–R8), once more when the wire-loaded schematic needed a change to the cascode base
-(C1–C8), and finally on the drawn core (K1 onwards). Each row gives the failing case, its severity,
+(C1–C8), on the drawn core (K1 onwards), and on the drawn core's wiring and pins (W1–W5). Each row gives the failing case, its severity,
 the fix or the reason for none, and the run or test that covers it, with its figure.
 
-Figures of ``sparams``, ``noise``, ``p1db``, ``power`` and ``iref_off`` are **extracted**: they
+Figures of ``sparams``, ``noise``, ``p1db``, ``power``, ``iref_off`` and ``wired`` are **extracted**: they
 simulate the drawn core's Magic extraction with the coils and routes of ``cells/board.sp``, from
 ``signoff run signoff/ouruwb.toml`` (``make check``) or, for figures that no row reads, from
 ``signoff sim signoff/ouruwb.toml BENCH --corner tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot``. The block decks
@@ -316,3 +316,88 @@ NF at ss 4.92–5.07 dB with IREF at ±5 % and 4.85–5.14 dB over 10 mismatch s
 fixes above); Qref's common centroid (rows 3, 8, 13 and 18 against Q1's sixteen, both averaging row
 10.5); the LP riser's 0.51 Ω. Not checked: substrate coupling (one ptap1, and the HBTs' rings
 have no contacts), thermal coupling in the mirror, and p1db with the resistances put back.
+
+6. Review of the drawn core's wiring
+------------------------------------
+
+The drawn core was read again against the kit's sheet and cut values, with the resistance that the
+capacitance-only extraction leaves out put back by hand on a copy (W1, W2), and against what a chip
+adds at the pins (W3, W4) and the kit's current limits (W5). The fix column gives what the
+committed core does. Figures marked wired come from the bench ``wired``, which puts the drawn
+wiring's resistance, at the kit's typical sheet and cut values, back into the extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - NF held only because the extraction leaves out wire resistance. The B1 feed from R_stop
+       (a 0.6 µm Metal3 bar onto 4 Via2 cuts, about 4.7 Ω), the 0.6 µm Metal2 B1 rail (22 Ω end to
+       end, fed off-centre) and one Via1 cut with a 0.24 µm strip a base (13–15 Ω a device) gave
+       NF 6.16 dB at ss once put back.
+     - high
+     - R_stop combed, with two rows of cuts along both contacts of every unit. B1 on Metal4 and
+       Metal5, 2 µm wide, fed near its middle by a Metal4 and Metal5 strap. Base links with eight
+       cuts a level. C1 on Metal2 to Metal5, Q1's collector strips doubled, Q2's base strips
+       strapped on Metal2 with 76 cuts each, E1 on TopMetal1 too, and R_b2 on a bar. R_hf lowered
+       from 30 to 22.6 Ω, which is quieter in band and keeps mu above the band (1.122 at ff near
+       29 GHz, to 100 GHz). Effective series resistance of each net at typical values, wired, ss:
+       Q1's bases 0.75 Ω and R_stop's B1 side 0.19 Ω, R_stop's Cext side 0.42 Ω, Q1's emitters
+       0.17 Ω, C_byp's E1 side 0.32 Ω, Q1's collectors 0.60 Ω, Q2's emitters 0.22 Ω, Q2's bases
+       0.57 Ω, R_b2's B2 side 0.32 Ω and Q3's collector 1.38 Ω. Against the plan's budget of
+       0.15 dB of NF and 0.2 dB of peak S21 at ss, the wiring costs 0.26 dB and 0.25 dB, which is
+       not met. The failure notes, entries 31, 33, 34 and 36, give the attempts.
+     - Rows nf_wired and peak_s21_wired (``make check``, wired): NF 5.30 dB at ss and 5.25 dB at
+       x_slowhbt_fastrc_hot, against 5.04 and 5.00 dB on the capacitance-only extraction. Peak S21
+       11.12 dB at x_slowhbt_fastrc_hot. ``make wiring`` (doc/wiring_iref.md,
+       doc/wiring_mismatch.md): 5.23–5.38 dB with IREF at ±5 % and 5.17–5.45 dB over 10 mismatch
+       samples, all at ss. Fault b1_feed_one_cut (R_stop reaching B1 through one cut a level) fails
+       nf_wired at 5.96 dB. ``tests/test_wired.py`` checks the arithmetic on known networks.
+   * - W2
+     - ``parasitics = "rc"`` is not usable on this core. It joins every npn13G2 terminal at its
+       net's label while resistors and MIMs sit on split pieces, VEE's pieces are joined by up to
+       1.5e13 Ω, and via stacks read several ohms where their cut counts give tenths. On the
+       rewired core it read peak S21 9.04 dB at tt and 7.60 dB at ss, and NF 7.15 dB at ss.
+     - medium
+     - The locked rows keep the capacitance-only extraction. The own bench ``wired`` stands in.
+       It reads the wiring that ``layout/lna_core.py`` records as it draws (each strap's layer,
+       length and width, each stack's cuts), takes the sheet and cut values from the kit's Magic
+       tech file, and rewires the named terminals of the extraction through resistors.
+     - The pending row wire_resistance, whose reason starts with 'tool:'. The rows nf_wired and
+       peak_s21_wired at every corner.
+   * - W3
+     - A pad or ESD load at RFIN breaks S11. With 50 fF, S11 reads −7.67 dB at ff, and the kit's
+       2 kV diode pair gives −7.70 dB.
+     - high
+     - Open. The pad and the kit's ESD pair at RFIN and RFOUT go into every bench, outside the core
+       like the coils, and the T is refitted with them.
+     - Not covered yet. The pending row pad_esd holds it.
+   * - W4
+     - A strong echo puts more than 1.5 V across Q2. A 6 GHz tone of 0 dBm gives 2.03–2.10 V at ff,
+       ff_slowrc, tt and ss_cold.
+     - high
+     - Open. A clamp or a bounded swing, an absolute maximum input and a recovery time.
+     - Not covered yet. The locked row vce_overdrive stands in ``signoff/pending`` until its bench
+       ``overdrive`` and the clamp exist.
+   * - W5
+     - Q3's collector left on one 3.98 µm Metal3 strap: 9.19 mA at ss with IREF +5 %, 2.31 mA/µm
+       against the kit's 2 mA/µm.
+     - medium
+     - A 6.48 µm Metal3 plate, with Metal4 and a Via3 array over it past R_o. Under mismatch one
+       Q1 collector strip (Metal1, 0.44 µm) carried 0.47 mA, so the strip was doubled above itself.
+     - The wired bench checks every recorded strap and stack against the kit's limits (process
+       specification, section "Maximum Current Densities") and prints the worst. Worst at ss with
+       IREF +5 %: 0.71 of the limit, Q3's collector plate at 9.19 mA on 6.48 µm of Metal3; worst
+       over 10 mismatch samples at ss: 0.70. Straps the wiring does not record (E3, Q4's
+       collectors and emitters, OUT, the VCC and VEE buses) were last read by hand (K3).
+
+Checked and holding in the same work: DRC and LVS of the rewired core (``make extract``); every
+locked row on the capacitance-only extraction at six corners (``make check``), with S11 at ff
+−8.66 dB against −8.86 dB before, because B1's wider rail and R_stop's comb add about 8 fF at B1.
+Not checked: p1db and the IREF-off case with the wiring's resistance, and the wiring of nets that
+the record leaves out.

@@ -144,6 +144,21 @@ def test_schematic_column(tmp_path):
     assert [cells[-2] for cells in rows.values()].count("extracted") == 6
 
 
+def test_drawn_only_bench_has_no_schematic_figure(tmp_path):
+    rows = [{"name": "nf_wired", "figure": "wired.nf_max_db", "max": 5.5, "unit": "dB"},
+            {"name": "nf", "figure": "noise.nf_max_db", "max": 5.5, "unit": "dB"}]
+    found = {"nf_wired": [("tt", 4.0, "configured")], "nf": [("tt", 3.8, "configured")]}
+    schematic = {"nf": [("tt", 3.5, "schematic")]}
+    lines = readme_table.table_lines(["tt"], rows, found, "run", True, schematic, ("wired",))
+    assert lines[2].split("|")[-3].strip() == "n/a"
+    assert lines[3].split("|")[-3].strip() == "3.5"
+
+    # a schematic line for such a bench is a run that should not exist
+    schematic["nf_wired"] = [("tt", 4.1, "schematic")]
+    with pytest.raises(readme_table.TableError, match="needs the drawing"):
+        readme_table.table_lines(["tt"], rows, found, "run", True, schematic, ("wired",))
+
+
 def test_schematic_column_refuses_an_extracted_run(tmp_path):
     readme = readme_copy(tmp_path)
     before = readme.read_text()

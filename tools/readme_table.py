@@ -132,8 +132,13 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def schematic_cell(row, lines):
-    """The tt figure of a schematic run, for the column beside the extracted corners."""
+def schematic_cell(row, lines, drawn_only=()):
+    """The tt figure of a schematic run, for the column beside the extracted corners. A row on
+    a bench that needs the drawing (drawn_only) has none."""
+    if row.get("figure", "").split(".", 1)[0] in drawn_only:
+        if lines:
+            raise TableError(f"the schematic run has a line for {row['name']}, whose bench needs the drawing")
+        return "n/a"
     here = []
     for where, value, netlist in lines:
         corner, point = parse_where(where)
@@ -146,7 +151,7 @@ def schematic_cell(row, lines):
     return corner_cell(row, here)
 
 
-def table_lines(corner_names, rows, found, run, drawn=False, schematic=None):
+def table_lines(corner_names, rows, found, run, drawn=False, schematic=None, drawn_only=()):
     extra = ["tt, schematic"] if schematic is not None else []
     lines = ["| row | limit | " + " | ".join(corner_names + ["label"] + extra) + " | run |",
              "|---" * (len(corner_names) + 4 + len(extra)) + "|"]
@@ -174,7 +179,7 @@ def table_lines(corner_names, rows, found, run, drawn=False, schematic=None):
             label = f"model, on {label} block decks"
         cells.append(label)
         if schematic is not None:
-            cells.append(schematic_cell(row, schematic.get(row["name"], [])))
+            cells.append(schematic_cell(row, schematic.get(row["name"], []), drawn_only))
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {run} |")
     return lines
 
@@ -202,11 +207,13 @@ def main(argv=None):
     parser.add_argument("--readme", type=Path, default=README)
     parser.add_argument("--config", type=Path, default=CONFIG, help="configuration with its own rows")
     parser.add_argument("--schematic", type=Path, help="values.csv of a --schematic run, for a tt column")
+    parser.add_argument("--drawn-only", default="", help="benches that need the drawing, comma-separated")
     args = parser.parse_args(argv)
     try:
         corner_names, rows, drawn = read_rows(args.config)
         schematic = read_values(args.schematic) if args.schematic else None
-        lines = table_lines(corner_names, rows, read_values(args.values), args.run, drawn, schematic)
+        drawn_only = tuple(word for word in args.drawn_only.split(",") if word)
+        lines = table_lines(corner_names, rows, read_values(args.values), args.run, drawn, schematic, drawn_only)
         write_table(args.readme, args.values, lines)
     except (TableError, OSError, tomllib.TOMLDecodeError, KeyError) as e:
         print(f"readme_table: {e}", file=sys.stderr)

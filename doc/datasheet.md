@@ -37,8 +37,10 @@ separate route.
 
 The core holds everything except the three coils and measures 300 × 300 µm. It is drawn by one
 klayout.db script. The HBTs share one matched array in which Qref's four instances sit inside Q1's column
-of sixteen, with Q4's twenty-four beside them and a dummy at each column's end. The block values are
-given in the table below, as the cells hold them.
+of sixteen, with Q4's twenty-four beside them and a dummy at each column's end. The input pair is
+wired for noise: R_stop's units have cuts along both contacts, B1 runs on Metal4 and Metal5 fed near
+its middle, C1 runs on Metal2 to Metal5, E1 also on TopMetal1, and Q2's base strips are strapped on
+Metal2. The block values are given in the table below, as the cells hold them.
 
 | block | device | value | purpose |
 |---|---|---|---|
@@ -48,7 +50,7 @@ given in the table below, as the cells hold them.
 | cascode | Q2 | 3 × npn13G2 Nx=10 | cascode device |
 | cascode | R_L, R_d | 11.5 Ω rsil, 196 Ω rppd | shunt-peaked load and its damping |
 | cascode | R1/R2 | seven 1.27 kΩ rppd units | V(B2) = 6/7 VCC |
-| cascode | C_byp, C_hf, R_hf, R_b2 | 0.47 pF, 0.32 pF, 30 Ω, 2.9 Ω | cascode base bypass and stopper |
+| cascode | C_byp, C_hf, R_hf, R_b2 | 0.47 pF, 0.32 pF, 22.6 Ω, 2.9 Ω | cascode base bypass and stopper |
 | cascode | R_bl2 | 92 kΩ rppd | IREF-off bleed at Q2's emitter |
 | follower | Q3 | 1 × npn13G2 Nx=10 | emitter follower |
 | follower | R_o, Cout | 4.0 Ω rppd, 4 pF | series output and DC block |
@@ -78,7 +80,7 @@ of all benches. Their values and routes are given in the table below.
 | terminal | coil | inductance | series R (Q = 10 at 6 GHz) | route to the core (estimated) |
 |---|---|---|---|---|
 | N1 | L1, N1 to VEE | 1.45 nH | 5.47 Ω | 30 pH, 55 mΩ |
-| E1 | Le, E1 to VEE | 0.239 nH | 0.90 Ω | 80 pH, 0.41 Ω, the core's emitter rail included |
+| E1 | Le, E1 to VEE | 0.239 nH | 0.90 Ω | 80 pH, 0.225 Ω, the core's emitter rail (0.17 Ω) included |
 | LP | Lp, VCC to LP | 2.3 nH | 8.67 Ω | 73 pH, 0.56 Ω, the core's riser included |
 
 The VCC route is estimated at 60 pH and 55 mΩ, and the ground route at 10 pH and 5 mΩ. RFIN, N1 and
@@ -122,51 +124,62 @@ The figures below are measured with a 50 Ω source and load, the coils and route
 nominal IREF. Each is the worst over the run's points at that corner. Three runs supply the figures.
 
 - **Extracted** figures come from `make check` (`signoff run signoff/ouruwb.toml`) on the circuit and
-  layout that this datasheet describes, and `.ci/run` on a fresh clone repeated them. The benches
-  simulate the Magic extraction of the drawn core (wiring capacitance only) with the coils and routes
-  around it.
+  layout that this datasheet describes. The benches simulate the Magic extraction of the drawn core
+  (wiring capacitance only) with the coils and routes around it.
+- **Extracted, wired** figures come from the bench `wired` in the same `make check`. It puts the
+  resistance of the straps and via stacks that the layout script records (B1, R_stop's two sides, E1,
+  C1, Q2's base network and Q3's collector) back into the extraction, at the kit's typical sheet and
+  cut values, and runs the noise and sparams decks on it. The other rows are not run with it.
 - **Model** figures come from the command bench `model` in the same `make check`, the model of
   section 5 fitted on the extracted core's block decks at each corner.
 - **Schematic** figures come from `make schematic`, which runs the benches and the model at tt on the
   cells, without wiring. In the column "tt, schematic", a model line is the model fitted on the cells in
   that run.
 
-The specification's rows, with the project's own row vce_iref_off, are given in the table below.
+The specification's rows, with the project's own rows, are given in the table below.
 
 | row | limit | figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
 |---|---|---|---|---|---|---|---|---|---|
-| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 13.2 | 12.2 | 12.73 | 13.91 | 14.73 | 11.35 | 13.08 |
-| peak S21 (dB), row model_peak_s21 | ≥ 9 | model | 13.22 | 12.23 | 12.76 | 13.92 | 14.75 | 11.38 | 13.09 |
-| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 12.88 | n/a | n/a | n/a | n/a | n/a | not run |
-| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 2.01 | 2.35 | 2.16 | 2.33 | 2.55 | 2.58 | 2.07 |
-| flatness (dB) | ≤ 3 | model | 2.03 | 2.32 | 2.14 | 2.35 | 2.56 | 2.57 | 2.09 |
-| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | −9.47 | −9.76 | −9.5 | −8.86 | −9.03 | −9.14 | −9.99 |
-| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.72 | 12.08 | 12.92 | 15.37 | 13.81 | 13.83 | 13.56 |
+| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 13.27 | 12.27 | 12.82 | 13.98 | 14.82 | 11.4 | 13.19 |
+| peak S21 (dB), own row peak_s21_wired | ≥ 9 | extracted, wired | 13.03 | 12.02 | 12.57 | 13.75 | 14.61 | 11.12 | n/a |
+| peak S21 (dB), own row model_peak_s21 | ≥ 9 | model | 13.30 | 12.30 | 12.85 | 14.00 | 14.83 | 11.44 | 13.18 |
+| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 12.91 | n/a | n/a | n/a | n/a | n/a | not run |
+| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 2.01 | 2.32 | 2.14 | 2.27 | 2.5 | 2.55 | 2.07 |
+| flatness (dB) | ≤ 3 | model | 2.00 | 2.30 | 2.13 | 2.31 | 2.52 | 2.56 | 2.08 |
+| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | −9.4 | −9.81 | −9.52 | −8.66 | −8.77 | −9.18 | −9.97 |
+| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.55 | 11.95 | 12.77 | 15.17 | 13.61 | 13.69 | 13.42 |
 | mu, 0.1 to 30 GHz | > 1 | extracted | 1.11 | 1.102 | 1.104 | 1.121 | 1.103 | 1.12 | 1.111 |
-| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.8 | 5.12 | 3.69 | 2.77 | 2.7 | 5.06 | 3.49 |
-| NF (dB) | ≤ 5.5 | model | 3.79 | 5.09 | 3.67 | 2.70 | 2.69 | 5.05 | 3.49 |
-| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | −19.44 | −17.61 | −21.25 | −21.84 | −22.07 | −17.14 | −18.63 |
-| VCE of any npn13G2 (V) | ≤ 1.5 | extracted | 1.194 | 1.139 | 1.208 | 1.262 | 1.251 | 1.128 | 1.216 |
-| power (mW) | ≤ 26 at tt | extracted | 23.9 | n/a | n/a | n/a | n/a | n/a | 23.9 |
+| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.74 | 5.04 | 3.62 | 2.73 | 2.66 | 5.0 | 3.38 |
+| NF (dB), own row nf_wired | ≤ 5.5 | extracted, wired | 3.97 | 5.30 | 3.83 | 2.91 | 2.84 | 5.25 | n/a |
+| NF (dB) | ≤ 5.5 | model | 3.73 | 5.01 | 3.59 | 2.66 | 2.64 | 4.98 | 3.38 |
+| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | −19.53 | −17.7 | −21.35 | −21.91 | −22.2 | −17.21 | −18.71 |
+| VCE of any npn13G2 (V), up to P1dB | ≤ 1.5 | extracted | 1.196 | 1.141 | 1.209 | 1.263 | 1.252 | 1.129 | 1.219 |
+| VCE of any npn13G2 (V), −10 and 0 dBm at 6 GHz, row vce_overdrive | ≤ 1.5 | not built | pending | pending | pending | pending | pending | pending | pending |
+| power (mW) | ≤ 26 at tt | extracted | 24.1 | n/a | n/a | n/a | n/a | n/a | 24.1 |
 | VCE with IREF off (V), own row vce_iref_off | ≤ 1.5 | extracted | 1.337 | 1.331 | 1.331 | 1.341 | 1.347 | 1.325 | 1.337 |
 
-All rows are met at all corners in these runs. The mismatch row is defined at tt only, and the power
-row is bounded at tt only, so their other cells are n/a. `make schematic` runs no mismatch samples. The
-row vce_iref_off is taken with IREF off and VCC at 1.98 V at each corner's process, at 85 °C and −40 °C.
-The table gives the 85 °C figure, which is the higher at each corner. The thinnest margins
-(extracted) are NF at ss (5.12 dB, at 8.5 GHz), flatness at x_slowhbt_fastrc_hot (2.58 dB) and S11 at
-ff (−8.86 dB). The stability factor mu has its minimum at 0.1 GHz at all six corners.
+Every row with a bench is met at every corner in these runs. The locked row vce_overdrive has no
+bench yet, so `make check` ends `SIGNOFF OPEN` with it in `signoff/pending`. A scratch run of the core
+before its rewiring put 2.03–2.10 V across Q2 with a 0 dBm tone at 6 GHz, so the row is expected to
+fail until a clamp is built. The mismatch row is defined at tt only, and the power row is bounded at
+tt only, so their other cells are n/a. `make schematic` runs no mismatch samples, and the wired bench
+needs the drawing, so it has no schematic figure. The row vce_iref_off is taken with IREF off and
+VCC at 1.98 V at each corner's process, at 85 °C and −40 °C. The table gives the 85 °C figure, which
+is the higher at each corner. The thinnest margins (extracted) are NF with the wiring's resistance at
+ss (5.30 dB, at 8.5 GHz), flatness at x_slowhbt_fastrc_hot (2.55 dB) and S11 at ff (−8.66 dB). The
+wiring costs 0.26 dB of NF and 0.25 dB of peak S21 at ss. The stability factor mu has its minimum at
+0.1 GHz at all six corners.
 
 The specification states input P1dB on the schematic at every corner. CI holds the row on the
 extraction, and the p1db bench was also run once on the cells at the six corners by `signoff sim
 signoff/ouruwb.toml p1db --corner tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot --schematic
---samples 0 -j 2`. Its figures (schematic) are given in the table below, beside the extracted ones.
+--samples 0 -j 2 --out build/p1db_schematic` on the circuit of this datasheet. Its figures (schematic) are given in the table below, beside the extracted ones.
 
 | figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
 |---|---|---|---|---|---|---|
-| input P1dB (dBm), schematic | −18.63 | −16.78 | −20.38 | −21.05 | −21.08 | −16.53 |
-| input P1dB (dBm), extracted | −19.44 | −17.61 | −21.25 | −21.84 | −22.07 | −17.14 |
-| highest VCE (V), schematic | 1.216 | 1.164 | 1.225 | 1.260 | 1.267 | 1.151 |
+| input P1dB (dBm), schematic | −18.71 | −16.86 | −20.48 | −21.15 | −21.2 | −16.6 |
+| input P1dB (dBm), extracted | −19.53 | −17.7 | −21.35 | −21.91 | −22.2 | −17.21 |
+| highest VCE (V), schematic | 1.219 | 1.167 | 1.227 | 1.262 | 1.269 | 1.154 |
 
 The operating point at tt (extracted, from the sparams and power benches of the same `make check`) is
 given in the table below.
@@ -174,9 +187,9 @@ given in the table below.
 | quantity | value |
 |---|---|
 | IREF | 0.50 mA |
-| Q1 collector current | 4.97 mA (9.93 × IREF) |
+| Q1 collector current | 5.05 mA (10.11 × IREF) |
 | core VCC current (Q3, R_d and the divider) | 8.3 mA |
-| VCE of Q1, Q2, Q3, Q4, Qref | 0.724, 0.976, 0.954, 0.84, 0.777 V |
+| VCE of Q1, Q2, Q3, Q4, Qref | 0.725, 0.975, 0.956, 0.838, 0.777 V |
 | frequency of peak S21 | 5.888 GHz |
 
 The rows that come from the model are given in the table below. Peak S21 of the transistors is the
@@ -185,16 +198,16 @@ it can differ from the sparams figure above by 0.01 dB.
 
 | row | limit | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
 |---|---|---|---|---|---|---|---|---|
-| peak S21 of the transistors (dB) | none | 13.21 | 12.21 | 12.74 | 13.91 | 14.74 | 11.35 | 13.09 |
-| model_match (dB) | ≤ 0.5 | 0.016 | 0.022 | 0.023 | 0.013 | 0.011 | 0.028 | 0.002 |
-| iip3 (dBm), stretch | ≥ −12 | −6.14 | −4.86 | −7.86 | −8.24 | −7.98 | −4.80 | −5.40 |
-| gd_spread (ps), stretch | ≤ 40 | 64.1 | 58.6 | 58.2 | 72.3 | 52.8 | 78.2 | 66.7 |
-| group-delay spread of the transistors (ps), extracted, from `.ci/run` of db12707 | none | 65.0 | 59.3 | 59.1 | 73.3 | 53.5 | 79.4 | — |
-| ringing (dB) | none | 16.8 | 19.0 | 17.5 | 14.8 | 17.3 | 15.9 | 19.9 |
+| peak S21 of the transistors (dB) | none | 13.28 | 12.28 | 12.82 | 13.98 | 14.82 | 11.40 | 13.20 |
+| model_match (dB) | ≤ 0.5 | 0.020 | 0.025 | 0.026 | 0.021 | 0.013 | 0.036 | 0.011 |
+| iip3 (dBm), stretch | ≥ −12 | −6.19 | −4.94 | −7.94 | −8.29 | −8.05 | −4.86 | −5.43 |
+| gd_spread (ps), stretch | ≤ 40 | 62.3 | 56.4 | 56.1 | 70.9 | 51.0 | 76.4 | 65.5 |
+| group-delay spread of the transistors (ps), extracted | none | 63.3 | 57.2 | 57.0 | 72.0 | 51.7 | 77.7 | 66.4 |
+| ringing (dB) | none | 17.0 | 19.2 | 17.7 | 14.9 | 17.5 | 16.1 | 20.3 |
 
-The model agrees with the transistors' peak S21 within 0.028 dB at every corner, and the IIP3 stretch
-row is met with at least 3.76 dB of margin. The group-delay spread stretch row is **not met** at any
-corner. Its best figure is 52.8 ps at ff_slowrc against the 40 ps limit. Ringing has no limit and is
+The model agrees with the transistors' peak S21 within 0.036 dB at every corner, and the IIP3 stretch
+row is met with at least 3.71 dB of margin. The group-delay spread stretch row is **not met** at any
+corner. Its best figure is 51.0 ps at ff_slowrc against the 40 ps limit. Ringing has no limit and is
 defined in section 6.
 
 ## 5. The model
@@ -246,13 +259,13 @@ The figures follow from these equations.
 
 The model's agreement with the transistors was checked in three ways. First, the model bench
 simulates the whole extracted amplifier beside the fit, and the row model_match holds the difference of
-the peaks to 0.5 dB. The worst difference is 0.028 dB, at x_slowhbt_fastrc_hot. Second, the model's
-flatness and NF are within 0.03 dB and 0.07 dB of the extracted benches at every corner (section 4).
+the peaks to 0.5 dB. The worst difference is 0.036 dB, at x_slowhbt_fastrc_hot. Second, the model's
+flatness and NF are within 0.04 dB and 0.07 dB of the extracted benches at every corner (section 4).
 Third, two transients of the extracted core at tt were run once outside CI by `make transients`
-(doc/transients.md). They gave an IIP3 of −6.00 dBm against the model's −6.14 dBm and a ringing of
-16.8 dB against the model's 16.8 dB. The model bench also prints the transistors' own group-delay spread
-(`amp_gd_spread_ps`, extracted, on the sweep's points from 3.50 to 8.43 GHz). It lies within 1.2 ps of
-the model's at every corner (65.0 ps against 64.1 ps at tt).
+(doc/transients.md). They gave an IIP3 of −5.97 dBm against the model's −6.19 dBm and a ringing of
+17.1 dB against the model's 17.0 dB. The model bench also prints the transistors' own group-delay spread
+(`amp_gd_spread_ps`, extracted, on the sweep's points from 3.50 to 8.43 GHz). It lies within 1.3 ps of
+the model's at every corner (63.3 ps against 62.3 ps at tt).
 
 ## 6. Typical curves
 
@@ -291,28 +304,34 @@ Scattering parameters for use in a system simulation are written by `make touchs
 sparams bench at the six corners and leaves one extracted file per corner in
 `build/touchstone/ouruwb_CORNER.s2p`. The files are generated and are not kept in the repository.
 
-## 7. Mismatch, IREF and crossing records
+## 7. Mismatch, IREF, wiring and crossing records
 
-Four records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
+Six records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
 are extracted.
 
 - **Mismatch** (doc/mismatch.md). `make mismatch` ran 200 fixed-seed mismatch samples of the sparams
-  bench at tt, and all of them meet all the limits. Peak S21 lies between 12.78 and 13.85 dB (sigma 0.212 dB),
-  flatness reaches 2.36 dB, S11 −9.26 dB and mu 1.107 at worst. Q1's current ratio to IREF lies between
-  9.27 and 10.61. CI itself runs 20 samples at tt for the row peak_s21_mismatch.
+  bench at tt, and all of them meet all the limits. Peak S21 lies between 12.84 and 13.83 dB (sigma
+  0.212 dB), flatness reaches 2.36 dB, S11 −9.13 dB and mu 1.107 at worst. Q1's current ratio to IREF
+  lies between 9.43 and 10.74. CI itself runs 20 samples at tt for the row peak_s21_mismatch.
 - **IREF** (doc/iref.md). `make iref` ran the sparams and p1db benches with IREF at 0.95 and 1.05 of
   nominal at ss, ff and ff_slowrc. None of the 42 judged cells misses its limit. The worst cells are
-  S11 −8.84 dB (ff, ×1.05), flatness 2.57 dB (ff_slowrc, ×0.95) and input P1dB −22.26 dBm (ff_slowrc,
+  S11 −8.62 dB (ff, ×1.05), flatness 2.52 dB (ff_slowrc, ×0.95) and input P1dB −22.37 dBm (ff_slowrc,
   ×0.95).
+- **Wiring, IREF** (doc/wiring_iref.md). `make wiring` ran the wired and noise benches at ss with IREF
+  at 0.95 and 1.05 of nominal. NF with the wiring's resistance is 5.38 and 5.23 dB, and 5.12 and
+  4.97 dB without it.
+- **Wiring, mismatch** (doc/wiring_mismatch.md). The same target ran 10 fixed-seed mismatch samples of
+  the wired bench at ss. NF with the wiring's resistance lies between 5.17 and 5.45 dB, and every
+  sample meets its limit. The worst current density is 0.70 of the kit's limit.
 - **Crossings** (doc/crossings.md). `make crossings` ran each bench once at five crossings of the
-  specification's ranges, on the extraction of commit d0a8cce, whose circuit and layout are unchanged
-  since. All rows are met and all blocks keep working. The thinnest figures are NF 5.06 dB and
-  flatness 2.58 dB with slow HBTs and fast passives at 85 °C, and S11 −8.99 dB with the same process at
-  −40 °C. The p1db bench at the fast-HBT, slow-passive hot crossing needed a longer time-out and was
-  run again alone, and its post was then run by hand.
+  specification's ranges, on the extraction of commit d0a8cce, before the core was rewired. It was not
+  run again. All rows were met and all blocks kept working then. The thinnest figures were NF 5.06 dB
+  and flatness 2.58 dB with slow HBTs and fast passives at 85 °C, and S11 −8.99 dB with the same
+  process at −40 °C. The p1db bench at the fast-HBT, slow-passive hot crossing needed a longer
+  time-out and was run again alone, and its post was then run by hand.
 - **Transients** (doc/transients.md). `make transients` ran a two-tone test and the monocycle through
-  the extracted core at tt, against the model (section 5). Upper-side and lower-side IIP3 are −6.00 and
-  −5.63 dBm, and the gain at 4 GHz is 12.18 dB against the model's 12.19 dB.
+  the rewired extracted core at tt, against the model (section 5). Upper-side and lower-side IIP3 are
+  −5.97 and −5.62 dBm, and the gain at 4 GHz is 12.26 dB against the model's 12.27 dB.
 
 ## 8. Output match (S22)
 
@@ -322,9 +341,9 @@ the table below.
 
 | run | label | S22, highest in band (dB) |
 |---|---|---|
-| `make check`, tt | extracted | −3.1 |
+| `make check`, tt | extracted | −3.11 |
 | `make check`, six corners | extracted | −2.83 (ff) to −3.42 (ss_cold) |
-| `make crossings`, five crossings | extracted | −2.81 (fast and hot, low supply) to −3.43 (slow and cold, high supply) |
+| `make crossings`, five crossings, before the rewiring | extracted | −2.81 (fast and hot, low supply) to −3.43 (slow and cold, high supply) |
 | `make mismatch`, 200 samples at tt | extracted | −2.92 to −3.32 |
 | `make iref`, ±5 % at ss, ff and ff_slowrc | extracted | −2.78 (ff, ×1.05) to −3.47 (ss, ×0.95) |
 | `make schematic`, tt | schematic | −3.21 |
@@ -353,12 +372,16 @@ For the user this has the following consequences:
 
 The following items were not run, or were run only in part, and each limits the figures above.
 
-- **Wiring inductance and resistance.** The extraction holds capacitance only. The routes to the coils,
-  the supply and the ground, with the core's emitter rail and load riser, are estimated by hand from the
-  drawn lengths and lumped in `cells/board.sp`. Wire and via resistance inside the core was put back by
-  hand once in a scratch review (doc/design_review.rst, rows K1 to K6), and input P1dB was not checked
-  with it. The current density of cuts and straps was checked by reading the layout script, and no
-  check in CI counts cuts.
+- **Wiring inductance and resistance.** The extraction holds capacitance only, because signoff's
+  resistance extraction can't serve this core (`signoff/pending`, row wire_resistance). The routes to
+  the coils, the supply and the ground, with the core's load riser, are estimated by hand from the
+  drawn lengths and lumped in `cells/board.sp`. Inside the core, the bench `wired` puts back the
+  resistance of the straps and via stacks that the layout script records, for NF and peak S21 only
+  (section 4). Input P1dB, VCE, S11, flatness and the model were not run with it, and nets that the
+  record leaves out (E3, Q4's collectors and emitters, OUT, LP, the VCC and VEE buses, the bias) have no
+  resistance in any bench. The wired bench checks the current density of every recorded strap and
+  stack against the kit's limits (worst 0.71 of the limit, Q3's collector plate at ss with IREF +5 %);
+  the other straps were last checked by reading the layout script.
 - **Coils.** L1, Le and Lp are lumped inductors with a fixed series resistance (Q = 10 at 6 GHz). No coil
   is drawn, so their self-resonance, their coupling to each other and to the core, and a Q that varies
   with frequency are not modelled.
@@ -375,38 +398,48 @@ The following items were not run, or were run only in part, and each limits the 
 - **Input P1dB on the schematic.** The specification states input P1dB on the schematic at every
   corner. CI holds it on the extraction at every corner, and on the schematic it was run once outside
   CI (section 4).
-- **Group-delay spread.** The stretch row gd_spread is unmet at every corner (52.8 to 78.2 ps, model).
-  The transistors' own spread at tt is 65.0 ps (section 5). Most of it comes from the input two-port
-  (81 ps alone at tt in the model), at the T's third-order edge near 3.5 GHz, and no circuit attempt to
-  reduce it is recorded.
+- **Group-delay spread.** The stretch row gd_spread is unmet at every corner (51.0 to 76.4 ps, model).
+  The transistors' own spread at tt is 63.3 ps (section 5). Most of it comes from the input two-port
+  (81 ps alone at tt in the model of the core before its rewiring), at the T's third-order edge near
+  3.5 GHz, and no circuit attempt to reduce it is recorded.
 - **Mismatch.** CI runs 20 samples at tt for peak S21 only. The 200-sample record covers the sparams
-  bench at tt only. No mismatch was run for NF, input P1dB or at any other corner.
-- **IREF tolerance** was run for sparams and p1db at ss, ff and ff_slowrc, not for noise or at the other
-  corners.
-- **Crossings** were run once outside CI, at commit d0a8cce.
+  bench at tt only, and the wiring record 10 samples of the wired bench at ss. No mismatch was run for
+  input P1dB or at any other corner.
+- **IREF tolerance** was run for sparams and p1db at ss, ff and ff_slowrc, and for noise and the wired
+  bench at ss, not at the other corners.
+- **Crossings** were run once outside CI, at commit d0a8cce, before the core's rewiring, and not again
+  on the rewired core.
 - **Transients** of the extracted core were run once outside CI, at tt only.
 - **Stability above 30 GHz.** mu is judged from 0.1 to 30 GHz in CI. Up to 100 GHz it was checked only
   in scratch sweeps (doc/design_review.rst, rows DR4 and C1).
-- **ESD.** No ESD protection is included at any pin.
+- **Pads and ESD.** No pad and no ESD protection is included at any pin, and no bench carries them
+  (`signoff/pending`, row pad_esd). A scratch run before the rewiring gave S11 −7.67 dB at ff with 50 fF
+  at RFIN.
+- **Strong echoes.** The locked row vce_overdrive (−10 and 0 dBm at 6 GHz) has no bench yet, and no
+  clamp is built. A scratch run before the rewiring put 2.03–2.10 V across Q2 at 0 dBm, so no absolute
+  maximum input is stated.
 
 The figures of section 4 come from one `make check` and one `make schematic` of the same circuit
-and layout. The crossings were run on that circuit and layout too. Figures 1 to 3 were drawn from
-runs of the same circuit before the model was added.
+and layout. Figures 1 to 5 were drawn from runs of that circuit and layout too.
 
 The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is
-`SIGNOFF PASS`, and so is that of `signoff/ouruwb.toml`. The stretch row gd_spread is unmet at every
-corner. In the sign-off tool's words a stretch row is printed and gates nothing, so it stands in
-`signoff/pending` under a key of the project's own, with its analysis. The release bars were run on both
-configurations with `signoff run --release` on the same circuit and layout, and both ended `SIGNOFF
-PASS`.
+`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF OPEN`, because the locked row vce_overdrive
+has no bench yet, so the IP is not signed off. The stretch row gd_spread is unmet at every corner. In
+the sign-off tool's words a stretch row is printed and gates nothing, so it stands in
+`signoff/pending` under a key of the project's own, with its analysis. `signoff run --release` was not
+run on this circuit and layout, since a release bar can't pass while a row is open.
 
-Four planted faults show that the checks catch typical slips. Each is a patch applied to a copy of
-the project, in the cell and in the layout script both, with the layout rebuilt:
+Five planted faults show that the checks catch typical slips. Each is a patch applied to a copy of
+the project, in the cell and in the layout script both (or in the layout script alone for a slip of
+wiring), with the layout rebuilt:
 
 - `no_e3_bleed` leaves out the IREF-off bleed at Q3's emitter and fails its row vce_iref_off in
   `make check`.
 - `cbyp_in_ff` draws C_byp at the kit's smallest MIM (a size typed in fF) and fails its row S11 in
   `make check`.
+- `b1_feed_one_cut` lets R_stop's units reach B1 through one cut a level at the end of each contact.
+  The core still matches its schematic, and the fault fails the own row nf_wired in `make check`
+  (5.96 dB at ss).
 - `ro_decade_off` draws R_o 5 µm wide where 50 µm was meant (about 40 Ω for 4 Ω). The model's fit takes
   the slip in, and the fault fails its row model_peak_s21 in `make check`.
 - `f3_dropped_via` drops the via stack that joins C_byp's plate to the cascode-base net and fails LVS in

@@ -188,10 +188,35 @@ them are those runs' worst over the corners. The values that stand were then run
     wiring of the present layout, `tests/cases/wired/wires_sample.json`): 5.94 dB at ss against 5.5 dB,
     where the C-only extraction reads 5.12 dB, and 6.37 dB with the kit's high-end sheet and cut values.
     Cause: the B1 feed from R_stop (4 Via2 cuts and a 0.6 µm Metal3 bar) adds 4.71 Ω and the 0.6 µm
-    Metal2 rail with one Via1 cut a base adds 3.73 Ω more to Q1's bases, beside R_stop's 3.5 Ω. Fix: not
-    yet made. The rows nf_wired and peak_s21_wired stand in `signoff/pending` until the layout script
-    writes the wiring file of the rewired core.
+    Metal2 rail with one Via1 cut a base adds 3.73 Ω more to Q1's bases, beside R_stop's 3.5 Ω. Fix: the
+    core was rewired (entries 33, 34 and 36), and the layout script now records the wiring it draws.
 32. **The wired bench found no current for one added resistor** (first run at ss: "no current printed
     for Rwire103"). ngspice's stdout and stderr went to one file, and a gmin-stepping note on stderr
     landed inside a buffered `print` line. Fix: the bench writes stderr to its own file and looks for
     errors in both.
+33. **The first rewiring put 20 fF more on B1** (Magic extraction of the rewired core, capacitance from
+    B1 to VEE, ER, BR and IREF: 72.7 fF against 52.7 fF). S11 at ff fell from −8.86 to −8.23 dB. Cause:
+    B1's rail was a 2.6 µm stack of Metal3 to Metal5 over the whole Q1 column, and R_stop's strap was
+    Metal3 and Metal4 over the Metal2 rails beside it. Fix: the rail on Metal4 and Metal5 only,
+    2 µm wide, and the strap on Metal4 and Metal5: 60.5 fF, and S11 −8.54 dB at ff. A 3 µm rail
+    was tried later and put back, because it added 5.6 fF for 0.18 Ω.
+34. **The rewired core still missed NF with its wiring** (wired bench, ss: 5.57 dB, with 5.11 dB on the
+    capacitance-only extraction). Setting one net's wiring to nearly zero at a time showed the C1
+    rail costing 0.16 dB of NF and 0.38 dB of peak S21, and Q2's bases, E1 and B1 0.09–0.12 dB each.
+    Cause: C1 ran on Metal2 and Metal3, 3 µm wide, and on Metal2 alone past Q1's rows (1.48 Ω), and
+    each Q2 base went through a thin strip and a few cuts (2.4 Ω). Fix: C1 on Metal2 to Metal5 with
+    Metal3 islands between Q2's OUT plates (0.60 Ω), Q2's base strips strapped on Metal2 (0.57 Ω),
+    E1 on TopMetal1 too (0.39 to 0.17 Ω, with Qref's collectors moved to TopMetal2 where they cross),
+    and R_b2's foot stacked to Metal5 along its length: 5.39 dB at ss.
+35. **A Q1 collector strip over the kit's current limit under mismatch** (`make wiring`, ss, 10
+    samples: 0.47 mA in the PCell's 0.44 µm Metal1 strip, 1.07 of 1 mA/µm). Fix: Metal1 doubled
+    above the strip along the device, which joins the link to the C1 rail. The worst element over the
+    same samples is then Q3's collector plate at 0.70.
+36. **NF over mismatch at ss missed in 2 of 10 samples** (`make wiring` after entry 34: 5.53 and
+    5.55 dB). The noise at RFOUT at 8.5 GHz, ss, came 25 % from Q2, 12 % from R_d, 4.8 % from R_hf and
+    4.3 % from R_b2, against about 20 % from Q1 (a one-point .noise of the wired bench). R_d raised
+    to about 230 Ω gave 5.25 dB but flatness 3.03 dB at ff_slowrc. A fifth R_stop unit (2.8 Ω)
+    gave 5.30 dB but S11 −8.18 dB and mu 1.101 at ff. Fix: R_hf from 30 to 22.6 Ω. The wired NF is
+    then 5.30 dB at ss, 5.17–5.45 dB over the 10 samples, mu above the band is unchanged to 100 GHz,
+    and flatness falls at tt, ss, ss_cold and x_slowhbt_fastrc_hot and rises by 0.03–0.05 dB at ff
+    and ff_slowrc (2.50 dB at most). 17 Ω was also tried: 5.26 dB, but mu at ff fell to 1.116.

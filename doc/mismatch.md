@@ -9,17 +9,17 @@ Made by `make mismatch`, which ran these commands from the project's root:
 
 | figure | count | min | mean | sigma | max | worst | limit | yield |
 |---|---|---|---|---|---|---|---|---|
-| sparams.peak_s21_db | 200 | 12.78 | 13.224 | 0.212 | 13.85 | 12.78 | ≥ 9 dB | 100.0 % (200 of 200) |
-| sparams.f_peak_ghz | 200 | 5.623 | 5.8531 | 0.0953 | 6.166 | n/a | none | n/a |
-| sparams.flat_db | 200 | 1.9 | 2.0807 | 0.0818 | 2.36 | 2.36 | ≤ 3 dB | 100.0 % (200 of 200) |
-| sparams.s11_max_db | 200 | -9.64 | -9.4508 | 0.0735 | -9.26 | -9.26 | ≤ -8 dB | 100.0 % (200 of 200) |
-| sparams.s22_max_db | 200 | -3.32 | -3.1189 | 0.0787 | -2.92 | n/a | none | n/a |
-| sparams.rej_1g8_db | 200 | 13.42 | 13.743 | 0.131 | 14.17 | 13.42 | ≥ 10 dB | 100.0 % (200 of 200) |
-| sparams.mu_min | 200 | 1.107 | 1.11 | 0.00105 | 1.113 | 1.107 | > 1 | 100.0 % (200 of 200) |
+| sparams.peak_s21_db | 200 | 12.84 | 13.29 | 0.212 | 13.83 | 12.84 | ≥ 9 dB | 100.0 % (200 of 200) |
+| sparams.f_peak_ghz | 200 | 5.623 | 5.859 | 0.0901 | 6.026 | n/a | none | n/a |
+| sparams.flat_db | 200 | 1.88 | 2.0604 | 0.084 | 2.36 | 2.36 | ≤ 3 dB | 100.0 % (200 of 200) |
+| sparams.s11_max_db | 200 | -9.58 | -9.3813 | 0.0841 | -9.13 | -9.13 | ≤ -8 dB | 100.0 % (200 of 200) |
+| sparams.s22_max_db | 200 | -3.32 | -3.1199 | 0.0799 | -2.92 | n/a | none | n/a |
+| sparams.rej_1g8_db | 200 | 13.22 | 13.571 | 0.13 | 13.92 | 13.22 | ≥ 10 dB | 100.0 % (200 of 200) |
+| sparams.mu_min | 200 | 1.107 | 1.1099 | 0.00108 | 1.112 | 1.107 | > 1 | 100.0 % (200 of 200) |
 | sparams.f_mu_min_ghz | 200 | 0.1 | 0.1 | 0 | 0.1 | n/a | none | n/a |
-| sparams.ic1_ratio | 200 | 9.27 | 9.925 | 0.28 | 10.61 | n/a | none | n/a |
+| sparams.ic1_ratio | 200 | 9.43 | 10.1 | 0.288 | 10.74 | n/a | none | n/a |
 | sparams.iref_ma | 200 | 0.5 | 0.5 | 0 | 0.5 | n/a | none | n/a |
-| sparams.ic1_ma | 200 | 4.64 | 4.9627 | 0.14 | 5.31 | n/a | none | n/a |
+| sparams.ic1_ma | 200 | 4.71 | 5.0505 | 0.144 | 5.37 | n/a | none | n/a |
 | sparams.bias_ok | 200 | 1 | 1 | 0 | 1 | n/a | none | n/a |
 
 Every sample meets every limit.

@@ -6,14 +6,14 @@ The specification asks for two transients of the extracted core at tt, each run 
 beside the behavioural model: a two-tone test at one input level for the input IP3, and the model's
 Gaussian monocycle for the ringing. Both ran on `lna_core` as extracted from its layout, with the
 coils and routes of `lna_board`, at tt (1.8 V, 27 °C). `benches/checks.toml` adds the two benches
-to the project's configuration, and CI does not run it. `make transients` ran them in 71 s:
+to the project's configuration, and CI does not run it. `make transients` ran them on the rewired core:
 
     OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt --samples 0 -j 1 \
       --out build/checks
 
 The model's figures come from the model fitted on the same extraction at tt by `make pulse CORNER=tt`
-(which runs `signoff sim signoff/ouruwb.toml model --corner tt`). It gave an IIP3 of −6.14 dBm and a
-ringing of 16.8 dB.
+(which runs `signoff sim signoff/ouruwb.toml model --corner tt`); the same model bench in `make check`
+gave an IIP3 of −6.19 dBm and a ringing of 17.0 dB.
 
 ## 2. Input IP3
 
@@ -26,17 +26,18 @@ tone and the 5 GHz product against the 4.5 GHz tone. The figures are in the tabl
 
 | figure | extracted | model | extracted less model |
 |---|---|---|---|
-| output at 4 GHz | −27.83 dBm | | |
-| third-order product at 3.5 GHz | −96.58 dBm | | |
-| third-order product at 5 GHz | −95.31 dBm | | |
-| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.63 dBm | −6.14 dBm | +0.51 dB |
-| IIP3, upper side (4.5 and 5 GHz) | −6.00 dBm | | |
-| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −6.00 dBm | −6.14 dBm | +0.14 dB |
+| output at 4 GHz | −27.75 dBm | | |
+| third-order product at 3.5 GHz | −96.52 dBm | | |
+| third-order product at 5 GHz | −95.30 dBm | | |
+| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.62 dBm | −6.19 dBm | +0.57 dB |
+| IIP3, upper side (4.5 and 5 GHz) | −5.97 dBm | | |
+| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −5.97 dBm | −6.19 dBm | +0.22 dB |
 
-The gain at 4 GHz is 12.18 dB extracted and 12.19 dB in the model. The model's IIP3 agrees with the
+The gain at 4 GHz is 12.26 dB extracted and 12.27 dB in the model. The model's IIP3 agrees with the
 transistors within 0.6 dB on either side.
 
-The level and the step were checked by hand, outside signoff. Copies of the bench's run folder were
+The level and the step were checked by hand, outside signoff, on the core before its rewiring (whose
+IIP3 at −40 dBm read −5.63 and −6.00 dBm, and the model's −6.14 dBm). Copies of the bench's run folder were
 edited (the tone level or the step in `run.sp`), run with `ngspice -b run.sp` and read by the same
 post; the table below lists them. At −40 dBm the third-order product rises 3.0 dB for each dB of
 input, and halving the step moves the IIP3 by at most 0.05 dB. At −30 dBm, which was the first level tried,
@@ -66,7 +67,7 @@ peak. The figures are in the table below.
 
 | figure | extracted | model | extracted less model |
 |---|---|---|---|
-| ringing | 16.8 dB | 16.8 dB | 0.0 dB |
+| ringing | 17.1 dB | 17.0 dB | +0.1 dB |
 
 The first definition used the envelope (the magnitude of the analytic signal) in place of |RFOUT|.
 It read 15.5 dB extracted and 15.1 dB in the model, but it could not tell ringing from the
