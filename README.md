@@ -99,7 +99,8 @@ iref`, `make crossings` and `make transients` were made on the core before its r
 run again.
 
 The table comes from `make check` on the tree of d53cc9c, and its schematic column from `make
-schematic` on the same tree. CI_SENTENCE
+schematic` on the same tree. `.ci/run` on a fresh clone of eeb1d51, with an empty HOME, repeated every
+value and passed in 530 s.
 
 The last line of the `signoff/ouruwb.toml` run was `SIGNOFF OPEN`: the one failing item is the locked
 row vce_overdrive, which has no bench yet and stands in `signoff/pending`. Every other binding row is
