@@ -8,7 +8,8 @@ ouruwb design review
 
 The plan was reviewed before any circuit existed (DR1–DR8), again for two cases (S1, S2), after the
 first cut (R1–R8), once more when the wire-loaded schematic needed a change to the cascode base
-(C1–C8), on the drawn core (K1 onwards), and on the drawn core's wiring and pins (W1–W5). Each row gives the failing case, its severity,
+(C1–C8), on the drawn core (K1 onwards), on the drawn core's wiring and pins (W1–W5), and on the
+plan for pads, ESD and strong echoes (P1–P9). Each row gives the failing case, its severity,
 the fix or the reason for none, and the run or test that covers it, with its figure.
 
 Figures of ``sparams``, ``noise``, ``p1db``, ``power``, ``iref_off`` and ``wired`` are **extracted**: they
@@ -401,3 +402,97 @@ locked row on the capacitance-only extraction at six corners (``make check``), w
 −8.66 dB against −8.86 dB before, because B1's wider rail and R_stop's comb add about 8 fF at B1.
 Not checked: p1db and the IREF-off case with the wiring's resistance, and the wiring of nets that
 the record leaves out.
+
+7. Review of the plan for pads, ESD and strong echoes
+-----------------------------------------------------
+
+The plan for the next change was given, with the specification, to one reviewer who had no part in
+it: the kit's 2 kV ESD pair and an estimated 30 fF pad at RFIN and RFOUT in every bench, the T
+refitted (a series coil at RFIN being one option), a bench ``overdrive`` for the locked row
+vce_overdrive with a clamp on OUT or a lower DC VCE for Q2, an absolute maximum input, and a
+recovery time after a 5 ns, 0 dBm burst. The reviewer's figures come from scratch runs on a copy of
+the rewired core at eeb1d51 (extracted unless marked schematic) or from hand estimates, as marked.
+None of the fixes is built yet, so no row below is covered. The rows that stand for them are in
+``signoff/pending`` (vce_overdrive and pad_esd).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix the plan must take
+     - covered by
+   * - P1
+     - A junction clamp from OUT to VCC can't hold Q2. At ff, 0 dBm, OUT peaks at VCC + 0.91 V and
+       Q2 reads 2.01 V, and OUT may rise only 0.43 V above its DC level, while it already swings
+       +0.20 V at P1dB (ff) and +0.22 V (ss). Two diode-connected npn13G2 from OUT to VCC moved Q2
+       only from 2.13 to 2.03 V (schematic). The clamp must sink about 13 mA (hand estimate).
+     - high
+     - A clamp with a named reference and a knee between +0.20 and +0.43 V above OUT's DC over
+       supply and temperature, its peak current, and its share of the 1.9 mW power margin.
+     - Open (vce_overdrive).
+   * - P2
+     - A lower DC VCE for Q2 only moves the stress to Q1, since OUT's peak to E1 spans about 2.9 V:
+       B2 at 14/15 VCC gives Q2 1.83 V and Q1 1.37 V, B2 near VCC gives 1.64 V and 1.78 V
+       (schematic, ff, 0 dBm).
+     - high
+     - Bound OUT's peak instead of sharing it between Q1 and Q2.
+     - Open (vce_overdrive).
+   * - P3
+     - The follower's sink Q4 breaks the limit too: 1.564 V (ff) and 1.597 V (ff_slowrc) at
+       −10 dBm, 1.61 V (tt) and 1.76 V (ff, ff_slowrc) at 0 dBm. Cout charges on the positive
+       peaks, E3's mean rises from 1.03 to 1.57 V and Q3 saturates.
+     - high
+     - A bound for E3 (about 1.52 V at 1.98 V, so OUT at most about 2.4 V); the bench prints Q4.
+     - Open (vce_overdrive).
+   * - P4
+     - 6 GHz is not the worst tone. At 0 dBm, 3.5 GHz gives Q2 2.228 V (ff) and 2.263 V (ss_cold),
+       and Q4 1.783 V (ff); at −10 dBm, 3.5 GHz gives Q2 1.687 V (ff).
+     - high
+     - The absolute maximum input stated over 3.5–8.5 GHz; the overdrive bench also run at 3.5 and
+       8.5 GHz, and the clamp sized at 3.5 GHz.
+     - Open.
+   * - P5
+     - The 0 dBm transients stop with "Timestep too small" inside an npn13G2 at
+       x_slowhbt_fastrc_hot (overdrive, 44 ns) and at ss (recovery, 7.5 ns), with and without gear.
+     - medium
+     - Both levels must run at all six corners before the clamp is sized (ramped source with real
+       edges, solver options), and the settings go into the tool notes.
+     - Open.
+   * - P6
+     - The clamp's capacitance at OUT is worth about 30 fF: +50 fF at OUT raises flatness by 0.46 dB
+       (ss) and 0.79 dB (x_slowhbt_fastrc_hot) with pad and coil (schematic), and the extracted
+       flatness with pad, coil and 25 fF more is already 2.53 dB at x_slowhbt_fastrc_hot.
+     - medium
+     - A capacitance budget for the clamp and its flatness cost at each corner.
+     - Open.
+   * - P7
+     - Without a series coil at RFIN, pad and ESD fail S11 at every corner (−6.91 dB at ff to
+       −7.67 dB at ss) and raise NF at ss from 5.04 to 5.18 dB, leaving the wired NF about 0.06 dB
+       (hand estimate). With 0.3 nH (Q = 10) and 25 fF more, S11 is −8.83 to −10.26 dB and NF at ss
+       5.12 dB.
+     - medium
+     - The series coil (about 0.25–0.3 nH with its route) is part of the plan, and the wired rows
+       are run with the pad in place.
+     - Open (pad_esd).
+   * - P8
+     - The overdrive figure must wait for the tone to settle: at ff, 0 dBm, Q4 reads 1.71 V in the
+       first 10 ns of the tone and 1.76 V after 40 ns, as E3 shifts over 20–30 ns.
+     - low
+     - At least 40 ns of tone, read over its last part.
+     - Open.
+   * - P9
+     - At 0 dBm, ss_cold, C1 falls to −0.117 V and OUT to −0.021 V, so collector-substrate junctions
+       conduct; Q3's base-emitter is reversed by 1.22 V at ff (within the kit's 1.6 V).
+     - low
+     - These stresses listed with the absolute maximum in the datasheet.
+     - Open.
+
+Checked and holding in the same review: the kit's bondpad is an 80 µm TopMetal2 octagon, 25.4 fF from
+the kit's Magic values, so 30 fF is conservative; the ESD pair adds about 52 fF (33 fF and 19–20 fF);
+neither ESD diode conducts at 0 dBm; mu stays 1.10–1.12 with pad and coil; gain recovers within 1 dB
+no later than 5 ns after the burst at tt, ff, ff_slowrc, ss_cold and x_slowhbt_fastrc_hot; with B2 near
+VCC, vce_iref_off is 1.425 V (schematic). Not checked: a clamp design and its effect on P1dB and IIP3,
+the wired bench with the pad, mismatch, recovery at ss, supply ramps and the ESD rating.

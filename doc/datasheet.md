@@ -159,9 +159,9 @@ The specification's rows, with the project's own rows, are given in the table be
 | VCE with IREF off (V), own row vce_iref_off | ≤ 1.5 | extracted | 1.337 | 1.331 | 1.331 | 1.341 | 1.347 | 1.325 | 1.337 |
 
 Every row with a bench is met at every corner in these runs. The locked row vce_overdrive has no
-bench yet, so `make check` ends `SIGNOFF OPEN` with it in `signoff/pending`. A scratch run of the core
-before its rewiring put 2.03–2.10 V across Q2 with a 0 dBm tone at 6 GHz, so the row is expected to
-fail until a clamp is built. The mismatch row is defined at tt only, and the power row is bounded at
+bench yet, so `make check` ends `SIGNOFF OPEN` with it in `signoff/pending`. Scratch runs of the
+rewired core put 2.01–2.10 V across Q2 and up to 1.76 V across Q4 with a 0 dBm tone at 6 GHz, and
+more at 3.5 GHz (doc/design_review.rst, rows P1 to P9), so the row will fail until a clamp is built. The mismatch row is defined at tt only, and the power row is bounded at
 tt only, so their other cells are n/a. `make schematic` runs no mismatch samples, and the wired bench
 needs the drawing, so it has no schematic figure. The row vce_iref_off is taken with IREF off and
 VCC at 1.98 V at each corner's process, at 85 °C and −40 °C. The table gives the 85 °C figure, which
@@ -413,11 +413,11 @@ The following items were not run, or were run only in part, and each limits the 
 - **Stability above 30 GHz.** mu is judged from 0.1 to 30 GHz in CI. Up to 100 GHz it was checked only
   in scratch sweeps (doc/design_review.rst, rows DR4 and C1).
 - **Pads and ESD.** No pad and no ESD protection is included at any pin, and no bench carries them
-  (`signoff/pending`, row pad_esd). A scratch run before the rewiring gave S11 −7.67 dB at ff with 50 fF
-  at RFIN.
+  (`signoff/pending`, row pad_esd). In scratch runs of the rewired core, a 30 fF pad with the kit's
+  2 kV pair gave S11 −6.91 dB at ff to −7.67 dB at ss (doc/design_review.rst, row P7).
 - **Strong echoes.** The locked row vce_overdrive (−10 and 0 dBm at 6 GHz) has no bench yet, and no
-  clamp is built. A scratch run before the rewiring put 2.03–2.10 V across Q2 at 0 dBm, so no absolute
-  maximum input is stated.
+  clamp is built. Scratch runs of the rewired core put up to 2.10 V across Q2 and 1.76 V across Q4 at
+  0 dBm and 6 GHz (rows P1 to P4), so no absolute maximum input is stated.
 
 The figures of section 4 come from one `make check` and one `make schematic` of the same circuit
 and layout. Figures 1 to 5 were drawn from runs of that circuit and layout too.
