@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 import warnings
 
@@ -118,6 +119,22 @@ def read_wrdata_real(path, nvec):
 
 
 _LOG_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+def run_deck(run, deck, outputs):
+    """ngspice -b on a deck in a run folder, one thread; the text of DECK.log. stderr goes to
+    DECK.err, because its notes would split the lines printed on stdout."""
+    log, notes = run / deck.replace(".sp", ".log"), run / deck.replace(".sp", ".err")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as out, open(notes, "w") as err:
+        code = subprocess.call(["ngspice", "-b", deck], cwd=run, stdout=out, stderr=err, env=environment)
+    text = log.read_text(errors="replace")
+    if code != 0 or any(re.search(r"^\s*Error", t, re.M) for t in (text, notes.read_text(errors="replace"))):
+        raise PostError(f"ngspice failed on {deck}; see {log} and {notes}")
+    for name in outputs:
+        if not (run / name).is_file():
+            raise PostError(f"{deck} wrote no {name}; see {log}")
+    return text
 
 
 def read_log_values(path, required=(), optional=()):

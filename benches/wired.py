@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -521,23 +520,6 @@ def wired_deck(text, osdi, deck, after_op="", header_params=()):
     return text
 
 
-def simulate(run, deck, outputs):
-    # stderr apart, because its notes would split the printed lines
-    log, notes = run / deck.replace(".sp", ".log"), run / deck.replace(".sp", ".err")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as out, open(notes, "w") as err:
-        code = subprocess.call(["ngspice", "-b", deck], cwd=run, stdout=out, stderr=err,
-                               env=environment)
-    text = log.read_text(errors="replace")
-    if code != 0 or any(re.search(r"^\s*Error", t, re.M)
-                        for t in (text, notes.read_text(errors="replace"))):
-        raise WireError(f"ngspice failed on {deck}; see {log} and {notes}")
-    for name in outputs:
-        if not (run / name).is_file():
-            raise WireError(f"{deck} wrote no {name}; see {log}")
-    return text
-
-
 def read_currents(log_text, resistors):
     """DC current of each added resistor, from the deck's `print @r...[i]` lines."""
     found = {}
@@ -603,7 +585,7 @@ def main():
         deck = f"wired_{bench}.sp"
         text = (BENCHES / f"{bench}.sp").read_text()
         (run / deck).write_text(wired_deck(text, osdi, deck, after_op, header_params))
-        logs[bench] = simulate(run, deck, [output])
+        logs[bench] = rfpost.run_deck(run, deck, [output])
         values = rfpost.read_log_values(run / deck.replace(".sp", ".log"), ("ic1_ma", "bias_ok"))
         if values["bias_ok"] != 1:
             raise WireError(f"{deck}: bias_ok = {values['bias_ok']:g}, ic1_ma = {values['ic1_ma']:g}")

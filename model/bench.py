@@ -4,7 +4,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -59,18 +58,7 @@ def simulate(run, deck, outputs, osdi):
     """One deck in the run folder, with the kit's resistor model loaded first."""
     text = (DECKS / deck).read_text()
     (run / deck).write_text(text.replace(".control\n", f".control\npre_osdi {osdi}\n", 1))
-    log = run / deck.replace(".sp", ".log")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        code = subprocess.call(["ngspice", "-b", deck], cwd=run, stdout=handle, stderr=subprocess.STDOUT,
-                               env=environment)
-    text = log.read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*Error", text, re.M):
-        fail(f"ngspice failed on {deck}; see {log}")
-    for name in outputs:
-        if not (run / name).is_file():
-            fail(f"{deck} wrote no {name}; see {log}")
-    return text
+    return rfpost.run_deck(run, deck, outputs)
 
 
 def interpolate(f, h, f_new):

@@ -432,3 +432,32 @@ def test_plot(tmp_path, fig, files, png):
     assert r.returncode == 0, r.stderr
     out = tmp_path / "out" / png
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and out.stat().st_size < 100_000
+
+
+# -- ngspice runner ------------------------------------------------------------
+def fake_ngspice(tmp_path, monkeypatch, script):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    return run
+
+
+def test_run_deck_keeps_stderr_apart(tmp_path, monkeypatch):
+    run = fake_ngspice(tmp_path, monkeypatch, "echo 'a = 1'; echo 'note' >&2; echo x > out.txt\n")
+    assert rfpost.run_deck(run, "deck.sp", ["out.txt"]) == "a = 1\n"
+    assert (run / "deck.err").read_text() == "note\n"
+
+
+@pytest.mark.parametrize("script, reason", [
+    ("echo 'Error: no such node' >&2; echo x > out.txt\n", "failed"),
+    ("echo x > out.txt; exit 1\n", "failed"),
+    ("echo 'a = 1'\n", "wrote no out.txt"),
+])
+def test_run_deck_fails(tmp_path, monkeypatch, script, reason):
+    run = fake_ngspice(tmp_path, monkeypatch, script)
+    with pytest.raises(rfpost.PostError, match=reason):
+        rfpost.run_deck(run, "deck.sp", ["out.txt"])
