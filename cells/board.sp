@@ -4,11 +4,24 @@
 * Route inductance is Grover's flat-strip estimate for the planned lengths, on
 * TopMetal2 at 11 mohm/sq. None of it is extracted.
 .include coil.sp
+.include pins.sp
 
 * e1_rail is the core's own E1 rail on Metal4, Metal5 and TopMetal1, as the
 * wired bench computes it from the drawing (0.17 ohm); that bench sets it to 0,
 * because it puts the drawn rail in itself.
-.subckt lna_board N1 E1 LP VCC_CORE VEE_CORE VCC VEE e1_rail=0.17
+* RFIN and RFOUT are the chip's pads; PIN and POUT are the core's RF ports.
+* c_extra is capacitance at RFIN beyond the fitted pad, for the tolerance sweep.
+.subckt lna_board RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC VEE e1_rail=0.17 c_extra=0
+
+*-- pads -----------------------------------------------------------------------
+* The pad's shunt capacitance and the ESD pair are taken into the input network
+* by a series coil between the pad and the core, so the T sees near 50 ohm.
+XPin  RFIN     VCC VEE  rf_pin                $ pad, ESD pair
+Cxin  RFIN     VEE      {c_extra+1e-21}       $ tolerance sweep only
+XLin  RFIN     PIN_R    coil   L=0.3n         $ series coil, pad to core
+XRin  PIN_R    PIN      route  L=20p  R=30m   $ 20 um x 10 um to the core's RFIN
+XPout RFOUT    VCC VEE  rf_pin                $ pad, ESD pair
+XRout POUT     RFOUT    route  L=50p  R=55m   $ 50 um x 10 um, core's RFOUT to the pad
 
 *-- coils, each on its own route -----------------------------------------------
 XRn1  N1       N1_COIL  route  L=30p  R=55m  $ 50 um x 10 um
