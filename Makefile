@@ -10,6 +10,7 @@
 #   make review                          block decks (Z at B1, the load's Q, the mirror ratios)
 #   make mismatch | iref | crossings     recorded sweeps beyond CI
 #   make wiring                          the wired bench at ss over IREF's tolerance and 10 mismatch samples
+#   make pins                            S11, NF and the wired rows with 0, 25 and 50 fF more at RFIN
 #   make model [CORNER=tt]               the model fitted from block decks, beside the transistors
 #   make pulse [CORNER=tt]               a Gaussian monocycle through that model: ringing, fig_pulse.png
 #   make touchstone                      one extracted .s2p per corner in build/touchstone/
@@ -43,7 +44,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := build/gds/lna_core.gds
 
-.PHONY: all $(BENCHES) schematic review mismatch iref wiring crossings pulse touchstone transients gds layout extract check test \
+.PHONY: all $(BENCHES) schematic review mismatch iref wiring pins crossings pulse touchstone transients gds layout extract check test \
         pending clean venv
 all: sparams
 
@@ -159,6 +160,17 @@ wiring: gds
 	$(PYTHON) tools/sweep.py mismatch build/wiring_mismatch --benches wired --corners ss --samples $(WIRING_SAMPLES) \
 	  --limits $(CONFIG) --command "$(WIRING_MISMATCH_SIM)" --target $@ --label extracted \
 	  --record build/wiring_mismatch/record.md
+
+# The pad's tolerance: capacitance at RFIN beyond the fitted pad, at the corners with least S11 and NF margin.
+PAD_CORNERS := ff,ff_slowrc,ss,x_slowhbt_fastrc_hot
+PAD_EXTRA   := 0,25e-15,50e-15
+PAD_SIM     := signoff sim $(CONFIG) sparams noise wired --corner $(PAD_CORNERS) --at c_extra=$(PAD_EXTRA) --samples 0 -j 2 --out build/pins
+
+pins: gds
+	rm -rf build/$@
+	$(PAD_SIM) | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
+	$(PYTHON) tools/sweep.py pad build/$@ --benches sparams,noise,wired --corners $(PAD_CORNERS) --scales $(PAD_EXTRA) \
+	  --limits $(CONFIG) --command "$(PAD_SIM)" --target $@ --label extracted --record build/$@/record.md
 
 iref: gds
 	rm -rf build/$@

@@ -6,6 +6,7 @@ ouruwb noise
 * 4kT0Rs at 290 K, because an instance temp= on a resistor gave 317 K here.
 .include ../cells/lna.sp
 .param vdd=1.8 iref_scale=1
+.param c_extra=0                         $ at RFIN beyond the fitted pad: the pad's tolerance sweep
 
 VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from VCC
@@ -13,7 +14,7 @@ VSRC   SRC   0  dc 0 ac 1
 RSRC   SRC   RFIN   50  noisy=0
 RLOAD  RFOUT 0      50  noisy=0
 XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board c_extra={c_extra}
 
 .control
 optran 1 1 1 0 0 0

@@ -118,6 +118,9 @@ def read_wrdata_real(path, nvec):
     return x, [a[:, 2 * i + 1] for i in range(nvec)]
 
 
+# The board's files, which command benches copy into their run folder beside the core.
+BOARD_FILES = ("board.sp", "coil.sp", "pins.sp")
+
 _LOG_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 

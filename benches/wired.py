@@ -510,11 +510,11 @@ def wired_deck(text, osdi, deck, after_op="", header_params=()):
     for name in header_params:
         if name != "vdd":
             text = re.sub(rf"^(\.param\b.*?)\s+{re.escape(name)}=\S+", r"\1", text, flags=re.M)
-    text = re.sub(r"^\.param[ \t]*\n", "", text, flags=re.M)      # ngspice refuses an empty one
+    text = re.sub(r"^\.param[ \t]*(\$.*)?\n", "", text, flags=re.M)  # ngspice refuses an empty one
     text = _substitute(text, r"^\.control\n",
                        lambda m: f".control\nset num_threads=1\npre_osdi {osdi}\n", "'.control'", deck)
-    text = _substitute(text, r"^(XBRD\s.*\blna_board)[ \t]*$", r"\1 e1_rail=0",
-                       "the XBRD line ending in lna_board", deck)
+    text = _substitute(text, r"^(XBRD\s.*\blna_board\b.*?)[ \t]*$", r"\1 e1_rail=0",
+                       "the XBRD line of lna_board", deck)
     if after_op:
         text = _substitute(text, r"^op\n", lambda m: "op\n" + after_op, "'op'", deck)
     return text
@@ -575,7 +575,7 @@ def main():
     core, resistors, effective = rewire(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                                         wires, sheet, cut)
     (run / "core_wired.spice").write_text(core)
-    for name in ("board.sp", "coil.sp"):
+    for name in rfpost.BOARD_FILES:
         shutil.copy(ROOT / "cells" / name, run / name)
 
     # the noise and sparams decks on it, the currents from the noise deck's op

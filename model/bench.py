@@ -46,7 +46,7 @@ def prepare(run):
     core = core.replace(opening.group(0), f".subckt lna_core_probed {opening.group(1)} out")
     core = re.sub(r"^\.ends lna_core\b", ".ends lna_core_probed", core, flags=re.M | re.I)
     (run / "core.spice").write_text(core)
-    for name in ("board.sp", "coil.sp"):
+    for name in rfpost.BOARD_FILES:
         shutil.copy(ROOT / "cells" / name, run / name)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi"
     if not osdi.is_file():
@@ -150,7 +150,7 @@ def main():
 
     band = (f >= BAND[0]) & (f <= BAND[1])
     blocks = {}
-    for name, h, orders in (("input", y_t_sim, (6, 6)),                  # T's three, Q1 with Le, Q2, C_byp
+    for name, h, orders in (("input", y_t_sim, (8, 8)),                  # pad with its coil, the T, Q1 with Le, Q2, C_byp
                             ("load", z_l_sim, (6, 6)),                   # Lp with R_L, R_d, OUT's C, Q2, Q3
                             ("follower", a_f_sim, (3, 4))):              # C_out's edge, Q3, R_o with the pad
         try:

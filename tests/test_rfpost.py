@@ -461,3 +461,16 @@ def test_run_deck_fails(tmp_path, monkeypatch, script, reason):
     run = fake_ngspice(tmp_path, monkeypatch, script)
     with pytest.raises(rfpost.PostError, match=reason):
         rfpost.run_deck(run, "deck.sp", ["out.txt"])
+
+
+def test_board_files_cover_the_boards_includes():
+    # command benches copy these into their run folder; a file the board includes and they miss fails ngspice
+    cells = Path(__file__).resolve().parents[1] / "cells"
+    wanted, fresh = {"board.sp"}, ["board.sp"]
+    while fresh:
+        text = (cells / fresh.pop()).read_text()
+        for name in re.findall(r"^\.include\s+(\S+)", text, re.M):
+            if name not in wanted:
+                wanted.add(name)
+                fresh.append(name)
+    assert wanted == set(rfpost.BOARD_FILES)

@@ -157,6 +157,31 @@ def test_iref_record(runs, tmp_path):
     assert "Every figure is extracted" in text
 
 
+def test_pad_record(tmp_path):
+    # the IREF case's points renamed to the pad sweep's folders: 0.95 becomes 0 F and 1.05 becomes 25 fF more
+    names = {"0.95": "0.0", "1.05": "2.5e-14"}
+    rename = lambda folder: re.sub(r"_iref_scale_(\S+)$", lambda match: f"_c_extra_{names[match[1]]}", folder)
+    runs = write_runs(tmp_path / "runs", "sparams", "sweep_sparams.txt", rename)
+    write_runs(runs, "p1db", "sweep_p1db.txt", rename)
+    record = tmp_path / "record.md"
+    done = run_sweep("pad", runs, "--benches", "sparams,p1db", "--corners", "ss,ff", "--scales", "0,25e-15",
+                     "--command", "signoff sim made-up", "--limits", LIMITS, "--record", record, "--label", "extracted")
+    assert done.returncode == 0, done.stderr
+    text = record.read_text()
+    assert "| figure | limit | ss +0 fF | ss +25 fF | ff +0 fF | ff +25 fF |" in text
+    assert "| p1db.ip1db_dbm | ≥ -24 dBm | -20 met | -24 met | -24.5 missed | -23 met |" in text
+    assert "# Pad tolerance: sparams, p1db with +0 fF, +25 fF at RFIN" in text
+    assert "c_extra farads at RFIN beyond the fitted pad" in text
+
+
+def test_pad_refuses_missing_point(runs, tmp_path):
+    # the folders hold IREF points, so no c_extra point is there
+    done = run_sweep("pad", runs, "--benches", "sparams", "--corners", "ss", "--scales", "0",
+                     "--command", "signoff sim made-up", "--limits", LIMITS, "--record", tmp_path / "r.md",
+                     "--label", "extracted")
+    assert done.returncode != 0 and "ss_c_extra_0.0 is missing" in done.stderr
+
+
 def test_label_is_required(runs, tmp_path):
     record = tmp_path / "record.md"
     done = mismatch(runs, record, label=None)

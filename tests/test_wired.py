@@ -270,7 +270,7 @@ def test_deck_substitutions():
     assert "../cells/lna.sp" not in text
     assert "\n.param iref_scale=1\n" in text and "vdd=1.8" not in text
     assert ".control\nset num_threads=1\npre_osdi /kit/r3_cmc.osdi\n" in text
-    assert "VCC_CORE VEE_CORE VCC 0 lna_board e1_rail=0\n" in text
+    assert "VCC_CORE VEE_CORE VCC 0 lna_board c_extra={c_extra} e1_rail=0\n" in text
     assert "\nop\nprint @r.xdut.rwire0[i]\n" in text
 
 
@@ -278,7 +278,12 @@ def test_header_parameters_win_over_the_deck():
     text = wired.wired_deck((ROOT / "benches" / "sparams.sp").read_text(), "/kit/r3_cmc.osdi", "sparams.sp",
                             header_params=["vdd", "iref_scale"])
     assert "iref_scale=1" not in text and "vdd=1.8" not in text
-    assert not re.search(r"^\.param", text, re.M)              # no empty .param line is left
+    assert not re.search(r"^\.param[ \t]*$", text, re.M)      # no empty .param line is left
+    assert "\n.param c_extra=0 " in text                       # a deck's own parameter stays
+    text = wired.wired_deck((ROOT / "benches" / "sparams.sp").read_text(), "/kit/r3_cmc.osdi", "sparams.sp",
+                            header_params=["vdd", "iref_scale", "c_extra"])
+    assert not re.search(r"^\.param", text, re.M)              # nor one left with only its comment
+    assert "c_extra={c_extra}" in text
     assert "{iref_scale*0.5m" in text
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# sweep.py  mismatch and IREF sweep records from run folders
+# sweep.py  mismatch, IREF and pad-tolerance sweep records from run folders
 # ----------------------------------------------------------------------------
 import argparse
 import dataclasses
@@ -152,9 +152,16 @@ def sample_folders(runs, bench, corner, samples):
     return [place / f"{corner}_sample_{number}" for number in range(1, samples + 1)]
 
 
-def point_folder(runs, bench, corner, scale):
+# A point sweep's deck parameter, and how a column names one of its values.
+POINTS = {
+    "iref": ("iref_scale", lambda value: f"×{value}"),
+    "pad":  ("c_extra", lambda value: f"+{float(value) * 1e15:g} fF"),
+}
+
+
+def point_folder(runs, bench, corner, scale, param="iref_scale"):
     # signoff names a point's folder from the corner and the parameter as a Python float
-    return Path(runs) / "spec" / bench / f"{corner}_iref_scale_{float(scale)}"
+    return Path(runs) / "spec" / bench / f"{corner}_{param}_{float(scale)}"
 
 
 # ----------------------------------------------------------------------------
@@ -201,12 +208,12 @@ def mismatch_summaries(runs, bench, corner, samples, limits):
 
 
 # verdict None where no limit applies
-def iref_cells(runs, benches, corners, scales, limits):
+def iref_cells(runs, benches, corners, scales, limits, param="iref_scale"):
     cells = {}
     for bench in benches:
         for corner in corners:
             for scale in scales:
-                record = read_run(point_folder(runs, bench, corner, scale), bench)
+                record = read_run(point_folder(runs, bench, corner, scale, param), bench)
                 for name in FIGURES[bench]:
                     figure = f"{bench}.{name}"
                     here = [limit for limit in limits.get(figure, []) if limit.applies(corner)]
@@ -232,8 +239,8 @@ def mismatch_table(summaries):
     return head, body
 
 
-def iref_table(cells, corners, scales, limits):
-    head = ["figure", "limit"] + [f"{corner} ×{scale}" for corner in corners for scale in scales]
+def iref_table(cells, corners, scales, limits, column=POINTS["iref"][1]):
+    head = ["figure", "limit"] + [f"{corner} {column(scale)}" for corner in corners for scale in scales]
     body = []
     for figure, row in cells.items():
         words = []
@@ -284,7 +291,7 @@ def own_command(argv):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="sweep.py")
-    parser.add_argument("mode", choices=("mismatch", "iref"))
+    parser.add_argument("mode", choices=("mismatch", "iref", "pad"))
     parser.add_argument("runs", help="signoff sim's --out folder")
     parser.add_argument("--record", required=True, help="Markdown file to write")
     parser.add_argument("--command", required=True, help="the signoff sim command that made the runs")
@@ -293,7 +300,7 @@ def main(argv):
     parser.add_argument("--benches", required=True)
     parser.add_argument("--corners", required=True)
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples expected")
-    parser.add_argument("--scales", default="", help="iref_scale values")
+    parser.add_argument("--scales", default="", help="iref_scale values, or c_extra values in farads for pad")
     parser.add_argument("--label", required=True, choices=("schematic", "extracted"),
                         help="what the runs simulated: the cells (--schematic) or the drawn core's extraction")
     args = parser.parse_args(argv[1:])
@@ -322,13 +329,21 @@ def main(argv):
             closing = (f"Figures with a yield under 100 %: {', '.join(short)}." if short
                        else "Every sample meets every limit.")
         else:
+            param, column = POINTS[args.mode]
             if not scales:
-                raise SweepError("an IREF sweep needs its iref_scale values (--scales)")
-            cells = iref_cells(args.runs, benches, corners, scales, limits)
-            head, body = iref_table(cells, corners, scales, limits)
+                raise SweepError(f"a {args.mode} sweep needs its {param} values (--scales)")
+            cells = iref_cells(args.runs, benches, corners, scales, limits, param)
+            head, body = iref_table(cells, corners, scales, limits, column)
             judged = [verdict for row in cells.values() for _, verdict in row.values() if verdict is not None]
-            title = f"IREF sweep: {', '.join(benches)} at ×{', ×'.join(scales)} of nominal IREF"
-            intro = (f"Every figure is {args.label}, with IREF scaled by iref_scale at each corner. Each cell is "
+            if args.mode == "iref":
+                title = f"IREF sweep: {', '.join(benches)} at ×{', ×'.join(scales)} of nominal IREF"
+                what = "with IREF scaled by iref_scale at each corner"
+            else:
+                title = (f"Pad tolerance: {', '.join(benches)} with "
+                         f"{', '.join(column(scale) for scale in scales)} at RFIN")
+                what = ("with c_extra farads at RFIN beyond the fitted pad (lna_board's pad and ESD pair, "
+                        "and its series coil)")
+            intro = (f"Every figure is {args.label}, {what}. Each cell is "
                     "marked met or missed against the specification's limit where the figure has one.")
             closing = f"{judged.count(False)} of {len(judged)} judged cells missed their limit."
 
