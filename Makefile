@@ -4,7 +4,7 @@
 #   make layout                          the drawn core: build/gds/lna_core.gds and doc/fig_layout.png
 #   make layout extract                  then DRC, LVS, extraction and the core's row (signoff/core.toml)
 #   make sparams [CORNER=tt] [TEMP=27]   S11, S21, S22, mu from 0.1 to 30 GHz: figures, ouruwb.s2p, fig_sparams.png
-#   make noise | p1db | power | iref_off the other benches, same options
+#   make noise | p1db | overdrive | recovery | power | iref_off   the other benches, same options
 #   make wired [CORNER=tt]               NF and S21 with the drawn wiring's resistance (build/gds/lna_core.wires.json)
 #   make schematic                       every bench at tt on the cells instead of the extraction
 #   make review                          block decks (Z at B1, the load's Q, the mirror ratios)
@@ -38,7 +38,7 @@ AT     := $(if $(TEMP),--at temp=$(TEMP))
 OUT    := build/$(CORNER)$(if $(TEMP),_$(TEMP)C)
 LABEL   = extracted, $(CORNER)$(if $(TEMP), at $(TEMP) C)
 
-BENCHES := sparams noise p1db power iref_off model wired
+BENCHES := sparams noise p1db overdrive recovery power iref_off model wired
 REVIEWS := review_zb1 review_load review_bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -76,6 +76,7 @@ $(BENCHES): gds
 	    sparams) cp $$run/ouruwb.s2p $(OUT)/ && $(PYTHON) benches/plot.py sparams $$run $(OUT) --label "$(LABEL)";; \
 	    noise)   $(PYTHON) benches/plot.py noise $$run $(OUT) --label "$(LABEL)";; \
 	    p1db)    $(PYTHON) benches/plot.py p1db $$run $(OUT) --label "$(LABEL)";; \
+	    recovery) $(PYTHON) benches/plot.py recovery $$run $(OUT) --label "$(LABEL)";; \
 	  esac; \
 	  echo "figures and curves in $(OUT)/"
 	@! grep -q "gave no value\|not measured\|ngspice:" $(OUT)/$@.log

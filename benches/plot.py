@@ -133,9 +133,40 @@ def fig_p1db(run, out, label):
     finish(fig, (ax,), "input compression", label, os.path.join(out, "fig_p1db.png"))
 
 
+def fig_recovery(run, out, label):
+    import recovery_post
+    r = recovery_post.analyse(run)
+    s, g_ref, figs = r["schedule"], r["figs"]["gain_probe_db"], r["figs"]
+    t0 = s["t_end"]
+
+    # the probe's gain against time from the burst's end
+    fig, ax = plt.subplots()
+    ax.axvspan((s["ton"] - t0) * 1e9, (s["toff"] + s["tr"] - t0) * 1e9, color="tab:red", alpha=0.08, lw=0,
+               label=f"burst, {round(figs['burst_dbm']):d} dBm at {s['fb'] / 1e9:g} GHz")
+    # Windows across an edge of the burst read its leakage, not the probe: left out.
+    tc, gain, half = r["tc"], r["gain"].copy(), s["tw"] / 2
+    for edge in (s["ton"], s["toff"]):
+        gain[(tc + half > edge) & (tc - half < edge + s["tr"])] = float("nan")
+    ax.plot((tc - t0) * 1e9, gain, label=f"probe gain, {round(figs['probe_dbm']):d} dBm at "
+            f"{s['fp'] / 1e9:g} GHz, {s['tw'] * 1e9:g} ns Hann window")
+    for d in (-recovery_post.DROP_DB, recovery_post.DROP_DB):
+        ax.axhline(g_ref + d, color="0.5", ls=":", lw=0.8)
+    hi = recovery_post.LIMIT_NS                  # an own row, so not in the locked limits
+    ax.axvline(hi, color="0.4", ls="--", lw=0.8)
+    ax.annotate(f"row recovery_ns {hi:g} ns", (hi, 0.05), xycoords=("data", "axes fraction"), ha="right",
+                fontsize=6, color="0.3")
+    ax.axvline(figs["recovery_ns"], color="tab:green", ls="--", lw=0.8)
+    ax.annotate(f"within 1 dB after {figs['recovery_ns']:.2f} ns", (figs["recovery_ns"], 0.12),
+                xycoords=("data", "axes fraction"), ha="left", fontsize=7, color="tab:green")
+    ax.set_ylim(g_ref - figs["dip_db"] - 6, g_ref + 4)
+    ax.set_xlabel("time from the burst's end (ns)")
+    ax.set_ylabel("probe gain (dB)")
+    finish(fig, (ax,), "gain recovery after a burst", label, os.path.join(out, "fig_recovery.png"))
+
+
 # -- command line ------------------------------------------------------------
 
-FIGS = {"sparams": fig_sparams, "noise": fig_nf, "p1db": fig_p1db}
+FIGS = {"sparams": fig_sparams, "noise": fig_nf, "p1db": fig_p1db, "recovery": fig_recovery}
 
 
 def main(argv=None):

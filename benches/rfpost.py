@@ -58,6 +58,12 @@ FIGURES = {
     "ringing_db":       (1, None),
     "rfout_peak_mv":    (2, None),
     "rfout_dc_mv":      (3, None),
+    # recovery after a strong burst
+    "recovery_ns":   (2, "up"),
+    "gain_probe_db": (2, None),
+    "dip_db":        (2, None),
+    "probe_dbm":     (2, None),
+    "burst_dbm":     (2, None),
 }
 
 

@@ -17,22 +17,22 @@ XRE   ER   VEE  VEE  rppd     w=16.18u l=0.5u   $ 12.4 ohm
 *-- base feed ------------------------------------------------------------------
 * R_B is ten R_iso in series, so Qref's base drop equals Q1's. R_Bc returns the
 * base currents that X loses to Qref, Q1 and Q4 (26 IREF / beta).
-XRU1  IREF RB1  VEE  rppd     w=1u  l=11.4u     $ ten R_iso units, so the 10:1 holds with heads
-XRU2  RB1  RB2  VEE  rppd     w=1u  l=11.4u
-XRU3  RB2  RB3  VEE  rppd     w=1u  l=11.4u
-XRU4  RB3  RB4  VEE  rppd     w=1u  l=11.4u
-XRU5  RB4  RB5  VEE  rppd     w=1u  l=11.4u
-XRU6  RB5  RB6  VEE  rppd     w=1u  l=11.4u
-XRU7  RB6  RB7  VEE  rppd     w=1u  l=11.4u
-XRU8  RB7  RB8  VEE  rppd     w=1u  l=11.4u
-XRU9  RB8  RB9  VEE  rppd     w=1u  l=11.4u
-XRU10 RB9  RBC  VEE  rppd     w=1u  l=11.4u
+XRU1  IREF RB1  VEE  rppd     w=1u  l=2.85u     $ ten R_iso units, so the 10:1 holds with heads
+XRU2  RB1  RB2  VEE  rppd     w=1u  l=2.85u
+XRU3  RB2  RB3  VEE  rppd     w=1u  l=2.85u
+XRU4  RB3  RB4  VEE  rppd     w=1u  l=2.85u
+XRU5  RB4  RB5  VEE  rppd     w=1u  l=2.85u
+XRU6  RB5  RB6  VEE  rppd     w=1u  l=2.85u
+XRU7  RB6  RB7  VEE  rppd     w=1u  l=2.85u
+XRU8  RB7  RB8  VEE  rppd     w=1u  l=2.85u
+XRU9  RB8  RB9  VEE  rppd     w=1u  l=2.85u
+XRU10 RB9  RBC  VEE  rppd     w=1u  l=2.85u
 XRBc  RBC  BR   VEE  rppd     w=1u  l=10.25u    $ R_Bc 2.72 kohm
 XCB   IREF BR        cap_cmim w=8u  l=8u        $ 0.1 pF, damps the X-Qref loop near 190 MHz
 
 *-- outputs --------------------------------------------------------------------
-XRiso IREF B1   VEE  rppd     w=1u  l=11.4u     $ R_iso 3.0 kohm, isolates B1 from X
-XRb3  IREF VB3  VEE  rppd     w=1u  l=7.47u     $ 2 kohm, Q4 draws 1.5 x Q1's base current
+XRiso IREF B1   VEE  rppd     w=1u  l=2.85u     $ R_iso 750 ohm: isolates B1 from X, and refills Cext within ns after a burst
+XRb3  IREF VB3  VEE  rppd     w=1u  l=1.87u     $ 500 ohm, Q4 draws 1.5 x Q1's base current: R_iso / 1.5
 XCdec IREF VEE       cap_cmim w=57.7u l=57.7u   $ 5 pF, X at AC ground
 XCvb3 VB3  VEE       cap_cmim w=36.5u l=36.5u   $ 2 pF, Q4's base at AC ground
 

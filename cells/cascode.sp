@@ -34,15 +34,19 @@ XRL   OUT LP  VEE      rsil     w=8u  l=11.87u    $ R_L 11.5 ohm, small against 
 XRd   OUT VCC VEE      rppd     w=2u  l=1.24u     $ R_d 196 ohm, damps the load pole
 
 *-- cascode base ---------------------------------------------------------------
-* Seven equal units, interdigitated in layout, so V(B2) = 6/7 VCC tracks
-* through process and temperature. R1 is one unit, R2 six in series.
-XR1   VCC B2  VEE      rppd     w=1u  l=4.6u      $ 1.27 kohm unit, V(B2) = 0.857 VCC
+* Nine equal units, interdigitated in layout, so V(B2) = 8/9 VCC tracks
+* through process and temperature. R1 is one unit, R2 eight in series. 8/9
+* rather than 6/7 lifts C1 by 0.06 V at 1.98 V, which Q2 needs on overdrive
+* peaks; Q1 takes it (1.39 V at most at 0 dBm, with the limiter).
+XR1   VCC B2  VEE      rppd     w=1u  l=4.6u      $ 1.27 kohm unit, V(B2) = 0.889 VCC
 XR2a  B2  D2a VEE      rppd     w=1u  l=4.6u
 XR2b  D2a D2b VEE      rppd     w=1u  l=4.6u
 XR2c  D2b D2c VEE      rppd     w=1u  l=4.6u
 XR2d  D2c D2d VEE      rppd     w=1u  l=4.6u
 XR2e  D2d D2e VEE      rppd     w=1u  l=4.6u
-XR2f  D2e VEE VEE      rppd     w=1u  l=4.6u
+XR2f  D2e D2f VEE      rppd     w=1u  l=4.6u
+XR2g  D2f D2g VEE      rppd     w=1u  l=4.6u
+XR2h  D2g VEE VEE      rppd     w=1u  l=4.6u
 * Q2's base is bypassed to Q1's emitter, not to VEE. Q1's collector then follows
 * its emitter in band, so Cbc's Miller shunt at B1 falls, and ground-route bounce
 * stays out of the input. Above the band E1 turns inductive and would make Q2 an

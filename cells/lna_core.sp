@@ -5,12 +5,14 @@
 .include cascode.sp
 .include follower.sp
 .include bias.sp
+.include limiter.sp
 
 .subckt lna_core RFIN RFOUT VCC VEE IREF N1 E1 LP
 Xhpf  RFIN N1 B1              VEE  hpf
 Xcas  B1   E1 LP  OUT    VCC  VEE  cascode
 Xfol  OUT  VB3 RFOUT     VCC  VEE  follower
 Xbias IREF B1 VB3              VEE  bias
+Xlim  OUT  B1 IREF VB3          VEE  limiter
 
 *-- supply decoupling ----------------------------------------------------------
 * Damped, so it cannot ring with the supply route's inductance in band.

@@ -492,7 +492,7 @@ def draw_hpf(cell):
 
 
 # -- bias ----------------------------------------------------------------------
-RU_X, RU_Y, RU_L = 40.0, 80.0, 11.4
+RU_X, RU_Y, RU_L = 40.0, 80.0, 2.85
 RU_ORDER = ["U1", "U2", "U3", "U4", "U5", "Riso", "U6", "U7", "U8", "U9", "U10"]
 TRUNK = (65.4, 67.0)             # IREF on Metal4
 
@@ -508,7 +508,7 @@ def draw_bias(cell):
     via(cell, TRUNK[0], 60.5, TRUNK[1] + 0.2, 69.5, "Metal4", "TopMetal1")
 
     # R_b3 from X to VB3
-    vb3, x = resistor(cell, "rppd", 68.0, 27.0, 1, 7.47)
+    vb3, x = resistor(cell, "rppd", 68.0, 27.0, 1, 1.87)
     tap(cell, x, "Metal4")
     box(cell, "Metal4", TRUNK[0], x[1] - 0.1, x[2] - 0.04, x[3] + 0.1)
     tap(cell, vb3, "Metal5")
@@ -580,7 +580,7 @@ def draw_bias(cell):
 
 # -- cascode passives ----------------------------------------------------------
 DIV_X, DIV_Y, DIV_L = 8.0, 230.0, 4.6
-DIV_ORDER = ["D1", "D2", "D3", "R1", "D4", "D5", "D6"]
+DIV_ORDER = ["D1", "D2", "D3", "R1", "D4", "D5", "D6", "D7", "D8"]
 
 
 def draw_cascode(cell):
@@ -630,7 +630,7 @@ def draw_cascode(cell):
     box(cell, "Metal1", 112.76, 35.77, B_VEE + 0.3, 36.07)
     via(cell, B_VEE - 0.3, 35.62, B_VEE + 0.3, 36.22, "Metal1", "Metal2")
 
-    # R1 and R2's six units in one row, R1 in the middle
+    # R1 and R2's eight units in one row
     contacts = {}
     for k, name in enumerate(DIV_ORDER):
         contacts[name] = resistor(cell, "rppd", DIV_X + 2.2 * k, DIV_Y, 1, DIV_L)
@@ -644,6 +644,8 @@ def draw_cascode(cell):
     bridge("D1", "D2", 0)
     bridge("D4", "D5", 0)
     bridge("D5", "D6", 1)
+    bridge("D6", "D7", 0)
+    bridge("D7", "D8", 1)
     for name in ("D1", "D4"):
         tap(cell, contacts[name][1], "Metal2")
     box(cell, "Metal2", contacts["D1"][1][0] + 0.04, contacts["D1"][1][1] - 0.1,
@@ -662,7 +664,7 @@ def draw_cascode(cell):
     via(cell, head[0] + 0.04, 236.3, head[2] - 0.04, 237.1, "Metal1", "Metal5")
     box(cell, "Metal5", head[0] + 0.04, 236.3, head[2] - 0.04, 296.0)
     via(cell, head[0] - 0.6, 292.4, head[2] + 0.6, 296.0, "Metal5", "TopMetal1")
-    foot = contacts["D6"][0]
+    foot = contacts["D8"][0]
     tap(cell, foot, "Metal5")
     box(cell, "Metal5", foot[0] + 0.04, foot[1] - 0.1, foot[2] - 0.04, 250.0)
     box(cell, "Metal5", foot[0] + 0.04, 248.0, 30.0, 250.0)
@@ -689,6 +691,72 @@ def draw_cascode(cell):
     box(cell, "TopMetal1", cbyp_top[0], cbyp_top[1], A_E1[1] - 0.5, E1_TOP)
     wire("E1", "E1/bypass", "Cbyp.0.E1", ["TopMetal1"], sum(A_E1) / 2 - (cbyp_top[0] + cbyp_top[2]) / 2,
          E1_TOP - cbyp_top[1])
+
+
+# -- limiter -------------------------------------------------------------------
+# Above column A's top dummy, between the VEE rail and OUT: Q_d with C_k, then
+# R_k's four units, R_eo and Q_o. B1 comes up on Metal4 beside Q2's rows from
+# the top of its rail, X on Metal2 from the top of Qref's collector rail; K is
+# joined on Metal5; Q_o's base meets VB3's TopMetal1.
+LIM_QD = (86.0, 233.5)
+LIM_QO = (84.0, 262.0)
+LIM_RK_X, LIM_RK_Y = 88.0, 241.5
+LIM_B1 = (83.25, 84.0)           # B1 on Metal4, 0.25 um from the B2Q bar
+
+
+def draw_limiter(cell):
+    x, y = LIM_QD
+    device(cell, "npn13G2", x, y, Nx=4)
+    right = hbt_right(4)
+    # emitter bar to the VEE rail on Metal2
+    box(cell, "Metal2", A_VEE - 0.3, y - 0.6, x - 0.625, y + 0.6)
+    # base out at the right end, up to K on Metal5
+    box(cell, "Metal1", x + right - 0.2, y - 1.26, x + 7.6, y - 1.02)
+    via(cell, x + 7.0, y - 1.6, x + 7.6, y - 1.0, "Metal1", "Metal5")
+    # collector out at the right end, up to B1 on Metal4
+    box(cell, "Metal1", x + right - 0.2, y + 1.02, x + 8.9, y + 1.46)
+    via(cell, x + 8.3, y + 0.94, x + 8.9, y + 1.54, "Metal1", "Metal4")
+    box(cell, "Metal4", LIM_B1[0], y + 0.94, x + 8.9, y + 1.54)
+    box(cell, "Metal4", LIM_B1[0], 184.5, LIM_B1[1], y + 1.54)
+
+    # C_k from OUT (TopMetal1) to K (Metal5)
+    ck_top, ck_bottom = mim(cell, 96.0, 229.2, 8.9)
+    box(cell, "Metal5", x + 7.0, y - 1.6, ck_bottom[0] + 0.2, y - 1.0)
+    box(cell, "TopMetal1", ck_top[2] - 1.0, 230.0, A_OUT[1], 237.0)
+    via(cell, A_OUT[0], 230.0, A_OUT[1], 237.0, "Metal3", "TopMetal1")
+
+    # R_k: four units from B1 to K
+    units = [resistor(cell, "rppd", LIM_RK_X + 2.2 * k, LIM_RK_Y, 0.5, 11.5) for k in range(4)]
+    for (a, b), end in (((0, 1), 1), ((1, 2), 0), ((2, 3), 1)):
+        first, second = units[a][end], units[b][end]
+        box(cell, "Metal1", first[0], first[1], second[2], second[3])
+    # X from the top of Qref's collector rail, on Metal2 beside C1
+    tap(cell, units[0][0], "Metal2")
+    rail(cell, "Metal2", A_IREF, 169.0, LIM_RK_Y - 1.4)
+    box(cell, "Metal2", units[0][0][0] + 0.04, LIM_RK_Y - 2.0, A_IREF + 0.3, LIM_RK_Y - 1.4)
+    box(cell, "Metal2", units[0][0][0] + 0.04, LIM_RK_Y - 2.0, units[0][0][2] - 0.04, LIM_RK_Y - 0.05)
+    tap(cell, units[3][0], "Metal5")
+    box(cell, "Metal5", units[3][0][0] + 0.04, ck_bottom[3] - 0.2, ck_bottom[0] + 0.6, LIM_RK_Y - 0.05)
+
+    # R_eo from VEE to SO
+    vee, so = resistor(cell, "rppd", 80.5, 243.0, 0.5, 5.6)
+    box(cell, "Metal1", A_VEE - 0.3, vee[1], vee[2], vee[3])
+    via(cell, A_VEE - 0.3, vee[1] - 0.15, A_VEE + 0.3, vee[3] + 0.15, "Metal1", "Metal2")
+    tap(cell, so, "Metal2")
+
+    # Q_o: emitter to SO, base to VB3, collector to K
+    x, y = LIM_QO
+    device(cell, "npn13G2", x, y, Nx=1)
+    right = hbt_right(1)
+    box(cell, "Metal2", so[0] + 0.04, so[1] - 0.1, so[2] - 0.04, y + 0.6)
+    box(cell, "Metal2", so[0] + 0.04, y - 0.6, x - 0.625, y + 0.6)
+    box(cell, "Metal1", x + right - 0.2, y - 1.26, x + 3.7, y - 1.02)
+    via(cell, x + 2.0, y - 2.4, x + 3.7, y - 0.7, "Metal1", "TopMetal1")
+    box(cell, "TopMetal1", x + 2.0, y - 2.4, x + 3.7, 274.0)
+    box(cell, "Metal1", x + right - 0.2, y + 1.02, x + 5.5, y + 1.46)
+    via(cell, x + 4.9, y + 0.94, x + 5.5, y + 1.54, "Metal1", "Metal5")
+    box(cell, "Metal5", x + 4.9, y + 0.94, 96.6, y + 1.54)
+    box(cell, "Metal5", 96.0, ck_bottom[3] - 0.2, 96.6, y + 1.54)
 
 
 # -- follower --------------------------------------------------------------------
@@ -760,7 +828,7 @@ WIDTH, HEIGHT = 300.0, 300.0
 def draw_core():
     top = ly.create_cell("lna_core")
     for name, draw in (("array", draw_array), ("hpf", draw_hpf), ("bias", draw_bias),
-                       ("cascode", draw_cascode), ("follower", draw_follower)):
+                       ("cascode", draw_cascode), ("follower", draw_follower), ("limiter", draw_limiter)):
         block = ly.create_cell(name)
         draw(block)
         top.insert(db.DCellInstArray(block.cell_index(), db.DTrans()))

@@ -220,3 +220,57 @@ them are those runs' worst over the corners. The values that stand were then run
     then 5.30 dB at ss, 5.17–5.45 dB over the 10 samples, mu above the band is unchanged to 100 GHz,
     and flatness falls at tt, ss, ss_cold and x_slowhbt_fastrc_hot and rises by 0.03–0.05 dB at ff
     and ff_slowrc (2.50 dB at most). 17 Ω was also tried: 5.26 dB, but mu at ff fell to 1.116.
+37. **The recovery transient stopped with "Timestep too small" in one of Q4's npn13G2** (scratch
+    copies of the `recovery` deck on the extracted core before the limiter, 0 dBm at 6 GHz). At ss it
+    stopped with a step cap of 0.1 ns (trapezoidal or gear, abrupt or raised-cosine edges, and without
+    the pads) and with the trapezoidal rule at 10.4 ps; at x_slowhbt_fastrc_hot gear alone stopped at
+    10.4 ps. Cause: on the burst's negative peaks Cout pulls E3 down and Q4 is driven hard; with steps
+    beyond about 1/32 of a cycle the Newton iteration there fails (`itl4=100` did not help). Fix:
+    raised-cosine edges of 0.5 ns from a zero crossing, `.option method=gear reltol=1e-4`, and a
+    short step (entry 38 sets it).
+38. **recovery_ns did not converge in the time step, and the true figure missed 20 ns** (scratch
+    copies of the `recovery` deck, 0 dBm at 6 GHz, before the limiter). At ss_cold (extracted) the
+    figure read 5.60 ns at a 5.2 ps step, 8.44 ns at 1.3 ps, 15.22 ns at 0.65 ps, and at 0.33 ps
+    the gain was not back by the record's end; reltol 1e-3 to 3e-6 at 5.2 ps gave 3.66 to 15.61 ns.
+    A 90 ns record at 0.65 ps (extracted, ss_cold) showed the cause: during the burst Q1's mean
+    current rises to 10 mA, its mean base current pumps B1 down by 34 mV through C_ext, and B1 then
+    refills through R_iso (3 kohm) with a time constant near 13 ns (Q1 at 1.22 mA 0.75 ns after the
+    burst, 2.39 mA at 8 ns, 3.64 mA at 28 ns, against 3.96 mA before). The coarser the step, the
+    smaller the rectified base current it resolves; Q1 sits at VBC = +0.34 V at ss_cold, 1.62 V, so
+    its base-collector junction joins in on every peak. On the cells at 0.65 ps it read 21.1 ns.
+    Fix: R_iso and R_B's ten units cut from 3.0 kohm to 750 ohm (X to B1 within 13 mV), which
+    shortens the refill fourfold at no cost in NF (4.72 to 4.71 dB at ss with 1.5 kohm, schematic),
+    and the bench's step held to 0.625 ps. On the cells at ss_cold the step still moves the figure:
+    with R_iso at 1.5 kohm 9.3, 12.2 and 14.8 ns at 1.3, 0.65 and 0.325 ps. The figure CI gives is
+    therefore the 0.625 ps one, and the datasheet says so.
+39. **The overdrive transient stopped with "Timestep too small"** (helper runs of the `overdrive`
+    deck, before the limiter). Trapezoidal at 1/32 of the period failed at 5 of 6 corners at 3.5 GHz,
+    0 dBm (extracted), in a Q4 or Q1 unit at 1.8 to 4.4 ns: OUT jumps from 0.47 to 2.33 V in 30 ps
+    when Q1 cuts off and the saturating device then fails. `itl4=100` did not help; gear at 1/32 and
+    1/64 failed at ss and x_slowhbt_fastrc_hot; reltol=1e-4 ran all 24 extracted points at 73 to
+    163 s a point but failed on the cells at 1/64; trapezoidal at 1/64 failed on the cells at tt,
+    6 GHz and ss, 3.5 GHz, and read the unclamped peaks up to 70 mV low. Fix: trapezoidal with the
+    step held to 1/128 of the period, which ran all 24 points extracted and on the cells, with and
+    without the limiter.
+40. **A diode clamp from OUT to Q3's collector held nothing** (helper, cells, ff_slowrc, 0 dBm,
+    3.5 GHz, where Q2 read 2.325 V). An npn13G2 Nx=5, diode-connected from OUT to Q3's collector, fed
+    through 60 ohm with 5 pF to VEE: Q2 2.114 V, OUT 2.66 V, Q4 1.58 V. Cause: the collector sits
+    I_Q3 x R below VCC, a PTAT drop of only 0.36 V at −40 °C, while the diode needs about 1.0 V at
+    tens of mA there; a larger drop saturates Q3 at 85 °C. Even an ideal reference 0.55 V below VCC
+    left Q2 at 1.928 V (ff_slowrc), with 3.3 to 7.9 mA of mean clamp current: Q2's peak comes on OUT's
+    rising edge, while C1 is still low and C_byp pulls B2 down with E1's kick, so OUT would have to
+    stay below VCC. Fix: the limiter, which shrinks Q1's pulses instead of catching OUT.
+41. **The limiter's detector too soft, then too strong** (helper, cells, ff_slowrc). With 15 fF from
+    OUT and an ideal bias, Q2 read 1.559 V; with 30 fF and R_k 18 kohm, 1.457 V but input P1dB fell
+    1.48 dB: the detector's current is exponential in OUT's peak while B1's shift is linear in its
+    mean. With 80 fF and R_k 18 kohm, Q2 1.36 V but P1dB −23.4 to −23.5 dBm at ff and ff_slowrc,
+    below the limit once extracted. Fix: R_k 23.5 kohm, B2 at 8/9 of VCC instead of 6/7.
+42. **The limiter took recovery past 20 ns** (cells, ss_cold and tt, 0.65 ps, R_iso 3 kohm and
+    1.5 kohm): the gain was not back by the record's end, 25 ns after the burst, since the detector
+    pulls B1 down by 0.27 V and B1 refills through R_iso. Fix: R_iso 750 ohm (entry 38), with the
+    detector four times larger (Nx=4) and C_k 120 fF so that its pull on B1 keeps its strength: on
+    the cells at ss_cold recovery then read 15.2 ns, and Q2 1.385 V at ff_slowrc, 0 dBm, 3.5 GHz.
+43. **R_k taken from B1 broke Q1's mirror** (extracted, `make extract`, tt). Feeding K from B1 saved
+    a route to the bias node X, but I_o's 10 uA then flowed through R_iso's 750 ohm: Q1 fell to
+    8.24 x IREF and the bias check failed. Fix: R_k from X, brought up on Metal2 from the top of
+    Qref's collector rail.
