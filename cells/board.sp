@@ -31,7 +31,7 @@ XL1   N1_COIL  VEE      coil   L=1.45n       $ shunt arm of the T
 XRe1  E1       E1_COIL  route  L=80p  R={0.055+e1_rail} $ 50 um x 10 um, and the rail
 XLe   E1_COIL  VEE      coil   L=0.239n      $ emitter degeneration
 XRlp  LP       LP_COIL  route  L=73p  R=0.56 $ 50 um x 10 um, and 52 um of Metal3-5 inside
-XLp   VCC      LP_COIL  coil   L=2.3n        $ shunt-peaking load
+XLp   VCC      LP_COIL  coil   L=2.0n        $ shunt-peaking load, 2.0 nH since the limiter (doc/failures.md, entry 44)
 
 *-- supply and ground ----------------------------------------------------------
 XRvcc VCC_CORE VCC      route  L=60p  R=55m  $ 100 um x 20 um strap
