@@ -29,7 +29,7 @@ XL1   N1_COIL  VEE      coil   L=1.45n       $ shunt arm of the T
 * E1's route holds the core's own emitter rail too (50 pH over Q1's rows), so
 * Le is smaller by as much.
 XRe1  E1       E1_COIL  route  L=80p  R={0.055+e1_rail} $ 50 um x 10 um, and the rail
-XLe   E1_COIL  VEE      coil   L=0.239n      $ emitter degeneration
+XLe   E1_COIL  VEE      coil   L=0.21n       $ emitter degeneration; 0.21 nH since the limiter (doc/failures.md, entry 45)
 XRlp  LP       LP_COIL  route  L=73p  R=0.56 $ 50 um x 10 um, and 52 um of Metal3-5 inside
 XLp   VCC      LP_COIL  coil   L=2.0n        $ shunt-peaking load, 2.0 nH since the limiter (doc/failures.md, entry 44)
 

@@ -13,6 +13,12 @@ and keeps ground bounce out of the input. A 2.9 Ω base stopper holds Q2 stable 
 3.5 Ω stopper R_stop between Cext and B1 holds Q1's input resistance positive near 33 GHz, where the
 emitter's wiring capacitance resonates with Le.
 
+A limiter keeps every npn13G2 within 1.5 V under a strong close-range echo. A small detector Q_d
+senses OUT's positive peaks through C_k and, once they pass about 0.3 V above OUT's DC level, pulls
+Q1's base bias B1 down against R_iso (750 Ω), so Q1's pulses shrink. Q_d idles at nanoamps, since its
+base K sits about 9 Vt below B1. Q2's base sits at 8/9 of VCC. After a burst, B1 refills through
+R_iso within the recovery limit.
+
 ```
         C1     Cext R_stop  B1                       VCC ──┬──────────┐
  RFIN ──||──┬───||/\/─┬─────┤ Q1 (16 x Nx=10)  Q2 (3)     Lp*       R_d (rppd)
@@ -28,7 +34,7 @@ emitter's wiring capacitance resonates with Le.
 The core (everything but the three coils) is drawn by one klayout.db script, `layout/lna_core.py`,
 in 300 × 300 µm. Its HBTs share one matched array: Qref's four instances sit inside Q1's column of
 sixteen (common centroid), Q4's twenty-four sit beside them in the same orientation, and each column
-ends in a dummy. The R_B units and R_iso are interdigitated in one row, and so are the seven units of
+ends in a dummy. The R_B units and R_iso are interdigitated in one row, and so are the nine units of
 the R1/R2 divider. The MIM bottom plates sit on RFIN, N1, B2, BHF, RFOUT, VEE and the decoupling's
 damped node, never on B1 or E1. The input pair is wired for noise: R_stop's four units are combed
 with two rows of cuts along both contacts, B1 runs on Metal4 and Metal5 beside Q1 and is fed near its
@@ -170,14 +176,14 @@ The IP's pins and their conditions are given in the table below.
 
 | pin | role | condition |
 |---|---|---|
-| RFIN | RF input | 50 Ω source, DC blocked inside |
-| RFOUT | RF output | 50 Ω load, DC blocked inside |
+| RFIN | RF input, pad (31 fF and the kit's 2 kV ESD pair), 0.3 nH series coil to the core | 50 Ω source, DC blocked inside; 0 dBm at most |
+| RFOUT | RF output, pad (31 fF and the kit's 2 kV ESD pair) | 50 Ω load, DC blocked inside |
 | VCC | supply | 1.62 < 1.80 < 1.98 V, rise time 20 ns or more |
 | VEE | ground and substrate | joined to the ground that the ports and coils return to within 15 pH (10 pH nominal), along the lower edge |
 | IREF | bias reference current input | 0.50 mA·T/300.15 K ±5 % (PTAT), sourced from VCC; its power counts |
 
 The core (`cells/lna_core.sp`, drawn as `lna_core`) also brings out the three coil terminals N1
-(L1 = 1.45 nH to VEE), E1 (Le = 0.239 nH to VEE) and LP (Lp = 2.3 nH to VCC), each coil with Q = 10 at
+(L1 = 1.45 nH to VEE), E1 (Le = 0.21 nH to VEE) and LP (Lp = 2.0 nH to VCC), each coil with Q = 10 at
 6 GHz. They sit on the core's edge: RFIN, N1 and IREF on the left, E1 and VEE on the lower edge (Le
 returns to VEE beside E1), LP and VCC on the upper edge, RFOUT on the right. `cells/board.sp` (`lna_board`) holds the coils and the routes
 that no tool extracts, estimated from the drawn core: N1 30 pH and 55 mΩ; E1 80 pH and 0.225 Ω (with the
@@ -189,11 +195,13 @@ table K5).
 
 ## Files
 
-- `cells/`: one block a file, `hpf.sp`, `cascode.sp`, `follower.sp` and `bias.sp`, then `coil.sp` (coil
-  and route models), `lna_core.sp` (the drawn core, the unit that signoff extracts), `board.sp` (the
+- `cells/`: one block a file, `hpf.sp`, `cascode.sp`, `follower.sp`, `bias.sp` and `limiter.sp`, then
+  `coil.sp` (coil and route models), `pins.sp` (a pad with the kit's 2 kV ESD pair), `lna_core.sp` (the drawn core, the unit that signoff extracts), `board.sp` (the
   coils and routes around it, `lna_board`) and `lna.sp` (the two together).
 - `layout/lna_core.py`: the klayout.db script that draws the core and records its wiring.
-- `benches/`: plain ngspice decks `sparams.sp`, `noise.sp`, `p1db.sp`, `power.sp` and `iref_off.sp`,
+- `benches/`: plain ngspice decks `sparams.sp`, `noise.sp`, `p1db.sp`, `overdrive.sp` (a strong tone
+  at RFIN, the highest VCE of every npn13G2), `recovery.sp` (gain recovery after a burst, with
+  `recovery_post.py`), `power.sp` and `iref_off.sp`,
   the block decks `review_zb1.sp`, `review_load.sp` and `review_bias.sp` (on the cells), the posts
   (`rfpost.py` and `*_post.py`), `wired.py` (the command bench `wired`, which puts the drawn wiring's
   resistance back into the extraction and runs the noise and sparams decks on it), `plot.py`,
@@ -205,10 +213,10 @@ table K5).
   its layout, benches, own rows and faults), `core.toml` (the drawn core: DRC, LVS, extraction, its row
   and the layout fault), `pending`.
 - `doc/`: `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures,
-  cause and fix), `mismatch.md`, `iref.md`, `wiring_iref.md`, `wiring_mismatch.md`, `crossings.md`
+  cause and fix), `mismatch.md`, `iref.md`, `wiring_iref.md`, `wiring_mismatch.md`, `pins.md`, `crossings.md`
   and `transients.md` (recorded runs), the
   plots (`fig_sparams.png`, `fig_nf.png` and `fig_p1db.png` copied from `build/tt/` after `make
   sparams`, `make noise` and `make p1db`, `fig_pulse.png` after `make pulse CORNER=tt`), and
   `fig_layout.png` (drawn by `make layout` from the GDS with `tools/layout_png.py`).
 - `tools/`: `readme_table.py` writes the table above from a run's `spec/values.csv` (and a schematic
-  run's), `sweep.py` makes the mismatch and IREF records, and `layout_png.py` draws the layout plot.
+  run's), `sweep.py` makes the mismatch, IREF and pad-tolerance records, and `layout_png.py` draws the layout plot.

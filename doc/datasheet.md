@@ -21,6 +21,12 @@ Q1's collector-base capacitance at the base and keeps ground bounce out of the i
 stoppers keep the stability factor above 1 up to 30 GHz. R_b2 acts in Q2's base, and R_stop acts between
 Cext and Q1's base, where the emitter's wiring capacitance resonates with Le near 33 GHz.
 
+A limiter keeps every npn13G2 within 1.5 V under a strong close-range echo. A small detector Q_d
+senses OUT's positive peaks through C_k and, once they pass about 0.3 V above OUT's DC level, pulls
+Q1's base bias B1 down against R_iso (750 Ω), so Q1's pulses shrink. Q_d idles at nanoamps, since its
+base K sits about 9 Vt below B1. Q2's base sits at 8/9 of VCC. After a burst, B1 refills through
+R_iso within the recovery limit.
+
 The block diagram below shows the signal path. The three coils sit outside the drawn core, each on a
 separate route.
 
@@ -49,7 +55,7 @@ Metal2. The block values are given in the table below, as the cells hold them.
 | cascode | Q1 | 16 × npn13G2 Nx=10 | input device, 10 × IREF |
 | cascode | Q2 | 3 × npn13G2 Nx=10 | cascode device |
 | cascode | R_L, R_d | 11.5 Ω rsil, 196 Ω rppd | shunt-peaked load and its damping |
-| cascode | R1/R2 | seven 1.27 kΩ rppd units | V(B2) = 6/7 VCC |
+| cascode | R1/R2 | nine 1.27 kΩ rppd units | V(B2) = 8/9 VCC |
 | cascode | C_byp, C_hf, R_hf, R_b2 | 0.47 pF, 0.32 pF, 22.6 Ω, 2.9 Ω | cascode base bypass and stopper |
 | cascode | R_bl2 | 92 kΩ rppd | IREF-off bleed at Q2's emitter |
 | follower | Q3 | 1 × npn13G2 Nx=10 | emitter follower |
@@ -57,21 +63,52 @@ Metal2. The block values are given in the table below, as the cells hold them.
 | follower | R_bl, R_bl3 | 1 kΩ at RFOUT, 20 kΩ at Q3's emitter | stability at 0.1 GHz, IREF-off bleed |
 | follower | Q4 | 24 × npn13G2 Nx=10, 18.3 Ω each | current sink, 15 × IREF |
 | bias | Qref, R_E | 4 × npn13G2 Nx=4, 12.4 Ω | reference at Q1's current density |
-| bias | R_B, R_Bc, R_iso, R_b3 | 10 × 3.0 kΩ, 2.72 kΩ, 3.0 kΩ, 2 kΩ | base feed, base-current return, isolation |
+| bias | R_B, R_Bc, R_iso, R_b3 | 10 × 750 Ω, 2.72 kΩ, 750 Ω, 500 Ω | base feed, base-current return, isolation and B1's refill after a burst |
+| limiter | Q_d, C_k | npn13G2 Nx=4, 120 fF | detector: senses OUT's peaks, pulls B1 down in overdrive |
+| limiter | R_k, Q_o, R_eo | 4 × 5.9 kΩ, npn13G2 Nx=1, 3 kΩ | K's bias, 9 Vt below B1 (I_o about 10 µA, PTAT) |
 | bias | C_dec, C_vb3, C_B | 5 pF, 2 pF, 0.1 pF | decoupling of X and VB3, loop damping |
 | core | supply decoupling | 25.5 pF with 5.3 Ω in series | damped against the supply route |
 
 ## 2. Pins
 
-The IP's pins are listed in the table below.
+The IP's pins are listed in the table below. RFIN and RFOUT are the chip's pads: every bench carries
+the pad and the kit's ESD pair at both, outside the drawn core like the coils (`cells/pins.sp`, in
+`lna_board`).
 
 | pin | type | description | condition |
 |---|---|---|---|
-| RFIN | RF input | input of the T high-pass | 50 Ω source, DC blocked by C1 |
-| RFOUT | RF output | follower output | 50 Ω load, DC blocked by Cout, 1 kΩ to VEE |
+| RFIN | RF input, pad | pad and ESD pair, then a 0.3 nH series coil (Q = 10) into the T high-pass | 50 Ω source, DC blocked by C1 |
+| RFOUT | RF output, pad | pad and ESD pair on the follower's output | 50 Ω load, DC blocked by Cout, 1 kΩ to VEE |
 | VCC | supply | supply and the load coil's return | 1.62 to 1.98 V, rise time of 20 ns or more |
 | VEE | ground | ground and substrate | joined to the ports' and coils' ground within 15 pH |
 | IREF | bias input | reference current into the diode-connected Qref | 0.50 mA·T/300.15 K (PTAT) ±5 %, sourced from VCC |
+
+**Pad and ESD the design was fitted with.** The kit's `bondpad` is an empty placeholder, so the pad is
+estimated from the kit's Magic layer values for TopMetal2 (3.233 aF/µm² to substrate and 31.175 aF/µm
+of edge): the kit's usual pad, an 80 µm octagon on TopMetal2 alone (5302 µm², 265 µm of edge), is
+25.4 fF, and its 50 × 10 µm lead adds 5.3 fF, so each pad is 31 fF. The ESD pair is the kit's
+`diodevdd_2kv` (pad to VCC) and `diodevss_2kv` (VEE to pad), about 20 fF and 33 fF with the pad at 0 V
+and VCC at 1.8 V. At RFIN a 0.3 nH coil with Q = 10 between the pad and the core's RFIN takes the pad's
+shunt capacitance into the input network; the T was not changed.
+
+**Tolerance.** `make pins` (doc/pins.md, extracted) adds 25 and 50 fF at RFIN beyond the fitted pad at
+the corners with least S11 and NF margin. PINSUMMARY
+
+**Absolute maximum input.** 0 dBm available at RFIN, anywhere in 3.5–8.5 GHz, at every corner: the
+locked row vce_overdrive holds every npn13G2 at or under 1.5 V with a 6 GHz tone of −10 and 0 dBm
+(VCEWORST in `make check`), and the overdrive bench at 0 dBm, 3.5 and 8.5 GHz reads ODFWORST (ODFREF).
+Scratch runs of the review (design review, section 7, row P9, before the limiter) found the
+collector-substrate junctions forward at ss_cold and Q3's base-emitter reversed by 1.22 V at ff
+(within the kit's 1.6 V) at 0 dBm; they were not run again with the limiter. Neither ESD diode
+conducts at 0 dBm (the same review). Above 0 dBm nothing is verified.
+
+**Recovery after a strong echo.** After a 0 dBm, 6 GHz burst of 5 ns, the gain of a −40 dBm probe at
+4 GHz is back within 1 dB of its value before the burst after the times in the table below (own row
+recovery_ns, limit 20 ns, `make check`, extracted). The figure is taken at a 0.625 ps step; finer steps
+read it longer (failure notes, entry 38: at ss_cold on the cells 12.2 ns at 0.65 ps and 14.8 ns at
+0.325 ps, before the limiter, with R_iso at 1.5 kΩ).
+
+RECTABLE
 
 The core also brings out three coil terminals on its edge. The coils are lumped inductors with a
 fixed series resistance that gives Q = 10 at 6 GHz, as the specification prescribes, and they are part
@@ -80,8 +117,8 @@ of all benches. Their values and routes are given in the table below.
 | terminal | coil | inductance | series R (Q = 10 at 6 GHz) | route to the core (estimated) |
 |---|---|---|---|---|
 | N1 | L1, N1 to VEE | 1.45 nH | 5.47 Ω | 30 pH, 55 mΩ |
-| E1 | Le, E1 to VEE | 0.239 nH | 0.90 Ω | 80 pH, 0.225 Ω, the core's emitter rail (0.17 Ω) included |
-| LP | Lp, VCC to LP | 2.3 nH | 8.67 Ω | 73 pH, 0.56 Ω, the core's riser included |
+| E1 | Le, E1 to VEE | 0.21 nH | 0.79 Ω | 80 pH, 0.225 Ω, the core's emitter rail (0.17 Ω) included |
+| LP | Lp, VCC to LP | 2.0 nH | 7.54 Ω | 73 pH, 0.56 Ω, the core's riser included |
 
 The VCC route is estimated at 60 pH and 55 mΩ, and the ground route at 10 pH and 5 mΩ. RFIN, N1 and
 IREF are on the core's left edge, E1 and VEE on its lower edge (Le returns to VEE beside E1), LP and VCC

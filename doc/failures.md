@@ -274,3 +274,21 @@ them are those runs' worst over the corners. The values that stand were then run
     a route to the bias node X, but I_o's 10 uA then flowed through R_iso's 750 ohm: Q1 fell to
     8.24 x IREF and the bias check failed. Fix: R_k from X, brought up on Metal2 from the top of
     Qref's collector rail.
+44. **The drawn limiter cost flatness** (extracted, `signoff sim` of the sparams bench, scratch copies).
+    With Q_d and C_k drawn, flatness read 3.11 dB at ss and 3.17 dB at x_slowhbt_fastrc_hot, against
+    2.37 and 2.55 dB with the fault no_limiter's patch applied (Q_d and C_k left out): the gain at
+    8.5 GHz fell 0.91 dB at ss (9.73 to 8.82 dB) and 0.74 dB at x_slowhbt_fastrc_hot, while the cells
+    showed none (1.78 to 1.55 dB at ss, schematic). Halving C_k and K's offset (C_k 60 fF, R_k
+    11.7 kohm) moved it by 0.09 dB only. Cause not isolated; Q_d's collector-base capacitance, driven
+    by K's swing, acts as a Miller load on B1 (an estimate, not a run). Fix: Lp from 2.3 to 2.0 nH,
+    which lowers the mid-band peak: flatness worst 2.55 dB (ff_slowrc), peak S21 worst 10.13 dB
+    (x_slowhbt_fastrc_hot), S11 worst −10.07 dB (ff), NF worst 5.31 dB (ss). 2.45 and 2.6 nH made
+    it worse (3.63 and 4.08 dB at worst), 2.15 nH gave 2.68 dB.
+45. **nf_wired missed at ss after the limiter** (`make check` of the tree with the limiter and
+    Lp = 2.0 nH): 5.58 dB at ss, and above 5.5 dB at x_slowhbt_fastrc_hot too; NF without the
+    wiring's resistance 5.31 dB at ss, against 5.12 dB with the pads alone. Cause: the limiter's
+    loss of gain at 8.5 GHz (entry 44) lets the load's and the follower's noise count for more,
+    and R_iso at 750 ohm adds its own (0.07 dB at ss on the cells). Fix: Le from 0.239 to 0.21 nH
+    (scratch sweep, extracted, ss, x_slowhbt_fastrc_hot, ff, ff_slowrc): NF 5.13 dB at ss and
+    x_slowhbt_fastrc_hot, flatness 2.52 dB at worst, S11 −9.49 dB at worst, mu unchanged. Le at
+    0.27 nH gave 5.55 dB, L1 at 1.35 or 1.55 nH 5.31–5.33 dB.
