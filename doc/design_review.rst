@@ -379,8 +379,8 @@ wiring's resistance, at the kit's typical sheet and cut values, back into the ex
        with the kit's 2 kV ESD pair at RFIN and RFOUT in ``lna_board``, so in every bench; a 0.3 nH
        series coil (Q = 10) between the RFIN pad and the core takes the shunt capacitance into the
        input network. The T itself was kept: with the coil S11 holds with margin.
-     - Every sparams and noise row, with the pads, in ``make check`` (RUNREF, extracted): S11
-       S11WORST. ``make pins`` (doc/pins.md): S11 with 25 and 50 fF more at RFIN at ff, ff_slowrc,
+     - Every sparams and noise row, with the pads, in ``make check`` (of 21efc7e, extracted): S11
+       −9.49 dB at worst (x_slowhbt_fastrc_hot), −9.81 dB at ff. ``make pins`` (doc/pins.md): S11 with 25 and 50 fF more at RFIN at ff, ff_slowrc,
        ss and x_slowhbt_fastrc_hot. The model's input block takes the pad and coil (model_match).
    * - W4
      - A strong echo puts more than 1.5 V across Q2. A 6 GHz tone of 0 dBm gives 2.03–2.10 V at ff,
@@ -391,7 +391,7 @@ wiring's resistance, at the kit's typical sheet and cut values, back into the ex
        R_iso cut to 750 Ω so that B1 refills within the recovery limit. Absolute maximum input
        0 dBm over 3.5–8.5 GHz in the datasheet.
      - Locked row vce_overdrive (bench ``overdrive``, −10 and 0 dBm at 6 GHz, every corner) in
-       ``make check`` (RUNREF): VCEWORST. Own row recovery_ns (bench ``recovery``): RECWORST. The
+       ``make check`` of 21efc7e: 1.296 V at worst (ff_slowrc, 0 dBm), from 2.156 V before the limiter (helper's scratch run of the same bench). Own row recovery_ns (bench ``recovery``): 17.15 ns at worst (ff_slowrc), 15.50 ns at ss_cold. The
        fault no_limiter (Q_d and C_k left out of the cell and the drawing) fails vce_overdrive.
    * - W5
      - Q3's collector left on one 3.98 µm Metal3 strap: 9.19 mA at ss with IREF +5 %, 2.31 mA/µm
@@ -442,38 +442,38 @@ The fixes were then built (limiter, pads and ESD in every bench, the RFIN coil);
        supply and temperature, its peak current, and its share of the 1.9 mW power margin.
      - Not built as a clamp: a clamp diode to a node 0.55 V below VCC still left Q2 at 1.93 V
        (failure notes, entry 40). The limiter shrinks Q1's pulses instead; it adds I_o's 10 µA
-       from IREF and no supply current. Covered by vce_overdrive in ``make check`` (RUNREF):
-       VCEWORST.
+       from IREF and no supply current. Covered by vce_overdrive in ``make check`` of 21efc7e:
+       1.296 V at worst (ff_slowrc, 0 dBm), from 2.156 V before the limiter (helper's scratch run of the same bench).
    * - P2
      - A lower DC VCE for Q2 only moves the stress to Q1, since OUT's peak to E1 spans about 2.9 V:
        B2 at 14/15 VCC gives Q2 1.83 V and Q1 1.37 V, B2 near VCC gives 1.64 V and 1.78 V
        (schematic, ff, 0 dBm).
      - high
      - Bound OUT's peak instead of sharing it between Q1 and Q2.
-     - The limiter bounds OUT's peak (OUTMAX at worst, overdrive bench); Q1 reads Q1MAX at
-       most. ``make check`` (RUNREF), vce_overdrive prints each device's maximum.
+     - The limiter bounds OUT's peak (2.24 V at worst, overdrive bench); Q1 reads 1.242 V at
+       most. ``make check`` of 21efc7e, vce_overdrive prints each device's maximum.
    * - P3
      - The follower's sink Q4 breaks the limit too: 1.564 V (ff) and 1.597 V (ff_slowrc) at
        −10 dBm, 1.61 V (tt) and 1.76 V (ff, ff_slowrc) at 0 dBm. Cout charges on the positive
        peaks, E3's mean rises from 1.03 to 1.57 V and Q3 saturates.
      - high
      - A bound for E3 (about 1.52 V at 1.98 V, so OUT at most about 2.4 V); the bench prints Q4.
-     - Q4 reads Q4MAX at most, E3 E3MAX (``make check``, RUNREF, overdrive bench).
+     - Q4 reads 1.296 V at most, E3 1.299 V at most (``make check`` of 21efc7e, overdrive bench).
    * - P4
      - 6 GHz is not the worst tone. At 0 dBm, 3.5 GHz gives Q2 2.228 V (ff) and 2.263 V (ss_cold),
        and Q4 1.783 V (ff); at −10 dBm, 3.5 GHz gives Q2 1.687 V (ff).
      - high
      - The absolute maximum input stated over 3.5–8.5 GHz; the overdrive bench also run at 3.5 and
        8.5 GHz, and the clamp sized at 3.5 GHz.
-     - The overdrive bench at 0 dBm, 3.5 and 8.5 GHz, every corner (ODFREF, extracted):
-       ODFWORST. The datasheet states 0 dBm over 3.5–8.5 GHz as the absolute maximum input.
+     - The overdrive bench at 0 dBm, 3.5 and 8.5 GHz, every corner (``build/overdrive_band``, by ``signoff sim signoff/ouruwb.toml overdrive --samples 0 -j 2 --at pav_dbm=0 --at fsig=3.5e9,8.5e9`` on 21efc7e, extracted):
+       1.424 V at worst (Q2, ff, 3.5 GHz), 1.30 V at 8.5 GHz. The datasheet states 0 dBm over 3.5–8.5 GHz as the absolute maximum input.
    * - P5
      - The 0 dBm transients stop with "Timestep too small" inside an npn13G2 at
        x_slowhbt_fastrc_hot (overdrive, 44 ns) and at ss (recovery, 7.5 ns), with and without gear.
      - medium
      - Both levels must run at all six corners before the clamp is sized (ramped source with real
        edges, solver options), and the settings go into the tool notes.
-     - Both benches run at every corner in ``make check`` (RUNREF): overdrive trapezoidal at 1/128
+     - Both benches run at every corner in ``make check`` of 21efc7e: overdrive trapezoidal at 1/128
        of the period, recovery gear with reltol=1e-4 at 0.625 ps (failure notes, entries 37–39).
        The settings are in the decks' headers; the shared tool notes are not the project's to
        edit, so they are not there.
@@ -486,7 +486,7 @@ The fixes were then built (limiter, pads and ESD in every bench, the RFIN coil);
      - The limiter puts C_k (120 fF) in series with K at OUT, 39 fF of OUT's extracted wiring
        capacitance against 34 fF before. Drawn, it cost 0.74–0.91 dB of gain at 8.5 GHz and
        flatness reached 3.17 dB (failure notes, entry 44); Lp went from 2.3 to 2.0 nH. Flatness in
-       ``make check`` (RUNREF): FLATWORST.
+       ``make check`` of 21efc7e: 2.52 dB at worst (ff_slowrc).
    * - P7
      - Without a series coil at RFIN, pad and ESD fail S11 at every corner (−6.91 dB at ff to
        −7.67 dB at ss) and raise NF at ss from 5.04 to 5.18 dB, leaving the wired NF about 0.06 dB
@@ -495,8 +495,8 @@ The fixes were then built (limiter, pads and ESD in every bench, the RFIN coil);
      - medium
      - The series coil (about 0.25–0.3 nH with its route) is part of the plan, and the wired rows
        are run with the pad in place.
-     - Built at 0.3 nH. ``make check`` (RUNREF) runs every bench, the wired one included, with the
-       pads: S11 S11WORST, nf_wired NFWWORST. ``make pins`` (doc/pins.md).
+     - Built at 0.3 nH. ``make check`` of 21efc7e runs every bench, the wired one included, with the
+       pads: S11 −9.49 dB at worst (x_slowhbt_fastrc_hot), −9.81 dB at ff, nf_wired 5.40 dB at worst (x_slowhbt_fastrc_hot), 5.39 dB at ss. ``make pins`` (doc/pins.md).
    * - P8
      - The overdrive figure must wait for the tone to settle: at ff, 0 dBm, Q4 reads 1.71 V in the
        first 10 ns of the tone and 1.76 V after 40 ns, as E3 shifts over 20–30 ns.
@@ -504,7 +504,7 @@ The fixes were then built (limiter, pads and ESD in every bench, the RFIN coil);
      - At least 40 ns of tone, read over its last part.
      - The overdrive bench reads 41–46 ns into the tone; the helper's 100 ns run at ss_cold read the
        same maxima within 3 mV (before the limiter). E3's drift over the read window is printed
-       (e3_drift_mv, at most 16 mV at ff_slowrc, 0 dBm, in RUNREF).
+       (e3_drift_mv, at most 0.1 mV in magnitude in that run).
    * - P9
      - At 0 dBm, ss_cold, C1 falls to −0.117 V and OUT to −0.021 V, so collector-substrate junctions
        conduct; Q3's base-emitter is reversed by 1.22 V at ff (within the kit's 1.6 V).

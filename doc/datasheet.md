@@ -92,11 +92,14 @@ and VCC at 1.8 V. At RFIN a 0.3 nH coil with Q = 10 between the pad and the core
 shunt capacitance into the input network; the T was not changed.
 
 **Tolerance.** `make pins` (doc/pins.md, extracted) adds 25 and 50 fF at RFIN beyond the fitted pad at
-the corners with least S11 and NF margin. PINSUMMARY
+the corners with least S11 and NF margin. All 96 judged cells meet their limits: S11 is −9.49, −8.92 and −8.39 dB at worst with 0, 25 and 50 fF
+more (x_slowhbt_fastrc_hot), NF at ss 5.13, 5.13 and 5.15 dB, and NF with the wiring's resistance 5.40,
+5.42 and 5.45 dB at worst (x_slowhbt_fastrc_hot). The design therefore tolerates at least 50 fF at RFIN
+beyond the fitted pad at those corners; the other two corners were not run with it.
 
 **Absolute maximum input.** 0 dBm available at RFIN, anywhere in 3.5–8.5 GHz, at every corner: the
 locked row vce_overdrive holds every npn13G2 at or under 1.5 V with a 6 GHz tone of −10 and 0 dBm
-(VCEWORST in `make check`), and the overdrive bench at 0 dBm, 3.5 and 8.5 GHz reads ODFWORST (ODFREF).
+(1.296 V at worst, ff_slowrc at 0 dBm, in `make check` of 21efc7e, extracted), and the overdrive bench at 0 dBm, 3.5 and 8.5 GHz reads 1.424 V at worst (Q2, ff, 3.5 GHz) and 1.30 V at worst at 8.5 GHz (`signoff sim signoff/ouruwb.toml overdrive --samples 0 -j 2 --at pav_dbm=0 --at fsig=3.5e9,8.5e9 --out build/overdrive_band` on 21efc7e, extracted). Before the limiter the same bench read up to 2.34 V (ff_slowrc, 3.5 GHz).
 Scratch runs of the review (design review, section 7, row P9, before the limiter) found the
 collector-substrate junctions forward at ss_cold and Q3's base-emitter reversed by 1.22 V at ff
 (within the kit's 1.6 V) at 0 dBm; they were not run again with the limiter. Neither ESD diode
@@ -104,11 +107,18 @@ conducts at 0 dBm (the same review). Above 0 dBm nothing is verified.
 
 **Recovery after a strong echo.** After a 0 dBm, 6 GHz burst of 5 ns, the gain of a −40 dBm probe at
 4 GHz is back within 1 dB of its value before the burst after the times in the table below (own row
-recovery_ns, limit 20 ns, `make check`, extracted). The figure is taken at a 0.625 ps step; finer steps
+recovery_ns, limit 20 ns, `make check` of 21efc7e, extracted). The figure is taken at a 0.625 ps step; finer steps
 read it longer (failure notes, entry 38: at ss_cold on the cells 12.2 ns at 0.65 ps and 14.8 ns at
 0.325 ps, before the limiter, with R_iso at 1.5 kΩ).
 
-RECTABLE
+| corner | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
+|---|---|---|---|---|---|---|
+| recovery (ns), limit 20 | 12.22 | 11.97 | 15.50 | 11.93 | 17.15 | 8.90 |
+| probe gain before the burst (dB) | 11.31 | 10.57 | 10.57C | 11.87 | 11.87S | 9.86 |
+| probe gain's dip during the burst (dB) | 11.24 | 10.93 | 11.53 | 15.95 | 18.30 | 9.79 |
+
+The probe's gain through the burst at tt is plotted in doc/fig_recovery.png (`benches/plot.py recovery` on
+the tt run of the same `make check`).
 
 The core also brings out three coil terminals on its edge. The coils are lumped inductors with a
 fixed series resistance that gives Q = 10 at 6 GHz, as the specification prescribes, and they are part
@@ -173,78 +183,74 @@ nominal IREF. Each is the worst over the run's points at that corner. Three runs
   cells, without wiring. In the column "tt, schematic", a model line is the model fitted on the cells in
   that run.
 
-The specification's rows, with the project's own rows, are given in the table below.
+The specification's rows, with the project's own rows, are given in the table below (figures from
+`make check` of 21efc7e; the schematic column from `make schematic` of the same tree).
 
 | row | limit | figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
 |---|---|---|---|---|---|---|---|---|---|
-| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 13.27 | 12.27 | 12.82 | 13.98 | 14.82 | 11.4 | 13.19 |
-| peak S21 (dB), own row peak_s21_wired | ≥ 9 | extracted, wired | 13.03 | 12.02 | 12.57 | 13.75 | 14.61 | 11.12 | n/a |
-| peak S21 (dB), own row model_peak_s21 | ≥ 9 | model | 13.30 | 12.30 | 12.85 | 14.00 | 14.83 | 11.44 | 13.18 |
-| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 12.91 | n/a | n/a | n/a | n/a | n/a | not run |
-| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 2.01 | 2.32 | 2.14 | 2.27 | 2.5 | 2.55 | 2.07 |
-| flatness (dB) | ≤ 3 | model | 2.00 | 2.30 | 2.13 | 2.31 | 2.52 | 2.56 | 2.08 |
-| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | −9.4 | −9.81 | −9.52 | −8.66 | −8.77 | −9.18 | −9.97 |
-| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.55 | 11.95 | 12.77 | 15.17 | 13.61 | 13.69 | 13.42 |
-| mu, 0.1 to 30 GHz | > 1 | extracted | 1.11 | 1.102 | 1.104 | 1.121 | 1.103 | 1.12 | 1.111 |
-| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.74 | 5.04 | 3.62 | 2.73 | 2.66 | 5.0 | 3.38 |
-| NF (dB), own row nf_wired | ≤ 5.5 | extracted, wired | 3.97 | 5.30 | 3.83 | 2.91 | 2.84 | 5.25 | n/a |
-| NF (dB) | ≤ 5.5 | model | 3.73 | 5.01 | 3.59 | 2.66 | 2.64 | 4.98 | 3.38 |
-| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | −19.53 | −17.7 | −21.35 | −21.91 | −22.2 | −17.21 | −18.71 |
-| VCE of any npn13G2 (V), up to P1dB | ≤ 1.5 | extracted | 1.196 | 1.141 | 1.209 | 1.263 | 1.252 | 1.129 | 1.219 |
-| VCE of any npn13G2 (V), −10 and 0 dBm at 6 GHz, row vce_overdrive | ≤ 1.5 | not built | pending | pending | pending | pending | pending | pending | pending |
-| power (mW) | ≤ 26 at tt | extracted | 24.1 | n/a | n/a | n/a | n/a | n/a | 24.1 |
+| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 12.37 | 11.43 | 11.98 | 13.06 | 13.95 | 10.52 | 12.33 |
+| peak S21 (dB), own row peak_s21_wired | ≥ 9 | extracted, wired | 12.13 | 11.17 | 11.73 | 12.83 | 13.74 | 10.25 | n/a |
+| peak S21 (dB), own row model_peak_s21 | ≥ 9 | model | 12.41 | 11.47 | 12.01 | 13.1 | 13.98 | 10.56 | 12.34 |
+| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 1.97 | 2.08 | 1.99 | 2.29 | 2.52 | 2.19 | 2.07 |
+| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | -10.33 | -10.62 | -10.47 | -9.81 | -10.49 | -9.49 | -12.11 |
+| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.38 | 11.62 | 12.65 | 15.12 | 13.51 | 13.49 | 13.28 |
+| mu, 0.1 to 30 GHz | > 1 | extracted | 1.111 | 1.103 | 1.104 | 1.121 | 1.103 | 1.121 | 1.111 |
+| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.9 | 5.13 | 3.73 | 2.94 | 2.8 | 5.13 | 3.61 |
+| NF (dB), own row nf_wired | ≤ 5.5 | extracted, wired | 4.13 | 5.39 | 3.95 | 3.12 | 3 | 5.4 | n/a |
+| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | -18.99 | -17.02 | -20.86 | -21.64 | -21.82 | -16.7 | -18.31 |
+| VCE of any npn13G2 (V), up to P1dB | ≤ 1.5 | extracted | 1.147 | 1.108 | 1.166 | 1.188 | 1.196 | 1.09 | 1.145 |
+| VCE of any npn13G2 (V), −10 and 0 dBm at 6 GHz, row vce_overdrive | ≤ 1.5 | extracted | 1.248 | 1.202 | 1.246 | 1.293 | 1.296 | 1.193 | 1.282 |
+| recovery after a 0 dBm burst (ns), own row recovery_ns | ≤ 20 | extracted | 12.22 | 11.97 | 15.5 | 11.93 | 17.15 | 8.9 | 12.06 |
+| power (mW) | ≤ 26 at tt | extracted | 23.9 | n/a | n/a | n/a | n/a | n/a | 23.9 |
 | VCE with IREF off (V), own row vce_iref_off | ≤ 1.5 | extracted | 1.337 | 1.331 | 1.331 | 1.341 | 1.347 | 1.325 | 1.337 |
+| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 12.16 | n/a | n/a | n/a | n/a | n/a | not run |
+| flatness (dB) | ≤ 3 | model | 2.01 | 2.05 | 2.03 | 2.36 | 2.55 | 2.18 | n/a |
+| NF (dB) | ≤ 5.5 | model | 3.88 | 5.09 | 3.70 | 2.88 | 2.79 | 5.11 | n/a |
 
-Every row with a bench is met at every corner in these runs. The locked row vce_overdrive has no
-bench yet, so `make check` ends `SIGNOFF OPEN` with it in `signoff/pending`. Scratch runs of the
-rewired core put 2.01–2.10 V across Q2 and up to 1.76 V across Q4 with a 0 dBm tone at 6 GHz, and
-more at 3.5 GHz (doc/design_review.rst, rows P1 to P9), so the row will fail until a clamp is built. The mismatch row is defined at tt only, and the power row is bounded at
-tt only, so their other cells are n/a. `make schematic` runs no mismatch samples, and the wired bench
-needs the drawing, so it has no schematic figure. The row vce_iref_off is taken with IREF off and
-VCC at 1.98 V at each corner's process, at 85 °C and −40 °C. The table gives the 85 °C figure, which
-is the higher at each corner. The thinnest margins (extracted) are NF with the wiring's resistance at
-ss (5.30 dB, at 8.5 GHz), flatness at x_slowhbt_fastrc_hot (2.55 dB) and S11 at ff (−8.66 dB). The
-wiring costs 0.26 dB of NF and 0.25 dB of peak S21 at ss. The stability factor mu has its minimum at
-0.1 GHz at all six corners.
+Every row is met at every corner in these runs, with the pads and the limiter in every bench. The
+mismatch row is defined at tt only, and the power row is bounded at tt only, so their other cells are
+n/a. `make schematic` runs no mismatch samples, and the wired bench needs the drawing, so it has no
+schematic figure. The row vce_iref_off is taken with IREF off and VCC at 1.98 V at each corner's
+process, at 85 °C and −40 °C; the table gives the 85 °C figure, which is the higher at each corner.
+vce_overdrive is the higher of −10 and 0 dBm. The thinnest margins (extracted) are NF with the
+wiring's resistance at x_slowhbt_fastrc_hot and ss (5.40 and 5.39 dB, at 8.5 GHz), recovery at
+ff_slowrc (17.15 ns) and flatness at ff_slowrc (2.52 dB). The wiring costs 0.26 dB of NF and 0.26 dB
+of peak S21 at ss. The stability factor mu has its minimum at 0.1 GHz at all six corners.
 
 The specification states input P1dB on the schematic at every corner. CI holds the row on the
-extraction, and the p1db bench was also run once on the cells at the six corners by `signoff sim
-signoff/ouruwb.toml p1db --corner tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot --schematic
---samples 0 -j 2 --out build/p1db_schematic` on the circuit of this datasheet. Its figures (schematic) are given in the table below, beside the extracted ones.
+extraction, and `make schematic` holds it on the cells at tt. The p1db bench on the cells at all six
+corners was last run before the pads and the limiter (`signoff sim signoff/ouruwb.toml p1db --corner
+tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot --schematic --samples 0 -j 2 --out
+build/p1db_schematic`), and not again; its figures then were −18.71 (tt) to −21.2 dBm (ff_slowrc).
 
-| figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
-|---|---|---|---|---|---|---|
-| input P1dB (dBm), schematic | −18.71 | −16.86 | −20.48 | −21.15 | −21.2 | −16.6 |
-| input P1dB (dBm), extracted | −19.53 | −17.7 | −21.35 | −21.91 | −22.2 | −17.21 |
-| highest VCE (V), schematic | 1.219 | 1.167 | 1.227 | 1.262 | 1.269 | 1.154 |
-
-The operating point at tt (extracted, from the sparams and power benches of the same `make check`) is
+The operating point at tt (extracted, from the sparams and power benches of `make check` of 21efc7e) is
 given in the table below.
 
 | quantity | value |
 |---|---|
 | IREF | 0.50 mA |
-| Q1 collector current | 5.05 mA (10.11 × IREF) |
-| core VCC current (Q3, R_d and the divider) | 8.3 mA |
-| VCE of Q1, Q2, Q3, Q4, Qref | 0.725, 0.975, 0.956, 0.838, 0.777 V |
-| frequency of peak S21 | 5.888 GHz |
+| Q1 collector current | 5.09 mA (10.18 × IREF) |
+| core VCC current (Q3, R_d and the divider) | 8.12 mA |
+| VCE of Q1, Q2, Q3, Q4 | 0.782, 0.922, 0.951, 0.843 V |
+| frequency of peak S21 | 6.026 GHz |
 
-The rows that come from the model are given in the table below. Peak S21 of the transistors is the
-whole extracted amplifier simulated by the model bench on a separate frequency grid from 0.2 to 30 GHz, so
-it can differ from the sparams figure above by 0.01 dB.
+The rows that come from the model are given in the table below (`make check` of 21efc7e). Peak S21
+of the transistors is the whole extracted amplifier simulated by the model bench on a separate
+frequency grid from 0.2 to 30 GHz, so it can differ from the sparams figure above by 0.01 dB.
 
-| row | limit | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
-|---|---|---|---|---|---|---|---|---|
-| peak S21 of the transistors (dB) | none | 13.28 | 12.28 | 12.82 | 13.98 | 14.82 | 11.40 | 13.20 |
-| model_match (dB) | ≤ 0.5 | 0.020 | 0.025 | 0.026 | 0.021 | 0.013 | 0.036 | 0.011 |
-| iip3 (dBm), stretch | ≥ −12 | −6.19 | −4.94 | −7.94 | −8.29 | −8.05 | −4.86 | −5.43 |
-| gd_spread (ps), stretch | ≤ 40 | 62.3 | 56.4 | 56.1 | 70.9 | 51.0 | 76.4 | 65.5 |
-| group-delay spread of the transistors (ps), extracted | none | 63.3 | 57.2 | 57.0 | 72.0 | 51.7 | 77.7 | 66.4 |
-| ringing (dB) | none | 17.0 | 19.2 | 17.7 | 14.9 | 17.5 | 16.1 | 20.3 |
+| row | limit | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
+|---|---|---|---|---|---|---|---|
+| peak S21 of the transistors (dB) | none | 12.38 | 11.44 | 11.98 | 13.07 | 13.96 | 10.52 |
+| model_match (dB) | ≤ 0.5 | 0.026 | 0.03 | 0.027 | 0.03 | 0.016 | 0.039 |
+| iip3 (dBm), stretch | ≥ −12 | -5.11 | -3.72 | -6.91 | -7.47 | -7.29 | -3.63 |
+| gd_spread (ps), stretch | ≤ 40 | 60.1 | 54.4 | 53.9 | 68.6 | 49.4 | 73.2 |
+| group-delay spread of the transistors (ps), extracted | none | 61.2 | 55.2 | 54.8 | 70.1 | 50.2 | 74.6 |
+| ringing (dB) | none | 18.0 | 20.7 | 18.5 | 15.7 | 18.3 | 17.1 |
 
-The model agrees with the transistors' peak S21 within 0.036 dB at every corner, and the IIP3 stretch
-row is met with at least 3.71 dB of margin. The group-delay spread stretch row is **not met** at any
-corner. Its best figure is 51.0 ps at ff_slowrc against the 40 ps limit. Ringing has no limit and is
+
+The model agrees with the transistors' peak S21 within 0.039 dB at every corner, and the IIP3 stretch
+row is met with at least 4.5 dB of margin. The group-delay spread stretch row is **not met** at any
+corner. Its best figure is 49.4 ps at ff_slowrc against the 40 ps limit. Ringing has no limit and is
 defined in section 6.
 
 ## 5. The model
@@ -341,10 +347,16 @@ Scattering parameters for use in a system simulation are written by `make touchs
 sparams bench at the six corners and leaves one extracted file per corner in
 `build/touchstone/ouruwb_CORNER.s2p`. The files are generated and are not kept in the repository.
 
-## 7. Mismatch, IREF, wiring and crossing records
+## 7. Mismatch, IREF, wiring, pad and crossing records
 
-Six records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
-are extracted.
+Seven records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
+are extracted. Only the pad record was made on the circuit of this datasheet; the others were made
+before the pads, the limiter and the bias changes of section 1, and were not run again.
+
+- **Pad tolerance** (doc/pins.md). `make pins` ran the sparams, noise and wired benches at ff, ff_slowrc, ss
+  and x_slowhbt_fastrc_hot with 0, 25 and 50 fF at RFIN beyond the fitted pad. None of the 96 judged
+  cells misses its limit; the thinnest are S11 −8.39 dB and NF with the wiring 5.45 dB, both at
+  x_slowhbt_fastrc_hot with 50 fF more.
 
 - **Mismatch** (doc/mismatch.md). `make mismatch` ran 200 fixed-seed mismatch samples of the sparams
   bench at tt, and all of them meet all the limits. Peak S21 lies between 12.84 and 13.83 dB (sigma
@@ -449,24 +461,29 @@ The following items were not run, or were run only in part, and each limits the 
 - **Transients** of the extracted core were run once outside CI, at tt only.
 - **Stability above 30 GHz.** mu is judged from 0.1 to 30 GHz in CI. Up to 100 GHz it was checked only
   in scratch sweeps (doc/design_review.rst, rows DR4 and C1).
-- **Pads and ESD.** No pad and no ESD protection is included at any pin, and no bench carries them
-  (`signoff/pending`, row pad_esd). In scratch runs of the rewired core, a 30 fF pad with the kit's
-  2 kV pair gave S11 −6.91 dB at ff to −7.67 dB at ss (doc/design_review.rst, row P7).
-- **Strong echoes.** The locked row vce_overdrive (−10 and 0 dBm at 6 GHz) has no bench yet, and no
-  clamp is built. Scratch runs of the rewired core put up to 2.10 V across Q2 and 1.76 V across Q4 at
-  0 dBm and 6 GHz (rows P1 to P4), so no absolute maximum input is stated.
+- **Pads and ESD.** The pad is an estimate from the kit's layer values (section 2); the kit's bondpad
+  cell is empty and no pad or ESD cell is drawn. The ESD pair's clamping under an ESD event, and its
+  leakage over temperature beyond the kit's cards, were not simulated.
+- **Strong echoes.** vce_overdrive is run at 6 GHz in CI, and at 3.5 and 8.5 GHz at 0 dBm once outside
+  it (section 2). Between those frequencies, above 0 dBm, and for a pulsed echo other than the 5 ns
+  burst of the recovery row, nothing was run. The collector-substrate and base-emitter stresses of
+  the review (row P9) were measured before the limiter and not again.
+- **Recovery.** recovery_ns is not converged in the time step: finer steps than the bench's 0.625 ps
+  read it longer (failure notes, entry 38), so the figures of section 2 may understate it by a few ns
+  at the slow corners.
+- **The limiter's cost** on the extraction was measured against the same core with the detector left
+  out (failure notes, entries 44 and 45); its cause on the drawn core was not isolated.
 
 The figures of section 4 come from one `make check` and one `make schematic` of the same circuit
 and layout. Figures 1 to 5 were drawn from runs of that circuit and layout too.
 
 The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is
-`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF OPEN`, because the locked row vce_overdrive
-has no bench yet, so the IP is not signed off. The stretch row gd_spread is unmet at every corner. In
+`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `OUVERDICT`. The stretch row gd_spread is unmet at every corner. In
 the sign-off tool's words a stretch row is printed and gates nothing, so it stands in
 `signoff/pending` under a key of the project's own, with its analysis. `signoff run --release` was not
 run on this circuit and layout, since a release bar can't pass while a row is open.
 
-Five planted faults show that the checks catch typical slips. Each is a patch applied to a copy of
+Six planted faults show that the checks catch typical slips. Each is a patch applied to a copy of
 the project, in the cell and in the layout script both (or in the layout script alone for a slip of
 wiring), with the layout rebuilt:
 
@@ -479,5 +496,7 @@ wiring), with the layout rebuilt:
   (5.96 dB at ss).
 - `ro_decade_off` draws R_o 5 µm wide where 50 µm was meant (about 40 Ω for 4 Ω). The model's fit takes
   the slip in, and the fault fails its row model_peak_s21 in `make check`.
+- `no_limiter` leaves the limiter's detector Q_d and its C_k out of the cell and the drawing and fails
+  the locked row vce_overdrive in `make check`.
 - `f3_dropped_via` drops the via stack that joins C_byp's plate to the cascode-base net and fails LVS in
   `signoff/core.toml`.
