@@ -112,12 +112,19 @@ the crossings of the specification's ranges (`make crossings`, before the rewiri
 two-tone and monocycle transients of the extracted core at tt (`make transients`).
 
 The table comes from `make check` on the tree of 21efc7e, and its schematic column from `make
-schematic` on the same tree. CISENTENCE
+schematic` on the same tree. `.ci/run` on a fresh clone of 5dbcddf (the same circuit, with these records), with an empty HOME,
+repeated every value and passed in 2147 s; most of that time is the fault no_limiter, whose
+vce_overdrive row runs its twelve transients one after another.
 
-VERDICTPARA
+The last line of the `signoff/ouruwb.toml` run was `SIGNOFF PASS`: every binding row and every own row
+is met on the extraction at the six corners, vce_overdrive and recovery_ns among them, and the faults
+no_e3_bleed, cbyp_in_ff, b1_feed_one_cut, ro_decade_off (F2) and no_limiter are caught. The stretch
+row gd_spread is printed unmet and gates nothing; it and the 'tool:' row wire_resistance stand in
+`signoff/pending`. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted core, and the
+layout fault F3) ended `SIGNOFF PASS` too. `signoff run --release` was not run on this tree.
 
 Curves (extracted, tt, drawn by `benches/plot.py` from the sparams, noise, p1db and recovery runs of
-`make check` of 21efc7e; the pulse from `make pulse CORNER=tt` before the pads and the limiter, the
+`make check` of 21efc7e; the pulse from `make pulse CORNER=tt` on the same tree, the
 model fitted on the extracted core):
 
 ![S-parameters and mu](doc/fig_sparams.png) ![Noise figure](doc/fig_nf.png) ![Input compression](doc/fig_p1db.png)
@@ -215,8 +222,9 @@ table K5).
 - `doc/`: `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures,
   cause and fix), `mismatch.md`, `iref.md`, `wiring_iref.md`, `wiring_mismatch.md`, `pins.md`, `crossings.md`
   and `transients.md` (recorded runs), the
-  plots (`fig_sparams.png`, `fig_nf.png` and `fig_p1db.png` copied from `build/tt/` after `make
-  sparams`, `make noise` and `make p1db`, `fig_pulse.png` after `make pulse CORNER=tt`), and
+  plots (`fig_sparams.png`, `fig_nf.png`, `fig_p1db.png` and `fig_recovery.png`, drawn by
+  `benches/plot.py` from a tt run, as `make sparams`, `make noise`, `make p1db` and `make recovery`
+  do into `build/tt/`; `fig_pulse.png` after `make pulse CORNER=tt`), and
   `fig_layout.png` (drawn by `make layout` from the GDS with `tools/layout_png.py`).
 - `tools/`: `readme_table.py` writes the table above from a run's `spec/values.csv` (and a schematic
   run's), `sweep.py` makes the mismatch, IREF and pad-tolerance records, and `layout_png.py` draws the layout plot.

@@ -312,21 +312,22 @@ the model's at every corner (63.3 ps against 62.3 ps at tt).
 
 ## 6. Typical curves
 
-Figures 1 to 3 are extracted at tt, Figure 4 is the layout, and Figure 5 is the model fitted on the
-extracted core at tt.
+Figures 1 to 3 and 6 are extracted at tt, drawn by `benches/plot.py` from the tt runs of `make check`
+of 21efc7e. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted core at tt
+(`make pulse CORNER=tt` on 21efc7e).
 
 ![S-parameters and mu](fig_sparams.png)
 
-Figure 1. S11, S21, S22 and mu from 0.1 to 30 GHz (extracted, tt, from `make sparams`).
+Figure 1. S11, S21, S22 and mu from 0.1 to 30 GHz (extracted, tt).
 
 ![Noise figure](fig_nf.png)
 
-Figure 2. Noise figure from 3.5 to 8.5 GHz with the source at 290 K (extracted, tt, from `make noise`).
+Figure 2. Noise figure from 3.5 to 8.5 GHz with the source at 290 K (extracted, tt).
 
 ![Input compression](fig_p1db.png)
 
 Figure 3. Output power and gain at 6 GHz against available input power
-(extracted, tt, from `make p1db`).
+(extracted, tt).
 
 ![Drawn core](fig_layout.png)
 
@@ -336,6 +337,11 @@ Figure 4. The drawn core, 300 × 300 µm (layout, from `make layout`).
 
 Figure 5. A Gaussian monocycle through the model, source EMF and RFOUT into 50 Ω (model fitted on the
 extracted core, tt, from `make pulse CORNER=tt`).
+
+![Gain recovery](fig_recovery.png)
+
+Figure 6. Gain of a −40 dBm probe at 4 GHz through a 0 dBm, 6 GHz burst of 5 ns, against time from the
+burst's end (extracted, tt, own row recovery_ns).
 
 The pulse's source EMF is the first derivative of a Gaussian, 10 mV at its peak, whose spectrum peaks
 at 6 GHz. The ringing is the highest |RFOUT| from 150 ps after the main peak of |RFOUT| onward,
@@ -475,13 +481,13 @@ The following items were not run, or were run only in part, and each limits the 
   out (failure notes, entries 44 and 45); its cause on the drawn core was not isolated.
 
 The figures of section 4 come from one `make check` and one `make schematic` of the same circuit
-and layout. Figures 1 to 5 were drawn from runs of that circuit and layout too.
+and layout. Figures 1 to 6 were drawn from runs of that circuit and layout.
 
 The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is
-`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `OUVERDICT`. The stretch row gd_spread is unmet at every corner. In
+`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF PASS` (`make check` of 21efc7e): every binding and own row is met at the six corners, and its five planted faults are caught (the sixth, F3, is caught in `signoff/core.toml`). The stretch row gd_spread is unmet at every corner. In
 the sign-off tool's words a stretch row is printed and gates nothing, so it stands in
 `signoff/pending` under a key of the project's own, with its analysis. `signoff run --release` was not
-run on this circuit and layout, since a release bar can't pass while a row is open.
+run on this circuit and layout.
 
 Six planted faults show that the checks catch typical slips. Each is a patch applied to a copy of
 the project, in the cell and in the layout script both (or in the layout script alone for a slip of
