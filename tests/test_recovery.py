@@ -20,8 +20,8 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(BENCHES))
 import recovery_post  # noqa: E402
 import rfpost  # noqa: E402
+from test_rfpost import printed  # noqa: E402  the posts' 'name = value' reader, shared
 
-NUMBER = r"-?\d+\.\d+"
 NAMES = ["recovery_ns", "gain_probe_db", "dip_db", "probe_dbm", "burst_dbm"]
 
 # the deck's schedule (benches/recovery.sp); test_deck_schedule holds the two equal
@@ -31,16 +31,6 @@ DT = 1 / 192e9                          # 32 points a burst cycle: the synthetic
 T_STOP = 38e-9
 T_END = 12.25e-9                        # half amplitude of the burst's falling edge
 V0DBM = math.sqrt(8 * 50 * 1e-3)        # EMF for 0 dBm available
-
-
-def printed(stdout):
-    """{name: value} of a post's output; every line must be 'name = number', rounded, no banner."""
-    out = {}
-    for line in stdout.splitlines():
-        m = re.fullmatch(rf"([a-z0-9_]+) = ({NUMBER})", line)
-        assert m, f"not a 'name = value' line: {line!r}"
-        out[m[1]] = float(m[2])
-    return out
 
 
 def run_post(run_dir):
