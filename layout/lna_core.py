@@ -725,7 +725,7 @@ def draw_limiter(cell):
     box(cell, "TopMetal1", ck_top[2] - 1.0, 230.0, A_OUT[1], 237.0)
     via(cell, A_OUT[0], 230.0, A_OUT[1], 237.0, "Metal3", "TopMetal1")
 
-    # R_k: four units from B1 to K
+    # R_k: four units from X to K
     units = [resistor(cell, "rppd", LIM_RK_X + 2.2 * k, LIM_RK_Y, 0.5, 11.5) for k in range(4)]
     for (a, b), end in (((0, 1), 1), ((1, 2), 0), ((2, 3), 1)):
         first, second = units[a][end], units[b][end]
