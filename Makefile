@@ -14,7 +14,8 @@
 #   make model [CORNER=tt]               the model fitted from block decks, beside the transistors
 #   make pulse [CORNER=tt]               a Gaussian monocycle through that model: ringing, fig_pulse.png
 #   make touchstone                      one extracted .s2p per corner in build/touchstone/
-#   make transients                      two-tone IIP3 and monocycle ringing of the extracted core at tt
+#   make equaliser                       the all-pass's share of the group delay at every corner
+#   make transients                      two-tone IIP3 and monocycle of the extracted core, tt and widest spread
 #   make check                           signoff run on each configuration in signoff/, pytest, the pending list
 #
 # Every bench runs through `signoff sim`, so a designer's run and the sign-off use the same models,
@@ -44,7 +45,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := build/gds/lna_core.gds
 
-.PHONY: all $(BENCHES) schematic review mismatch iref wiring pins crossings pulse touchstone transients gds layout extract check test \
+.PHONY: all $(BENCHES) schematic review mismatch iref wiring pins crossings pulse touchstone equaliser transients gds layout extract check test \
         pending clean venv
 all: sparams
 
@@ -102,10 +103,19 @@ touchstone: gds
 	  echo "build/$@/ouruwb_$$corner.s2p"; \
 	done
 
-# The specification's two transients of the extracted core at tt, once, outside CI.
+# The all-pass's share of the group delay and its loss at every corner, with the capacitors as
+# drawn in the cells, for the datasheet.
+equaliser:
+	rm -rf build/$@
+	signoff sim $(CONFIG) equaliser --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 2 --out build/$@ | tee build/$@.log
+	@! grep -q "gave no value\|not measured\|ngspice:" build/$@.log
+
+# The specification's two transients of the extracted core, once, outside CI: at tt, and at the
+# corner with the widest group-delay spread.
+TRANSIENT_CORNERS ?= tt,x_slowhbt_fastrc_hot
 transients: gds
 	rm -rf build/checks
-	OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt --samples 0 -j 1 \
+	OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner $(TRANSIENT_CORNERS) --samples 0 -j 2 \
 	  --out build/checks | tee build/checks.log
 	@! grep -q "gave no value\|not measured\|ngspice:" build/checks.log
 

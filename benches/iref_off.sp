@@ -10,8 +10,8 @@ VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = 0
 RSRC   RFIN  0  50
 RLOAD  RFOUT 0  50
-XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
+XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board
 
 * Newton starts near the answer. Q4 is off, so E3 sits a weak Vbe below VCC.
 .nodeset v(xdut.xfol.e3)=1.3

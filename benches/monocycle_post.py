@@ -11,7 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import rfpost  # noqa: E402
-from lna_model import envelope, monocycle, ringing_db  # noqa: E402
+from lna_model import envelope, monocycle, ringing_db, width_s  # noqa: E402
 
 CENTRE_S    = 20e-9                    # monocycle, as the deck sets it
 F_CENTRE_HZ = 6e9
@@ -49,9 +49,11 @@ def figures(run):
     dc = float(np.mean(v[quiet]))
     v = v - dc
     ringing = float(ringing_db(grid, v))
+    width = float(width_s(grid, v))
     peak = float(np.max(envelope(v)))
-    return rfpost.figure_lines({"ringing_db": ringing, "rfout_peak_mv": peak * 1e3, "rfout_dc_mv": dc * 1e3},
-                               ["ringing_db", "rfout_peak_mv", "rfout_dc_mv"])
+    return rfpost.figure_lines({"ringing_db": ringing, "width_10db_ps": width * 1e12, "rfout_peak_mv": peak * 1e3,
+                                "rfout_dc_mv": dc * 1e3},
+                               ["ringing_db", "width_10db_ps", "rfout_peak_mv", "rfout_dc_mv"])
 
 
 if __name__ == "__main__":

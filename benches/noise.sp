@@ -13,8 +13,8 @@ BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from V
 VSRC   SRC   0  dc 0 ac 1
 RSRC   SRC   RFIN   50  noisy=0
 RLOAD  RFOUT 0      50  noisy=0
-XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board c_extra={c_extra}
+XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board c_extra={c_extra}
 
 .control
 optran 1 1 1 0 0 0

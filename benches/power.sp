@@ -11,8 +11,8 @@ VCC    VCC   0  PWL(0 0 200n {vdd})
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}*min(max(v(vcc)/{vdd}, 0), 1)
 RSRC   RFIN  0  50
 RLOAD  RFOUT 0  50
-XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
+XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board
 
 .save v(vcc) i(vcc) v(iref) v(vcc_core) v(e1) @r.xbrd.xle.r1[i] @biref[i]
 + @r.xbrd.xrvcc.r1[i] v(xdut.xcas.c1) v(xdut.out)

@@ -41,8 +41,8 @@ BSRC   SRC   0  V = {v0dbm}*pow(10, {probe_dbm}/20)*sin(2*pi*{fp}*time)*(time < 
 +   time < {toff+tr} ? 0.5 + 0.5*cos(pi*(time - {toff})/{tr}) : 0)
 RSRC   SRC   RFIN   50
 RLOAD  RFOUT 0      50
-XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
+XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board
 .nodeset v(xdut.xfol.e3)=0.95
 .option method=gear reltol=1e-4
 

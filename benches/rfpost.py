@@ -58,12 +58,21 @@ FIGURES = {
     "ringing_db":       (1, None),
     "rfout_peak_mv":    (2, None),
     "rfout_dc_mv":      (3, None),
+    "width_10db_ps":    (1, None),
     # recovery after a strong burst
     "recovery_ns":   (2, "up"),
     "gain_probe_db": (2, None),
     "dip_db":        (2, None),
     "probe_dbm":     (2, None),
     "burst_dbm":     (2, None),
+    # the equaliser's share of the group delay, with no row
+    "eq_gd_3g5_ps":   (1, None),
+    "eq_gd_6g_ps":    (1, None),
+    "eq_gd_8g5_ps":   (1, None),
+    "eq_loss_3g5_db": (2, None),
+    "eq_loss_6g_db":  (2, None),
+    "eq_loss_8g5_db": (2, None),
+    "eq_s11_max_db":  (2, "up"),
 }
 
 
@@ -241,6 +250,11 @@ def band(f, y, lo, hi, what="band"):
 
 
 # -- S-parameters ------------------------------------------------------------
+
+def group_delay(f, h):
+    """-d(phase)/d(omega) of h on the sweep's own points (s)."""
+    return -np.gradient(np.unwrap(np.angle(h)), 2 * np.pi * np.asarray(f))
+
 
 def read_sparams(path):
     """skrf.Network from `wrdata sparams.txt s_1_1 s_2_1 s_1_2 s_2_2`, 50 ohm ports."""

@@ -10,8 +10,8 @@ VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from VCC
 VIN    RFIN  0  dc 0 ac 1 portnum 1 z0 50
 VOUT   RFOUT 0  dc 0 ac 0 portnum 2 z0 50
-XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board c_extra={c_extra}
+XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board c_extra={c_extra}
 
 .control
 * No transient fallback: an operating point that fails prints nothing.

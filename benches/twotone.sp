@@ -18,8 +18,8 @@ BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from V
 BSRC   SRC   0  V = {amplitude}*(sin(2*pi*{f_low}*time) + sin(2*pi*{f_high}*time))
 RSRC   SRC   RFIN   50
 RLOAD  RFOUT 0      50
-XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP lna_core
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
+XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board
 .nodeset v(xdut.xfol.e3)=0.95
 
 .save v(rfout) v(src)

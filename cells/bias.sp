@@ -12,7 +12,7 @@ XQRc  IREF BR ER  VEE  npn13G2  Nx=4
 XQRd  IREF BR ER  VEE  npn13G2  Nx=4
 * With ER's own wiring (about 0.75 ohm), R_E is ten times Le's R and the E1
 * route's, which holds the core's emitter rail.
-XRE   ER   VEE  VEE  rppd     w=16.18u l=0.5u   $ 12.4 ohm
+XRE   ER   VEE  VEE  rppd     w=17.22u l=0.5u   $ 11.65 ohm
 
 *-- base feed ------------------------------------------------------------------
 * R_B is ten R_iso in series, so Qref's base drop equals Q1's. R_Bc returns the

@@ -1,18 +1,20 @@
 *----------------------------------------------------------------------------
-* lna_core.sp  the drawn core, four blocks wired
+* lna_core.sp  the drawn core, its blocks wired
 *----------------------------------------------------------------------------
 .include hpf.sp
 .include cascode.sp
 .include follower.sp
 .include bias.sp
 .include limiter.sp
+.include equaliser.sp
 
-.subckt lna_core RFIN RFOUT VCC VEE IREF N1 E1 LP
+.subckt lna_core RFIN RFOUT VCC VEE IREF N1 E1 LP EQO EQC EQG
 Xhpf  RFIN N1 B1              VEE  hpf
 Xcas  B1   E1 LP  OUT    VCC  VEE  cascode
 Xfol  OUT  VB3 RFOUT     VCC  VEE  follower
 Xbias IREF B1 VB3              VEE  bias
 Xlim  OUT  B1 IREF VB3          VEE  limiter
+Xeq   RFOUT EQO EQC EQG               equaliser
 
 *-- supply decoupling ----------------------------------------------------------
 * Damped, so it cannot ring with the supply route's inductance in band.

@@ -516,7 +516,7 @@ def draw_bias(cell):
     via(cell, 67.5, 13.0, 69.5, 15.4, "Metal5", "TopMetal2")
 
     # R_E under the array, from Qref's emitters to VEE
-    vee, er = resistor(cell, "rppd", 78.2, 13.0, 16.18, 0.5)
+    vee, er = resistor(cell, "rppd", 78.2, 13.0, 17.22, 0.5)
     # Cuts along both contacts; the taps are kept low so that the wide VEE
     # strap stays 0.6 um from ER.
     tap(cell, vee, "Metal3", height=0.44)
@@ -821,6 +821,29 @@ def draw_decap(cell):
     box(cell, "Metal4", R4_STRIP[1] - 0.5, vee[1] - 0.1, vee[2] - 0.04, vee[3] + 0.1)
 
 
+# -- equaliser -------------------------------------------------------------------
+EQ_CB = (262.0, 219.0, 11.67)     # C_b, RFOUT to EQO
+EQ_C = (240.0, 160.0, 19.1)       # C, EQC to EQG
+
+
+def draw_equaliser(cell):
+    # C_b: bottom plate up to RFOUT's strip, top plate out to EQO
+    x, y, size = EQ_CB
+    cb_top, cb_bottom = mim(cell, x, y, size)
+    box(cell, "Metal5", x + 2.0, cb_bottom[3] - 0.2, x + 10.0, 255.2)
+    box(cell, "TopMetal1", cb_top[2] - 1.0, 221.0, 281.0, 228.0)
+    via(cell, 277.0, 221.0, 281.0, 228.0, "Metal5", "TopMetal1")
+    box(cell, "Metal5", 277.0, 221.0, WIDTH, 228.0)
+
+    # C: top plate out to EQC, bottom plate out to EQG
+    x, y, size = EQ_C
+    c_top, c_bottom = mim(cell, x, y, size)
+    box(cell, "TopMetal1", c_top[2] - 1.0, 170.0, 268.0, 178.0)
+    via(cell, 264.0, 170.0, 268.0, 178.0, "Metal5", "TopMetal1")
+    box(cell, "Metal5", 264.0, 170.0, WIDTH, 178.0)
+    box(cell, "Metal5", c_bottom[2] - 0.2, 160.0, WIDTH, 166.0)
+
+
 # -- core ------------------------------------------------------------------------
 WIDTH, HEIGHT = 300.0, 300.0
 
@@ -828,7 +851,8 @@ WIDTH, HEIGHT = 300.0, 300.0
 def draw_core():
     top = ly.create_cell("lna_core")
     for name, draw in (("array", draw_array), ("hpf", draw_hpf), ("bias", draw_bias),
-                       ("cascode", draw_cascode), ("follower", draw_follower), ("limiter", draw_limiter)):
+                       ("cascode", draw_cascode), ("follower", draw_follower), ("limiter", draw_limiter),
+                       ("equaliser", draw_equaliser)):
         block = ly.create_cell(name)
         draw(block)
         top.insert(db.DCellInstArray(block.cell_index(), db.DTrans()))
@@ -881,6 +905,9 @@ def draw_core():
     pin(top, "Metal3", 100.5, 298.0, 103.5, HEIGHT, "LP")
     pin(top, "TopMetal1", VCC_PIN - 5.0, 296.0, VCC_PIN + 5.0, HEIGHT, "VCC")
     pin(top, "Metal5", 298.0, 255.0, WIDTH, 265.0, "RFOUT")
+    pin(top, "Metal5", 298.0, 221.0, WIDTH, 228.0, "EQO")
+    pin(top, "Metal5", 298.0, 170.0, WIDTH, 178.0, "EQC")
+    pin(top, "Metal5", 298.0, 160.0, WIDTH, 166.0, "EQG")
 
     # inner nets that the benches probe, named as in the flat extraction
     label(top, "Metal2", sum(A_C1) / 2, row_y(1) + 4.0, "xcas_c1")

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import fit
 import rfpost
-from lna_model import K_B, T0, R_S, F_NORM, Model, s21, noise_factor, iip3_dbm, group_delay_s, \
+from lna_model import K_B, T0, R_S, F_NORM, Model, s21, noise_factor, iip3_dbm, group_delay_s, width_s, \
     pulse, ringing_db
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +23,7 @@ F_TONE = 4.25e9                 # two-level transients
 WINDOW_SMALL = (8e-9, 12e-9)    # 17 cycles each, the bias settled
 WINDOW_LARGE = (40e-9, 44e-9)
 MAX_FIT_ERROR_DB = 0.1          # in band, each block
+MAX_FIT_DELAY_PS = 2.0          # in band, each block, since gd_spread reads the fit's phase
 
 
 def fail(message):
@@ -152,7 +153,7 @@ def main():
     blocks = {}
     for name, h, orders in (("input", y_t_sim, (8, 8)),                  # pad with its coil, the T, Q1 with Le, Q2, C_byp
                             ("load", z_l_sim, (6, 6)),                   # Lp with R_L, R_d, OUT's C, Q2, Q3
-                            ("follower", a_f_sim, (3, 4))):              # C_out's edge, Q3, R_o with the pad
+                            ("follower", a_f_sim, (7, 8))):              # C_out's edge, Q3, R_o, the equaliser and the pad
         try:
             blocks[name] = fit.rational(f, h, *orders)
         except fit.FitError as error:
@@ -161,6 +162,10 @@ def main():
         print(f"fit_err_{name}_db = {error:.3f}")
         if error > MAX_FIT_ERROR_DB:
             fail(f"the {name} fit misses its run by {error:.2f} dB in band")
+        delay_error = fit.delay_error_s(blocks[name], f[band], h[band]) * 1e12
+        print(f"fit_gd_err_{name}_ps = {delay_error:.2f}")
+        if delay_error > MAX_FIT_DELAY_PS:
+            fail(f"the {name} fit misses its run's group delay by {delay_error:.1f} ps in band")
 
     # noise: each block's own sources, at the held OUT and at RFOUT
     f_n, shares = noise_shares(run / "input_noise.raw", load_devices(run / "core.spice"))
@@ -203,9 +208,12 @@ def main():
     print(f"peak_err_db = {abs(gain_model.max() - gain_sim.max()):.3f}")
     print(f"iip3_dbm = {iip3_dbm(model):.2f}")
     print(f"gd_spread_ps = {(delay.max() - delay.min()) * 1e12:.1f}")
-    delay_sim = -np.gradient(np.unwrap(np.angle(s21_sim)), 2 * np.pi * f)[band]   # the sweep's own points
+    delay_sim = rfpost.group_delay(f, s21_sim)[band]
     print(f"amp_gd_spread_ps = {(delay_sim.max() - delay_sim.min()) * 1e12:.1f}")
     print(f"ringing_db = {ringing_db(t, rfout):.1f}")
+    print(f"width_10db_ps = {width_s(t, rfout) * 1e12:.1f}")
+    for name, point in (("gd_3g5_ps", 3.5e9), ("gd_6g_ps", 6e9), ("gd_8g5_ps", 8.5e9)):
+        print(f"{name} = {np.interp(point, f_band, delay) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -59,6 +59,12 @@ def error_db(fit, f, h):
     return np.max(abs(20 * np.log10(abs(fit(f) / h))))
 
 
+def delay_error_s(fit, f, h):
+    """Largest difference in group delay over the points f, which must be close."""
+    w = 2 * np.pi * np.asarray(f)
+    return np.max(abs(np.gradient(np.unwrap(np.angle(fit(f) / h)), w)))
+
+
 #-- noise terms, linear least squares -----------------------------------------
 def terms(x, basis, y):
     a = np.array([b(x) for b in basis]).T

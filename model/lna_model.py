@@ -125,6 +125,26 @@ def ringing_db(t, y, after=150e-12):
     return 20 * np.log10(abs(y[peak]) / tail.max())
 
 
+def width_s(t, y, below_db=10.0):
+    """Time the envelope of y stays within below_db of its peak, around the peak."""
+    env = envelope(y)
+    peak = env.argmax()
+    level = env[peak] * 10**(-below_db / 20)
+    low = peak
+    while low > 0 and env[low - 1] >= level:
+        low -= 1
+    high = peak
+    while high < len(env) - 1 and env[high + 1] >= level:
+        high += 1
+    if low == 0 or high == len(env) - 1:
+        raise ValueError("the pulse's envelope does not fall below the level inside the record")
+
+    # edges by linear interpolation between samples
+    start = np.interp(level, [env[low - 1], env[low]], [t[low - 1], t[low]])
+    end = np.interp(level, [env[high + 1], env[high]], [t[high + 1], t[high]])
+    return end - start
+
+
 def pulse(m, f_centre=6e9, amplitude=10e-3, span=4e-9, fs=512e9):
     """Monocycle centred at 1 ns in a 4 ns record, and RFOUT for it."""
     t = np.arange(round(span * fs)) / fs

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).parent))
-from lna_model import Model, group_delay_s, pulse, ringing_db  # noqa: E402
+from lna_model import Model, group_delay_s, pulse, ringing_db, width_s  # noqa: E402
 
 BAND = (3.5e9, 8.5e9)
 
@@ -29,6 +29,7 @@ def main():
     delay = group_delay_s(m, np.linspace(*BAND, 101))
     ringing = ringing_db(t, rfout)
     print(f"ringing_db = {ringing:.1f}")
+    print(f"width_10db_ps = {width_s(t, rfout) * 1e12:.1f}")
     print(f"gd_spread_ps = {(delay.max() - delay.min()) * 1e12:.1f}")
     print(f"peak_out_mv = {abs(rfout).max() * 1e3:.2f}")
 

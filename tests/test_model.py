@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import fit  # noqa: E402
 from lna_model import (F_NORM, R_S, Model, Rational, iip3_dbm, noise_factor, pulse,  # noqa: E402
-                       ringing_db, s21)
+                       ringing_db, s21, width_s)
 
 
 def flat(gain):
@@ -34,6 +34,17 @@ def test_fit_recovers_a_band_pass():
     result = fit.rational(f, h, 1, 2)
     assert fit.error_db(result, f, h) < 1e-6
     assert sorted(abs(result.poles_ghz())) == pytest.approx([6.0, 6.0], rel=1e-6)
+
+
+def test_fit_delay_error_is_a_pure_delay_left_out():
+    f = np.linspace(3.5e9, 8.5e9, 101)
+    s = 1j * f / F_NORM
+    h = 3 * s / (s**2 + 0.8 * s + 1)
+    result = fit.rational(f, h, 1, 2)
+    late = h * np.exp(-2j * np.pi * f * 7e-12)             # the same block, 7 ps later
+    assert fit.delay_error_s(result, f, h) < 1e-15
+    assert fit.delay_error_s(result, f, late) == pytest.approx(7e-12, rel=1e-6)
+    assert fit.error_db(result, f, late) < 1e-6             # which magnitude alone cannot see
 
 
 def test_fit_reflects_a_pole_in_the_right_half_plane():
@@ -93,6 +104,20 @@ def test_a_flat_amplifier_does_not_ring():
 
 
 #-- readers -------------------------------------------------------------------
+def test_width_of_a_gaussian_burst():
+    t = np.arange(0, 4e-9, 1 / 512e9)
+    sigma = 100e-12
+    y = np.exp(-(t - 2e-9)**2 / (2 * sigma**2)) * np.cos(2 * np.pi * 6e9 * t)
+    assert width_s(t, y) == pytest.approx(2 * sigma * np.sqrt(np.log(10)), rel=1e-3)
+
+
+def test_width_refuses_a_pulse_cut_by_the_record():
+    t = np.arange(0, 0.3e-9, 1 / 512e9)
+    y = np.exp(-(t - 0.15e-9)**2 / (2 * (100e-12)**2)) * np.cos(2 * np.pi * 6e9 * t)
+    with pytest.raises(ValueError):
+        width_s(t, y)
+
+
 def test_load_resistors_in_an_extraction():
     names = bench.load_devices(CASES / "flat_core.spice")
     assert {"n.xdut.x2.nr1", "n.xdut.x3.nr1"} <= names

@@ -299,6 +299,26 @@ def test_noise_post(tmp_path):
     assert out["f_nf_max_ghz"] == 5.0
 
 
+# -- equaliser ---------------------------------------------------------------
+
+def test_equaliser_post_gives_the_share_by_hand(tmp_path):
+    f = np.linspace(3e9, 9e9, 121)
+    through = 0.9 * np.exp(-2j * np.pi * f * 80e-12)              # 80 ps, 0.915 dB down
+    before = np.exp(-2j * np.pi * f * 20e-12)                      # 20 ps, lossless
+    reflection = np.full_like(f, 0.05, dtype=complex)              # -26.02 dB
+    columns = []
+    for v in (through, before, reflection):
+        columns += [f, v.real, v.imag]                             # wrdata: scale, real, imaginary
+    np.savetxt(tmp_path / "equaliser.txt", np.column_stack(columns))
+    r = run_post("equaliser_post.py", tmp_path)
+    assert r.returncode == 0, r.stderr
+    out = printed(r.stdout)
+    for tag in ("3g5", "6g", "8g5"):
+        assert out[f"eq_gd_{tag}_ps"] == 60.0
+        assert out[f"eq_loss_{tag}_db"] == 0.92
+    assert out["eq_s11_max_db"] == -26.02
+
+
 # -- P1dB --------------------------------------------------------------------
 
 def test_tone_amplitude_rejects_harmonics_and_dc():

@@ -11,8 +11,8 @@ ouruwb model, emitter follower
 *-- bias and coils -------------------------------------------------------------
 VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from VCC
-XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP OUT lna_core_probed
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP VCC_CORE VEE_CORE VCC 0 lna_board
+XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG OUT lna_core_probed
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board
 
 *-- terminations ---------------------------------------------------------------
 RSRC   RFIN  0     50  noisy=0
