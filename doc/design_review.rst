@@ -8,9 +8,10 @@ ouruwb design review
 
 The plan was reviewed before any circuit existed (DR1–DR8), again for two cases (S1, S2), after the
 first cut (R1–R8), once more when the wire-loaded schematic needed a change to the cascode base
-(C1–C8), on the drawn core (K1 onwards), on the drawn core's wiring and pins (W1–W5), and on the
-plan for pads, ESD and strong echoes (P1–P9). Each row gives the failing case, its severity,
-the fix or the reason for none, and the run or test that covers it, with its figure.
+(C1–C8), on the drawn core (K1 onwards), on the drawn core's wiring and pins (W1–W5), on the plan
+for pads, ESD and strong echoes (P1–P9), and on the plan for the group-delay equaliser (G1–G5). Each
+row gives the failing case, its severity, the fix or the reason for none, and the run or test that
+covers it, with its figure.
 
 Figures of ``sparams``, ``noise``, ``p1db``, ``power``, ``iref_off`` and ``wired`` are **extracted**: they
 simulate the drawn core's Magic extraction with the coils and routes of ``cells/board.sp``, from
@@ -66,15 +67,20 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - Gain and S11 follow Q1's current steeply, and a 1–2 instance reference mismatches by 8–10 %.
      - medium
      - IREF is ±5 % by condition, Qref is four separate instances, and both sweeps are recorded.
-     - ``make mismatch`` (mismatch record, extracted): 200 of 200 samples meet every limit,
-       ic1_ratio 9.27–10.61. ``make iref`` (IREF record, extracted): 0 of 42 judged cells missed; worst S11 −8.84 dB (ff ×1.05), flatness 2.57 dB (ff_slowrc ×0.95), IP1dB −22.26 dBm (ff_slowrc ×0.95).
-       ``peak_s21_mismatch`` row, 20 samples: 12.88 dB worst (``make check``).
+     - ``make iref`` on a copy of b84466c (IREF record, extracted): 0 of 42 judged cells missed;
+       worst S11 −9.45 dB (ff ×0.95), flatness 2.79 dB (ss ×1.05), IP1dB −22.37 dBm (ff_slowrc ×0.95).
+       ``peak_s21_mismatch`` row, 20 samples: 11.23 dB worst (``make check`` of b84466c).
+       **Not covered on this circuit:** ``make mismatch`` stops in 5 of 200 samples at the bench's
+       bias check (ic1_ratio 9.11–11.45, sigma 0.41), so its record is of the rewired core before
+       the pads and the limiter (200 of 200 met, ic1_ratio 9.43–10.74); ``signoff/pending`` row
+       mismatch_record, failure notes, entry 52.
    * - DR7
      - Le's series R drops Q1's current by 16 %.
      - medium
      - R_E = 10 × (Le's R + the E1 route's R) in Qref's emitter, and R_Bc returns the base currents.
-     - ``sparams`` ic1_ratio 9.76 (ss) to 10.2 (ff_slowrc). R_E now follows the E1 route with the
-       core's own emitter rail (12.4 Ω).
+     - ``sparams`` ic1_ratio 9.9 (x_slowhbt_fastrc_hot) to 10.35 (ff_slowrc) in ``make pins`` of
+       b84466c, 10.19 at tt. R_E follows the E1 route with the core's own emitter rail and Le at
+       0.19 nH (11.65 Ω).
    * - DR8
      - A model built from an HPF-only deck misses Cbc's coupling by 0.5–2 dB.
      - medium
@@ -519,3 +525,84 @@ neither ESD diode conducts at 0 dBm; mu stays 1.10–1.12 with pad and coil; gai
 no later than 5 ns after the burst at tt, ff, ff_slowrc, ss_cold and x_slowhbt_fastrc_hot; with B2 near
 VCC, vce_iref_off is 1.425 V (schematic). Not checked: a clamp design and its effect on P1dB and IIP3,
 the wired bench with the pad, mismatch, recovery at ss, supply ramps and the ESD rating.
+
+8. Review of the plan for the group-delay equaliser
+----------------------------------------------------
+
+The plan for the equaliser was given, with the specification, to one reviewer who had no part in
+it: a constant-resistance second-order bridged-T all-pass in 50 Ω between the follower's output and
+the RFOUT pad, its coils off the core at Q = 10 and its two capacitors drawn in the core, in two
+sizings (A1 with k = 0, C 0.6 pF; A2 with k = −0.2, C 0.5 pF), with budgets for every binding row.
+The reviewer built both in a copy of the board with kit MIMs and ran the sparams, noise, wired and
+model benches on the extracted core at the six corners (at 21efc7e). The fixes were then taken into
+the attempts of the failure notes (entries 46–51); the column "covered by" gives the run of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix the plan must take
+     - covered by
+   * - G1
+     - Flatness fails. The section ends on the RFOUT pad and its ESD pair (about 84 fF), which
+       reflect about 0.11 at 8.5 GHz, and its phase turns that against the follower's own
+       reflection (S22 about −3.5 dB). A2 takes flatness from 2.08 to 3.19 dB at ss and from 2.19
+       to 3.31 dB at x_slowhbt_fastrc_hot, A1 to 3.11 dB at x_slowhbt_fastrc_hot; the plan's cascade
+       predicted 2.32 and 2.45 dB.
+     - high
+     - A series coil of R²·C_pad ≈ 0.21 nH between the section and the pad; every row predicted
+       from runs with the section in place, not from a cascade.
+     - L_o 0.21 nH with its route (``cells/board.sp``, equaliser_coils). Every attempt was run in
+       place (failure notes, entries 46–49). ``make check`` of b84466c: flatness 2.73 dB at worst (ss).
+   * - G2
+     - Routes to the capacitors cost flatness. With 50 µm routes to C_b and C and C returned
+       through the core's ground, A2 reads 3.16 (tt), 3.59 (ss), 3.36 (ss_cold) and 3.61 dB
+       (x_slowhbt_fastrc_hot); S11 at ff moves from −9.81 to −9.55 dB.
+     - medium
+     - Take each route's inductance out of the shunt coil, recompute C_b, and return the shunt
+       leg to the board's ground rather than the core's.
+     - C returns on its own pin EQG to the ground plane; the shunt coil is 0.23 nH less its two
+       routes; C_b is 10 % under the formula (failure notes, entry 50). ``make check`` of b84466c:
+       flatness 2.73 dB at worst (ss), S11 −9.02 dB at worst (x_slowhbt_fastrc_hot), −9.49 dB at ff.
+   * - G3
+     - The NF budget is twice too small. NF is highest at 8.5 GHz at ss and x_slowhbt_fastrc_hot,
+       where the section loses most (1.23 dB) and the gain is 8.33 dB, with the coils at 85 °C:
+       +0.08 dB by hand. nf_wired reads 5.49 dB at x_slowhbt_fastrc_hot and 5.47 dB at ss with A2.
+     - medium
+     - Budget 0.1 dB of NF and find it before building; hold nf_wired at ss and
+       x_slowhbt_fastrc_hot in every attempt's record.
+     - Attempt 3 missed nf_wired (5.52 dB); Le went from 0.21 to 0.19 nH and R_E was re-derived
+       (failure notes, entry 49). ``make check`` of b84466c: nf_wired 5.43 dB at worst (x_slowhbt_fastrc_hot), 5.39 dB at ss.
+   * - G4
+     - The model bench stops. With the section in, the follower block at 3 zeros over 4 poles
+       misses by 1.12 dB at tt and 0.93 dB at x_slowhbt_fastrc_hot (limit 0.1 dB); 6 or 8 poles
+       still miss. Its check reads magnitude only, while gd_spread reads the fit's phase.
+     - medium
+     - Fit the follower block with 7 zeros over 8 poles, and hold the in-band delay error of each
+       block to about 2 ps beside the 0.1 dB check.
+     - ``model/bench.py`` fits the follower with 7 zeros over 8 poles and fails a block whose
+       in-band delay misses its run by more than 2 ps (``fit_gd_err_*_ps``); the test
+       ``test_fit_delay_error_is_a_pure_delay_left_out``. ``make check`` of b84466c: model_match
+       0.046 dB at worst, delay error at most 1.40 ps.
+   * - G5
+     - A2's delay is 5 ps worse in place than the plan predicted: 43.3 ps at x_slowhbt_fastrc_hot
+       from the transistors against 38.2 ps, so A2 misses 40 ps.
+     - low
+     - Predict delay from runs in place, and size the section for 45–50 ps of rise from 3.5 to
+       8.5 GHz within G1 and G3.
+     - Attempt 2 in place read 42.0 ps at x_slowhbt_fastrc_hot (entry 48). The kept section adds
+       55.2 ps more at 8.5 than at 3.5 GHz (``make equaliser``, tt); gd_spread in ``make check`` of
+       b84466c: 33.7 ps (x_slowhbt_fastrc_hot) at worst.
+
+Checked and holding in the same review: the section's formulas and its delays alone (A1 36.8, 50.6
+and 64.1 ps; A2 32.3, 49.9 and 75.2 ps at 3.5, 6 and 8.5 GHz); peak S21 at or above 9 dB in every
+variant; rejection at 1.8 GHz at least 11.54 dB at ss; S11 −9.43 dB at worst; mu at least 1.107; no
+DC path or ESD stress across the new capacitors; the MIMs' sizes. Not checked: p1db, overdrive,
+recovery and VCE with the section, mismatch, IREF's tolerance, the drawn section's extraction, the
+coils' coupling and self-resonance, and the pulse. Of these, p1db, overdrive, recovery and VCE with
+the section built are held by ``make check`` of b84466c, the overdrive bench at 3.5 and 8.5 GHz was run
+on a copy of that tree (1.424 V at worst, as before the section), and the pulse by ``make transients``
+(doc/transients.md).

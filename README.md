@@ -3,9 +3,9 @@
 ouruwb is a 3.5–8.5 GHz low-noise amplifier IP on IHP SG13G2 for the receive channel of an impulse-radar
 imaging sensor. The input device is folded into a third-order T high-pass (series C1, shunt L1, series
 Cext with Q1's own input capacitance), which sets the lower band edge and the input match. An npn13G2
-cascode with a shunt-peaked load follows, then an emitter follower into 50 Ω. A PTAT mirror biases Q1
-and the follower's sink from one reference input. The supply is 1.62–1.98 V and the temperature range is
-−40 to 85 °C. There is no trim.
+cascode with a shunt-peaked load follows, then an emitter follower into 50 Ω through a group-delay
+equaliser. A PTAT mirror biases Q1 and the follower's sink from one reference input. The supply is
+1.62–1.98 V and the temperature range is −40 to 85 °C. There is no trim.
 
 Q2's base is bypassed partly to Q1's emitter (C_byp) and partly to VEE through a damped capacitor
 (C_hf, R_hf). In band, Q1's collector then follows its emitter, which lowers Cbc's Miller shunt at B1
@@ -19,6 +19,14 @@ Q1's base bias B1 down against R_iso (750 Ω), so Q1's pulses shrink. Q_d idles 
 base K sits about 9 Vt below B1. Q2's base sits at 8/9 of VCC. After a burst, B1 refills through
 R_iso within the recovery limit.
 
+A second-order all-pass between the follower and the RFOUT pad flattens the group delay, which the
+T's third-order edge made fall by 49 to 73 ps across the band. It is a constant-resistance bridged T
+in 50 Ω: two series coils from the core's RFOUT towards the pad, the bridging capacitor C_b (0.21 pF)
+across them, and from their tap a shunt coil with C (0.55 pF) to ground. The two capacitors are drawn
+in the core (pins EQO, EQC and EQG), and the coils sit outside it with the others. A series coil L_o
+matches the output pad and its ESD pair to 50 Ω, because their reflection would otherwise turn against
+the follower's own and cost flatness.
+
 ```
         C1     Cext R_stop  B1                       VCC ──┬──────────┐
  RFIN ──||──┬───||/\/─┬─────┤ Q1 (16 x Nx=10)  Q2 (3)     Lp*       R_d (rppd)
@@ -26,17 +34,19 @@ R_iso within the recovery limit.
            L1*      R_iso   │       │            B2        R_L (rsil) │
             │         │     │     C_byp ──── B2 ─┤         └── OUT ───┴──── Q3 base
            VEE        X     │                C_hf+R_hf to VEE, R1/R2 divider
-                      │     └── collector ── Q2 emitter        Q3 emitter ── R_o ── Cout ── RFOUT
-                    IREF ── Qref (4 x Nx=4, R_B, R_E)          Q4 (24 x Nx=10) sink at 15 x IREF
+                      │     └── collector ── Q2 emitter        Q3 emitter ── R_o ── Cout ──┬── La1* ──┬── La2* ──┬── L_o* ── RFOUT pad
+                    IREF ── Qref (4 x Nx=4, R_B, R_E)          Q4 (24 x Nx=10) sink        │         Lm*         │
+                                                               at 15 x IREF                │          C ── VEE   │
+                                                                                           └──────── C_b ────────┘
  * coil: lumped L with series R, Q = 10 at 6 GHz, outside the drawn core, each on its own route
 ```
 
-The core (everything but the three coils) is drawn by one klayout.db script, `layout/lna_core.py`,
+The core (everything but the coils) is drawn by one klayout.db script, `layout/lna_core.py`,
 in 300 × 300 µm. Its HBTs share one matched array: Qref's four instances sit inside Q1's column of
 sixteen (common centroid), Q4's twenty-four sit beside them in the same orientation, and each column
 ends in a dummy. The R_B units and R_iso are interdigitated in one row, and so are the nine units of
-the R1/R2 divider. The MIM bottom plates sit on RFIN, N1, B2, BHF, RFOUT, VEE and the decoupling's
-damped node, never on B1 or E1. The input pair is wired for noise: R_stop's four units are combed
+the R1/R2 divider. The MIM bottom plates sit on RFIN, N1, B2, BHF, RFOUT, VEE, EQG and the
+decoupling's damped node, never on B1 or E1. The input pair is wired for noise: R_stop's four units are combed
 with two rows of cuts along both contacts, B1 runs on Metal4 and Metal5 beside Q1 and is fed near its
 middle, C1 runs on Metal2 to Metal5, E1 on Metal4, Metal5 and TopMetal1, and Q2's base strips are
 strapped on Metal2. The script records each strap and via stack of those nets as it draws them
@@ -49,7 +59,7 @@ runs DRC, LVS, the extraction and the core's row (`signoff/core.toml`).
 
 Each figure is the worst over the run's points at that corner (for `peak_s21_mismatch`, over its 20
 fixed-seed samples at tt). The corner columns are **extracted**: every bench simulates the Magic
-extraction of the drawn core (wiring capacitance, no wire resistance), with the three coils and the
+extraction of the drawn core (wiring capacitance, no wire resistance), with the coils and the
 estimated routes of `cells/board.sp` around it. The column "tt, schematic" is the same row on the cells
 alone, without wiring (`make schematic`). Corners: tt (1.80 V, 27 °C), ss (wcs, 1.62 V, 85 °C),
 ss_cold (wcs, 1.62 V, −40 °C), ff (bcs, 1.98 V, −40 °C), ff_slowrc (bcs HBTs with wcs resistors and
@@ -63,68 +73,78 @@ serve this core (its HBT terminals all sit on their nets' labels, and VEE's piec
 wiring's resistance: the own rows nf_wired and peak_s21_wired come from the bench `wired`, which puts
 the resistance of every strap and via stack that the layout script records (B1, R_stop's two sides,
 E1, C1, Q2's base network and Q3's collector) back into the extraction at the kit's typical sheet and
-cut values. The wiring costs 0.26 dB of NF and 0.26 dB of peak S21 at ss. The other rows are not
+cut values. The wiring costs 0.26 dB of NF and 0.28 dB of peak S21 at ss. The other rows are not
 run with it.
 
 <!-- results:begin -->
 <!-- generated by tools/readme_table.py from build/signoff/ouruwb/spec/values.csv; do not edit by hand -->
 | row | limit | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | label | tt, schematic | run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| peak_s21 | ≥ 9 dB | 12.37 | 11.43 | 11.98 | 13.06 | 13.95 | 10.52 | extracted | 12.33 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| peak_s21_mismatch | ≥ 9 dB | 12.16 (worst of 20) | n/a | n/a | n/a | n/a | n/a | extracted | pending | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| flatness | ≤ 3 dB | 1.97 | 2.08 | 1.99 | 2.29 | 2.52 | 2.19 | extracted | 2.07 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| s11 | ≤ -8 dB | -10.33 | -10.62 | -10.47 | -9.81 | -10.49 | -9.49 | extracted | -12.11 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| rejection_1g8 | ≥ 10 dB | 13.38 | 11.62 | 12.65 | 15.12 | 13.51 | 13.49 | extracted | 13.28 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| mu | > 1 | 1.111 | 1.103 | 1.104 | 1.121 | 1.103 | 1.121 | extracted | 1.111 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| nf | ≤ 5.5 dB | 3.9 | 5.13 | 3.73 | 2.94 | 2.8 | 5.13 | extracted | 3.61 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| ip1db | ≥ -24 dBm | -18.99 | -17.02 | -20.86 | -21.64 | -21.82 | -16.7 | extracted | -18.31 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| vce_max | ≤ 1.5 V | 1.147 | 1.108 | 1.166 | 1.188 | 1.196 | 1.09 | extracted | 1.145 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| vce_overdrive | ≤ 1.5 V | 1.248 (pav_dbm=-10) | 1.202 (pav_dbm=-10) | 1.246 (pav_dbm=-10) | 1.293 (pav_dbm=0) | 1.296 (pav_dbm=0) | 1.193 (pav_dbm=-10) | extracted | 1.282 (pav_dbm=0) | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| power | ≤ 26 mW | 23.9 | n/a | n/a | n/a | n/a | n/a | extracted | 23.9 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| model_match | ≤ 0.5 dB | 0.026 | 0.03 | 0.027 | 0.03 | 0.016 | 0.039 | model, on extracted block decks | 0.01 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| iip3 | ≥ -12 dBm (stretch) | -5.11 | -3.72 | -6.91 | -7.47 | -7.29 | -3.63 | model, on extracted block decks | -4.24 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| gd_spread | ≤ 40 ps (stretch) | 60.1 | 54.4 | 53.9 | 68.6 | 49.4 | 73.2 | model, on extracted block decks | 63.9 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| vce_iref_off (own row) | ≤ 1.5 V | 1.337 (85 C) | 1.331 (85 C) | 1.331 (85 C) | 1.341 (85 C) | 1.347 (85 C) | 1.325 (85 C) | extracted | 1.337 (85 C) | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| recovery_ns (own row) | ≤ 20 ns | 12.22 | 11.97 | 15.5 | 11.93 | 17.15 | 8.9 | extracted | 12.06 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| model_peak_s21 (own row) | ≥ 9 dB | 12.41 | 11.47 | 12.01 | 13.1 | 13.98 | 10.56 | model, on extracted block decks | 12.34 | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| nf_wired (own row) | ≤ 5.5 dB | 4.13 | 5.39 | 3.95 | 3.12 | 3 | 5.4 | extracted | n/a | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
-| peak_s21_wired (own row) | ≥ 9 dB | 12.13 | 11.17 | 11.73 | 12.83 | 13.74 | 10.25 | extracted | n/a | make check of 21efc7e (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| peak_s21 | ≥ 9 dB | 11.54 | 10.7 | 11.23 | 12.1 | 13.21 | 9.58 | extracted | 11.35 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| peak_s21_mismatch | ≥ 9 dB | 11.23 (worst of 20) | n/a | n/a | n/a | n/a | n/a | extracted | pending | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| flatness | ≤ 3 dB | 2.14 | 2.73 | 2.53 | 2.02 | 2.43 | 2.45 | extracted | 1.79 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| s11 | ≤ -8 dB | -9.92 | -10.13 | -10.02 | -9.49 | -10.25 | -9.02 | extracted | -12.67 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| rejection_1g8 | ≥ 10 dB | 13.25 | 11.63 | 12.66 | 14.81 | 13.53 | 13.2 | extracted | 12.98 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| mu | > 1 | 1.115 | 1.108 | 1.109 | 1.124 | 1.108 | 1.124 | extracted | 1.115 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| nf | ≤ 5.5 dB | 3.89 | 5.13 | 3.72 | 2.97 | 2.82 | 5.16 | extracted | 3.65 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| ip1db | ≥ -24 dBm | -19.19 | -17.26 | -21.13 | -21.7 | -22.19 | -16.69 | extracted | -18.47 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| vce_max | ≤ 1.5 V | 1.127 | 1.102 | 1.149 | 1.191 | 1.18 | 1.094 | extracted | 1.149 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| vce_overdrive | ≤ 1.5 V | 1.249 (pav_dbm=-10) | 1.204 (pav_dbm=-10) | 1.247 (pav_dbm=-10) | 1.293 (pav_dbm=0) | 1.296 (pav_dbm=0) | 1.195 (pav_dbm=-10) | extracted | 1.283 (pav_dbm=0) | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| power | ≤ 26 mW | 23.8 | n/a | n/a | n/a | n/a | n/a | extracted | 23.8 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| model_match | ≤ 0.5 dB | 0.009 | 0.002 | 0.001 | 0.029 | 0.002 | 0.046 | model, on extracted block decks | 0.014 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| iip3 | ≥ -12 dBm (stretch) | -5.17 | -4 | -7.19 | -7.22 | -7.62 | -3.55 | model, on extracted block decks | -3.86 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| gd_spread | ≤ 40 ps (stretch) | 24.9 | 27.8 | 29.4 | 30.9 | 28.7 | 33.7 | model, on extracted block decks | 26.1 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| vce_iref_off (own row) | ≤ 1.5 V | 1.337 (85 C) | 1.331 (85 C) | 1.331 (85 C) | 1.341 (85 C) | 1.347 (85 C) | 1.325 (85 C) | extracted | 1.337 (85 C) | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| recovery_ns (own row) | ≤ 20 ns | 12.43 | 12.17 | 15.75 | 12.15 | 17.45 | 9.07 | extracted | 12.26 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| model_peak_s21 (own row) | ≥ 9 dB | 11.56 | 10.71 | 11.23 | 12.13 | 13.22 | 9.64 | model, on extracted block decks | 11.34 | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| nf_wired (own row) | ≤ 5.5 dB | 4.13 | 5.39 | 3.95 | 3.16 | 3 | 5.43 | extracted | n/a | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
+| peak_s21_wired (own row) | ≥ 9 dB | 11.28 | 10.42 | 10.96 | 11.86 | 12.98 | 9.29 | extracted | n/a | make check of b84466c (signoff run signoff/ouruwb.toml); tt, schematic: make schematic |
 <!-- results:end -->
 
 Every bench carries the chip's pads at RFIN and RFOUT: a 31 fF pad (estimated from the kit's layer
 values) with the kit's 2 kV ESD pair, and a 0.3 nH series coil between the RFIN pad and the core
 (`cells/pins.sp`, `cells/board.sp`). The locked row vce_overdrive (a 6 GHz tone of −10 and 0 dBm at
 RFIN) holds every npn13G2 at or under 1.296 V with the limiter; the own row recovery_ns gives the time
-until the gain is back within 1 dB after a 0 dBm burst of 5 ns (17.15 ns at worst, ff_slowrc, against
+until the gain is back within 1 dB after a 0 dBm burst of 5 ns (17.45 ns at worst, ff_slowrc, against
 20 ns; finer time steps read it longer, `doc/failures.md`, entry 38).
 
 Where the margin is thinnest (extracted): NF with the wiring's resistance at x_slowhbt_fastrc_hot and
-ss, 5.40 and 5.39 dB against 5.5 dB, at 8.5 GHz; recovery at ff_slowrc, 17.15 ns against 20 ns;
-flatness at ff_slowrc, 2.52 dB against 3 dB. The rows labelled model come from the model fitted to
-block decks of the extracted core at each corner (section Model below). The stretch row gd_spread is
-unmet at every corner and is printed, not gated; it stands in `signoff/pending` with its analysis.
-The recorded runs, which CI does not make, are in `doc/`. `make pins` (doc/pins.md) was made on this
-tree: 0, 25 and 50 fF more at RFIN at ff, ff_slowrc, ss and x_slowhbt_fastrc_hot, all met (S11
-−8.39 dB at worst with 50 fF more). The others were made before the pads and the limiter and were
-not run again: 200 mismatch samples at tt (`make mismatch`), IREF at ±5 % at ss, ff and ff_slowrc
-(`make iref`), the wired bench at ss with IREF at ±5 % and over 10 mismatch samples (`make wiring`),
-the crossings of the specification's ranges (`make crossings`, before the rewiring too), and the
-two-tone and monocycle transients of the extracted core at tt (`make transients`).
+ss, 5.43 and 5.39 dB against 5.5 dB, at 8.5 GHz; flatness at ss, 2.73 dB against 3 dB; peak S21 with
+the wiring's resistance at x_slowhbt_fastrc_hot, 9.29 dB against 9 dB; recovery at ff_slowrc, 17.45 ns
+against 20 ns. The rows labelled model come from the model fitted to block decks of the extracted core
+at each corner (section Model below). The stretch row gd_spread is met at every corner with the
+equaliser (24.9 to 33.7 ps, against 49.4 to 73.2 ps before it); three recorded attempts led to it
+(`doc/failures.md`, entries 46–51), and the datasheet gives the group delay at 3.5, 6 and 8.5 GHz at
+every corner with the equaliser's share, the monocycle's ringing and its −10 dB width.
 
-The table comes from `make check` on the tree of 21efc7e, and its schematic column from `make
-schematic` on the same tree. `.ci/run` on a fresh clone of 5dbcddf (the same circuit, with these records), with an empty HOME,
-repeated every value and passed in 2147 s; most of that time is the fault no_limiter, whose
-vce_overdrive row runs its twelve transients one after another.
+The recorded runs, which CI does not make, are in `doc/`. On this circuit (a copy of the tree of
+b84466c): `make pins` (doc/pins.md: 0, 25 and 50 fF more at RFIN at ff, ff_slowrc, ss and
+x_slowhbt_fastrc_hot, all 96 judged cells met, S11 −8.00 dB at worst with 50 fF more), `make
+transients` at tt and x_slowhbt_fastrc_hot (doc/transients.md), `make equaliser`, and the overdrive
+bench at 0 dBm, 3.5 and 8.5 GHz (datasheet, section 2); `make iref` (doc/iref.md, all 42 judged cells
+met), `make crossings` (doc/crossings.md, every row met at five crossings), and `make wiring`
+(doc/wiring_iref.md, met; doc/wiring_mismatch.md, where NF with the wiring misses 5.5 dB in 4 of 10
+mismatch samples at ss, worst 5.57 dB, `signoff/pending` row nf_wired_mismatch). `make mismatch`
+(200 samples at tt) could not be made on this circuit: 5 of the 200 samples stop at the bench's
+bias check, Q1 outside 10 % of 10 × IREF (`signoff/pending` row mismatch_record); doc/mismatch.md is
+the record of the rewired core before the pads and the limiter. Both misses were already there
+before the equaliser (failure notes, entries 52 and 53).
+
+The table comes from `make check` on the tree of b84466c, and its schematic column from `make
+schematic` on a copy of the same tree. `.ci/run` on a fresh clone of f87a394 (the same circuit, with these
+records), with an empty HOME, repeated every value and passed in 2136 s; most of that time is the
+fault no_limiter, whose vce_overdrive row runs its twelve transients one after another.
 
 The last line of the `signoff/ouruwb.toml` run was `SIGNOFF PASS`: every binding row and every own row
 is met on the extraction at the six corners, vce_overdrive and recovery_ns among them, and the faults
-no_e3_bleed, cbyp_in_ff, b1_feed_one_cut, ro_decade_off (F2) and no_limiter are caught. The stretch
-row gd_spread is printed unmet and gates nothing; it and the 'tool:' row wire_resistance stand in
-`signoff/pending`. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted core, and the
+no_e3_bleed, cbyp_in_ff, b1_feed_one_cut, ro_decade_off (F2) and no_limiter are caught. Both stretch
+rows, iip3 and gd_spread, are met at every corner; they are printed and gate nothing.
+`signoff/pending` holds what is still open: the 'tool:' row wire_resistance and the rows
+mismatch_record and nf_wired_mismatch. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted core, and the
 layout fault F3) ended `SIGNOFF PASS` too. `signoff run --release` was not run on this tree.
 
 Curves (extracted, tt, drawn by `benches/plot.py` from the sparams, noise, p1db and recovery runs of
-`make check` of 21efc7e; the pulse from `make pulse CORNER=tt` on the same tree, the
+`make check` of b84466c; the pulse from `make pulse CORNER=tt` on the same tree, the
 model fitted on the extracted core):
 
 ![S-parameters and mu](doc/fig_sparams.png) ![Noise figure](doc/fig_nf.png) ![Input compression](doc/fig_p1db.png)
@@ -138,13 +158,14 @@ verified.
 
 `model/` holds a Python model of the amplifier that reads like its equations (`lna_model.py`):
 S21 = 2·Y_T·Z_L·A_f, where Y_T runs from the source EMF to the cascode's current into a held OUT, Z_L is
-the impedance at OUT and A_f is the follower into 50 Ω. Each is a ratio of polynomials fitted to its
+the impedance at OUT and A_f is the follower into 50 Ω through the equaliser. Each is a ratio of polynomials fitted to its
 own block deck (`model/decks/`), which drives and probes the extracted core at its inner nets, at the
 corner of the run. The cut is at OUT, because Q2's base is bypassed to E1 and C1 is no place to cut.
 The noise factor adds each block's own sources, split by ngspice's per-device noise at the held OUT.
 Each stage holds one cubic, fitted from a two-level transient at 4.25 GHz. The model gives the input
-IP3 for tones at 4 and 4.5 GHz, the group-delay spread and the Gaussian monocycle's ringing, and
-`make pulse` draws the pulse. The command bench `model` (`model/bench.py`) fits it at every corner,
+IP3 for tones at 4 and 4.5 GHz, the group-delay spread and the Gaussian monocycle's ringing and
+−10 dB width, and `make pulse` draws the pulse. A block whose fit misses its deck by more than 0.1 dB
+or 2 ps of group delay in band fails the bench. The command bench `model` (`model/bench.py`) fits it at every corner,
 simulates the whole amplifier's S21 beside it, and prints `peak_err_db` for the row model_match.
 
 ## Set-up
@@ -160,7 +181,7 @@ Other targets: `make layout` (the GDS and `doc/fig_layout.png`), `make layout ex
 extraction and the core's row), `make noise`, `make p1db`, `make power`, `make iref_off` (each with
 `CORNER=` and `TEMP=`), `make wired` (NF and S21 with the drawn wiring's resistance, with `CORNER=`),
 `make schematic` (every bench but `wired` at tt on the cells), `make review` (the block
-decks), `make model` and `make pulse` (the model and its monocycle, each with `CORNER=`), `make
+decks), `make equaliser` (the all-pass's share of the group delay at every corner), `make model` and `make pulse` (the model and its monocycle, each with `CORNER=`), `make
 touchstone` (one extracted `.s2p` per corner in `build/touchstone/`), and the recorded runs `make
 mismatch`, `make iref`, `make wiring`, `make crossings` and `make transients`. Curves land in
 `build/CORNER[_TEMP]/` (`ouruwb.s2p`, `fig_*.png`). On first use make builds `build/venv` with the
@@ -184,15 +205,19 @@ The IP's pins and their conditions are given in the table below.
 | pin | role | condition |
 |---|---|---|
 | RFIN | RF input, pad (31 fF and the kit's 2 kV ESD pair), 0.3 nH series coil to the core | 50 Ω source, DC blocked inside; 0 dBm at most |
-| RFOUT | RF output, pad (31 fF and the kit's 2 kV ESD pair) | 50 Ω load, DC blocked inside |
+| RFOUT | RF output, pad (31 fF and the kit's 2 kV ESD pair), reached through the equaliser and L_o | 50 Ω load, DC blocked inside |
 | VCC | supply | 1.62 < 1.80 < 1.98 V, rise time 20 ns or more |
 | VEE | ground and substrate | joined to the ground that the ports and coils return to within 15 pH (10 pH nominal), along the lower edge |
 | IREF | bias reference current input | 0.50 mA·T/300.15 K ±5 % (PTAT), sourced from VCC; its power counts |
 
 The core (`cells/lna_core.sp`, drawn as `lna_core`) also brings out the three coil terminals N1
-(L1 = 1.45 nH to VEE), E1 (Le = 0.21 nH to VEE) and LP (Lp = 2.0 nH to VCC), each coil with Q = 10 at
-6 GHz. They sit on the core's edge: RFIN, N1 and IREF on the left, E1 and VEE on the lower edge (Le
-returns to VEE beside E1), LP and VCC on the upper edge, RFOUT on the right. `cells/board.sp` (`lna_board`) holds the coils and the routes
+(L1 = 1.45 nH to VEE), E1 (Le = 0.19 nH to VEE) and LP (Lp = 1.95 nH to VCC), and the equaliser's
+EQO (C_b's far plate, to the arms' end), EQC (C's top plate, to the shunt coil) and EQG (C's own
+return to the ground plane), each coil with Q = 10 at 6 GHz. The equaliser's coils are La1 and La2
+(0.69 nH each, from RFOUT through the tap to EQO's node), Lm (0.13 nH, tap to EQC) and L_o (0.16 nH, on
+to the pad), each with a 50 pH route. They sit on the core's edge: RFIN, N1 and IREF on the left, E1
+and VEE on the lower edge (Le returns to VEE beside E1), LP and VCC on the upper edge, RFOUT, EQO, EQC
+and EQG on the right. `cells/board.sp` (`lna_board`) holds the coils and the routes
 that no tool extracts, estimated from the drawn core: N1 30 pH and 55 mΩ; E1 80 pH and 0.225 Ω (with the
 core's own emitter rail, 0.17 Ω as the wired bench computes it); LP 73 pH and 0.56 Ω (with the core's
 riser); VCC 60 pH and 55 mΩ; ground
@@ -202,13 +227,15 @@ table K5).
 
 ## Files
 
-- `cells/`: one block a file, `hpf.sp`, `cascode.sp`, `follower.sp`, `bias.sp` and `limiter.sp`, then
+- `cells/`: one block a file, `hpf.sp`, `cascode.sp`, `follower.sp`, `bias.sp`, `limiter.sp` and
+  `equaliser.sp` (the all-pass's two capacitors), then
   `coil.sp` (coil and route models), `pins.sp` (a pad with the kit's 2 kV ESD pair), `lna_core.sp` (the drawn core, the unit that signoff extracts), `board.sp` (the
-  coils and routes around it, `lna_board`) and `lna.sp` (the two together).
+  coils and routes around it, `lna_board`, and the equaliser's coils, `equaliser_coils`) and `lna.sp` (the two together).
 - `layout/lna_core.py`: the klayout.db script that draws the core and records its wiring.
 - `benches/`: plain ngspice decks `sparams.sp`, `noise.sp`, `p1db.sp`, `overdrive.sp` (a strong tone
   at RFIN, the highest VCE of every npn13G2), `recovery.sp` (gain recovery after a burst, with
-  `recovery_post.py`), `power.sp` and `iref_off.sp`,
+  `recovery_post.py`), `power.sp`, `iref_off.sp` and `equaliser.sp` (the output network's delay with and
+  without the all-pass, with `equaliser_post.py`),
   the block decks `review_zb1.sp`, `review_load.sp` and `review_bias.sp` (on the cells), the posts
   (`rfpost.py` and `*_post.py`), `wired.py` (the command bench `wired`, which puts the drawn wiring's
   resistance back into the extraction and runs the noise and sparams decks on it), `plot.py`,

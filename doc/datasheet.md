@@ -27,21 +27,35 @@ Q1's base bias B1 down against R_iso (750 Ω), so Q1's pulses shrink. Q_d idles 
 base K sits about 9 Vt below B1. Q2's base sits at 8/9 of VCC. After a burst, B1 refills through
 R_iso within the recovery limit.
 
-The block diagram below shows the signal path. The three coils sit outside the drawn core, each on a
+A second-order all-pass between the follower and the RFOUT pad flattens the group delay. The T's
+third-order edge, which the rejection at 1.8 GHz needs, made the delay fall from about 139 ps at
+3.5 GHz to about 78 ps at 8.5 GHz at tt, and a minimum-phase stage cannot undo that without giving up
+the edge. The all-pass is a constant-resistance bridged T in 50 Ω: two series coils from the core's RFOUT
+to the pad, a bridging capacitor C_b across them, and from their tap a shunt coil in series with a
+capacitor C to ground. It adds about 55 ps more delay at 8.5 GHz than at 3.5 GHz and presents 50 Ω to
+the follower at every frequency. The two capacitors are drawn in the core, and the coils sit outside
+it with the other coils. A further coil L_o matches the output pad to 50 Ω, since the pad's
+reflection would otherwise turn against the follower's own and cost flatness.
+
+The block diagram below shows the signal path. The coils sit outside the drawn core, each on a
 separate route.
 
 ```
                  N1 ── L1* ── VEE          E1 ── Le* ── VEE     LP ── Lp* ── VCC
                  │                         │                    │
- RFIN ──[ T high-pass: C1, Cext, R_stop ]──B1──[ cascode: Q1, Q2, R_L, R_d ]──OUT──[ follower: Q3, R_o, Cout ]── RFOUT
-                                           │     B2: R1/R2 divider,                     │
-                                           │     C_byp to E1, C_hf + R_hf to VEE        Q4 sink (15 x IREF)
-                                        R_iso                                           │ VB3
- IREF ──────────────────────[ bias: Qref (diode), R_B, R_E, R_b3 ]──────────────────────┘
+ RFIN ──[ T high-pass: C1, Cext, R_stop ]──B1──[ cascode: Q1, Q2, R_L, R_d ]──OUT──[ follower: Q3, R_o, Cout ]──┐
+                                           │     B2: R1/R2 divider,                     │                       │
+                                           │     C_byp to E1, C_hf + R_hf to VEE        Q4 sink (15 x IREF)     │
+                                        R_iso                                           │ VB3                   │
+ IREF ──────────────────────[ bias: Qref (diode), R_B, R_E, R_b3 ]──────────────────────┘                       │
+                                                                                                                │
+                                                      ┌──────────────── C_b (EQO) ─────────────────┐            │
+ RFOUT pad ── L_o* ───────────────────────────────────┴── La2* ──┬── La1* ───────────────────────────┴────────────┘
+                                                                 Lm* ── C (EQC, EQG) ── VEE
  * coil: lumped L with series R, Q = 10 at 6 GHz, off the core
 ```
 
-The core holds everything except the three coils and measures 300 × 300 µm. It is drawn by one
+The core holds everything except the coils and measures 300 × 300 µm. It is drawn by one
 klayout.db script. The HBTs share one matched array in which Qref's four instances sit inside Q1's column
 of sixteen, with Q4's twenty-four beside them and a dummy at each column's end. The input pair is
 wired for noise: R_stop's units have cuts along both contacts, B1 runs on Metal4 and Metal5 fed near
@@ -62,11 +76,12 @@ Metal2. The block values are given in the table below, as the cells hold them.
 | follower | R_o, Cout | 4.0 Ω rppd, 4 pF | series output and DC block |
 | follower | R_bl, R_bl3 | 1 kΩ at RFOUT, 20 kΩ at Q3's emitter | stability at 0.1 GHz, IREF-off bleed |
 | follower | Q4 | 24 × npn13G2 Nx=10, 18.3 Ω each | current sink, 15 × IREF |
-| bias | Qref, R_E | 4 × npn13G2 Nx=4, 12.4 Ω | reference at Q1's current density |
+| bias | Qref, R_E | 4 × npn13G2 Nx=4, 11.65 Ω | reference at Q1's current density |
 | bias | R_B, R_Bc, R_iso, R_b3 | 10 × 750 Ω, 2.72 kΩ, 750 Ω, 500 Ω | base feed, base-current return, isolation and B1's refill after a burst |
 | limiter | Q_d, C_k | npn13G2 Nx=4, 120 fF | detector: senses OUT's peaks, pulls B1 down in overdrive |
 | limiter | R_k, Q_o, R_eo | 4 × 5.9 kΩ, npn13G2 Nx=1, 3 kΩ | K's bias, 9 Vt below B1 (I_o about 10 µA, PTAT) |
 | bias | C_dec, C_vb3, C_B | 5 pF, 2 pF, 0.1 pF | decoupling of X and VB3, loop damping |
+| equaliser | C_b, C | 0.21 pF, 0.55 pF (cap_cmim) | bridge and shunt capacitors of the all-pass |
 | core | supply decoupling | 25.5 pF with 5.3 Ω in series | damped against the supply route |
 
 ## 2. Pins
@@ -78,7 +93,10 @@ the pad and the kit's ESD pair at both, outside the drawn core like the coils (`
 | pin | type | description | condition |
 |---|---|---|---|
 | RFIN | RF input, pad | pad and ESD pair, then a 0.3 nH series coil (Q = 10) into the T high-pass | 50 Ω source, DC blocked by C1 |
-| RFOUT | RF output, pad | pad and ESD pair on the follower's output | 50 Ω load, DC blocked by Cout, 1 kΩ to VEE |
+| RFOUT | RF output, pad | pad and ESD pair, reached from the follower's output through the all-pass and L_o | 50 Ω load, DC blocked by Cout, 1 kΩ to VEE |
+| EQO | RF, to coils | C_b's top plate, to the far end of the all-pass's arms | no DC path |
+| EQC | RF, to a coil | C's top plate, to the all-pass's shunt coil | no DC path |
+| EQG | ground | C's bottom plate, to the ground plane on a route of its own | not to be joined to VEE inside the core |
 | VCC | supply | supply and the load coil's return | 1.62 to 1.98 V, rise time of 20 ns or more |
 | VEE | ground | ground and substrate | joined to the ports' and coils' ground within 15 pH |
 | IREF | bias input | reference current into the diode-connected Qref | 0.50 mA·T/300.15 K (PTAT) ±5 %, sourced from VCC |
@@ -91,15 +109,20 @@ of edge): the kit's usual pad, an 80 µm octagon on TopMetal2 alone (5302 µm²,
 and VCC at 1.8 V. At RFIN a 0.3 nH coil with Q = 10 between the pad and the core's RFIN takes the pad's
 shunt capacitance into the input network; the T was not changed.
 
-**Tolerance.** `make pins` (doc/pins.md, extracted) adds 25 and 50 fF at RFIN beyond the fitted pad at
-the corners with least S11 and NF margin. All 96 judged cells meet their limits: S11 is −9.49, −8.92 and −8.39 dB at worst with 0, 25 and 50 fF
-more (x_slowhbt_fastrc_hot), NF at ss 5.13, 5.13 and 5.15 dB, and NF with the wiring's resistance 5.40,
-5.42 and 5.45 dB at worst (x_slowhbt_fastrc_hot). The design therefore tolerates at least 50 fF at RFIN
-beyond the fitted pad at those corners; the other two corners were not run with it.
+**Tolerance.** `make pins` (doc/pins.md, extracted, on a copy of the tree of b84466c) adds 25 and
+50 fF at RFIN beyond the fitted pad at the corners with least S11 and NF margin. All 96 judged cells
+meet their limits: S11 is −9.02, −8.49 and −8.00 dB at worst with 0, 25 and 50 fF more
+(x_slowhbt_fastrc_hot), NF at x_slowhbt_fastrc_hot 5.16, 5.19 and 5.23 dB, and NF with the wiring's
+resistance 5.43, 5.45 and 5.49 dB at worst (x_slowhbt_fastrc_hot). The design therefore tolerates
+50 fF at RFIN beyond the fitted pad at those corners, with S11 on its limit at 50 fF; the other two
+corners were not run with it.
 
 **Absolute maximum input.** 0 dBm available at RFIN, anywhere in 3.5–8.5 GHz, at every corner: the
 locked row vce_overdrive holds every npn13G2 at or under 1.5 V with a 6 GHz tone of −10 and 0 dBm
-(1.296 V at worst, ff_slowrc at 0 dBm, in `make check` of 21efc7e, extracted), and the overdrive bench at 0 dBm, 3.5 and 8.5 GHz reads 1.424 V at worst (Q2, ff, 3.5 GHz) and 1.30 V at worst at 8.5 GHz (`signoff sim signoff/ouruwb.toml overdrive --samples 0 -j 2 --at pav_dbm=0 --at fsig=3.5e9,8.5e9 --out build/overdrive_band` on 21efc7e, extracted). Before the limiter the same bench read up to 2.34 V (ff_slowrc, 3.5 GHz).
+(1.296 V at worst, ff_slowrc at 0 dBm, in `make check` of b84466c, extracted), and the overdrive bench
+at 0 dBm, 3.5 and 8.5 GHz reads 1.424 V at worst (Q2, ff, 3.5 GHz) and 1.30 V at worst at 8.5 GHz
+(Q4, ff_slowrc), in `signoff sim signoff/ouruwb.toml overdrive --samples 0 -j 3 --at pav_dbm=0 --at
+fsig=3.5e9,8.5e9 --out build/overdrive_band` on a copy of the tree of b84466c, extracted. Before the limiter the same bench read up to 2.34 V (ff_slowrc, 3.5 GHz).
 Scratch runs of the review (design review, section 7, row P9, before the limiter) found the
 collector-substrate junctions forward at ss_cold and Q3's base-emitter reversed by 1.22 V at ff
 (within the kit's 1.6 V) at 0 dBm; they were not run again with the limiter. Neither ESD diode
@@ -107,32 +130,36 @@ conducts at 0 dBm (the same review). Above 0 dBm nothing is verified.
 
 **Recovery after a strong echo.** After a 0 dBm, 6 GHz burst of 5 ns, the gain of a −40 dBm probe at
 4 GHz is back within 1 dB of its value before the burst after the times in the table below (own row
-recovery_ns, limit 20 ns, `make check` of 21efc7e, extracted). The figure is taken at a 0.625 ps step; finer steps
+recovery_ns, limit 20 ns, `make check` of b84466c, extracted). The figure is taken at a 0.625 ps step; finer steps
 read it longer (failure notes, entry 38: at ss_cold on the cells 12.2 ns at 0.65 ps and 14.8 ns at
 0.325 ps, before the limiter, with R_iso at 1.5 kΩ).
 
 | corner | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
 |---|---|---|---|---|---|---|
-| recovery (ns), limit 20 | 12.22 | 11.97 | 15.50 | 11.93 | 17.15 | 8.90 |
-| probe gain before the burst (dB) | 11.31 | 10.57 | 10.57C | 11.87 | 11.87S | 9.86 |
-| probe gain's dip during the burst (dB) | 11.24 | 10.93 | 11.53 | 15.95 | 18.30 | 9.79 |
+| recovery (ns), limit 20 | 12.43 | 12.17 | 15.75 | 12.15 | 17.45 | 9.07 |
+| probe gain before the burst (dB) | 10.60 | 9.92 | 10.14 | 11.13 | 11.79 | 9.10 |
+| probe gain's dip during the burst (dB) | 11.23 | 10.93 | 11.86 | 16.15 | 19.08 | 9.67 |
 
 The probe's gain through the burst at tt is plotted in doc/fig_recovery.png (`benches/plot.py recovery` on
 the tt run of the same `make check`).
 
-The core also brings out three coil terminals on its edge. The coils are lumped inductors with a
+The core also brings out three coil terminals on its edge, beside the all-pass's three. The coils are lumped inductors with a
 fixed series resistance that gives Q = 10 at 6 GHz, as the specification prescribes, and they are part
 of all benches. Their values and routes are given in the table below.
 
 | terminal | coil | inductance | series R (Q = 10 at 6 GHz) | route to the core (estimated) |
 |---|---|---|---|---|
 | N1 | L1, N1 to VEE | 1.45 nH | 5.47 Ω | 30 pH, 55 mΩ |
-| E1 | Le, E1 to VEE | 0.21 nH | 0.79 Ω | 80 pH, 0.225 Ω, the core's emitter rail (0.17 Ω) included |
-| LP | Lp, VCC to LP | 2.0 nH | 7.54 Ω | 73 pH, 0.56 Ω, the core's riser included |
+| E1 | Le, E1 to VEE | 0.19 nH | 0.72 Ω | 80 pH, 0.225 Ω, the core's emitter rail (0.17 Ω) included |
+| LP | Lp, VCC to LP | 1.95 nH | 7.35 Ω | 73 pH, 0.56 Ω, the core's riser included |
+| RFOUT | La1, RFOUT to the tap | 0.69 nH | 2.60 Ω | 50 pH, 55 mΩ |
+| EQO | La2, the tap to EQO's route and L_o | 0.69 nH | 2.60 Ω | 50 pH, 55 mΩ from EQO |
+| EQC | Lm, the tap to EQC | 0.13 nH | 0.49 Ω | 50 pH, 55 mΩ; EQG has 50 pH and 55 mΩ to the plane |
+| RFOUT pad | L_o, the arms' end to the pad | 0.16 nH | 0.60 Ω | 50 pH, 55 mΩ to the pad |
 
 The VCC route is estimated at 60 pH and 55 mΩ, and the ground route at 10 pH and 5 mΩ. RFIN, N1 and
 IREF are on the core's left edge, E1 and VEE on its lower edge (Le returns to VEE beside E1), LP and VCC
-on its upper edge, and RFOUT on its right edge. The coils and routes are modelled by `lna_board` in
+on its upper edge, and RFOUT, EQO, EQC and EQG on its right edge. The coils and routes are modelled by `lna_board` in
 `cells/board.sp`.
 
 ## 3. Operating conditions
@@ -146,7 +173,7 @@ The figures in this datasheet hold only within the conditions in the table below
 | IREF | 0.95 | 1.00 | 1.05 | × 0.50 mA·T/300.15 K | PTAT, drawn from VCC, its power counted |
 | source and load impedance | | 50 | | Ω | |
 | ground route from VEE to the ports' and coils' ground | | 10 | 15 | pH | |
-| coil Q at 6 GHz | | 10 | | | L1, Le and Lp as in section 2 |
+| coil Q at 6 GHz | | 10 | | | every coil as in section 2 |
 
 At 27 °C IREF is 0.50 mA, so Q1 runs near 5 mA and Q3 near 7.5 mA. A VCC ramp faster than 20 ns is
 outside the conditions because the cascode base lags VCC. With a 1 ns ramp, Q2 reached 1.90 to 1.93 V
@@ -184,38 +211,39 @@ nominal IREF. Each is the worst over the run's points at that corner. Three runs
   that run.
 
 The specification's rows, with the project's own rows, are given in the table below (figures from
-`make check` of 21efc7e; the schematic column from `make schematic` of the same tree).
+`make check` of b84466c; the schematic column from `make schematic` of the same tree).
 
 | row | limit | figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
 |---|---|---|---|---|---|---|---|---|---|
-| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 12.37 | 11.43 | 11.98 | 13.06 | 13.95 | 10.52 | 12.33 |
-| peak S21 (dB), own row peak_s21_wired | ≥ 9 | extracted, wired | 12.13 | 11.17 | 11.73 | 12.83 | 13.74 | 10.25 | n/a |
-| peak S21 (dB), own row model_peak_s21 | ≥ 9 | model | 12.41 | 11.47 | 12.01 | 13.1 | 13.98 | 10.56 | 12.34 |
-| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 1.97 | 2.08 | 1.99 | 2.29 | 2.52 | 2.19 | 2.07 |
-| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | -10.33 | -10.62 | -10.47 | -9.81 | -10.49 | -9.49 | -12.11 |
-| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.38 | 11.62 | 12.65 | 15.12 | 13.51 | 13.49 | 13.28 |
-| mu, 0.1 to 30 GHz | > 1 | extracted | 1.111 | 1.103 | 1.104 | 1.121 | 1.103 | 1.121 | 1.111 |
-| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.9 | 5.13 | 3.73 | 2.94 | 2.8 | 5.13 | 3.61 |
-| NF (dB), own row nf_wired | ≤ 5.5 | extracted, wired | 4.13 | 5.39 | 3.95 | 3.12 | 3 | 5.4 | n/a |
-| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | -18.99 | -17.02 | -20.86 | -21.64 | -21.82 | -16.7 | -18.31 |
-| VCE of any npn13G2 (V), up to P1dB | ≤ 1.5 | extracted | 1.147 | 1.108 | 1.166 | 1.188 | 1.196 | 1.09 | 1.145 |
-| VCE of any npn13G2 (V), −10 and 0 dBm at 6 GHz, row vce_overdrive | ≤ 1.5 | extracted | 1.248 | 1.202 | 1.246 | 1.293 | 1.296 | 1.193 | 1.282 |
-| recovery after a 0 dBm burst (ns), own row recovery_ns | ≤ 20 | extracted | 12.22 | 11.97 | 15.5 | 11.93 | 17.15 | 8.9 | 12.06 |
-| power (mW) | ≤ 26 at tt | extracted | 23.9 | n/a | n/a | n/a | n/a | n/a | 23.9 |
+| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 11.54 | 10.7 | 11.23 | 12.1 | 13.21 | 9.58 | 11.35 |
+| peak S21 (dB), own row peak_s21_wired | ≥ 9 | extracted, wired | 11.28 | 10.42 | 10.96 | 11.86 | 12.98 | 9.29 | n/a |
+| peak S21 (dB), own row model_peak_s21 | ≥ 9 | model | 11.56 | 10.71 | 11.23 | 12.13 | 13.22 | 9.64 | 11.34 |
+| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 2.14 | 2.73 | 2.53 | 2.02 | 2.43 | 2.45 | 1.79 |
+| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | -9.92 | -10.13 | -10.02 | -9.49 | -10.25 | -9.02 | -12.67 |
+| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.25 | 11.63 | 12.66 | 14.81 | 13.53 | 13.2 | 12.98 |
+| mu, 0.1 to 30 GHz | > 1 | extracted | 1.115 | 1.108 | 1.109 | 1.124 | 1.108 | 1.124 | 1.115 |
+| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.89 | 5.13 | 3.72 | 2.97 | 2.82 | 5.16 | 3.65 |
+| NF (dB), own row nf_wired | ≤ 5.5 | extracted, wired | 4.13 | 5.39 | 3.95 | 3.16 | 3 | 5.43 | n/a |
+| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | -19.19 | -17.26 | -21.13 | -21.7 | -22.19 | -16.69 | -18.47 |
+| VCE of any npn13G2 (V), up to P1dB | ≤ 1.5 | extracted | 1.127 | 1.102 | 1.149 | 1.191 | 1.18 | 1.094 | 1.149 |
+| VCE of any npn13G2 (V), −10 and 0 dBm at 6 GHz, row vce_overdrive | ≤ 1.5 | extracted | 1.249 | 1.204 | 1.247 | 1.293 | 1.296 | 1.195 | 1.283 |
+| recovery after a 0 dBm burst (ns), own row recovery_ns | ≤ 20 | extracted | 12.43 | 12.17 | 15.75 | 12.15 | 17.45 | 9.07 | 12.26 |
+| power (mW) | ≤ 26 at tt | extracted | 23.8 | n/a | n/a | n/a | n/a | n/a | 23.8 |
 | VCE with IREF off (V), own row vce_iref_off | ≤ 1.5 | extracted | 1.337 | 1.331 | 1.331 | 1.341 | 1.347 | 1.325 | 1.337 |
-| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 12.16 | n/a | n/a | n/a | n/a | n/a | not run |
-| flatness (dB) | ≤ 3 | model | 2.01 | 2.05 | 2.03 | 2.36 | 2.55 | 2.18 | n/a |
-| NF (dB) | ≤ 5.5 | model | 3.88 | 5.09 | 3.70 | 2.88 | 2.79 | 5.11 | n/a |
+| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 11.23 | n/a | n/a | n/a | n/a | n/a | not run |
+| flatness (dB) | ≤ 3 | model | 2.14 | 2.72 | 2.52 | 2.07 | 2.44 | 2.48 | n/a |
+| NF (dB) | ≤ 5.5 | model | 3.89 | 5.11 | 3.71 | 2.90 | 2.78 | 5.14 | n/a |
 
-Every row is met at every corner in these runs, with the pads and the limiter in every bench. The
-mismatch row is defined at tt only, and the power row is bounded at tt only, so their other cells are
-n/a. `make schematic` runs no mismatch samples, and the wired bench needs the drawing, so it has no
-schematic figure. The row vce_iref_off is taken with IREF off and VCC at 1.98 V at each corner's
-process, at 85 °C and −40 °C; the table gives the 85 °C figure, which is the higher at each corner.
-vce_overdrive is the higher of −10 and 0 dBm. The thinnest margins (extracted) are NF with the
-wiring's resistance at x_slowhbt_fastrc_hot and ss (5.40 and 5.39 dB, at 8.5 GHz), recovery at
-ff_slowrc (17.15 ns) and flatness at ff_slowrc (2.52 dB). The wiring costs 0.26 dB of NF and 0.26 dB
-of peak S21 at ss. The stability factor mu has its minimum at 0.1 GHz at all six corners.
+Every row is met at every corner in these runs, with the pads, the limiter and the group-delay
+equaliser in every bench. The mismatch row is defined at tt only, and the power row is bounded at tt
+only, so their other cells are n/a. `make schematic` runs no mismatch samples, and the wired bench
+needs the drawing, so it has no schematic figure. The row vce_iref_off is taken with IREF off and VCC
+at 1.98 V at each corner's process, at 85 °C and −40 °C; the table gives the 85 °C figure, which is
+the higher at each corner. vce_overdrive is the higher of −10 and 0 dBm. The thinnest margins
+(extracted) are NF with the wiring's resistance at x_slowhbt_fastrc_hot and ss (5.43 and 5.39 dB, at
+8.5 GHz), flatness at ss (2.73 dB), peak S21 with the wiring's resistance at x_slowhbt_fastrc_hot
+(9.29 dB) and recovery at ff_slowrc (17.45 ns). The wiring costs 0.26 dB of NF and 0.28 dB of peak S21
+at ss. The stability factor mu has its minimum at 0.1 GHz at all six corners.
 
 The specification states input P1dB on the schematic at every corner. CI holds the row on the
 extraction, and `make schematic` holds it on the cells at tt. The p1db bench on the cells at all six
@@ -223,35 +251,68 @@ corners was last run before the pads and the limiter (`signoff sim signoff/ouruw
 tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot --schematic --samples 0 -j 2 --out
 build/p1db_schematic`), and not again; its figures then were −18.71 (tt) to −21.2 dBm (ff_slowrc).
 
-The operating point at tt (extracted, from the sparams and power benches of `make check` of 21efc7e) is
+The operating point at tt (extracted, from the sparams and power benches of `make check` of b84466c) is
 given in the table below.
 
 | quantity | value |
 |---|---|
 | IREF | 0.50 mA |
-| Q1 collector current | 5.09 mA (10.18 × IREF) |
-| core VCC current (Q3, R_d and the divider) | 8.12 mA |
-| VCE of Q1, Q2, Q3, Q4 | 0.782, 0.922, 0.951, 0.843 V |
-| frequency of peak S21 | 6.026 GHz |
+| Q1 collector current | 5.10 mA (10.19 × IREF) |
+| core VCC current (Q3, R_d and the divider) | 8.05 mA |
+| VCE of Q1, Q2, Q3, Q4 | 0.782, 0.923, 0.950, 0.844 V |
+| frequency of peak S21 | 5.888 GHz |
 
-The rows that come from the model are given in the table below (`make check` of 21efc7e). Peak S21
+The rows that come from the model are given in the table below (`make check` of b84466c). Peak S21
 of the transistors is the whole extracted amplifier simulated by the model bench on a separate
 frequency grid from 0.2 to 30 GHz, so it can differ from the sparams figure above by 0.01 dB.
 
 | row | limit | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
 |---|---|---|---|---|---|---|---|
-| peak S21 of the transistors (dB) | none | 12.38 | 11.44 | 11.98 | 13.07 | 13.96 | 10.52 |
-| model_match (dB) | ≤ 0.5 | 0.026 | 0.03 | 0.027 | 0.03 | 0.016 | 0.039 |
-| iip3 (dBm), stretch | ≥ −12 | -5.11 | -3.72 | -6.91 | -7.47 | -7.29 | -3.63 |
-| gd_spread (ps), stretch | ≤ 40 | 60.1 | 54.4 | 53.9 | 68.6 | 49.4 | 73.2 |
-| group-delay spread of the transistors (ps), extracted | none | 61.2 | 55.2 | 54.8 | 70.1 | 50.2 | 74.6 |
-| ringing (dB) | none | 18.0 | 20.7 | 18.5 | 15.7 | 18.3 | 17.1 |
+| peak S21 of the transistors (dB) | none | 11.55 | 10.71 | 11.23 | 12.11 | 13.22 | 9.59 |
+| model_match (dB) | ≤ 0.5 | 0.009 | 0.002 | 0.001 | 0.029 | 0.002 | 0.046 |
+| iip3 (dBm), stretch | ≥ −12 | -5.17 | -4 | -7.19 | -7.22 | -7.62 | -3.55 |
+| gd_spread (ps), stretch | ≤ 40 | 24.9 | 27.8 | 29.4 | 30.9 | 28.7 | 33.7 |
+| group-delay spread of the transistors (ps), extracted | none | 25.8 | 28.6 | 30.1 | 33.7 | 29.0 | 35.8 |
+| ringing (dB) | none | 26.6 | 26.6 | 27.3 | 25.8 | 29.3 | 22.4 |
 
 
-The model agrees with the transistors' peak S21 within 0.039 dB at every corner, and the IIP3 stretch
-row is met with at least 4.5 dB of margin. The group-delay spread stretch row is **not met** at any
-corner. Its best figure is 49.4 ps at ff_slowrc against the 40 ps limit. Ringing has no limit and is
-defined in section 6.
+The model agrees with the transistors' peak S21 within 0.046 dB at every corner, and the IIP3 stretch
+row is met with at least 4.3 dB of margin. The group-delay spread stretch row is met at every corner,
+with 6.3 ps of margin at x_slowhbt_fastrc_hot. Ringing has no limit and is defined in section 6.
+
+The group delay of the model at 3.5, 6 and 8.5 GHz is given in the table below (`make check` of
+b84466c, model), beside the all-pass's share. The share is the delay of the network from the core's
+RFOUT to the pad (the two capacitors as the cells hold them, the coils and routes, L_o and the pad)
+less that of the route and pad which it replaced, and its loss is counted the same way (`make
+equaliser` on the same tree, schematic capacitors).
+
+| corner | 3.5 GHz (ps) | 6 GHz (ps) | 8.5 GHz (ps) | equaliser's share at 3.5 / 6 / 8.5 GHz (ps) | equaliser's loss at 3.5 / 6 / 8.5 GHz (dB) |
+|---|---|---|---|---|---|
+| tt | 180.9 | 166.1 | 177.4 | 41.0 / 70.7 / 96.2 | 0.66 / 1.10 / 1.50 |
+| ss | 179.4 | 177.9 | 176.5 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.53 |
+| ss_cold | 180.2 | 179.3 | 177.8 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.54 |
+| ff | 184.1 | 155.3 | 173.8 | 37.7 / 62.5 / 92.0 | 0.64 / 0.99 / 1.41 |
+| ff_slowrc | 174.2 | 173.9 | 175.8 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.54 |
+| x_slowhbt_fastrc_hot | 189.8 | 158.3 | 174.2 | 37.8 / 62.6 / 92.0 | 0.64 / 0.99 / 1.40 |
+
+Before the all-pass the model's delay fell by 49 to 73 ps from 3.5 to 8.5 GHz (f119fc5). The share
+rises by 53.5 to 55.2 ps over the same span, and the MIM corner sets it, since the coils do not vary.
+The monocycle of section 6 through the model at each corner is summarised in the table below, beside
+the same model bench on the circuit before the equaliser (f119fc5: gd_spread and ringing as `make check`
+of 21efc7e printed them, the width from the model bench run again on that tree). The −10 dB width is the time
+that the envelope of RFOUT stays within 10 dB of its peak.
+
+| corner | gd_spread (ps), limit 40 | ringing (dB) | −10 dB width (ps) | gd_spread before the equaliser (ps) | ringing before (dB) | −10 dB width before (ps) |
+|---|---|---|---|---|---|---|
+| tt | 24.9 | 26.6 | 192.4 | 60.1 | 18.0 | 198.5 |
+| ss | 27.8 | 26.6 | 196.0 | 54.4 | 20.7 | 199.7 |
+| ss_cold | 29.4 | 27.3 | 197.4 | 53.9 | 18.5 | 200.2 |
+| ff | 30.9 | 25.8 | 189.2 | 68.6 | 15.7 | 199.1 |
+| ff_slowrc | 28.7 | 29.3 | 193.5 | 49.4 | 18.3 | 193.8 |
+| x_slowhbt_fastrc_hot | 33.7 | 22.4 | 191.0 | 73.2 | 17.1 | 204.5 |
+
+The equaliser takes the worst spread from 73.2 to 33.7 ps and the worst ringing from 15.7 to 22.4 dB
+below the peak, and it narrows the pulse by up to 13.5 ps (x_slowhbt_fastrc_hot).
 
 ## 5. The model
 
@@ -264,16 +325,18 @@ S21(f) = 2 · Y_T(f) · Z_L(f) · A_f(f)
 
 Y_T  source EMF to the cascode's current into OUT, with OUT held at AC ground   (T, Q1, Le, Q2, C_byp)
 Z_L  impedance at OUT                                                           (Lp, R_L, R_d, Q2, Q3's input)
-A_f  voltage gain from OUT to RFOUT into 50 Ω                                   (Q3, Q4, R_o, Cout)
+A_f  voltage gain from OUT to RFOUT into 50 Ω                                   (Q3, Q4, R_o, Cout, the all-pass, L_o)
 ```
 
 The factor 2 turns the output voltage per volt of source EMF into S21. The cut between the blocks is
 at OUT. Q2's base is bypassed to E1, so the input reaches OUT through both of Q2's terminals, and the
 node between Q1 and Q2 (C1) is not a cut at which the input and the load separate. A first cut there
-missed the amplifier by 2 dB at 8.5 GHz (doc/failures.md, entry 27). The input and load blocks are
-fitted with six poles each and the follower with four. A pole fitted in the right half-plane is
-reflected into the left one, and the bench fails if a block's fit misses its deck by more than
-0.1 dB in band. In the model run the largest in-band fit error was 0.059 dB (the follower at ss).
+missed the amplifier by 2 dB at 8.5 GHz (doc/failures.md, entry 27). The input block is fitted with
+eight poles, the load with six, and the follower, which holds the all-pass, with seven zeros over eight
+poles, since the all-pass's zeros lie in the right half-plane. A pole fitted in the right half-plane is
+reflected into the left one. The bench fails if a block's fit misses its deck by more than 0.1 dB or
+by more than 2 ps of group delay in band, because gd_spread reads the fit's phase. In `make check` of
+b84466c the largest in-band fit errors were 0.052 dB and 1.40 ps (the load at x_slowhbt_fastrc_hot).
 
 The noise factor adds each block's own sources. ngspice's `.noise` at the held OUT gives each device's
 share, which is split into the load's devices (R_L, R_d, Lp and its route) and all the others. The
@@ -302,19 +365,20 @@ The figures follow from these equations.
 
 The model's agreement with the transistors was checked in three ways. First, the model bench
 simulates the whole extracted amplifier beside the fit, and the row model_match holds the difference of
-the peaks to 0.5 dB. The worst difference is 0.036 dB, at x_slowhbt_fastrc_hot. Second, the model's
-flatness and NF are within 0.04 dB and 0.07 dB of the extracted benches at every corner (section 4).
-Third, two transients of the extracted core at tt were run once outside CI by `make transients`
-(doc/transients.md). They gave an IIP3 of −5.97 dBm against the model's −6.19 dBm and a ringing of
-17.1 dB against the model's 17.0 dB. The model bench also prints the transistors' own group-delay spread
-(`amp_gd_spread_ps`, extracted, on the sweep's points from 3.50 to 8.43 GHz). It lies within 1.3 ps of
-the model's at every corner (63.3 ps against 62.3 ps at tt).
+the peaks to 0.5 dB. The worst difference is 0.046 dB, at x_slowhbt_fastrc_hot. Second, the model's
+flatness and NF are within 0.05 dB and 0.07 dB of the extracted benches at every corner (section 4).
+Third, two transients of the extracted core at tt and at x_slowhbt_fastrc_hot were run once outside CI
+by `make transients` (doc/transients.md). At tt they gave an IIP3 of −5.42 dBm against the model's
+−5.17 dBm, a ringing of 26.2 dB against 26.6 dB and a −10 dB width of 191.8 ps against 192.4 ps. The
+model bench also prints the transistors' own group-delay spread (`amp_gd_spread_ps`, extracted, on the
+sweep's points from 3.50 to 8.43 GHz). It lies 0.3 to 2.8 ps above the model's (25.8 ps against
+24.9 ps at tt, 33.7 ps against 30.9 ps at ff, 35.8 ps at worst at x_slowhbt_fastrc_hot).
 
 ## 6. Typical curves
 
 Figures 1 to 3 and 6 are extracted at tt, drawn by `benches/plot.py` from the tt runs of `make check`
-of 21efc7e. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted core at tt
-(`make pulse CORNER=tt` on 21efc7e).
+of b84466c. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted core at tt
+(`make pulse CORNER=tt` on b84466c).
 
 ![S-parameters and mu](fig_sparams.png)
 
@@ -331,7 +395,8 @@ Figure 3. Output power and gain at 6 GHz against available input power
 
 ![Drawn core](fig_layout.png)
 
-Figure 4. The drawn core, 300 × 300 µm (layout, from `make layout`).
+Figure 4. The drawn core, 300 × 300 µm (layout, from `make layout`). The all-pass's C (lower) and C_b
+(upper) sit at the right edge between the decoupling and C_out.
 
 ![Monocycle through the model](fig_pulse.png)
 
@@ -347,7 +412,8 @@ The pulse's source EMF is the first derivative of a Gaussian, 10 mV at its peak,
 at 6 GHz. The ringing is the highest |RFOUT| from 150 ps after the main peak of |RFOUT| onward,
 expressed in dB below that peak, so a larger figure means less ringing. Through a flat amplifier this
 measure reads more than 60 dB. The tail that remains here is the band-pass's single undershoot after
-the main lobe, near 1.2 ns in Figure 5.
+the main lobe, near 1.25 ns in Figure 5, 26.6 dB below the peak at tt. The −10 dB width of RFOUT's
+envelope is 192.4 ps at tt, against 127.3 ps for the source EMF's own envelope.
 
 Scattering parameters for use in a system simulation are written by `make touchstone`, which runs the
 sparams bench at the six corners and leaves one extracted file per corner in
@@ -356,37 +422,40 @@ sparams bench at the six corners and leaves one extracted file per corner in
 ## 7. Mismatch, IREF, wiring, pad and crossing records
 
 Seven records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
-are extracted. Only the pad record was made on the circuit of this datasheet; the others were made
-before the pads, the limiter and the bias changes of section 1, and were not run again.
+are extracted. Six were made on the circuit of this datasheet (each on a copy of the tree of b84466c).
+The 200-sample mismatch record could not be made on it and is kept from the rewired core before the
+pads and the limiter.
 
-- **Pad tolerance** (doc/pins.md). `make pins` ran the sparams, noise and wired benches at ff, ff_slowrc, ss
-  and x_slowhbt_fastrc_hot with 0, 25 and 50 fF at RFIN beyond the fitted pad. None of the 96 judged
-  cells misses its limit; the thinnest are S11 −8.39 dB and NF with the wiring 5.45 dB, both at
-  x_slowhbt_fastrc_hot with 50 fF more.
-
-- **Mismatch** (doc/mismatch.md). `make mismatch` ran 200 fixed-seed mismatch samples of the sparams
-  bench at tt, and all of them meet all the limits. Peak S21 lies between 12.84 and 13.83 dB (sigma
-  0.212 dB), flatness reaches 2.36 dB, S11 −9.13 dB and mu 1.107 at worst. Q1's current ratio to IREF
-  lies between 9.43 and 10.74. CI itself runs 20 samples at tt for the row peak_s21_mismatch.
+- **Pad tolerance** (doc/pins.md). `make pins` ran the sparams, noise and wired benches at ff,
+  ff_slowrc, ss and x_slowhbt_fastrc_hot with 0, 25 and 50 fF at RFIN beyond the fitted pad. None of
+  the 96 judged cells misses its limit; the thinnest are S11 −8.00 dB and NF with the wiring 5.49 dB,
+  both at x_slowhbt_fastrc_hot with 50 fF more.
+- **Mismatch** (doc/mismatch.md, not of this circuit). `make mismatch` runs 200 fixed-seed mismatch
+  samples of the sparams bench at tt. On this circuit 5 of the 200 samples stopped at the bench's bias
+  check, which declares the operating point failed when Q1 is outside 10 % of 10 × IREF (ic1_ratio
+  9.11 to 11.45 over the 200, sigma 0.41), so the record was not written (`signoff/pending`, row
+  mismatch_record; failure notes, entry 52). The kept record, on the rewired core before the pads and
+  the limiter, met every limit in all 200 samples, with ic1_ratio 9.43 to 10.74. CI itself runs 20
+  samples at tt for the row peak_s21_mismatch, and all of them pass the check (peak S21 11.23 dB at
+  worst).
 - **IREF** (doc/iref.md). `make iref` ran the sparams and p1db benches with IREF at 0.95 and 1.05 of
   nominal at ss, ff and ff_slowrc. None of the 42 judged cells misses its limit. The worst cells are
-  S11 −8.62 dB (ff, ×1.05), flatness 2.52 dB (ff_slowrc, ×0.95) and input P1dB −22.37 dBm (ff_slowrc,
-  ×0.95).
+  S11 −9.45 dB (ff, ×0.95), flatness 2.79 dB (ss, ×1.05) and input P1dB −22.37 dBm (ff_slowrc, ×0.95).
 - **Wiring, IREF** (doc/wiring_iref.md). `make wiring` ran the wired and noise benches at ss with IREF
-  at 0.95 and 1.05 of nominal. NF with the wiring's resistance is 5.38 and 5.23 dB, and 5.12 and
-  4.97 dB without it.
+  at 0.95 and 1.05 of nominal. NF with the wiring's resistance is 5.48 and 5.32 dB, and 5.21 and
+  5.05 dB without it.
 - **Wiring, mismatch** (doc/wiring_mismatch.md). The same target ran 10 fixed-seed mismatch samples of
-  the wired bench at ss. NF with the wiring's resistance lies between 5.17 and 5.45 dB, and every
-  sample meets its limit. The worst current density is 0.70 of the kit's limit.
+  the wired bench at ss. NF with the wiring's resistance lies between 5.33 and 5.57 dB, and 4 of the
+  10 samples miss 5.5 dB (`signoff/pending`, row nf_wired_mismatch; failure notes, entry 53). Peak S21
+  with the wiring is 10.16 dB at worst, and the worst current density is 0.80 of the kit's limit.
 - **Crossings** (doc/crossings.md). `make crossings` ran each bench once at five crossings of the
-  specification's ranges, on the extraction of commit d0a8cce, before the core was rewired. It was not
-  run again. All rows were met and all blocks kept working then. The thinnest figures were NF 5.06 dB
-  and flatness 2.58 dB with slow HBTs and fast passives at 85 °C, and S11 −8.99 dB with the same
-  process at −40 °C. The p1db bench at the fast-HBT, slow-passive hot crossing needed a longer
-  time-out and was run again alone, and its post was then run by hand.
+  specification's ranges. All rows were met and all blocks kept working. The thinnest figures are NF
+  5.16 dB and peak S21 9.58 dB with slow HBTs and fast passives at 85 °C, S11 −9.01 dB with the same
+  process at −40 °C, and flatness 2.47 dB slow and cold on the highest supply.
 - **Transients** (doc/transients.md). `make transients` ran a two-tone test and the monocycle through
-  the rewired extracted core at tt, against the model (section 5). Upper-side and lower-side IIP3 are
-  −5.97 and −5.62 dBm, and the gain at 4 GHz is 12.26 dB against the model's 12.27 dB.
+  the extracted core at tt and x_slowhbt_fastrc_hot, against the model (section 5). At tt the
+  upper-side and lower-side IIP3 are −5.42 and −5.08 dBm, the ringing 26.2 dB and the −10 dB width
+  191.8 ps, against the model's −5.17 dBm, 26.6 dB and 192.4 ps.
 
 ## 8. Output match (S22)
 
@@ -396,26 +465,30 @@ the table below.
 
 | run | label | S22, highest in band (dB) |
 |---|---|---|
-| `make check`, tt | extracted | −3.11 |
-| `make check`, six corners | extracted | −2.83 (ff) to −3.42 (ss_cold) |
-| `make crossings`, five crossings, before the rewiring | extracted | −2.81 (fast and hot, low supply) to −3.43 (slow and cold, high supply) |
-| `make mismatch`, 200 samples at tt | extracted | −2.92 to −3.32 |
-| `make iref`, ±5 % at ss, ff and ff_slowrc | extracted | −2.78 (ff, ×1.05) to −3.47 (ss, ×0.95) |
-| `make schematic`, tt | schematic | −3.21 |
+| `make check` of b84466c, tt | extracted | −5.77 |
+| `make check` of b84466c, six corners | extracted | −5.12 (ff) to −6.27 (ss, ss_cold) |
+| `make pins`, 0 to 50 fF more at RFIN, four corners (b84466c) | extracted | −5.12 (ff) to −6.27 (ss) |
+| `make schematic`, tt (b84466c) | schematic | −5.71 |
+| `make pins` on 21efc7e, four corners, before the equaliser | extracted | −2.80 (ff) to −3.34 (ss) |
 
-The emitter follower with R_o is a low-impedance source. Converted from S22 in the extracted tt
-Touchstone file of the sparams bench, its output impedance is about 9.3 − j11 Ω at 3.5 GHz and
-10.5 − j4.7 Ω at 8.5 GHz, close to 10 Ω with Cout's reactance at the lower edge.
+The emitter follower with R_o is a low-impedance source, about 10 Ω, which reflects about 0.7 of a
+wave from 50 Ω. The all-pass and L_o keep the magnitude of that reflection and turn its phase, less
+their loss taken twice, so |S22| at the pad is close to 0.5 across the whole band. The source
+impedance that RFOUT presents therefore swings with frequency. Converted from S22 in the extracted tt
+Touchstone file of the sparams bench, it is about 22 + j29 Ω at 3.5 GHz, 150 + j17 Ω at 5.8 GHz and
+18 − j11 Ω at 8.1 GHz.
 
 For the user this has the following consequences:
 
-- The gain into a load other than 50 Ω changes little. Into a high-impedance input the voltage at
-  RFOUT rises by at most about 1.6 dB over its value into 50 Ω.
-- A wave reflected by the next stage is reflected again at RFOUT with about 0.7 of its amplitude. If
+- The gain, the flatness and the group delay are specified into 50 Ω. Into another load they change
+  with frequency. Into a high-impedance input the voltage at RFOUT rises by up to 12 dB near 5.8 GHz
+  and by about 4 dB at 3.5 GHz, so a high-impedance next stage sees neither the flat gain nor the
+  flat delay.
+- A wave reflected by the next stage is reflected again at RFOUT with about 0.5 of its amplitude. If
   the interconnect to the next stage is not short against the pulse, each round trip adds a delayed
   echo of the received pulse and a ripple in the gain. With a next stage of −10 dB return loss, the
-  echo sits about 13 dB below the pulse, which is comparable to the ringing of section 6 and can read as
-  a false target.
+  echo sits about 16 dB below the pulse, which is comparable to the ringing of section 6 and can read
+  as a false target.
 - The next stage should therefore sit close to RFOUT or be well matched, or a resistive pad should be
   added. The system should be simulated with the Touchstone files of section 6 and the input impedance
   of the next stage.
@@ -437,9 +510,12 @@ The following items were not run, or were run only in part, and each limits the 
   resistance in any bench. The wired bench checks the current density of every recorded strap and
   stack against the kit's limits (worst 0.71 of the limit, Q3's collector plate at ss with IREF +5 %);
   the other straps were last checked by reading the layout script.
-- **Coils.** L1, Le and Lp are lumped inductors with a fixed series resistance (Q = 10 at 6 GHz). No coil
-  is drawn, so their self-resonance, their coupling to each other and to the core, and a Q that varies
-  with frequency are not modelled.
+- **Coils.** L1, Le, Lp, the input pad's series coil and the all-pass's four coils (La1, La2, Lm and
+  L_o) are lumped inductors with a fixed series resistance (Q = 10 at 6 GHz). No coil is drawn, so
+  their self-resonance, their coupling to each other and to the core, and a Q that varies with
+  frequency are not modelled. The all-pass's arms lie side by side on the chip, and a coupling between
+  them moves its delay, since the section is sized as a T-coil of k = −0.25 built from uncoupled coils;
+  no coupling was run.
 - **No EM simulation** of the core, the coils or the routes was run. Substrate coupling (one substrate
   tap, no contacts in the HBTs' rings) and thermal coupling in the mirror were not checked.
 - **Ground route.** The match depends on the ground route. On the extraction, a scratch sweep at six
@@ -453,25 +529,26 @@ The following items were not run, or were run only in part, and each limits the 
 - **Input P1dB on the schematic.** The specification states input P1dB on the schematic at every
   corner. CI holds it on the extraction at every corner, and on the schematic it was run once outside
   CI (section 4).
-- **Group-delay spread.** The stretch row gd_spread is unmet at every corner (51.0 to 76.4 ps, model).
-  The transistors' own spread at tt is 63.3 ps (section 5). Most of it comes from the input two-port
-  (81 ps alone at tt in the model of the core before its rewiring), at the T's third-order edge near
-  3.5 GHz, and no circuit attempt to reduce it is recorded.
-- **Mismatch.** CI runs 20 samples at tt for peak S21 only. The 200-sample record covers the sparams
-  bench at tt only, and the wiring record 10 samples of the wired bench at ss. No mismatch was run for
+- **Group delay.** The stretch row gd_spread is met at every corner with the all-pass (24.9 to 33.7 ps,
+  model). The all-pass's share (section 4) comes from `make equaliser`, which simulates the two drawn
+  capacitors as the cells hold them with the coils, not their extraction. Group delay was not run over
+  mismatch, IREF's tolerance or the crossings.
+- **Mismatch.** CI runs 20 samples at tt for peak S21 only. The 200-sample record of the sparams bench
+  at tt could not be made on this circuit (section 7), and the wiring record ran 10 samples of the
+  wired bench at ss, of which 4 miss NF. No mismatch was run for
   input P1dB or at any other corner.
 - **IREF tolerance** was run for sparams and p1db at ss, ff and ff_slowrc, and for noise and the wired
   bench at ss, not at the other corners.
-- **Crossings** were run once outside CI, at commit d0a8cce, before the core's rewiring, and not again
-  on the rewired core.
-- **Transients** of the extracted core were run once outside CI, at tt only.
+- **Crossings** were run once outside CI, on a copy of the tree of b84466c, for five crossings; the
+  other combinations of the specification's ranges were not run.
+- **Transients** of the extracted core were run once outside CI, at tt and x_slowhbt_fastrc_hot only.
 - **Stability above 30 GHz.** mu is judged from 0.1 to 30 GHz in CI. Up to 100 GHz it was checked only
   in scratch sweeps (doc/design_review.rst, rows DR4 and C1).
 - **Pads and ESD.** The pad is an estimate from the kit's layer values (section 2); the kit's bondpad
   cell is empty and no pad or ESD cell is drawn. The ESD pair's clamping under an ESD event, and its
   leakage over temperature beyond the kit's cards, were not simulated.
 - **Strong echoes.** vce_overdrive is run at 6 GHz in CI, and at 3.5 and 8.5 GHz at 0 dBm once outside
-  it (section 2). Between those frequencies, above 0 dBm, and for a pulsed echo other than the 5 ns
+  it, with the equaliser (section 2). Between those frequencies, above 0 dBm, and for a pulsed echo other than the 5 ns
   burst of the recovery row, nothing was run. The collector-substrate and base-emitter stresses of
   the review (row P9) were measured before the limiter and not again.
 - **Recovery.** recovery_ns is not converged in the time step: finer steps than the bench's 0.625 ps
@@ -480,13 +557,15 @@ The following items were not run, or were run only in part, and each limits the 
 - **The limiter's cost** on the extraction was measured against the same core with the detector left
   out (failure notes, entries 44 and 45); its cause on the drawn core was not isolated.
 
-The figures of section 4 come from one `make check` and one `make schematic` of the same circuit
-and layout. Figures 1 to 6 were drawn from runs of that circuit and layout.
+The figures of section 4 come from one `make check` of b84466c and one `make schematic` of the same
+circuit and layout. Figures 1 to 6 were drawn from runs of that circuit and layout.
 
 The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is
-`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF PASS` (`make check` of 21efc7e): every binding and own row is met at the six corners, and its five planted faults are caught (the sixth, F3, is caught in `signoff/core.toml`). The stretch row gd_spread is unmet at every corner. In
-the sign-off tool's words a stretch row is printed and gates nothing, so it stands in
-`signoff/pending` under a key of the project's own, with its analysis. `signoff run --release` was not
+`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF PASS` (`make check` of b84466c): every
+binding and own row is met at the six corners, and its five planted faults are caught (the sixth, F3,
+is caught in `signoff/core.toml`). Both stretch rows, iip3 and gd_spread, are met at every corner; in
+the sign-off tool's words a stretch row is printed and gates nothing. `signoff/pending` holds the
+'tool:' row wire_resistance and the rows mismatch_record and nf_wired_mismatch (section 7). `signoff run --release` was not
 run on this circuit and layout.
 
 Six planted faults show that the checks catch typical slips. Each is a patch applied to a copy of

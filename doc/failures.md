@@ -1,7 +1,7 @@
 # Design failures met, with cause and fix
 
-Each entry gives what failed, the run that showed it, the cause and the change. Every figure here is
-schematic. Entries 1–12 are from the first cut, without wire loads.
+Each entry gives what failed, the run that showed it, the cause and the change. Figures are schematic
+unless an entry says extracted. Entries 1–12 are from the first cut, without wire loads.
 
 1. **S11 −6.0 to −6.7 dB in the upper band with the plan's first cut** (scratch harness, four corners:
    C1 0.87 pF, L1 2 nH, Cext 2.4 pF, Le 0.35 nH, Lp 1.6 nH, R_L 9 Ω, R_d 100 Ω). Cause: the real part at B1
@@ -292,3 +292,110 @@ them are those runs' worst over the corners. The values that stand were then run
     (scratch sweep, extracted, ss, x_slowhbt_fastrc_hot, ff, ff_slowrc): NF 5.13 dB at ss and
     x_slowhbt_fastrc_hot, flatness 2.52 dB at worst, S11 −9.49 dB at worst, mu unchanged. Le at
     0.27 nH gave 5.55 dB, L1 at 1.35 or 1.55 nH 5.31–5.33 dB.
+
+## The group-delay equaliser
+
+The stretch row gd_spread read 49.4–73.2 ps with the pads and the limiter (`make check` of 21efc7e).
+Three attempts at a constant-resistance bridged-T all-pass between the follower and the RFOUT pad
+are recorded below, as the plan reviewed in the review table (section 8) sized them. Each was run
+on the extracted core at all six corners, with its coils off the core at Q = 10 and its two
+capacitors as kit MIMs in `cells/board.sp` (`signoff sim signoff/ouruwb.toml sparams noise model
+wired` on scratch copies). gd_spread is from the model fitted at the corner, like the row. The delay
+each adds was computed beforehand for the section alone in 50 Ω with its pad coil and the pad
+(nodal analysis, coils at Q = 10).
+
+46. **The planned all-pass broke flatness through the output pad** (review finding G1; the plan's
+    A1 and A2 without a pad coil). Flatness reached 3.11 dB at x_slowhbt_fastrc_hot with A1, and
+    3.19 dB at ss and 3.31 dB at x_slowhbt_fastrc_hot with A2, against 2.08 and 2.19 dB before.
+    Cause: the section ends on the pad and its ESD pair (about 84 fF), which reflect about 0.11 at
+    8.5 GHz, and the section's phase turns that reflection against the follower's own (S22 about
+    −3.5 dB). A cascade of the section after the amplifier's Touchstone file had predicted 2.32 and
+    2.45 dB. Fix: a series coil L_o of R²·C_pad ≈ 0.21 nH (with its route) between the section and
+    the pad, in every attempt below.
+47. **Attempt 1, k = 0 (no shunt coil): gd_spread missed at ff and x_slowhbt_fastrc_hot.** C 0.6 pF,
+    arms 0.75 nH, C_b 150 fF, L_o 0.21 nH; computed to add 38.4, 52.3 and 65.8 ps at 3.5, 6 and
+    8.5 GHz (1.07 dB of loss at 8.5 GHz). The spread fell to 40.3 ps at ff and 42.7 ps at
+    x_slowhbt_fastrc_hot, where the T's delay falls most, and ringing at ss fell to 13.0 dB, as the
+    uncoupled section's own delay ripple shows in the pulse. Every binding row held.
+
+    | corner | gd_spread (ps) | peak S21 (dB) | flatness (dB) | S11 (dB) | NF (dB) | NF wired (dB) | rejection (dB) | mu |
+    |---|---|---|---|---|---|---|---|---|
+    | tt | 30.1 | 11.59 | 2.02 | −10.37 | 3.95 | 4.19 | 13.37 | 1.115 |
+    | ss | 22.5 | 10.83 | 2.21 | −10.68 | 5.2 | 5.46 | 11.84 | 1.108 |
+    | ss_cold | 22.7 | 11.39 | 2.2 | −10.54 | 3.78 | 4.01 | 12.89 | 1.109 |
+    | ff | 40.3 | 12.04 | 2.15 | −9.82 | 3.0 | 3.18 | 14.8 | 1.125 |
+    | ff_slowrc | 21.4 | 13.4 | 2.78 | −10.57 | 2.84 | 3.03 | 13.8 | 1.108 |
+    | x_slowhbt_fastrc_hot | 42.7 | 9.54 | 2.04 | −9.5 | 5.21 | 5.48 | 13.21 | 1.124 |
+
+48. **Attempt 2, k = −0.2: gd_spread missed at ff and x_slowhbt_fastrc_hot.** C 0.5 pF, arms
+    0.625 nH, shunt coil 0.156 nH, C_b 187 fF, L_o 0.21 nH; computed to add 33.9, 51.6 and 77.2 ps
+    (1.34 dB of loss at 8.5 GHz). The plan had predicted 38.2 ps at worst from a cascade of the
+    section after the amplifier's Touchstone file, and review finding G5 had shown 43.3 ps in place.
+    The run read 41.7 ps at ff and 42.0 ps at x_slowhbt_fastrc_hot. NF with the wiring's resistance
+    was 5.49 dB at x_slowhbt_fastrc_hot, 0.01 dB inside the row.
+
+    | corner | gd_spread (ps) | peak S21 (dB) | flatness (dB) | S11 (dB) | NF (dB) | NF wired (dB) | rejection (dB) | mu |
+    |---|---|---|---|---|---|---|---|---|
+    | tt | 30.1 | 11.44 | 1.91 | −10.34 | 3.96 | 4.19 | 13.09 | 1.115 |
+    | ss | 22.8 | 10.66 | 2.4 | −10.65 | 5.2 | 5.47 | 11.53 | 1.107 |
+    | ss_cold | 22.8 | 11.17 | 2.17 | −10.5 | 3.79 | 4.01 | 12.54 | 1.108 |
+    | ff | 41.7 | 11.98 | 1.96 | −9.8 | 2.99 | 3.17 | 14.61 | 1.124 |
+    | ff_slowrc | 22.9 | 13.13 | 2.44 | −10.52 | 2.84 | 3.04 | 13.39 | 1.107 |
+    | x_slowhbt_fastrc_hot | 42.0 | 9.55 | 2.56 | −9.49 | 5.22 | 5.49 | 13.1 | 1.123 |
+
+49. **Attempt 3, k = −0.25: gd_spread met, nf_wired missed.** C 0.55 pF, arms 0.69 nH, shunt coil
+    0.23 nH, C_b 229 fF, L_o 0.21 nH; computed to add 40.7, 71.2 and 97.4 ps (1.68 dB of loss at
+    8.5 GHz). The spread was 26.3–33.7 ps at the six corners, but NF with the wiring's resistance
+    read 5.52 dB at x_slowhbt_fastrc_hot and 5.50 dB at ss. Cause: NF is highest at 8.5 GHz at
+    those corners, where the section loses most and the gain is lowest (review finding G3 had
+    budgeted 0.08 dB for attempt 2). Fix: Le from 0.21 to 0.19 nH (NF 0.1 dB lower at both corners,
+    S11 at x_slowhbt_fastrc_hot from −9.49 to −9.04 dB, spread up by 1–2 ps), with R_E re-derived
+    for Le's lower series resistance (12.4 to 11.65 Ω), so Q1 stays at 10.18 × IREF at tt.
+
+    | corner | gd_spread (ps) | peak S21 (dB) | flatness (dB) | S11 (dB) | NF (dB) | NF wired (dB) | rejection (dB) | mu |
+    |---|---|---|---|---|---|---|---|---|
+    | tt | 26.3 | 11.2 | 1.93 | −10.35 | 3.98 | 4.22 | 12.93 | 1.115 |
+    | ss | 29.0 | 10.41 | 2.47 | −10.66 | 5.23 | 5.5 | 11.37 | 1.108 |
+    | ss_cold | 30.6 | 10.91 | 2.27 | −10.51 | 3.81 | 4.03 | 12.37 | 1.109 |
+    | ff | 31.2 | 11.73 | 1.85 | −9.8 | 3.0 | 3.18 | 14.45 | 1.124 |
+    | ff_slowrc | 31.0 | 12.84 | 2.27 | −10.53 | 2.86 | 3.05 | 13.19 | 1.108 |
+    | x_slowhbt_fastrc_hot | 33.7 | 9.33 | 2.44 | −9.49 | 5.26 | 5.52 | 12.95 | 1.124 |
+
+50. **The capacitors' routes into the core cost flatness** (attempt 3 with Le 0.19 nH and the
+    capacitors placed where the core holds them, transistors only). With C_b reached through 50 pH
+    on each side and C returned through the core's VEE, flatness read 3.08 dB at
+    x_slowhbt_fastrc_hot and 2.95 dB at ss; with C_b directly across the arms it read 2.72 dB, and
+    with C returned to the ground plane but C_b routed 2.88 dB. Cause: the shunt leg's current
+    returns through the core's 10 pH ground, which C_byp and Q1's emitter share (review finding G2),
+    and the bridge's route inductance adds to C_b. Fix: C returns on a pin of its own (EQG) to the
+    plane, the shunt coil is the leg's 0.23 nH less its two routes, and C_b is 10 % under the
+    formula: 2.81 dB at worst (ss), spread 35.7 ps at worst.
+51. **Drawn and extracted, flatness at ss was 2.91 dB** (extracted, `signoff sim` of sparams, noise,
+    model and wired at six corners on the drawn core with Lp 2.0 nH). The extraction's plates and
+    straps took 0.1 dB more than the placement in the cells. The thinnest margins were then 0.09 dB
+    of flatness at ss and 0.46 dB of peak S21 with the wiring's resistance at x_slowhbt_fastrc_hot.
+    Fix: Lp from 2.0 to 1.95 nH, which lowers the mid-band peak against the section's loss at
+    8.5 GHz: flatness 2.73 dB at worst (ss), peak S21 with the wiring's resistance 9.29 dB at worst.
+    Lp at 1.9 nH gave 2.55 dB and 9.12 dB; C_b at the full formula gave 2.86 dB.
+52. **The 200-sample mismatch record stopped at the bias check** (`make mismatch` on a copy of the
+    tree of b84466c, extracted, tt). 5 of 200 fixed-seed samples put Q1 outside 10 % of 10 × IREF,
+    where the sparams bench declares the operating point failed, so the record could not be made.
+    Over the 200 samples ic1_ratio was 9.11 to 11.45 (sigma 0.41), against 9.43 to 10.74 (sigma
+    0.29) in the last record, made on the rewired core before the pads and the limiter. The same run
+    on the circuit before the equaliser (f119fc5) stopped 6 of 200 (9.19 to 11.5, sigma 0.42), so
+    the wider spread came with the pads and limiter change, not with the equaliser or R_E. Cause not
+    isolated. No fix yet: the row stands in `signoff/pending` (mismatch_record). CI's 20 samples
+    all pass the check.
+53. **NF with the wiring's resistance missed over mismatch at ss** (`make wiring` on a copy of the
+    tree of b84466c, extracted, 10 fixed-seed samples). NF read 5.33 to 5.57 dB, and 4 of 10
+    samples were over 5.5 dB; the nominal ss figure is 5.39 dB. The same run on the circuit before
+    the equaliser (f119fc5) read 5.25 to 5.51 dB with 2 of 10 over, and the record before the pads
+    and the limiter 5.17 to 5.45 dB. Cause: the equaliser's loss at 8.5 GHz (about 1.5 dB) adds about
+    0.04 dB to an NF that the pads and the limiter had already brought within 0.1 dB of the row, and
+    the mirror's spread (entry 52) moves Q1's current by about 4 % a sigma. Trials with Le and R_E
+    re-derived (sparams, noise, wired and model at six corners, the wired bench over 10 samples at
+    ss, and sparams with 25 and 50 fF more at RFIN): Le 0.18 nH gave 5.28 to 5.52 dB over the
+    samples (2 over) and S11 −8.79 dB at worst, −8.28 dB with 25 fF more; Le 0.17 nH gave 5.24 to
+    5.48 dB (all met) and S11 −8.55 dB at worst, −8.06 dB with 25 fF more and −7.61 dB with 50 fF,
+    with gd_spread 35.1 ps at worst. Not taken: it moves the margin from NF over mismatch to S11
+    over the pad's tolerance. Open in `signoff/pending` (nf_wired_mismatch).

@@ -9,23 +9,23 @@ Made by `make iref`, which ran these commands from the project's root:
 
 | figure | limit | ss ×0.95 | ss ×1.05 | ff ×0.95 | ff ×1.05 | ff_slowrc ×0.95 | ff_slowrc ×1.05 |
 |---|---|---|---|---|---|---|---|
-| sparams.peak_s21_db | ≥ 9 dB | 12.1 met | 12.43 met | 13.8 met | 14.14 met | 14.65 met | 14.97 met |
-| sparams.f_peak_ghz | none | 5.888 | 5.754 | 5.754 | 5.754 | 6.31 | 6.166 |
-| sparams.flat_db | ≤ 3 dB | 2.26 met | 2.37 met | 2.28 met | 2.26 met | 2.52 met | 2.48 met |
-| sparams.s11_max_db | ≤ -8 dB | -9.75 met | -9.87 met | -8.69 met | -8.62 met | -8.83 met | -8.72 met |
-| sparams.s22_max_db | none | -3.47 | -3.36 | -2.88 | -2.78 | -3.14 | -3.04 |
-| sparams.rej_1g8_db | ≥ 10 dB | 12.05 met | 11.85 met | 15.27 met | 15.07 met | 13.73 met | 13.5 met |
-| sparams.mu_min | > 1 | 1.102 met | 1.102 met | 1.121 met | 1.113 met | 1.103 met | 1.102 met |
-| sparams.f_mu_min_ghz | none | 0.1 | 0.1 | 0.1 | 28.84 | 0.1 | 0.1 |
-| sparams.ic1_ratio | none | 9.81 | 9.83 | 10.11 | 10.12 | 10.33 | 10.36 |
+| sparams.peak_s21_db | ≥ 9 dB | 10.51 met | 10.88 met | 11.91 met | 12.27 met | 13.03 met | 13.38 met |
+| sparams.f_peak_ghz | none | 5.754 | 5.623 | 5.888 | 5.754 | 6.166 | 6.026 |
+| sparams.flat_db | ≤ 3 dB | 2.66 met | 2.79 met | 2.05 met | 2 met | 2.46 met | 2.41 met |
+| sparams.s11_max_db | ≤ -8 dB | -10.02 met | -10.23 met | -9.45 met | -9.52 met | -10.25 met | -10.25 met |
+| sparams.s22_max_db | none | -6.33 | -6.21 | -5.17 | -5.07 | -5.96 | -5.85 |
+| sparams.rej_1g8_db | ≥ 10 dB | 11.74 met | 11.52 met | 14.94 met | 14.69 met | 13.66 met | 13.41 met |
+| sparams.mu_min | > 1 | 1.108 met | 1.108 met | 1.124 met | 1.124 met | 1.108 met | 1.108 met |
+| sparams.f_mu_min_ghz | none | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
+| sparams.ic1_ratio | none | 10.13 | 10.21 | 10.06 | 10.1 | 10.32 | 10.39 |
 | sparams.iref_ma | none | 0.57 | 0.63 | 0.37 | 0.41 | 0.37 | 0.41 |
-| sparams.ic1_ma | none | 5.56 | 6.16 | 3.73 | 4.13 | 3.81 | 4.22 |
+| sparams.ic1_ma | none | 5.74 | 6.39 | 3.71 | 4.12 | 3.81 | 4.24 |
 | sparams.bias_ok | none | 1 | 1 | 1 | 1 | 1 | 1 |
-| p1db.ip1db_dbm | ≥ -24 dBm | -17.86 met | -17.53 met | -22.07 met | -21.77 met | -22.37 met | -22.01 met |
-| p1db.gain_6g_db | none | 12.05 | 12.36 | 13.72 | 14.05 | 14.55 | 14.88 |
-| p1db.vce_max_v | ≤ 1.5 V | 1.139 met | 1.143 met | 1.242 met | 1.265 met | 1.251 met | 1.253 met |
-| p1db.vce_dc_max_v | none | 0.956 | 0.975 | 1.078 | 1.074 | 1.069 | 1.064 |
-| p1db.ic1_ma | none | 5.56 | 6.16 | 3.73 | 4.13 | 3.81 | 4.22 |
+| p1db.ip1db_dbm | ≥ -24 dBm | -17.46 met | -17.06 met | -21.84 met | -21.54 met | -22.37 met | -22 met |
+| p1db.gain_6g_db | none | 10.44 | 10.78 | 11.84 | 12.19 | 12.94 | 13.31 |
+| p1db.vce_max_v | ≤ 1.5 V | 1.087 met | 1.117 met | 1.189 met | 1.193 met | 1.178 met | 1.202 met |
+| p1db.vce_dc_max_v | none | 0.954 | 0.973 | 1.031 | 1.021 | 1.021 | 1.01 |
+| p1db.ic1_ma | none | 5.74 | 6.39 | 3.71 | 4.12 | 3.81 | 4.24 |
 | p1db.bias_ok | none | 1 | 1 | 1 | 1 | 1 | 1 |
 
 0 of 42 judged cells missed their limit.

@@ -9,31 +9,31 @@ Made by `make pins`, which ran these commands from the project's root:
 
 | figure | limit | ff +0 fF | ff +25 fF | ff +50 fF | ff_slowrc +0 fF | ff_slowrc +25 fF | ff_slowrc +50 fF | ss +0 fF | ss +25 fF | ss +50 fF | x_slowhbt_fastrc_hot +0 fF | x_slowhbt_fastrc_hot +25 fF | x_slowhbt_fastrc_hot +50 fF |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sparams.peak_s21_db | ≥ 9 dB | 13.06 met | 13.01 met | 12.96 met | 13.95 met | 13.9 met | 13.84 met | 11.43 met | 11.38 met | 11.32 met | 10.52 met | 10.46 met | 10.4 met |
-| sparams.f_peak_ghz | none | 6.026 | 6.026 | 5.888 | 6.457 | 6.457 | 6.31 | 5.888 | 5.888 | 5.754 | 5.623 | 5.495 | 5.495 |
-| sparams.flat_db | ≤ 3 dB | 2.29 met | 2.24 met | 2.19 met | 2.52 met | 2.45 met | 2.38 met | 2.08 met | 2.08 met | 2.09 met | 2.19 met | 2.21 met | 2.23 met |
-| sparams.s11_max_db | ≤ -8 dB | -9.81 met | -9.14 met | -8.53 met | -10.49 met | -9.74 met | -9.07 met | -10.62 met | -9.96 met | -9.35 met | -9.49 met | -8.92 met | -8.39 met |
-| sparams.s22_max_db | none | -2.8 | -2.8 | -2.8 | -3.07 | -3.07 | -3.07 | -3.34 | -3.34 | -3.34 | -3.05 | -3.05 | -3.05 |
-| sparams.rej_1g8_db | ≥ 10 dB | 15.12 met | 15.12 met | 15.12 met | 13.51 met | 13.51 met | 13.5 met | 11.62 met | 11.61 met | 11.6 met | 13.49 met | 13.49 met | 13.48 met |
-| sparams.mu_min | > 1 | 1.121 met | 1.121 met | 1.121 met | 1.103 met | 1.103 met | 1.103 met | 1.103 met | 1.103 met | 1.103 met | 1.121 met | 1.121 met | 1.121 met |
+| sparams.peak_s21_db | ≥ 9 dB | 12.1 met | 12.05 met | 12 met | 13.21 met | 13.16 met | 13.11 met | 10.7 met | 10.65 met | 10.6 met | 9.58 met | 9.53 met | 9.48 met |
+| sparams.f_peak_ghz | none | 5.754 | 5.754 | 5.623 | 6.166 | 6.026 | 6.026 | 5.623 | 5.623 | 5.623 | 5.248 | 5.248 | 5.129 |
+| sparams.flat_db | ≤ 3 dB | 2.02 met | 1.97 met | 1.92 met | 2.43 met | 2.37 met | 2.3 met | 2.73 met | 2.73 met | 2.74 met | 2.45 met | 2.47 met | 2.5 met |
+| sparams.s11_max_db | ≤ -8 dB | -9.49 met | -8.85 met | -8.27 met | -10.25 met | -9.53 met | -8.87 met | -10.13 met | -9.52 met | -8.95 met | -9.02 met | -8.49 met | -8 met |
+| sparams.s22_max_db | none | -5.12 | -5.12 | -5.12 | -5.9 | -5.9 | -5.9 | -6.27 | -6.27 | -6.27 | -5.45 | -5.45 | -5.45 |
+| sparams.rej_1g8_db | ≥ 10 dB | 14.81 met | 14.82 met | 14.82 met | 13.53 met | 13.54 met | 13.53 met | 11.63 met | 11.62 met | 11.62 met | 13.2 met | 13.2 met | 13.2 met |
+| sparams.mu_min | > 1 | 1.124 met | 1.124 met | 1.124 met | 1.108 met | 1.108 met | 1.108 met | 1.108 met | 1.108 met | 1.108 met | 1.124 met | 1.124 met | 1.124 met |
 | sparams.f_mu_min_ghz | none | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 |
-| sparams.ic1_ratio | none | 10.07 | 10.07 | 10.07 | 10.35 | 10.35 | 10.35 | 10.16 | 10.16 | 10.16 | 9.88 | 9.88 | 9.88 |
+| sparams.ic1_ratio | none | 10.08 | 10.08 | 10.08 | 10.35 | 10.35 | 10.35 | 10.17 | 10.17 | 10.17 | 9.9 | 9.9 | 9.9 |
 | sparams.iref_ma | none | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.39 | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 | 0.6 |
-| sparams.ic1_ma | none | 3.91 | 3.91 | 3.91 | 4.02 | 4.02 | 4.02 | 6.06 | 6.06 | 6.06 | 5.89 | 5.89 | 5.89 |
+| sparams.ic1_ma | none | 3.92 | 3.92 | 3.92 | 4.02 | 4.02 | 4.02 | 6.07 | 6.07 | 6.07 | 5.9 | 5.9 | 5.9 |
 | sparams.bias_ok | none | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| noise.nf_max_db | ≤ 5.5 dB | 2.94 met | 2.96 met | 2.99 met | 2.8 met | 2.81 met | 2.83 met | 5.13 met | 5.13 met | 5.15 met | 5.13 met | 5.16 met | 5.19 met |
-| noise.nf_min_db | none | 2.18 | 2.19 | 2.21 | 2.12 | 2.13 | 2.14 | 3.71 | 3.73 | 3.75 | 3.82 | 3.84 | 3.87 |
-| noise.f_nf_max_ghz | none | 3.5 | 3.5 | 3.5 | 8.5 | 8.5 | 8.5 | 8.5 | 8.5 | 8.5 | 8.5 | 8.5 | 8.5 |
-| noise.ic1_ma | none | 3.91 | 3.91 | 3.91 | 4.02 | 4.02 | 4.02 | 6.06 | 6.06 | 6.06 | 5.89 | 5.89 | 5.89 |
+| noise.nf_max_db | ≤ 5.5 dB | 2.97 met | 3 met | 3.02 met | 2.82 met | 2.83 met | 2.85 met | 5.13 met | 5.14 met | 5.15 met | 5.16 met | 5.19 met | 5.23 met |
+| noise.nf_min_db | none | 2.19 | 2.21 | 2.23 | 2.14 | 2.14 | 2.15 | 3.75 | 3.76 | 3.78 | 3.86 | 3.89 | 3.92 |
+| noise.f_nf_max_ghz | none | 3.5 | 3.5 | 3.5 | 3.5 | 3.5 | 3.5 | 8.5 | 8.5 | 8.5 | 8.5 | 8.5 | 8.5 |
+| noise.ic1_ma | none | 3.92 | 3.92 | 3.92 | 4.02 | 4.02 | 4.02 | 6.07 | 6.07 | 6.07 | 5.9 | 5.9 | 5.9 |
 | noise.bias_ok | none | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| wired.nf_max_db | ≤ 5.5 dB | 3.12 met | 3.15 met | 3.17 met | 3 met | 3.01 met | 3.02 met | 5.39 met | 5.4 met | 5.41 met | 5.4 met | 5.42 met | 5.45 met |
-| wired.peak_s21_db | ≥ 9 dB | 12.83 met | 12.79 met | 12.73 met | 13.74 met | 13.69 met | 13.63 met | 11.17 met | 11.12 met | 11.06 met | 10.25 met | 10.19 met | 10.13 met |
-| wired.flat_db | none | 2.3 | 2.25 | 2.19 | 2.54 | 2.47 | 2.4 | 2.07 | 2.07 | 2.07 | 2.18 | 2.19 | 2.2 |
-| wired.s11_max_db | none | -10.25 | -9.55 | -8.9 | -10.98 | -10.19 | -9.47 | -11.13 | -10.42 | -9.78 | -9.93 | -9.32 | -8.77 |
-| wired.rej_1g8_db | none | 14.98 | 14.98 | 14.98 | 13.39 | 13.38 | 13.37 | 11.47 | 11.47 | 11.46 | 13.34 | 13.34 | 13.33 |
-| wired.mu_min | none | 1.121 | 1.121 | 1.121 | 1.103 | 1.103 | 1.103 | 1.103 | 1.103 | 1.103 | 1.121 | 1.121 | 1.121 |
-| wired.ic1_ma | none | 3.91 | 3.91 | 3.91 | 4.02 | 4.02 | 4.02 | 6.06 | 6.06 | 6.06 | 5.89 | 5.89 | 5.89 |
+| wired.nf_max_db | ≤ 5.5 dB | 3.16 met | 3.18 met | 3.2 met | 3 met | 3.01 met | 3.03 met | 5.39 met | 5.4 met | 5.42 met | 5.43 met | 5.45 met | 5.49 met |
+| wired.peak_s21_db | ≥ 9 dB | 11.86 met | 11.81 met | 11.76 met | 12.98 met | 12.93 met | 12.88 met | 10.42 met | 10.37 met | 10.32 met | 9.29 met | 9.24 met | 9.19 met |
+| wired.flat_db | none | 2.02 | 1.97 | 1.92 | 2.44 | 2.37 | 2.31 | 2.71 | 2.71 | 2.72 | 2.42 | 2.44 | 2.46 |
+| wired.s11_max_db | none | -9.93 | -9.25 | -8.63 | -10.74 | -9.97 | -9.27 | -10.62 | -9.97 | -9.38 | -9.45 | -8.89 | -8.37 |
+| wired.rej_1g8_db | none | 14.65 | 14.66 | 14.66 | 13.39 | 13.39 | 13.39 | 11.47 | 11.46 | 11.46 | 13.03 | 13.03 | 13.03 |
+| wired.mu_min | none | 1.124 | 1.124 | 1.124 | 1.108 | 1.108 | 1.108 | 1.108 | 1.108 | 1.108 | 1.124 | 1.124 | 1.124 |
+| wired.ic1_ma | none | 3.92 | 3.92 | 3.92 | 4.02 | 4.02 | 4.02 | 6.07 | 6.07 | 6.07 | 5.9 | 5.9 | 5.9 |
 | wired.bias_ok | none | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| wired.em_ratio_max | none | 0.452 | 0.452 | 0.452 | 0.454 | 0.454 | 0.454 | 0.68 | 0.68 | 0.68 | 0.672 | 0.672 | 0.672 |
+| wired.em_ratio_max | none | 0.448 | 0.448 | 0.448 | 0.449 | 0.449 | 0.449 | 0.675 | 0.675 | 0.675 | 0.668 | 0.668 | 0.668 |
 
 0 of 96 judged cells missed their limit.

@@ -2,18 +2,19 @@
 
 ## 1. What was run
 
-The specification asks for two transients of the extracted core at tt, each run once and recorded
-beside the behavioural model: a two-tone test at one input level for the input IP3, and the model's
-Gaussian monocycle for the ringing. Both ran on `lna_core` as extracted from its layout, with the
-coils and routes of `lna_board`, at tt (1.8 V, 27 °C). `benches/checks.toml` adds the two benches
-to the project's configuration, and CI does not run it. `make transients` ran them on the rewired core:
+The specification asks for two transients of the extracted core, each run once and recorded beside
+the behavioural model: a two-tone test at one input level for the input IP3, and the model's Gaussian
+monocycle for the ringing. Both ran on `lna_core` as extracted from its layout, with the coils, routes,
+pads and the group-delay equaliser of `lna_board`, at tt (1.8 V, 27 °C) and at x_slowhbt_fastrc_hot
+(1.62 V, 85 °C), the corner with the widest group-delay spread. `benches/checks.toml` adds the two
+benches to the project's configuration, and CI does not run it. `make transients` ran them on a copy
+of the tree of commit b84466c (the circuit of `make check` of b84466c):
 
-    OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt --samples 0 -j 1 \
-      --out build/checks
+    OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt,x_slowhbt_fastrc_hot \
+      --samples 0 -j 2 --out build/checks
 
-The model's figures come from the model fitted on the same extraction at tt by `make pulse CORNER=tt`
-(which runs `signoff sim signoff/ouruwb.toml model --corner tt`); the same model bench in `make check`
-gave an IIP3 of −6.19 dBm and a ringing of 17.0 dB.
+The model's figures come from the model bench of `make check` of b84466c, the model fitted on the same
+extraction at each corner.
 
 ## 2. Input IP3
 
@@ -24,17 +25,20 @@ and the spectrum is taken over the next 10 ns, five whole periods of the tones' 
 load, and gives IIP3 = Pin + (P_fund − P_im3)/2 on each side, the 3.5 GHz product against the 4 GHz
 tone and the 5 GHz product against the 4.5 GHz tone. The figures are in the table below.
 
-| figure | extracted | model | extracted less model |
-|---|---|---|---|
-| output at 4 GHz | −27.75 dBm | | |
-| third-order product at 3.5 GHz | −96.52 dBm | | |
-| third-order product at 5 GHz | −95.30 dBm | | |
-| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.62 dBm | −6.19 dBm | +0.57 dB |
-| IIP3, upper side (4.5 and 5 GHz) | −5.97 dBm | | |
-| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −5.97 dBm | −6.19 dBm | +0.22 dB |
+| figure | tt, extracted | tt, model | x_slowhbt_fastrc_hot, extracted | x_slowhbt_fastrc_hot, model |
+|---|---|---|---|---|
+| output at 4 GHz | −29.41 dBm | | −30.91 dBm | |
+| gain at 4 GHz | 10.60 dB | 10.63 dB | 9.10 dB | 9.15 dB |
+| third-order product at 3.5 GHz | −99.26 dBm | | −105.85 dBm | |
+| third-order product at 5 GHz | −98.10 dBm | | −104.70 dBm | |
+| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.08 dBm | −5.17 dBm | −2.54 dBm | −3.55 dBm |
+| IIP3, upper side (4.5 and 5 GHz) | −5.42 dBm | | −2.95 dBm | |
+| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −5.42 dBm | −5.17 dBm | −2.95 dBm | −3.55 dBm |
 
-The gain at 4 GHz is 12.26 dB extracted and 12.27 dB in the model. The model's IIP3 agrees with the
-transistors within 0.6 dB on either side.
+The model's IIP3 agrees with the transistors within 0.35 dB on either side at tt. At
+x_slowhbt_fastrc_hot the model reads 1.0 dB low on the lower side and 0.6 dB low on the upper side,
+so the model's iip3 row there is the more pessimistic figure. Before the equaliser (the rewired core
+with the pads, at tt) the same bench read −5.62 and −5.97 dBm against the model's −6.19 dBm.
 
 The level and the step were checked by hand, outside signoff, on the core before its rewiring (whose
 IIP3 at −40 dBm read −5.63 and −6.00 dBm, and the model's −6.14 dBm). Copies of the bench's run folder were
@@ -63,11 +67,19 @@ The source EMF is the model's monocycle, 10 mV peak with its spectrum centred at
 from 1 ns before the pulse's centre, as the model's pulse record, takes off the level of the first
 0.5 ns (2 µV), checks the EMF against the model's monocycle, and applies the model's own ringing
 function. The ringing is the highest |RFOUT| from 150 ps after the main peak on, in dB below that
-peak. The figures are in the table below.
+peak. The post also gives the width of RFOUT's envelope at −10 dB below its peak, with the model's
+own width function. The figures are in the table below.
 
-| figure | extracted | model | extracted less model |
-|---|---|---|---|
-| ringing | 17.1 dB | 17.0 dB | +0.1 dB |
+| figure | tt, extracted | tt, model | x_slowhbt_fastrc_hot, extracted | x_slowhbt_fastrc_hot, model |
+|---|---|---|---|---|
+| ringing | 26.2 dB | 26.6 dB | 22.8 dB | 22.4 dB |
+| −10 dB width | 191.8 ps | 192.4 ps | 190.8 ps | 191.0 ps |
+| envelope peak at RFOUT | 16.37 mV | 16.29 mV | 13.06 mV | 13.01 mV |
+
+The transistors and the model agree within 0.4 dB of ringing and 0.6 ps of width at both corners.
+On the rewired core before the pads and the equaliser, the same bench read a ringing of 17.1 dB at tt
+against the model's 17.0 dB. With the pads and before the equaliser, the model gave 18.0 dB at tt and
+17.1 dB at x_slowhbt_fastrc_hot in `make check` of 21efc7e.
 
 The first definition used the envelope (the magnitude of the analytic signal) in place of |RFOUT|.
 It read 15.5 dB extracted and 15.1 dB in the model, but it could not tell ringing from the
@@ -79,7 +91,7 @@ more than 60 dB. The tail that remains is the band-pass's one undershoot after t
 ## 4. Notes
 
 Each deck prints "The temperature limiting function received NaN" during its operating point, as
-the other benches do; the bias check after it reads 4.97 mA in Q1 (bias_ok = 1). The monocycle's
+the other benches do; the bias check after it reads 5.1 mA in Q1 at tt and 5.9 mA at x_slowhbt_fastrc_hot (bias_ok = 1). The monocycle's
 time constant is written out in the deck, because `pi` is not defined inside a `.param` expression
 in ngspice 45. The tone level cannot be swept with `--at`, since signoff takes only a parameter that
 the deck uses as `{name}`, and the deck uses it inside the amplitude's expression.

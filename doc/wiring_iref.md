@@ -9,19 +9,19 @@ Made by `make wiring`, which ran these commands from the project's root:
 
 | figure | limit | ss ×0.95 | ss ×1.05 |
 |---|---|---|---|
-| wired.nf_max_db | ≤ 5.5 dB | 5.38 met | 5.23 met |
-| wired.peak_s21_db | ≥ 9 dB | 11.85 met | 12.17 met |
-| wired.flat_db | none | 2.25 | 2.36 |
-| wired.s11_max_db | none | -10.21 | -10.35 |
-| wired.rej_1g8_db | none | 11.91 | 11.71 |
-| wired.mu_min | none | 1.102 | 1.102 |
-| wired.ic1_ma | none | 5.56 | 6.16 |
+| wired.nf_max_db | ≤ 5.5 dB | 5.48 met | 5.32 met |
+| wired.peak_s21_db | ≥ 9 dB | 10.24 met | 10.59 met |
+| wired.flat_db | none | 2.65 | 2.77 |
+| wired.s11_max_db | none | -10.51 | -10.72 |
+| wired.rej_1g8_db | none | 11.58 | 11.36 |
+| wired.mu_min | none | 1.108 | 1.108 |
+| wired.ic1_ma | none | 5.74 | 6.39 |
 | wired.bias_ok | none | 1 | 1 |
-| wired.em_ratio_max | none | 0.641 | 0.71 |
-| noise.nf_max_db | ≤ 5.5 dB | 5.12 met | 4.97 met |
-| noise.nf_min_db | none | 3.52 | 3.43 |
+| wired.em_ratio_max | none | 0.64 | 0.711 |
+| noise.nf_max_db | ≤ 5.5 dB | 5.21 met | 5.05 met |
+| noise.nf_min_db | none | 3.8 | 3.7 |
 | noise.f_nf_max_ghz | none | 8.5 | 8.5 |
-| noise.ic1_ma | none | 5.56 | 6.16 |
+| noise.ic1_ma | none | 5.74 | 6.39 |
 | noise.bias_ok | none | 1 | 1 |
 
 0 of 6 judged cells missed their limit.

@@ -9,14 +9,14 @@ Made by `make wiring`, which ran these commands from the project's root:
 
 | figure | count | min | mean | sigma | max | worst | limit | yield |
 |---|---|---|---|---|---|---|---|---|
-| wired.nf_max_db | 10 | 5.17 | 5.277 | 0.106 | 5.45 | 5.45 | ≤ 5.5 dB | 100.0 % (10 of 10) |
-| wired.peak_s21_db | 10 | 11.72 | 12.089 | 0.202 | 12.33 | 11.72 | ≥ 9 dB | 100.0 % (10 of 10) |
-| wired.flat_db | 10 | 2.01 | 2.343 | 0.241 | 2.77 | n/a | none | n/a |
-| wired.s11_max_db | 10 | -10.41 | -10.298 | 0.0999 | -10.13 | n/a | none | n/a |
-| wired.rej_1g8_db | 10 | 11.77 | 11.908 | 0.123 | 12.16 | n/a | none | n/a |
-| wired.mu_min | 10 | 1.1 | 1.1014 | 0.00107 | 1.103 | n/a | none | n/a |
-| wired.ic1_ma | 10 | 5.63 | 5.776 | 0.098 | 5.99 | n/a | none | n/a |
+| wired.nf_max_db | 10 | 5.33 | 5.446 | 0.0891 | 5.57 | 5.57 | ≤ 5.5 dB | 60.0 % (6 of 10) |
+| wired.peak_s21_db | 10 | 10.16 | 10.402 | 0.195 | 10.78 | 10.16 | ≥ 9 dB | 100.0 % (10 of 10) |
+| wired.flat_db | 10 | 2.63 | 2.761 | 0.113 | 2.99 | n/a | none | n/a |
+| wired.s11_max_db | 10 | -10.68 | -10.509 | 0.128 | -10.31 | n/a | none | n/a |
+| wired.rej_1g8_db | 10 | 11.24 | 11.411 | 0.147 | 11.64 | n/a | none | n/a |
+| wired.mu_min | 10 | 1.105 | 1.107 | 0.00105 | 1.109 | n/a | none | n/a |
+| wired.ic1_ma | 10 | 5.7 | 6.087 | 0.208 | 6.31 | n/a | none | n/a |
 | wired.bias_ok | 10 | 1 | 1 | 0 | 1 | n/a | none | n/a |
-| wired.em_ratio_max | 10 | 0.638 | 0.6783 | 0.019 | 0.7 | n/a | none | n/a |
+| wired.em_ratio_max | 10 | 0.646 | 0.7115 | 0.0469 | 0.801 | n/a | none | n/a |
 
-Every sample meets every limit.
+Figures with a yield under 100 %: wired.nf_max_db.
