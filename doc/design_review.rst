@@ -67,9 +67,9 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - Gain and S11 follow Q1's current steeply, and a 1–2 instance reference mismatches by 8–10 %.
      - medium
      - IREF is ±5 % by condition, Qref is four separate instances, and both sweeps are recorded.
-     - ``make iref`` on a copy of b84466c (IREF record, extracted): 0 of 42 judged cells missed;
+     - ``make iref`` on a copy of 8ffb77a (IREF record, extracted): 0 of 42 judged cells missed;
        worst S11 −9.45 dB (ff ×0.95), flatness 2.79 dB (ss ×1.05), IP1dB −22.37 dBm (ff_slowrc ×0.95).
-       ``peak_s21_mismatch`` row, 20 samples: 11.23 dB worst (``make check`` of b84466c).
+       ``peak_s21_mismatch`` row, 20 samples: 11.23 dB worst (``make check`` of 8ffb77a).
        **Not covered on this circuit:** ``make mismatch`` stops in 5 of 200 samples at the bench's
        bias check (ic1_ratio 9.11–11.45, sigma 0.41), so its record is of the rewired core before
        the pads and the limiter (200 of 200 met, ic1_ratio 9.43–10.74); ``signoff/pending`` row
@@ -79,7 +79,7 @@ The first eight findings were found by hand analysis from the kit's model cards.
      - medium
      - R_E = 10 × (Le's R + the E1 route's R) in Qref's emitter, and R_Bc returns the base currents.
      - ``sparams`` ic1_ratio 9.9 (x_slowhbt_fastrc_hot) to 10.35 (ff_slowrc) in ``make pins`` of
-       b84466c, 10.19 at tt. R_E follows the E1 route with the core's own emitter rail and Le at
+       8ffb77a, 10.19 at tt. R_E follows the E1 route with the core's own emitter rail and Le at
        0.19 nH (11.65 Ω).
    * - DR8
      - A model built from an HPF-only deck misses Cbc's coupling by 0.5–2 dB.
@@ -556,7 +556,7 @@ the attempts of the failure notes (entries 46–51); the column "covered by" giv
      - A series coil of R²·C_pad ≈ 0.21 nH between the section and the pad; every row predicted
        from runs with the section in place, not from a cascade.
      - L_o 0.21 nH with its route (``cells/board.sp``, equaliser_coils). Every attempt was run in
-       place (failure notes, entries 46–49). ``make check`` of b84466c: flatness 2.73 dB at worst (ss).
+       place (failure notes, entries 46–49). ``make check`` of 8ffb77a: flatness 2.73 dB at worst (ss).
    * - G2
      - Routes to the capacitors cost flatness. With 50 µm routes to C_b and C and C returned
        through the core's ground, A2 reads 3.16 (tt), 3.59 (ss), 3.36 (ss_cold) and 3.61 dB
@@ -565,7 +565,7 @@ the attempts of the failure notes (entries 46–51); the column "covered by" giv
      - Take each route's inductance out of the shunt coil, recompute C_b, and return the shunt
        leg to the board's ground rather than the core's.
      - C returns on its own pin EQG to the ground plane; the shunt coil is 0.23 nH less its two
-       routes; C_b is 10 % under the formula (failure notes, entry 50). ``make check`` of b84466c:
+       routes; C_b is 10 % under the formula (failure notes, entry 50). ``make check`` of 8ffb77a:
        flatness 2.73 dB at worst (ss), S11 −9.02 dB at worst (x_slowhbt_fastrc_hot), −9.49 dB at ff.
    * - G3
      - The NF budget is twice too small. NF is highest at 8.5 GHz at ss and x_slowhbt_fastrc_hot,
@@ -575,7 +575,7 @@ the attempts of the failure notes (entries 46–51); the column "covered by" giv
      - Budget 0.1 dB of NF and find it before building; hold nf_wired at ss and
        x_slowhbt_fastrc_hot in every attempt's record.
      - Attempt 3 missed nf_wired (5.52 dB); Le went from 0.21 to 0.19 nH and R_E was re-derived
-       (failure notes, entry 49). ``make check`` of b84466c: nf_wired 5.43 dB at worst (x_slowhbt_fastrc_hot), 5.39 dB at ss.
+       (failure notes, entry 49). ``make check`` of 8ffb77a: nf_wired 5.43 dB at worst (x_slowhbt_fastrc_hot), 5.39 dB at ss.
    * - G4
      - The model bench stops. With the section in, the follower block at 3 zeros over 4 poles
        misses by 1.12 dB at tt and 0.93 dB at x_slowhbt_fastrc_hot (limit 0.1 dB); 6 or 8 poles
@@ -585,7 +585,7 @@ the attempts of the failure notes (entries 46–51); the column "covered by" giv
        block to about 2 ps beside the 0.1 dB check.
      - ``model/bench.py`` fits the follower with 7 zeros over 8 poles and fails a block whose
        in-band delay misses its run by more than 2 ps (``fit_gd_err_*_ps``); the test
-       ``test_fit_delay_error_is_a_pure_delay_left_out``. ``make check`` of b84466c: model_match
+       ``test_fit_delay_error_is_a_pure_delay_left_out``. ``make check`` of 8ffb77a: model_match
        0.046 dB at worst, delay error at most 1.40 ps.
    * - G5
      - A2's delay is 5 ps worse in place than the plan predicted: 43.3 ps at x_slowhbt_fastrc_hot
@@ -595,7 +595,7 @@ the attempts of the failure notes (entries 46–51); the column "covered by" giv
        8.5 GHz within G1 and G3.
      - Attempt 2 in place read 42.0 ps at x_slowhbt_fastrc_hot (entry 48). The kept section adds
        55.2 ps more at 8.5 than at 3.5 GHz (``make equaliser``, tt); gd_spread in ``make check`` of
-       b84466c: 33.7 ps (x_slowhbt_fastrc_hot) at worst.
+       8ffb77a: 33.7 ps (x_slowhbt_fastrc_hot) at worst.
 
 Checked and holding in the same review: the section's formulas and its delays alone (A1 36.8, 50.6
 and 64.1 ps; A2 32.3, 49.9 and 75.2 ps at 3.5, 6 and 8.5 GHz); peak S21 at or above 9 dB in every
@@ -603,6 +603,6 @@ variant; rejection at 1.8 GHz at least 11.54 dB at ss; S11 −9.43 dB at worst; 
 DC path or ESD stress across the new capacitors; the MIMs' sizes. Not checked: p1db, overdrive,
 recovery and VCE with the section, mismatch, IREF's tolerance, the drawn section's extraction, the
 coils' coupling and self-resonance, and the pulse. Of these, p1db, overdrive, recovery and VCE with
-the section built are held by ``make check`` of b84466c, the overdrive bench at 3.5 and 8.5 GHz was run
+the section built are held by ``make check`` of 8ffb77a, the overdrive bench at 3.5 and 8.5 GHz was run
 on a copy of that tree (1.424 V at worst, as before the section), and the pulse by ``make transients``
 (doc/transients.md).

@@ -4,7 +4,7 @@
 
 The specification's ranges allow corners beyond the five that are locked. Each bench was run once at
 five such crossings, on the extracted core (`lna_core` from its layout, with the coils, routes, pads
-and group-delay equaliser of `lna_board`), by `make crossings` on a copy of the tree of b84466c:
+and group-delay equaliser of `lna_board`), by `make crossings` on a copy of the tree of 8ffb77a:
 
     signoff sim benches/crossings.toml sparams noise power iref_off p1db review_zb1 review_load review_bias \
       --corner x_ss_cold_hv,x_ff_hot_lv,x_slowhbt_fastrc_hot,x_slowhbt_fastrc_cold,x_fasthbt_slowrc_hot \

@@ -109,7 +109,7 @@ of edge): the kit's usual pad, an 80 µm octagon on TopMetal2 alone (5302 µm²,
 and VCC at 1.8 V. At RFIN a 0.3 nH coil with Q = 10 between the pad and the core's RFIN takes the pad's
 shunt capacitance into the input network; the T was not changed.
 
-**Tolerance.** `make pins` (doc/pins.md, extracted, on a copy of the tree of b84466c) adds 25 and
+**Tolerance.** `make pins` (doc/pins.md, extracted, on a copy of the tree of 8ffb77a) adds 25 and
 50 fF at RFIN beyond the fitted pad at the corners with least S11 and NF margin. All 96 judged cells
 meet their limits: S11 is −9.02, −8.49 and −8.00 dB at worst with 0, 25 and 50 fF more
 (x_slowhbt_fastrc_hot), NF at x_slowhbt_fastrc_hot 5.16, 5.19 and 5.23 dB, and NF with the wiring's
@@ -119,10 +119,10 @@ corners were not run with it.
 
 **Absolute maximum input.** 0 dBm available at RFIN, anywhere in 3.5–8.5 GHz, at every corner: the
 locked row vce_overdrive holds every npn13G2 at or under 1.5 V with a 6 GHz tone of −10 and 0 dBm
-(1.296 V at worst, ff_slowrc at 0 dBm, in `make check` of b84466c, extracted), and the overdrive bench
+(1.296 V at worst, ff_slowrc at 0 dBm, in `make check` of 8ffb77a, extracted), and the overdrive bench
 at 0 dBm, 3.5 and 8.5 GHz reads 1.424 V at worst (Q2, ff, 3.5 GHz) and 1.30 V at worst at 8.5 GHz
-(Q4, ff_slowrc), in `signoff sim signoff/ouruwb.toml overdrive --samples 0 -j 3 --at pav_dbm=0 --at
-fsig=3.5e9,8.5e9 --out build/overdrive_band` on a copy of the tree of b84466c, extracted. Before the limiter the same bench read up to 2.34 V (ff_slowrc, 3.5 GHz).
+(Q4, ff_slowrc), in `signoff sim signoff/ouruwb.toml overdrive --samples 0 -j 2 --at pav_dbm=0 --at
+fsig=3.5e9,8.5e9 --out build/overdrive_band` on a copy of the tree of 8ffb77a, extracted. Before the limiter the same bench read up to 2.34 V (ff_slowrc, 3.5 GHz).
 Scratch runs of the review (design review, section 7, row P9, before the limiter) found the
 collector-substrate junctions forward at ss_cold and Q3's base-emitter reversed by 1.22 V at ff
 (within the kit's 1.6 V) at 0 dBm; they were not run again with the limiter. Neither ESD diode
@@ -130,7 +130,7 @@ conducts at 0 dBm (the same review). Above 0 dBm nothing is verified.
 
 **Recovery after a strong echo.** After a 0 dBm, 6 GHz burst of 5 ns, the gain of a −40 dBm probe at
 4 GHz is back within 1 dB of its value before the burst after the times in the table below (own row
-recovery_ns, limit 20 ns, `make check` of b84466c, extracted). The figure is taken at a 0.625 ps step; finer steps
+recovery_ns, limit 20 ns, `make check` of 8ffb77a, extracted). The figure is taken at a 0.625 ps step; finer steps
 read it longer (failure notes, entry 38: at ss_cold on the cells 12.2 ns at 0.65 ps and 14.8 ns at
 0.325 ps, before the limiter, with R_iso at 1.5 kΩ).
 
@@ -211,7 +211,7 @@ nominal IREF. Each is the worst over the run's points at that corner. Three runs
   that run.
 
 The specification's rows, with the project's own rows, are given in the table below (figures from
-`make check` of b84466c; the schematic column from `make schematic` of the same tree).
+`make check` of 8ffb77a; the schematic column from `make schematic` of the same tree).
 
 | row | limit | figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
 |---|---|---|---|---|---|---|---|---|---|
@@ -251,7 +251,7 @@ corners was last run before the pads and the limiter (`signoff sim signoff/ouruw
 tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot --schematic --samples 0 -j 2 --out
 build/p1db_schematic`), and not again; its figures then were −18.71 (tt) to −21.2 dBm (ff_slowrc).
 
-The operating point at tt (extracted, from the sparams and power benches of `make check` of b84466c) is
+The operating point at tt (extracted, from the sparams and power benches of `make check` of 8ffb77a) is
 given in the table below.
 
 | quantity | value |
@@ -262,7 +262,7 @@ given in the table below.
 | VCE of Q1, Q2, Q3, Q4 | 0.782, 0.923, 0.950, 0.844 V |
 | frequency of peak S21 | 5.888 GHz |
 
-The rows that come from the model are given in the table below (`make check` of b84466c). Peak S21
+The rows that come from the model are given in the table below (`make check` of 8ffb77a). Peak S21
 of the transistors is the whole extracted amplifier simulated by the model bench on a separate
 frequency grid from 0.2 to 30 GHz, so it can differ from the sparams figure above by 0.01 dB.
 
@@ -281,7 +281,7 @@ row is met with at least 4.3 dB of margin. The group-delay spread stretch row is
 with 6.3 ps of margin at x_slowhbt_fastrc_hot. Ringing has no limit and is defined in section 6.
 
 The group delay of the model at 3.5, 6 and 8.5 GHz is given in the table below (`make check` of
-b84466c, model), beside the all-pass's share. The share is the delay of the network from the core's
+8ffb77a, model), beside the all-pass's share. The share is the delay of the network from the core's
 RFOUT to the pad (the two capacitors as the cells hold them, the coils and routes, L_o and the pad)
 less that of the route and pad which it replaced, and its loss is counted the same way (`make
 equaliser` on the same tree, schematic capacitors).
@@ -336,7 +336,7 @@ eight poles, the load with six, and the follower, which holds the all-pass, with
 poles, since the all-pass's zeros lie in the right half-plane. A pole fitted in the right half-plane is
 reflected into the left one. The bench fails if a block's fit misses its deck by more than 0.1 dB or
 by more than 2 ps of group delay in band, because gd_spread reads the fit's phase. In `make check` of
-b84466c the largest in-band fit errors were 0.052 dB and 1.40 ps (the load at x_slowhbt_fastrc_hot).
+8ffb77a the largest in-band fit errors were 0.052 dB and 1.40 ps (the load at x_slowhbt_fastrc_hot).
 
 The noise factor adds each block's own sources. ngspice's `.noise` at the held OUT gives each device's
 share, which is split into the load's devices (R_L, R_d, Lp and its route) and all the others. The
@@ -377,8 +377,8 @@ sweep's points from 3.50 to 8.43 GHz). It lies 0.3 to 2.8 ps above the model's (
 ## 6. Typical curves
 
 Figures 1 to 3 and 6 are extracted at tt, drawn by `benches/plot.py` from the tt runs of `make check`
-of b84466c. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted core at tt
-(`make pulse CORNER=tt` on b84466c).
+of 8ffb77a. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted core at tt
+(`make pulse CORNER=tt` on 8ffb77a).
 
 ![S-parameters and mu](fig_sparams.png)
 
@@ -422,7 +422,7 @@ sparams bench at the six corners and leaves one extracted file per corner in
 ## 7. Mismatch, IREF, wiring, pad and crossing records
 
 Seven records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
-are extracted. Six were made on the circuit of this datasheet (each on a copy of the tree of b84466c).
+are extracted. Six were made on the circuit of this datasheet (each on a copy of the tree of 8ffb77a).
 The 200-sample mismatch record could not be made on it and is kept from the rewired core before the
 pads and the limiter.
 
@@ -465,10 +465,10 @@ the table below.
 
 | run | label | S22, highest in band (dB) |
 |---|---|---|
-| `make check` of b84466c, tt | extracted | −5.77 |
-| `make check` of b84466c, six corners | extracted | −5.12 (ff) to −6.27 (ss, ss_cold) |
-| `make pins`, 0 to 50 fF more at RFIN, four corners (b84466c) | extracted | −5.12 (ff) to −6.27 (ss) |
-| `make schematic`, tt (b84466c) | schematic | −5.71 |
+| `make check` of 8ffb77a, tt | extracted | −5.77 |
+| `make check` of 8ffb77a, six corners | extracted | −5.12 (ff) to −6.27 (ss, ss_cold) |
+| `make pins`, 0 to 50 fF more at RFIN, four corners (8ffb77a) | extracted | −5.12 (ff) to −6.27 (ss) |
+| `make schematic`, tt (8ffb77a) | schematic | −5.71 |
 | `make pins` on 21efc7e, four corners, before the equaliser | extracted | −2.80 (ff) to −3.34 (ss) |
 
 The emitter follower with R_o is a low-impedance source, about 10 Ω, which reflects about 0.7 of a
@@ -539,7 +539,7 @@ The following items were not run, or were run only in part, and each limits the 
   input P1dB or at any other corner.
 - **IREF tolerance** was run for sparams and p1db at ss, ff and ff_slowrc, and for noise and the wired
   bench at ss, not at the other corners.
-- **Crossings** were run once outside CI, on a copy of the tree of b84466c, for five crossings; the
+- **Crossings** were run once outside CI, on a copy of the tree of 8ffb77a, for five crossings; the
   other combinations of the specification's ranges were not run.
 - **Transients** of the extracted core were run once outside CI, at tt and x_slowhbt_fastrc_hot only.
 - **Stability above 30 GHz.** mu is judged from 0.1 to 30 GHz in CI. Up to 100 GHz it was checked only
@@ -557,11 +557,11 @@ The following items were not run, or were run only in part, and each limits the 
 - **The limiter's cost** on the extraction was measured against the same core with the detector left
   out (failure notes, entries 44 and 45); its cause on the drawn core was not isolated.
 
-The figures of section 4 come from one `make check` of b84466c and one `make schematic` of the same
+The figures of section 4 come from one `make check` of 8ffb77a and one `make schematic` of the same
 circuit and layout. Figures 1 to 6 were drawn from runs of that circuit and layout.
 
 The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is
-`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF PASS` (`make check` of b84466c): every
+`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF PASS` (`make check` of 8ffb77a): every
 binding and own row is met at the six corners, and its five planted faults are caught (the sixth, F3,
 is caught in `signoff/core.toml`). Both stretch rows, iip3 and gd_spread, are met at every corner; in
 the sign-off tool's words a stretch row is printed and gates nothing. `signoff/pending` holds the

@@ -378,7 +378,7 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     8.5 GHz: flatness 2.73 dB at worst (ss), peak S21 with the wiring's resistance 9.29 dB at worst.
     Lp at 1.9 nH gave 2.55 dB and 9.12 dB; C_b at the full formula gave 2.86 dB.
 52. **The 200-sample mismatch record stopped at the bias check** (`make mismatch` on a copy of the
-    tree of b84466c, extracted, tt). 5 of 200 fixed-seed samples put Q1 outside 10 % of 10 × IREF,
+    tree of 8ffb77a, extracted, tt). 5 of 200 fixed-seed samples put Q1 outside 10 % of 10 × IREF,
     where the sparams bench declares the operating point failed, so the record could not be made.
     Over the 200 samples ic1_ratio was 9.11 to 11.45 (sigma 0.41), against 9.43 to 10.74 (sigma
     0.29) in the last record, made on the rewired core before the pads and the limiter. The same run
@@ -387,7 +387,7 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     isolated. No fix yet: the row stands in `signoff/pending` (mismatch_record). CI's 20 samples
     all pass the check.
 53. **NF with the wiring's resistance missed over mismatch at ss** (`make wiring` on a copy of the
-    tree of b84466c, extracted, 10 fixed-seed samples). NF read 5.33 to 5.57 dB, and 4 of 10
+    tree of 8ffb77a, extracted, 10 fixed-seed samples). NF read 5.33 to 5.57 dB, and 4 of 10
     samples were over 5.5 dB; the nominal ss figure is 5.39 dB. The same run on the circuit before
     the equaliser (f119fc5) read 5.25 to 5.51 dB with 2 of 10 over, and the record before the pads
     and the limiter 5.17 to 5.45 dB. Cause: the equaliser's loss at 8.5 GHz (about 1.5 dB) adds about

@@ -8,12 +8,12 @@ monocycle for the ringing. Both ran on `lna_core` as extracted from its layout, 
 pads and the group-delay equaliser of `lna_board`, at tt (1.8 V, 27 °C) and at x_slowhbt_fastrc_hot
 (1.62 V, 85 °C), the corner with the widest group-delay spread. `benches/checks.toml` adds the two
 benches to the project's configuration, and CI does not run it. `make transients` ran them on a copy
-of the tree of commit b84466c (the circuit of `make check` of b84466c):
+of the tree of commit 8ffb77a (the circuit of `make check` of 8ffb77a):
 
     OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt,x_slowhbt_fastrc_hot \
       --samples 0 -j 2 --out build/checks
 
-The model's figures come from the model bench of `make check` of b84466c, the model fitted on the same
+The model's figures come from the model bench of `make check` of 8ffb77a, the model fitted on the same
 extraction at each corner.
 
 ## 2. Input IP3
