@@ -131,8 +131,8 @@ the record of the rewired core before the pads and the limiter. Both misses were
 before the equaliser (failure notes, entries 52 and 53).
 
 The table comes from `make check` on the tree of 8ffb77a, and its schematic column from `make
-schematic` on a copy of the same tree. `.ci/run` on a fresh clone of f87a394 (the same circuit, with these
-records), with an empty HOME, repeated every value and passed in 2136 s; most of that time is the
+schematic` on a copy of the same tree. `.ci/run` on a fresh clone of ba8615e (the same circuit, with these
+records), with an empty HOME, repeated every value and passed in 1991 s; most of that time is the
 fault no_limiter, whose vce_overdrive row runs its twelve transients one after another.
 
 The last line of the `signoff/ouruwb.toml` run was `SIGNOFF PASS`: every binding row and every own row
