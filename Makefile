@@ -16,6 +16,9 @@
 #   make touchstone                      one extracted .s2p per corner in build/touchstone/
 #   make equaliser                       the all-pass's share of the group delay at every corner
 #   make transients                      two-tone IIP3 and monocycle of the extracted core, tt and widest spread
+#   make strong                          strong echoes beyond CI: pulses turned over, tones at the band's edges,
+#                                        gain recovery after a 0 dBm train, gain under a 3.5 GHz blocker
+#   make convergence                     the pulse and overdrive figures at the bench's step, 1/2 and 1/4 of it
 #   make check                           signoff run on each configuration in signoff/, pytest, the pending list
 #
 # Every bench runs through `signoff sim`, so a designer's run and the sign-off use the same models,
@@ -45,7 +48,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := build/gds/lna_core.gds
 
-.PHONY: all $(BENCHES) schematic review mismatch iref wiring pins crossings pulse touchstone equaliser transients gds layout extract check test \
+.PHONY: all $(BENCHES) schematic review mismatch iref wiring pins crossings pulse touchstone equaliser transients strong \
+        convergence gds layout extract check test \
         pending clean venv
 all: sparams
 
@@ -119,6 +123,32 @@ transients: gds
 	  --out build/checks | tee build/checks.log
 	@! grep -q "gave no value\|not measured\|ngspice:" build/checks.log
 
+# Strong echoes beyond the rows, once, outside CI, on the extraction at every corner (doc/strong.md).
+# signoff sim exits 1 when a row misses, which these runs are made to show, and when a run fails;
+# a failed run leaves "gave no value" or an ngspice line in the log, which stops the target.
+STRONG_CORNERS := tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot
+STRONG_SIM     := signoff sim $(CONFIG)
+strong: gds
+	rm -rf build/strong
+	$(STRONG_SIM) pulse --corner $(STRONG_CORNERS) --at pk_dbm=-10,0 --at polarity=-1 --samples 0 -j 4 \
+	  --out build/strong/pulse_neg | tee build/strong_pulse_neg.log; test $${PIPESTATUS[0]} -le 1
+	$(STRONG_SIM) overdrive --corner $(STRONG_CORNERS) --at pav_dbm=-10,0 --at fsig=3.5e9,8.5e9 --samples 0 -j 4 \
+	  --out build/strong/overdrive_band | tee build/strong_overdrive_band.log; test $${PIPESTATUS[0]} -le 1
+	$(STRONG_SIM) train_recovery --corner $(STRONG_CORNERS) --samples 0 -j 4 \
+	  --out build/strong/train_recovery | tee build/strong_train_recovery.log; test $${PIPESTATUS[0]} -le 1
+	$(STRONG_SIM) blocker --corner $(STRONG_CORNERS) --at blk_dbm=-30,-25,-20,-15,-10 --samples 0 -j 4 \
+	  --out build/strong/blocker | tee build/strong_blocker.log; test $${PIPESTATUS[0]} -le 1
+	@! grep -q "gave no value\|not measured\|ngspice:" build/strong_*.log
+
+# Each transient figure against its time step at the corners with the highest VCE in CI's run,
+# ff_slowrc at -10 dBm and ss_cold at 0 dBm: the benches' 128 steps a 6 GHz cycle, 256 and 512.
+CONV_CORNER ?= ff_slowrc,ss_cold
+convergence: gds
+	rm -rf build/convergence
+	$(STRONG_SIM) pulse overdrive --corner $(CONV_CORNER) --at steps=128,256,512 --samples 0 -j 4 \
+	  --out build/convergence | tee build/convergence.log; test $${PIPESTATUS[0]} -le 1
+	@! grep -q "gave no value\|not measured\|ngspice:" build/convergence.log
+
 # The specification's crossings, once, outside CI: every bench at corners beyond the locked five.
 CROSSINGS := x_ss_cold_hv,x_ff_hot_lv,x_slowhbt_fastrc_hot,x_slowhbt_fastrc_cold,x_fasthbt_slowrc_hot
 crossings: gds
@@ -128,11 +158,12 @@ crossings: gds
 	@! grep -q "gave no value\|not measured" build/$@.log
 
 # The cells as drawn, without the extraction's wiring, for the README's schematic column.
-# The wired bench needs the drawing, so it has no schematic figure.
+# The wired bench needs the drawing, so it has no schematic figure. signoff sim exits 1 when a row
+# misses (the 0 dBm rows do, pending) and when a run fails, which leaves the log's marks below.
 schematic: gds
 	rm -rf build/$@
-	signoff sim $(CONFIG) $(filter-out wired,$(BENCHES)) --corner tt --samples 0 --schematic -j 2 --out build/$@ \
-	  | tee build/$@.log
+	signoff sim $(CONFIG) $(filter-out wired,$(BENCHES)) pulse --corner tt --samples 0 --schematic -j 2 --out build/$@ \
+	  | tee build/$@.log; test $${PIPESTATUS[0]} -le 1
 	@! grep -q "gave no value\|not measured\|ngspice:" build/$@.log
 
 review: gds

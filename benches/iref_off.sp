@@ -22,13 +22,16 @@ optran 1 1 1 0 0 0
 op
 
 *-- every device kind ----------------------------------------------------------
-let vce_q1 = v(xdut.xcas.c1) - v(e1)
-let vce_q2 = v(xdut.out) - v(xdut.xcas.c1)
+let vce_q1 = v(xdut.c1) - v(e1)
+let vce_q2 = v(xdut.out) - v(xdut.c1)
 let vce_q3 = v(vcc_core) - v(xdut.xfol.e3)
 let vce_q4 = v(xdut.xfol.e3) - v(xdut.xfol.s4a)
 let vce_qr = v(iref) - v(xdut.xbias.er)
+let vce_qf = v(xdut.c1) - v(vee_core)
+let vce_qd = v(xdut.b1) - v(vee_core)
+let vce_qo = v(xdut.xlim.k) - v(xdut.xlim.so)
 define mx(u, w) (u gt w)*u + (u le w)*w
-let r = floor(mx(mx(mx(mx(vce_q1, vce_q2), vce_q3), vce_q4), vce_qr)*1000+0.5)/1000
+let r = floor(mx(mx(mx(mx(mx(mx(mx(vce_q1, vce_q2), vce_q3), vce_q4), vce_qr), vce_qf), vce_qd), vce_qo)*1000+0.5)/1000
 echo "vce_off_max_v = $&r"
 .endc
 .end

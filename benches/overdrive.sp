@@ -4,22 +4,23 @@ ouruwb overdrive
 *----------------------------------------------------------------------------
 * A tone of pav_dbm available from 50 ohm (the row sets -10 and 0 dBm) starts
 * on a zero crossing from the checked operating point, its amplitude rising on
-* a raised cosine over 3 ns, so neither the source nor its slope jumps. Cout
-* charges on the positive peaks and E3 still moves 20-30 ns into the tone
-* (review P8), so VCE is read over 41-46 ns, after 41 ns of tone; at ss_cold,
-* 0 dBm, a 100 ns run reads the same within 3 mV.
+* a raised cosine over 0.2 ns, about one cycle, as a close echo arrives. VCE is
+* read over the whole record, so the first cycles count, before the limiter
+* has pulled B1 down. Cout charges on the positive peaks and E3 still moves
+* 20-30 ns into the tone, so the record runs 46 ns and the settled peaks, over
+* its last 5 ns, are printed beside the figure.
 * The step is held to 1/128 of the tone's period, trapezoidal. Without the
 * limiter OUT jumps 1.8 V in 30 ps, and coarser steps stop with "Timestep too
-* small" inside a saturating npn13G2 (1/32 at 3.5 GHz; 1/64 at tt 6 GHz and ss
-* 3.5 GHz; gear at 1/32 and 1/64 elsewhere), or read the peaks up to 70 mV low.
+* small" inside a saturating npn13G2, or read the peaks up to 70 mV low.
 * Q4 is read on one of its 24 units (the row has no mismatch, so they agree).
-* Q_d and Q_o are the limiter's (cells/limiter.sp).
+* Q_f (collector on C1), Q_d (on B1) and Q_o are the limiter's.
 .include ../cells/lna.sp
 .param vdd=1.8 iref_scale=1
 .param pav_dbm=0 fsig=6e9
 .param voc={sqrt(8*50*1e-3*pow(10,pav_dbm/10))}     $ open-circuit amplitude, 50 ohm
-.param tramp=3n tread=41n tstop=46n
-.csparam fsig={fsig} tread={tread} tstop={tstop}
+.param tramp=0.2n tsettle=41n tstop=46n
+.param steps=128                                      $ time steps a cycle; the convergence record sets 256 and 512
+.csparam fsig={fsig} tsettle={tsettle} tstop={tstop} steps={steps}
 
 VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from VCC
@@ -30,7 +31,7 @@ XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
 XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board
 .nodeset v(xdut.xfol.e3)=0.95
 
-.save v(iref) v(vcc_core) v(e1) v(xdut.xcas.c1) v(xdut.out)
+.save v(iref) v(vcc_core) v(e1) v(xdut.c1) v(xdut.out)
 + v(xdut.xfol.e3) v(xdut.xfol.s4a) v(xdut.xbias.er) v(xdut.b1) v(vee_core)
 + v(xdut.xlim.k) v(xdut.xlim.so)
 .control
@@ -54,7 +55,7 @@ end
 set biasflag = "$&biasok"
 
 *-- the tone, 128 points a cycle at most ----------------------------------------
-let dt = 1/(128*fsig)
+let dt = 1/(steps*fsig)
 tran $&dt $&tstop 0 $&dt
 
 * A transient that stopped early leaves a short time axis: no figure then.
@@ -67,18 +68,25 @@ if tranok = 0
   echo "Error: the transient stopped before tstop"
 end
 
-*-- peak VCE of each device over the read window --------------------------------
-* Outside the window each trace is set to -10 V, so vecmax sees the window only.
+*-- peak VCE of each device, whole record and settled ---------------------------
 let biasok = $biasflag
 if biasok * tranok = 1
-  let win = time ge tread
-  let m1 = vecmax(win*(v(xdut.xcas.c1) - v(e1)) - 10*(1-win))
-  let m2 = vecmax(win*(v(xdut.out) - v(xdut.xcas.c1)) - 10*(1-win))
-  let m3 = vecmax(win*(v(vcc_core) - v(xdut.xfol.e3)) - 10*(1-win))
-  let m4 = vecmax(win*(v(xdut.xfol.e3) - v(xdut.xfol.s4a)) - 10*(1-win))
-  let mr = vecmax(win*(v(iref) - v(xdut.xbias.er)) - 10*(1-win))
-  let md = vecmax(win*(v(xdut.b1) - v(vee_core)) - 10*(1-win))
-  let mo = vecmax(win*(v(xdut.xlim.k) - v(xdut.xlim.so)) - 10*(1-win))
+  let vq1 = v(xdut.c1) - v(e1)
+  let vq2 = v(xdut.out) - v(xdut.c1)
+  let vq3 = v(vcc_core) - v(xdut.xfol.e3)
+  let vq4 = v(xdut.xfol.e3) - v(xdut.xfol.s4a)
+  let vqr = v(iref) - v(xdut.xbias.er)
+  let vqd = v(xdut.b1) - v(vee_core)
+  let vqo = v(xdut.xlim.k) - v(xdut.xlim.so)
+  let vqf = v(xdut.c1) - v(vee_core)
+  let m1 = vecmax(vq1)
+  let m2 = vecmax(vq2)
+  let m3 = vecmax(vq3)
+  let m4 = vecmax(vq4)
+  let mr = vecmax(vqr)
+  let md = vecmax(vqd)
+  let mo = vecmax(vqo)
+  let mf = vecmax(vqf)
   let mall = m1
   if m2 > mall
     let mall = m2
@@ -98,6 +106,9 @@ if biasok * tranok = 1
   if mo > mall
     let mall = mo
   end
+  if mf > mall
+    let mall = mf
+  end
   let r = ceil(m1*1000)/1000
   echo "vce_q1_max_v = $&r"
   let r = ceil(m2*1000)/1000
@@ -112,11 +123,27 @@ if biasok * tranok = 1
   echo "vce_qd_max_v = $&r"
   let r = ceil(mo*1000)/1000
   echo "vce_qo_max_v = $&r"
-  * OUT's and E3's peaks, and E3's drift over the last 10 ns, for the designer
-  let r = ceil(vecmax(win*v(xdut.out) - 10*(1-win))*1000)/1000
+  let r = ceil(mf*1000)/1000
+  echo "vce_qf_max_v = $&r"
+
+  * time of the highest peak, and the settled peaks over the last 5 ns
+  let vall = vq1
+  let vall = (vq2 gt vall)*vq2 + (vq2 le vall)*vall
+  let vall = (vq3 gt vall)*vq3 + (vq3 le vall)*vall
+  let vall = (vq4 gt vall)*vq4 + (vq4 le vall)*vall
+  let vall = (vqr gt vall)*vqr + (vqr le vall)*vall
+  let vall = (vqd gt vall)*vqd + (vqd le vall)*vall
+  let vall = (vqo gt vall)*vqo + (vqo le vall)*vall
+  let vall = (vqf gt vall)*vqf + (vqf le vall)*vall
+  let late = time ge tsettle
+  let r = ceil(vecmax(late*vall - 10*(1-late))*1000)/1000
+  echo "vce_settled_max_v = $&r"
+  let r = ceil(vecmax(late*v(xdut.out) - 10*(1-late))*1000)/1000
+  echo "out_settled_max_v = $&r"
+  let r = ceil(vecmax(v(xdut.out))*1000)/1000
   echo "out_max_v = $&r"
-  let r = ceil(vecmax(win*v(xdut.xfol.e3) - 10*(1-win))*1000)/1000
-  echo "e3_max_v = $&r"
+  let r = floor(vecmax(time*(vall ge mall - 1e-6))*1e12+0.5)/1000
+  echo "t_peak_ns = $&r"
   meas tran e3early avg v(xdut.xfol.e3) from=31n to=36n
   meas tran e3late avg v(xdut.xfol.e3) from=41n to=46n
   let r = floor((e3late-e3early)*1e4+0.5)/10

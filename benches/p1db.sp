@@ -19,8 +19,9 @@ XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
 XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board
 .nodeset v(xdut.xfol.e3)=0.95
 
-.save v(rfout) v(iref) v(vcc_core) v(e1) v(xdut.xcas.c1) v(xdut.out)
-+ v(xdut.xfol.e3) v(xdut.xfol.s4a) v(xdut.xbias.er)
+.save v(rfout) v(iref) v(vcc_core) v(e1) v(xdut.c1) v(xdut.out)
++ v(xdut.xfol.e3) v(xdut.xfol.s4a) v(xdut.xbias.er) v(xdut.b1) v(vee_core)
++ v(xdut.xlim.k) v(xdut.xlim.so)
 .control
 optran 1 1 1 0 0 0
 
@@ -49,11 +50,18 @@ end
 
 *-- stepped transient, 32 points a cycle ---------------------------------------
 tran 5.2083333p 600n 0 5.2083333p
-let vce_q1 = v(xdut.xcas.c1) - v(e1)
-let vce_q2 = v(xdut.out) - v(xdut.xcas.c1)
+let vce_q1 = v(xdut.c1) - v(e1)
+let vce_q2 = v(xdut.out) - v(xdut.c1)
 let vce_q3 = v(vcc_core) - v(xdut.xfol.e3)
 let vce_q4 = v(xdut.xfol.e3) - v(xdut.xfol.s4a)
 let vce_qr = v(iref) - v(xdut.xbias.er)
+* the limiter's Q_f (C1), Q_d (B1) and Q_o share the last column with Qref
+let vce_qf = v(xdut.c1) - v(vee_core)
+let vce_qd = v(xdut.b1) - v(vee_core)
+let vce_qo = v(xdut.xlim.k) - v(xdut.xlim.so)
+let vce_qr = (vce_qf gt vce_qr)*vce_qf + (vce_qf le vce_qr)*vce_qr
+let vce_qr = (vce_qd gt vce_qr)*vce_qd + (vce_qd le vce_qr)*vce_qr
+let vce_qr = (vce_qo gt vce_qr)*vce_qo + (vce_qo le vce_qr)*vce_qr
 
 * The transient starts from the DC operating point (the source is 0 at t = 0),
 * so its first point gives the VCE at DC.

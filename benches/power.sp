@@ -15,7 +15,7 @@ XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
 XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board
 
 .save v(vcc) i(vcc) v(iref) v(vcc_core) v(e1) @r.xbrd.xle.r1[i] @biref[i]
-+ @r.xbrd.xrvcc.r1[i] v(xdut.xcas.c1) v(xdut.out)
++ @r.xbrd.xrvcc.r1[i] v(xdut.c1) v(xdut.out)
 + v(xdut.xfol.e3) v(xdut.xfol.s4a) v(xdut.xbias.er)
 .control
 tran 1n 1u 0 1n
@@ -51,8 +51,8 @@ if biasok = 0
 end
 
 *-- idle VCE of each device kind -----------------------------------------------
-let vceq1 = v(xdut.xcas.c1) - v(e1)
-let vceq2 = v(xdut.out) - v(xdut.xcas.c1)
+let vceq1 = v(xdut.c1) - v(e1)
+let vceq2 = v(xdut.out) - v(xdut.c1)
 let vceq3 = v(vcc_core) - v(xdut.xfol.e3)
 let vceq4 = v(xdut.xfol.e3) - v(xdut.xfol.s4a)
 let vceqr = v(iref) - v(xdut.xbias.er)

@@ -12,7 +12,7 @@ ouruwb review_load
 
 VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}
-Xcas   B1 E1 LP OUT VCC 0  cascode
+Xcas   B1 E1 LP OUT C1 VCC 0  cascode
 Xfol   OUT VB3 RFOUT VCC 0  follower
 Xbias  IREF B1 VB3 0  bias
 XRe1   E1  E1C  route  L=80p R=0.41

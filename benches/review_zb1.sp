@@ -13,7 +13,7 @@ ouruwb review_zb1
 
 VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}
-Xcas   B1 E1 LP OUT VCC 0  cascode
+Xcas   B1 E1 LP OUT C1 VCC 0  cascode
 Xfol   OUT VB3 RFOUT VCC 0  follower
 Xbias  IREF B1 VB3 0  bias
 XRe1   E1  E1C  route  L=80p R=0.41
@@ -27,7 +27,7 @@ IZ     0  B1  dc 0 ac 1                         $ v(b1) is Z(B1)
 EBE    BEC 0  B1 E1  1
 RBE    BEC BEF  1meg
 CBE    BEF 0    1u                              $ VBE, DC only
-ECE    CEC 0  xcas.c1 E1  1
+ECE    CEC 0  c1 E1  1
 RCE    CEC CEF  1meg
 CCE    CEF 0    1u                              $ VCE, DC only
 EBF    BT  0  BEF 0  1

@@ -65,6 +65,15 @@ FIGURES = {
     "dip_db":        (2, None),
     "probe_dbm":     (2, None),
     "burst_dbm":     (2, None),
+    # recovery after a train of strong monocycles, and desense under a CW blocker, recorded outside CI
+    "train_recovery_ns": (2, "up"),
+    "train_peak_dbm":    (2, None),
+    "gain_db":           (2, None),
+    "gain_blocked_db":   (2, None),
+    "desense_db":        (2, "up"),
+    "gain_spread_db":    (2, None),
+    "ic1_drop_pct":      (1, None),
+    "blocker_dbm":       (2, None),
     # the equaliser's share of the group delay, with no row
     "eq_gd_3g5_ps":   (1, None),
     "eq_gd_6g_ps":    (1, None),

@@ -10,9 +10,11 @@ XQRa  IREF BR ER  VEE  npn13G2  Nx=4         $ 1 of 4, ratio 10 to Q1, 15 to Q4
 XQRb  IREF BR ER  VEE  npn13G2  Nx=4
 XQRc  IREF BR ER  VEE  npn13G2  Nx=4
 XQRd  IREF BR ER  VEE  npn13G2  Nx=4
-* With ER's own wiring (about 0.75 ohm), R_E is ten times Le's R and the E1
-* route's, which holds the core's emitter rail.
-XRE   ER   VEE  VEE  rppd     w=17.22u l=0.5u   $ 11.65 ohm
+* With ER's own wiring (about 0.75 ohm), R_E near ten times Le's R and the E1
+* route's holds the core's emitter rail. 11.65 ohm (ten times) put Q1 at 10.22
+* x IREF at tt, and mismatch samples up to 11.24 x stopped at the benches' 10 %
+* check; 9.6 ohm centres Q1 at 9.97 x (Design failures, entry 58).
+XRE   ER   VEE  VEE  rppd     w=21u l=0.5u      $ R_E 9.6 ohm
 
 *-- base feed ------------------------------------------------------------------
 * R_B is ten R_iso in series, so Qref's base drop equals Q1's. R_Bc returns the

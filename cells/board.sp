@@ -50,7 +50,7 @@ XL1   N1_COIL  VEE      coil   L=1.45n       $ shunt arm of the T
 XRe1  E1       E1_COIL  route  L=80p  R={0.055+e1_rail} $ 50 um x 10 um, and the rail
 XLe   E1_COIL  VEE      coil   L=0.19n       $ emitter degeneration; 0.19 nH for NF with the equaliser (doc/failures.md, entry 49)
 XRlp  LP       LP_COIL  route  L=73p  R=0.56 $ 50 um x 10 um, and 52 um of Metal3-5 inside
-XLp   VCC      LP_COIL  coil   L=1.95n       $ shunt-peaking load, 1.95 nH with the equaliser (doc/failures.md, entry 51)
+XLp   VCC      LP_COIL  coil   L=1.9n        $ shunt-peaking load, 1.9 nH with B2 at VCC (Design failures, entries 51 and 57)
 
 *-- supply and ground ----------------------------------------------------------
 XRvcc VCC_CORE VCC      route  L=60p  R=55m  $ 100 um x 20 um strap

@@ -2,7 +2,7 @@
 * cascode.sp  npn13G2 cascode with shunt-peaked rsil load
 *----------------------------------------------------------------------------
 
-.subckt cascode B1 E1 LP OUT VCC VEE
+.subckt cascode B1 E1 LP OUT C1 VCC VEE
 
 *-- input device ---------------------------------------------------------------
 * Sixteen separate instances, so the mirror's mismatch averages (10 % per
@@ -34,19 +34,14 @@ XRL   OUT LP  VEE      rsil     w=8u  l=11.87u    $ R_L 11.5 ohm, small against 
 XRd   OUT VCC VEE      rppd     w=2u  l=1.24u     $ R_d 196 ohm, damps the load pole
 
 *-- cascode base ---------------------------------------------------------------
-* Nine equal units, interdigitated in layout, so V(B2) = 8/9 VCC tracks
-* through process and temperature. R1 is one unit, R2 eight in series. 8/9
-* rather than 6/7 lifts C1 by 0.06 V at 1.98 V, which Q2 needs on overdrive
-* peaks; Q1 takes it (1.39 V at most at 0 dBm, with the limiter).
-XR1   VCC B2  VEE      rppd     w=1u  l=4.6u      $ 1.27 kohm unit, V(B2) = 0.889 VCC
-XR2a  B2  D2a VEE      rppd     w=1u  l=4.6u
-XR2b  D2a D2b VEE      rppd     w=1u  l=4.6u
-XR2c  D2b D2c VEE      rppd     w=1u  l=4.6u
-XR2d  D2c D2d VEE      rppd     w=1u  l=4.6u
-XR2e  D2d D2e VEE      rppd     w=1u  l=4.6u
-XR2f  D2e D2f VEE      rppd     w=1u  l=4.6u
-XR2g  D2f D2g VEE      rppd     w=1u  l=4.6u
-XR2h  D2g VEE VEE      rppd     w=1u  l=4.6u
+* B2 sits at VCC, less Q2's base current on R1 (about 15 mV), so C1 sits one
+* Vbe below VCC. When Q1 cuts off on a strong echo, Lp throws OUT up and Q2
+* alone would stand the whole flyback (OUT - C1); with C1 this high Q1 takes
+* its share, and the limiter's Q_f can pull C1 without starving Q2. R1 stays
+* 1.27 kohm: 127 ohm held B2 better on pulses but its noise through B2's
+* network cost 0.07 dB of NF at 8.5 GHz, and a capacitor from B2 to VCC moved
+* the response's peak to 10 GHz (Design failures, entry 56).
+XR1   VCC B2  VEE      rppd     w=1u  l=4.6u      $ R1 1.27 kohm, B2 = VCC - Ib2 x R1; high, so B2's network stays as tuned
 * Q2's base is bypassed to Q1's emitter, not to VEE. Q1's collector then follows
 * its emitter in band, so Cbc's Miller shunt at B1 falls, and ground-route bounce
 * stays out of the input. Above the band E1 turns inductive and would make Q2 an
@@ -56,9 +51,10 @@ XChf  B2  BHF          cap_cmim w=14.6u l=14.6u   $ C_hf 0.32 pF
 XRb2  B2  B2Q VEE      rppd     w=69u l=0.5u      $ R_b2 2.9 ohm base stopper
 XRhf  BHF VEE VEE      rppd     w=10u l=0.6u      $ R_hf 22 ohm, damps C_hf against Le; lower is quieter in band
 
-* With IREF off Q2's emitter would float up to V(B2) and put 1.43 V across Q1
-* at 1.98 V, 85 C. The bleed keeps Q2 conducting a few microamps.
-XRbl2 C1  VEE VEE      rppd     w=0.5u l=89.64u b=1 $ 92 kohm IREF-off bleed, one bend
+* With IREF off Q2's emitter would float up toward V(B2), near VCC, across Q1.
+* The bleed keeps Q2 conducting, so C1 stays a Vbe below B2: 92 kohm left Q1
+* at 1.43 V with B2 at VCC (1.98 V, 85 C, extracted), 9.2 kohm at 1.36 V.
+XRbl2 C1  VEE VEE      rppd     w=0.5u l=8.96u b=1  $ 9.2 kohm IREF-off bleed, one bend: 0.15 mA from Q2, 0.27 mW
 
 
 .ends cascode

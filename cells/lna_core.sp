@@ -10,10 +10,10 @@
 
 .subckt lna_core RFIN RFOUT VCC VEE IREF N1 E1 LP EQO EQC EQG
 Xhpf  RFIN N1 B1              VEE  hpf
-Xcas  B1   E1 LP  OUT    VCC  VEE  cascode
+Xcas  B1   E1 LP  OUT  C1  VCC  VEE  cascode
 Xfol  OUT  VB3 RFOUT     VCC  VEE  follower
 Xbias IREF B1 VB3              VEE  bias
-Xlim  OUT  B1 IREF VB3          VEE  limiter
+Xlim  OUT  B1 C1 IREF VB3       VEE  limiter
 Xeq   RFOUT EQO EQC EQG               equaliser
 
 *-- supply decoupling ----------------------------------------------------------

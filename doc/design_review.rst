@@ -9,7 +9,8 @@ ouruwb design review
 The plan was reviewed before any circuit existed (DR1–DR8), again for two cases (S1, S2), after the
 first cut (R1–R8), once more when the wire-loaded schematic needed a change to the cascode base
 (C1–C8), on the drawn core (K1 onwards), on the drawn core's wiring and pins (W1–W5), on the plan
-for pads, ESD and strong echoes (P1–P9), and on the plan for the group-delay equaliser (G1–G5). Each
+for pads, ESD and strong echoes (P1–P9), on the plan for the group-delay equaliser (G1–G5), and on
+the plan for protection against strong echoes within one cycle (V1–V8, with the owner's U1–U6). Each
 row gives the failing case, its severity, the fix or the reason for none, and the run or test that
 covers it, with its figure.
 
@@ -606,3 +607,128 @@ coils' coupling and self-resonance, and the pulse. Of these, p1db, overdrive, re
 the section built are held by ``make check`` of 8ffb77a, the overdrive bench at 3.5 and 8.5 GHz was run
 on a copy of that tree (1.424 V at worst, as before the section), and the pulse by ``make transients``
 (doc/transients.md).
+
+9. Review of the plan for strong echoes
+---------------------------------------
+
+Before any design work, the specification and the plan of the change (benches that read every peak
+from the first cycle, a pulse bench, then up to three attempts at protection that acts within one
+cycle: the detector's collector from B1 to C1, a higher B2 or a larger detector, and a dual detector,
+an OUT clamp or a stacked cascode) were given to one reviewer who had no part in them. Its findings
+are V1–V8; the figures in its column "failing case" are its hand estimates from the netlists. U1–U6
+are the findings of the Review of the amplifier with pads, limiter and equaliser, in the design-review
+document. The column "covered by" gives the run or test of each; figures labelled extracted come
+from ``make check`` of FIXME_COMMIT (``signoff run signoff/ouruwb.toml``) unless another run is named,
+and the attempts' figures (schematic) from ``signoff sim --schematic`` on copies of the tree, as the
+Design failures, entries 54–57, give them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - With the detector's collector moved from B1 to C1, a settled tone no longer pulls B1 down:
+       Q1's mean current rises under a held tone and Q2 would reach about 1.7 V at ss (estimate).
+     - high
+     - A stiff offset for K, or two detectors: a slow one on B1, a fast one on C1.
+     - Shown by attempt 1: the 0 dBm tone climbs to 2.177 V at 43.8 ns (ss_cold, schematic; Design
+       failures, entry 54). Built as two detectors on one K: Q_d (one unit) on B1, Q_f (six) on C1.
+       The overdrive bench prints the settled peaks beside the figure: at 0 dBm 1.200 to 1.330 V, at −10 dBm 1.060 to 1.300 V (extracted).
+   * - V2
+     - C1 dips when Q1 turns off (its kick through Le and C_byp, up to about 0.4 V), and the dip adds
+       to Q2's VCE = OUT − C1.
+     - high
+     - Keep the kick off C1, or lift C1, or share the swing (clamp OUT to C1, stacked cascode).
+     - B2 at VCC (R1 alone, the divider removed), so C1 sits a Vbe below VCC and Q1 takes its share,
+       and Q_f's pull on C1 turns Q2 on. The pulse bench reads Q1 and Q2 apart: Q1 at most 1.200 V and Q2 1.533 V under pulses, Q1 1.300 V and Q2 1.652 V under the tone
+       (extracted, 0 dBm).
+   * - V3
+     - Q4's VCE is about OUT − 0.8 V, 1.47 V on OUT's peaks; a B2 ratio change lifts C1 only 22–40 mV;
+       C_k in series with the detector already puts about 11.7 fF on OUT.
+     - medium
+     - Read Q4 in the new benches; lift C1 by more than a ratio step; hold OUT's budget.
+     - Q4 is read in pulse and overdrive on every peak: at most 1.389 V under pulses and 1.411 V under the tone at 0 dBm; at −10 dBm Q4 is the highest device under the tone (1.315 V, ff_slowrc) (extracted, 0 dBm). B2 went to
+       VCC (0.2 V at 1.8 V, not a ratio step). OUT's load from the limiter, from an AC run of the two
+       limiter cells on the kit's models (tt, device capacitances only): 18.5 fF before, 25.7 fF
+       now (+7.2 fF), and +0.6 fF of wiring on OUT in the extraction; eight Q_f units with
+       120 fF would have been +13.4 fF (Design failures, entry 56). Peak S21 rose (9.70 dB at worst, x_slowhbt_fastrc_hot, against 9.58 dB before).
+   * - V4
+     - The benches read the detector's VCE as B1 − VEE; with its collector on C1 that is C1 − VEE.
+       The limiter's devices are not in iref_off nor in p1db.
+     - medium
+     - Read every device where its collector is.
+     - pulse and overdrive read Q_f as C1 − VEE and Q_d as B1 − VEE; iref_off and p1db now read
+       Q_f, Q_d and Q_o (vce_iref_off 1.359 V, vce_max 1.159 V, extracted).
+   * - V5
+     - A new loop OUT → C_k → K → Q_f → C1 → Q2 → OUT, active only on strong signals; it may ring.
+     - medium
+     - Check its stability on large signals; a series resistor if needed.
+     - Sixteen Q_f units stopped the transient at every corner run (entry 56). With six, no run of
+       this issue stopped, the probe's gain is back within 1 dB 2.06 to 11.02 ns after a 0 dBm train,
+       and the pulse bench's fourth pulse peaks within 0.032 V of its first (extracted). No
+       large-signal stability analysis of the loop was made, and no series resistor was tried.
+   * - V6
+     - Only one pulse polarity and only 6 GHz tones are planned.
+     - medium
+     - Turned-over pulses, and tones at 3.5 and 8.5 GHz, as recorded runs.
+     - ``make strong``: pulses turned over 1.082 to 1.455 V, met at every corner at both levels; tones at 3.5 and 8.5 GHz 1.092 to 1.298 V at −10 dBm, up to 1.907 V at 0 dBm (3.5 GHz, ss_cold)
+       (extracted, every corner; Strong echoes, sections 3 and 4).
+   * - V7
+     - Q_d's current through Lp lands on OUT at a sharp trailing edge; VCE after the burst or the
+       train is not read.
+     - low
+     - Read VCE over the recovery records too.
+     - train_recovery reads Q1, Q2 and Q_f over its whole record: Q2 up to 1.541 V (ss_cold), Q1 1.198 V, Q_f 1.325 V under the 0 dBm train (extracted, every
+       corner). The recovery bench's own burst is not read for VCE.
+   * - V8
+     - K's offset must stay near 11 Vt at −40 °C, or the detectors idle on, which costs P1dB and NF.
+     - low
+     - Hold ip1db and NF at every corner with the offset chosen.
+     - The offset went to about 7 Vt (R_k 17.6 kΩ, for faster action); ip1db −22.64 dBm and NF
+       5.13 dB (nf_wired 5.39 dB) at worst (extracted, every corner).
+   * - U1
+     - The limiter acted over nanoseconds against edges of 0.2 ns (the review's figures: Q2 up to
+       2.02 V under 0 dBm monocycles).
+     - high
+     - Protection within one cycle; benches that read every peak from the first cycle.
+     - Built: Q_f on C1 and B2 at VCC; overdrive reads the whole record, pulse is new. Met at
+       −10 dBm at every corner; 0 dBm out of reach after three attempts and pending: vce_pulse
+       1.393 to 1.533 V at 0 dBm (ss_cold and ff_slowrc miss), 1.107 to 1.282 V at −10 dBm, vce_overdrive 1.537 to 1.652 V at 0 dBm (every corner misses), 1.128 to 1.315 V at −10 dBm (extracted). The datasheet rates −10 dBm.
+   * - U2
+     - NF has 0.07–0.11 dB of margin; the detector's Cbc path from OUT to B1 costs gain.
+     - medium
+     - Isolate the detector from B1; give the gain back to NF.
+     - Built in the next issue (signoff/pending: nf_margin_u2). This issue left one detector unit on
+       B1 instead of four: nf_wired 5.39 dB at worst (x_slowhbt_fastrc_hot) against 5.43 dB (extracted).
+   * - U3
+     - The mirror's degeneration after R_iso and R_B were cut to 750 Ω.
+     - medium
+     - Degeneration back in the emitters, or more Qref instances.
+     - Built in the next issue (signoff/pending: mirror_degeneration_u3). Not run here.
+   * - U4
+     - Flatness at ss against 10 % on the all-pass shunt C.
+     - low
+     - Centre C in the flatness window.
+     - Built in the next issue (signoff/pending: flatness_allpass_c_u4). Not run here.
+   * - U5
+     - CI took 33–36 min against the aim of 30; no_limiter reran twelve 46 ns transients.
+     - medium
+     - Aim each fault at a short bench; shorten the longest transients.
+     - Partly: both limiter faults now rerun the short pulse bench. Built in the next issue
+       (signoff/pending: ci_time_u5); ``make check`` took 756 s on this machine.
+   * - U6
+     - A CW blocker of −15 dBm at 3.5 GHz cut Q1's bias by 21 % (ff_slowrc); no row covers it.
+     - low
+     - State the gain lost against blocker level in the datasheet.
+     - ``make strong``: the blocker bench from −30 to −10 dBm at every corner, gain lost at worst 0.41 dB at −25 dBm, 2.17 dB at −20 dBm, 8.82 dB at −15 dBm and 13.83 dB at −10 dBm; Q1's mean current at −15 dBm, ff_slowrc, falls 1.8 %
+       (extracted; datasheet, Strong signals).
+
+Checked and holding in the same work: DRC and LVS of the drawn core with the new limiter
+(``signoff run signoff/core.toml``); every other binding row at every corner on the extraction
+(``make check`` of FIXME_COMMIT). Not checked: +5 dBm and longer trains, pulses at other centre
+frequencies, the schottky_nbl1 clamp and the stacked cascode (not tried: attempt 3 kept NF), start-up.

@@ -92,8 +92,8 @@ def via(cell, x1, y1, x2, y2, lower, upper):
 # a class below, a name with '/' is a node of the wiring, any other is a net of
 # the extraction.
 DEVICES = {
-    "Q1":    {"model": "npn13g2",  "nets": {"c": "xcas_c1", "b": "b1", "e": "E1"}, "count": 16},
-    "Q2":    {"model": "npn13g2",  "nets": {"c": "out", "b": "xcas_b2q", "e": "xcas_c1"}, "count": 3},
+    "Q1":    {"model": "npn13g2",  "nets": {"c": "c1", "b": "b1", "e": "E1"}, "count": 16},
+    "Q2":    {"model": "npn13g2",  "nets": {"c": "out", "b": "xcas_b2q", "e": "c1"}, "count": 3},
     "Q3":    {"model": "npn13g2",  "nets": {"c": "VCC", "b": "out", "e": "xfol_e3"}, "count": 1},
     "Rstop": {"model": "rppd",     "nets": ["b1", "xhpf_bx"], "count": 4},
     "Rb2":   {"model": "rppd",     "nets": ["xcas_b2", "xcas_b2q"], "count": 1},
@@ -140,8 +140,9 @@ def label(cell, metal, x, y, name):
 _variants = {}
 
 
-def device(cell, pcell, x, y, rotation=0, **params):
-    """Place one kit PCell with its origin at (x, y); variants are built once."""
+def device(cell, pcell, x, y, rotation=0, mirror=False, **params):
+    """Place one kit PCell with its origin at (x, y), turned over about y = 0
+    first if mirror; variants are built once."""
     key = (pcell, tuple(sorted(params.items())))
     if key not in _variants:
         decl = LIB.layout().pcell_declaration(pcell)
@@ -149,8 +150,9 @@ def device(cell, pcell, x, y, rotation=0, **params):
         values.update(params)
         _variants[key] = ly.create_cell(pcell, "SG13_dev", values)
     variant = _variants[key]
-    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(rotation, False, db.DVector(x, y))))
-    return variant.dbbox().transformed(db.DTrans(rotation, False, db.DVector(x, y)))
+    trans = db.DTrans(rotation, mirror, db.DVector(x, y))
+    cell.insert(db.DCellInstArray(variant.cell_index(), trans))
+    return variant.dbbox().transformed(trans)
 
 
 # -- floorplan ---------------------------------------------------------------
@@ -275,10 +277,10 @@ def draw_array(cell):
             # link with two rows of cuts onto the C1 rail.
             box(cell, "Metal1", XA + STRIP_C[0], y + 1.02, c1_tap[1], y + 1.9)
             counts = via(cell, c1_tap[0], y + 1.02, c1_tap[1], y + 1.9, "Metal1", "Metal2")
-            wire("xcas_c1", f"Q1.{k}.c", f"Q1.{k}.c/strip", ["Metal1"], STRIP_C[1] - STRIP_C[0], 0.88, True)
-            wire("xcas_c1", f"Q1.{k}.c/strip", f"Q1.{k}.c/link", ["Metal1"],
+            wire("c1", f"Q1.{k}.c", f"Q1.{k}.c/strip", ["Metal1"], STRIP_C[1] - STRIP_C[0], 0.88, True)
+            wire("c1", f"Q1.{k}.c/strip", f"Q1.{k}.c/link", ["Metal1"],
                  sum(c1_tap) / 2 - XA - STRIP_C[1], 0.88)
-            stack("xcas_c1", f"Q1.{k}.c/link", f"c1/rail.{k}", counts)
+            stack("c1", f"Q1.{k}.c/link", f"c1/rail.{k}", counts)
             points["c1"].append((y + 1.24, f"c1/rail.{k}"))
 
             # emitter: the bar, then Via2 and Via3 onto E1
@@ -308,9 +310,9 @@ def draw_array(cell):
             points["b2q"].append((y - 1.75, f"b2q/rail.{k}"))
             box(cell, "Metal2", XA + right, y - 0.785, A_C1[0] + 1.0, y + 0.77)
             # the extraction's C1 sits where the lowest Q2 meets the rail
-            tap_e = "xcas_c1" if k == 0 else f"c1/rail.q2.{k}"
-            wire("xcas_c1", f"Q2.{k}.e", f"Q2.{k}.e/bar", ["Metal2"], BAR_E[1] - BAR_E[0], 1.555, True)
-            wire("xcas_c1", f"Q2.{k}.e/bar", tap_e, ["Metal2"], A_C1[0] + 1.0 - XA - BAR_E[1], 1.555)
+            tap_e = "c1" if k == 0 else f"c1/rail.q2.{k}"
+            wire("c1", f"Q2.{k}.e", f"Q2.{k}.e/bar", ["Metal2"], BAR_E[1] - BAR_E[0], 1.555, True)
+            wire("c1", f"Q2.{k}.e/bar", tap_e, ["Metal2"], A_C1[0] + 1.0 - XA - BAR_E[1], 1.555)
             points["c1"].append((y, tap_e))
             collector_strip(cell, XA, y, right, "Metal3", cuts=6)
             box(cell, "Metal3", XA - 0.825, y + 1.0, A_OUT[1], y + 2.4)
@@ -381,9 +383,9 @@ def draw_array(cell):
     for y in q2_rows[1:]:
         via(cell, A_C1[0], y - PITCH + 2.9, A_C1[1], y + 0.5, "Metal2", "Metal4")
     c1_points = sorted(points["c1"])
-    ladder("xcas_c1", ["Metal2", "Metal3", "Metal4", "Metal5"], A_C1[1] - A_C1[0],
+    ladder("c1", ["Metal2", "Metal3", "Metal4", "Metal5"], A_C1[1] - A_C1[0],
            [p for p in c1_points if p[0] <= q2_rows[0]])
-    ladder("xcas_c1", ["Metal2", "Metal4", "Metal5"], A_C1[1] - A_C1[0], [p for p in c1_points if p[0] >= q2_rows[0]])
+    ladder("c1", ["Metal2", "Metal4", "Metal5"], A_C1[1] - A_C1[0], [p for p in c1_points if p[0] >= q2_rows[0]])
     y1, y2 = span("A", ["Q1"])
     via(cell, A_E1[0], y1, A_E1[1], y2, "Metal4", "Metal5")
     for row in rows["A"]["Q1"]:
@@ -516,7 +518,7 @@ def draw_bias(cell):
     via(cell, 67.5, 13.0, 69.5, 15.4, "Metal5", "TopMetal2")
 
     # R_E under the array, from Qref's emitters to VEE
-    vee, er = resistor(cell, "rppd", 78.2, 13.0, 17.22, 0.5)
+    vee, er = resistor(cell, "rppd", 78.2, 13.0, 21.0, 0.5)
     # Cuts along both contacts; the taps are kept low so that the wide VEE
     # strap stays 0.6 um from ER.
     tap(cell, vee, "Metal3", height=0.44)
@@ -579,8 +581,7 @@ def draw_bias(cell):
 
 
 # -- cascode passives ----------------------------------------------------------
-DIV_X, DIV_Y, DIV_L = 8.0, 230.0, 4.6
-DIV_ORDER = ["D1", "D2", "D3", "R1", "D4", "D5", "D6", "D7", "D8"]
+R1_X, R1_Y, R1_L = 14.6, 230.0, 4.6   # R1: VCC up on Metal5 from its head, B2 on Metal3 from its foot
 
 
 def draw_cascode(cell):
@@ -624,50 +625,22 @@ def draw_cascode(cell):
     wire("xcas_b2", "b2/foot", "xcas_b2", ["Metal2", "Metal3", "Metal4", "Metal5"], reach, foot[1] - foot[0])
 
     # IREF-off bleed in the gap between the columns
-    device(cell, "rppd", 111.6, 36.2, w="0.5u", l="89.64u", b=1)
+    device(cell, "rppd", 111.6, 36.2, w="0.5u", l="8.96u", b=1)
     box(cell, "Metal1", A_C1[1] - 0.6, 35.77, 111.62, 36.07)
     via(cell, A_C1[1] - 0.6, 35.62, A_C1[1], 36.22, "Metal1", "Metal2")
     box(cell, "Metal1", 112.76, 35.77, B_VEE + 0.3, 36.07)
     via(cell, B_VEE - 0.3, 35.62, B_VEE + 0.3, 36.22, "Metal1", "Metal2")
 
-    # R1 and R2's eight units in one row
-    contacts = {}
-    for k, name in enumerate(DIV_ORDER):
-        contacts[name] = resistor(cell, "rppd", DIV_X + 2.2 * k, DIV_Y, 1, DIV_L)
-
-    def bridge(a, b, end):
-        first, second = contacts[a][end], contacts[b][end]
-        box(cell, "Metal1", first[0], first[1], second[2], second[3])
-
-    bridge("D3", "R1", 0)
-    bridge("D2", "D3", 1)
-    bridge("D1", "D2", 0)
-    bridge("D4", "D5", 0)
-    bridge("D5", "D6", 1)
-    bridge("D6", "D7", 0)
-    bridge("D7", "D8", 1)
-    for name in ("D1", "D4"):
-        tap(cell, contacts[name][1], "Metal2")
-    box(cell, "Metal2", contacts["D1"][1][0] + 0.04, contacts["D1"][1][1] - 0.1,
-        contacts["D4"][1][2] - 0.04, contacts["D1"][1][3] + 0.1)
-
-    # B2 on Metal3 from the divider to R_b2's head, below the row's feet
-    foot = contacts["D3"][0]
+    # R1 alone, VCC at its head; B2 on Metal3 from its foot to R_b2's foot
+    foot, head = resistor(cell, "rppd", R1_X, R1_Y, 1, R1_L)
     box(cell, "Metal1", foot[0], 226.3, foot[2], foot[3])
     via(cell, foot[0] + 0.04, 226.3, foot[2] - 0.04, 226.9, "Metal1", "Metal3")
     box(cell, "Metal3", foot[0] + 0.04, 226.3, b2[2] + 0.1, 226.9)
     box(cell, "Metal3", b2[0] - 0.1, 185.0, b2[2] + 0.1, 226.9)
-
-    # VCC at R1's head, VEE at the last unit's foot (C_vb3's bottom plate)
-    head = contacts["R1"][1]
     box(cell, "Metal1", head[0], head[1], head[2], 237.1)
     via(cell, head[0] + 0.04, 236.3, head[2] - 0.04, 237.1, "Metal1", "Metal5")
     box(cell, "Metal5", head[0] + 0.04, 236.3, head[2] - 0.04, 296.0)
     via(cell, head[0] - 0.6, 292.4, head[2] + 0.6, 296.0, "Metal5", "TopMetal1")
-    foot = contacts["D8"][0]
-    tap(cell, foot, "Metal5")
-    box(cell, "Metal5", foot[0] + 0.04, foot[1] - 0.1, foot[2] - 0.04, 250.0)
-    box(cell, "Metal5", foot[0] + 0.04, 248.0, 30.0, 250.0)
 
     # load: R_L to the LP pin, R_d to VCC
     out_l, lp = resistor(cell, "rsil", 100.0, 242.0, 8, 11.87)
@@ -694,39 +667,71 @@ def draw_cascode(cell):
 
 
 # -- limiter -------------------------------------------------------------------
-# Above column A's top dummy, between the VEE rail and OUT: Q_d with C_k, then
-# R_k's four units, R_eo and Q_o. B1 comes up on Metal4 beside Q2's rows from
-# the top of its rail, X on Metal2 from the top of Qref's collector rail; K is
-# joined on Metal5; Q_o's base meets VB3's TopMetal1.
-LIM_QD = (86.0, 233.5)
+# Above column A's top dummy, at the array's pitch, one row holds both
+# detectors, turned over so that their bases face K above them and their
+# collectors face down: Q_d on the left over B1's riser, Q_f on the right, its
+# collector strip ending on C1's branch, which rises past the dummy on Metal2
+# alone, 1.5 um wide and 4 um from OUT. The bases are one Metal1 strip, joined
+# to K under C_k; the emitters share a Metal3 and Metal4 strap that rises beside
+# the VEE rail to C_vb3's bottom plate. C_k sits above Q_f, with R_k's four
+# units and R_eo to its left and Q_o above them. X comes on Metal2 from the top
+# of Qref's collector rail, K is joined on Metal5, Q_o's base meets VB3's
+# TopMetal1.
+LIM_Y = 232.45                   # the detectors' row: 0.89 um over the dummy's outline, as between rows
+LIM_QD_X, LIM_QF_X = 80.5, 89.5
+LIM_CK = (90.5, 236.9)           # C_k's MIM, clear of R_L on its right
 LIM_QO = (84.0, 262.0)
-LIM_RK_X, LIM_RK_Y = 88.0, 241.5
+LIM_RK_X, LIM_RK_Y = 82.3, 241.5
 LIM_B1 = (83.25, 84.0)           # B1 on Metal4, 0.25 um from the B2Q bar
+LIM_C1 = (A_C1[0], A_C1[0] + 1.5)  # C1's branch to Q_f, Metal2
+LIM_K = (95.5, 96.5)             # K's via stack on Q_f's base strip
+LIM_VEE = (76.4, 78.4)           # the emitters' riser, Metal3 and Metal4
 
 
 def draw_limiter(cell):
-    x, y = LIM_QD
-    device(cell, "npn13G2", x, y, Nx=4)
-    right = hbt_right(4)
-    # emitter bar to the VEE rail on Metal2
-    box(cell, "Metal2", A_VEE - 0.3, y - 0.6, x - 0.625, y + 0.6)
-    # base out at the right end, up to K on Metal5
-    box(cell, "Metal1", x + right - 0.2, y - 1.26, x + 7.6, y - 1.02)
-    via(cell, x + 7.0, y - 1.6, x + 7.6, y - 1.0, "Metal1", "Metal5")
-    # collector out at the right end, up to B1 on Metal4
-    box(cell, "Metal1", x + right - 0.2, y + 1.02, x + 8.9, y + 1.46)
-    via(cell, x + 8.3, y + 0.94, x + 8.9, y + 1.54, "Metal1", "Metal4")
-    box(cell, "Metal4", LIM_B1[0], y + 0.94, x + 8.9, y + 1.54)
-    box(cell, "Metal4", LIM_B1[0], 184.5, LIM_B1[1], y + 1.54)
+    # Turned over, a device has its base strip at y + 1.02 to 1.26, its
+    # collector strip at y - 1.46 to -1.02 (-1.25 to -1.01 for one unit) and
+    # its emitter bar at y - 0.77 to 0.785.
+    y, xd, xf = LIM_Y, LIM_QD_X, LIM_QF_X
+    device(cell, "npn13G2", xd, y, mirror=True, Nx=1)
+    device(cell, "npn13G2", xf, y, mirror=True, Nx=6)
+    rd, rf = hbt_right(1), hbt_right(6)
+
+    # emitters: cuts along both bars up to the strap, which Q_f's pulses of
+    # several mA leave by; Q_d's bar also reaches the VEE rail on Metal2
+    for x, right in ((xd, rd), (xf, rf)):
+        via(cell, x - 0.825, y - 0.77, x + right - 0.1, y + 0.785, "Metal2", "Metal4")
+    for metal in ("Metal3", "Metal4"):
+        box(cell, metal, LIM_VEE[0], y - 0.77, xf + rf - 0.1, y + 0.785)
+        box(cell, metal, LIM_VEE[0], y - 0.77, LIM_VEE[1], 250.0)
+    box(cell, "Metal2", A_VEE - 0.3, y - 0.6, xd - 0.625, y + 0.6)
+
+    # Q_f's collector: the strip doubled in width below itself, as Q1's, since
+    # a held strong tone keeps it pulling C1 every cycle, then a link with two
+    # rows of cuts onto C1's branch, which leaves the rail's top and passes the
+    # top dummy's right end
+    box(cell, "Metal1", xf - 0.925, y - 1.9, LIM_C1[1], y - 1.02)
+    via(cell, LIM_C1[0], y - 1.9, LIM_C1[1], y - 1.02, "Metal1", "Metal2")
+    box(cell, "Metal2", LIM_C1[0], row_y(len(A_ORDER) - 2) + 1.0, LIM_C1[1], y - 1.02)
+
+    # Q_d's collector down to B1, which comes up on Metal4 beside Q2's rows
+    box(cell, "Metal1", xd + rd - 0.2, y - 1.95, LIM_B1[1], y - 1.01)
+    via(cell, LIM_B1[0], y - 1.95, LIM_B1[1], y - 1.25, "Metal1", "Metal4")
+    box(cell, "Metal4", LIM_B1[0], 184.5, LIM_B1[1], y - 1.25)
+
+    # bases: one Metal1 strip from Q_d's to Q_f's, and a stack up to K
+    box(cell, "Metal1", xd + rd - 0.2, y + 1.02, xf - 0.775, y + 1.26)
+    ck_top, ck_bottom = mim(cell, *LIM_CK, 8.0)
+    box(cell, "Metal1", LIM_K[0], y + 1.02, LIM_K[1], y + 1.95)
+    via(cell, LIM_K[0], y + 1.3, LIM_K[1], y + 1.95, "Metal1", "Metal5")
+    box(cell, "Metal5", LIM_K[0], y + 1.3, LIM_K[1], ck_bottom[1] + 0.5)
 
     # C_k from OUT (TopMetal1) to K (Metal5)
-    ck_top, ck_bottom = mim(cell, 96.0, 229.2, 8.9)
-    box(cell, "Metal5", x + 7.0, y - 1.6, ck_bottom[0] + 0.2, y - 1.0)
-    box(cell, "TopMetal1", ck_top[2] - 1.0, 230.0, A_OUT[1], 237.0)
-    via(cell, A_OUT[0], 230.0, A_OUT[1], 237.0, "Metal3", "TopMetal1")
+    box(cell, "TopMetal1", ck_top[2] - 1.0, 237.5, A_OUT[1], 242.5)
+    via(cell, A_OUT[0], 237.5, A_OUT[1], 242.5, "Metal3", "TopMetal1")
 
     # R_k: four units from X to K
-    units = [resistor(cell, "rppd", LIM_RK_X + 2.2 * k, LIM_RK_Y, 0.5, 11.5) for k in range(4)]
+    units = [resistor(cell, "rppd", LIM_RK_X + 2.2 * k, LIM_RK_Y, 0.5, 8.6) for k in range(4)]
     for (a, b), end in (((0, 1), 1), ((1, 2), 0), ((2, 3), 1)):
         first, second = units[a][end], units[b][end]
         box(cell, "Metal1", first[0], first[1], second[2], second[3])
@@ -735,8 +740,9 @@ def draw_limiter(cell):
     rail(cell, "Metal2", A_IREF, 169.0, LIM_RK_Y - 1.4)
     box(cell, "Metal2", units[0][0][0] + 0.04, LIM_RK_Y - 2.0, A_IREF + 0.3, LIM_RK_Y - 1.4)
     box(cell, "Metal2", units[0][0][0] + 0.04, LIM_RK_Y - 2.0, units[0][0][2] - 0.04, LIM_RK_Y - 0.05)
-    tap(cell, units[3][0], "Metal5")
-    box(cell, "Metal5", units[3][0][0] + 0.04, ck_bottom[3] - 0.2, ck_bottom[0] + 0.6, LIM_RK_Y - 0.05)
+    foot = units[3][0]
+    tap(cell, foot, "Metal5")
+    box(cell, "Metal5", foot[0] + 0.04, foot[1] - 0.1, ck_bottom[0] + 0.6, foot[3] + 0.1)
 
     # R_eo from VEE to SO
     vee, so = resistor(cell, "rppd", 80.5, 243.0, 0.5, 5.6)
@@ -744,7 +750,7 @@ def draw_limiter(cell):
     via(cell, A_VEE - 0.3, vee[1] - 0.15, A_VEE + 0.3, vee[3] + 0.15, "Metal1", "Metal2")
     tap(cell, so, "Metal2")
 
-    # Q_o: emitter to SO, base to VB3, collector to K
+    # Q_o: emitter to SO, base to VB3, collector to K down C_k's left edge
     x, y = LIM_QO
     device(cell, "npn13G2", x, y, Nx=1)
     right = hbt_right(1)
@@ -755,8 +761,8 @@ def draw_limiter(cell):
     box(cell, "TopMetal1", x + 2.0, y - 2.4, x + 3.7, 274.0)
     box(cell, "Metal1", x + right - 0.2, y + 1.02, x + 5.5, y + 1.46)
     via(cell, x + 4.9, y + 0.94, x + 5.5, y + 1.54, "Metal1", "Metal5")
-    box(cell, "Metal5", x + 4.9, y + 0.94, 96.6, y + 1.54)
-    box(cell, "Metal5", 96.0, ck_bottom[3] - 0.2, 96.6, y + 1.54)
+    box(cell, "Metal5", x + 4.9, y + 0.94, ck_bottom[0] + 0.7, y + 1.54)
+    box(cell, "Metal5", ck_bottom[0] + 0.1, ck_bottom[3] - 0.2, ck_bottom[0] + 0.7, y + 1.54)
 
 
 # -- follower --------------------------------------------------------------------
@@ -867,8 +873,8 @@ def draw_core():
     via(top, B_VB3 - 1.0, 240.0, B_VB3 + 1.0, 244.0, "Metal2", "TopMetal1")
     box(top, "TopMetal1", B_VB3 - 1.0, 240.0, B_VB3 + 1.0, 274.0)
     box(top, "TopMetal1", cvb3_top[2] - 1.0, 270.0, B_VB3 + 1.0, 274.0)
-    box(top, "Metal5", cvb3_bottom[2], 249.4, A_VEE + 0.3, 252.0)
-    via(top, A_VEE - 0.3, 249.4, A_VEE + 0.3, 252.0, "Metal2", "Metal5")
+    box(top, "Metal5", cvb3_bottom[2], 249.4, LIM_VEE[1], 252.0)
+    via(top, LIM_VEE[0], 249.4, LIM_VEE[1], 252.0, "Metal2", "Metal5")
     rail(top, "Metal2", A_VEE, 225.0, 252.0)
 
     # E1 down to its pin
@@ -885,7 +891,8 @@ def draw_core():
     for x in (A_VEE, B_VEE):
         rail(top, "Metal2", x, 1.0, 40.0)
         via(top, x - 0.3, 1.0, x + 0.3, 7.0, "Metal2", "Metal3")
-    # TopMetal2 brings VEE to the upper left: R_hf, C_vb3 and the divider's foot
+    # TopMetal2 brings VEE to the upper left, to C_vb3's bottom plate, which R_hf
+    # and the limiter's emitters reach on Metal5
     via(top, 20.0, 1.0, 26.0, 7.0, "Metal5", "TopMetal2")
     box(top, "TopMetal2", 20.0, 1.0, 26.0, 262.0)
     via(top, 20.0, 254.0, 26.0, 262.0, "Metal5", "TopMetal2")
@@ -910,7 +917,7 @@ def draw_core():
     pin(top, "Metal5", 298.0, 160.0, WIDTH, 166.0, "EQG")
 
     # inner nets that the benches probe, named as in the flat extraction
-    label(top, "Metal2", sum(A_C1) / 2, row_y(1) + 4.0, "xcas_c1")
+    label(top, "Metal2", sum(A_C1) / 2, row_y(1) + 4.0, "c1")
     label(top, "Metal3", 110.0, 227.4, "out")
     label(top, "Metal2", sum(B_E3) / 2, row_y(2) + 4.0, "xfol_e3")
     label(top, "Metal3", R4_X - 1.0, row_y(1), "xfol_s4a")

@@ -13,11 +13,14 @@ and keeps ground bounce out of the input. A 2.9 Ω base stopper holds Q2 stable 
 3.5 Ω stopper R_stop between Cext and B1 holds Q1's input resistance positive near 33 GHz, where the
 emitter's wiring capacitance resonates with Le.
 
-A limiter keeps every npn13G2 within 1.5 V under a strong close-range echo. A small detector Q_d
-senses OUT's positive peaks through C_k and, once they pass about 0.3 V above OUT's DC level, pulls
-Q1's base bias B1 down against R_iso (750 Ω), so Q1's pulses shrink. Q_d idles at nanoamps, since its
-base K sits about 9 Vt below B1. Q2's base sits at 8/9 of VCC. After a burst, B1 refills through
-R_iso within the recovery limit.
+A limiter with two detectors holds the npn13G2s under a strong close-range echo. When Q1 cuts off,
+Lp's current throws OUT about 1 V above VCC within the cycle; C_k carries the rise onto K, the bases of
+both detectors. The fast one, Q_f (collector on C1), turns Q2 on again so that Lp's current has a path
+within the cycle; the slow one, Q_d (collector on B1), pulls Q1's bias down against R_iso (750 Ω)
+under a held tone. Both idle at nanoamps (K about 7 Vt below B1). Q2's base sits at VCC, so C1 sits a
+Vbe below VCC and Q1 takes its share of the swing. Every npn13G2 holds 1.5 V up to −10 dBm, tones and
+pulses, at every corner; at 0 dBm the rows vce_overdrive and vce_pulse stand pending (see Results).
+After a burst, B1 refills through R_iso within the recovery limit.
 
 A second-order all-pass between the follower and the RFOUT pad flattens the group delay, which the
 T's third-order edge made fall by 49 to 73 ps across the band. It is a constant-resistance bridged T
@@ -33,7 +36,7 @@ the follower's own and cost flatness.
             │         │     │ E1 ── Le* ── VEE   │         LP         │
            L1*      R_iso   │       │            B2        R_L (rsil) │
             │         │     │     C_byp ──── B2 ─┤         └── OUT ───┴──── Q3 base
-           VEE        X     │                C_hf+R_hf to VEE, R1/R2 divider
+           VEE        X     │                C_hf+R_hf to VEE, R1 from VCC
                       │     └── collector ── Q2 emitter        Q3 emitter ── R_o ── Cout ──┬── La1* ──┬── La2* ──┬── L_o* ── RFOUT pad
                     IREF ── Qref (4 x Nx=4, R_B, R_E)          Q4 (24 x Nx=10) sink        │         Lm*         │
                                                                at 15 x IREF                │          C ── VEE   │
@@ -44,8 +47,7 @@ the follower's own and cost flatness.
 The core (everything but the coils) is drawn by one klayout.db script, `layout/lna_core.py`,
 in 300 × 300 µm. Its HBTs share one matched array: Qref's four instances sit inside Q1's column of
 sixteen (common centroid), Q4's twenty-four sit beside them in the same orientation, and each column
-ends in a dummy. The R_B units and R_iso are interdigitated in one row, and so are the nine units of
-the R1/R2 divider. The MIM bottom plates sit on RFIN, N1, B2, BHF, RFOUT, VEE, EQG and the
+ends in a dummy. The R_B units and R_iso are interdigitated in one row. The MIM bottom plates sit on RFIN, N1, B2, BHF, RFOUT, VEE, EQG and the
 decoupling's damped node, never on B1 or E1. The input pair is wired for noise: R_stop's four units are combed
 with two rows of cuts along both contacts, B1 runs on Metal4 and Metal5 beside Q1 and is fed near its
 middle, C1 runs on Metal2 to Metal5, E1 on Metal4, Metal5 and TopMetal1, and Q2's base strips are
@@ -103,48 +105,56 @@ run with it.
 
 Every bench carries the chip's pads at RFIN and RFOUT: a 31 fF pad (estimated from the kit's layer
 values) with the kit's 2 kV ESD pair, and a 0.3 nH series coil between the RFIN pad and the core
-(`cells/pins.sp`, `cells/board.sp`). The locked row vce_overdrive (a 6 GHz tone of −10 and 0 dBm at
-RFIN) holds every npn13G2 at or under 1.296 V with the limiter; the own row recovery_ns gives the time
-until the gain is back within 1 dB after a 0 dBm burst of 5 ns (17.45 ns at worst, ff_slowrc, against
-20 ns; finer time steps read it longer, `doc/failures.md`, entry 38).
+(`cells/pins.sp`, `cells/board.sp`). Two locked rows hold every npn13G2 to 1.5 V under strong echoes,
+read on every peak from the first cycle: vce_overdrive (a 6 GHz tone rising over 0.2 ns) and
+vce_pulse (four 6 GHz Gaussian monocycles, one every 5 ns), each at −10 and 0 dBm. At −10 dBm both
+are met at every corner (1.315 and 1.282 V at worst, ff_slowrc). At 0 dBm they are not: the tone
+reads 1.537 to 1.652 V, and the monocycles 1.533 V at ss_cold and 1.504 V at ff_slowrc. Both stand in
+`signoff/pending` after three recorded attempts (Design failures, entries 54–56), and the datasheet
+rates the absolute maximum input at −10 dBm. Before this change (the circuit of 1421681, extracted)
+the same benches read up to 1.664 V (tone) and 1.639 V (pulses) at −10 dBm and up to 1.955 and
+2.015 V at 0 dBm. The own row recovery_ns gives the time until the gain is back within 1 dB after a
+0 dBm burst of 5 ns (16.19 ns at worst, ff_slowrc, against 20 ns; finer time steps read it longer,
+Design failures, entry 38).
 
-Where the margin is thinnest (extracted): NF with the wiring's resistance at x_slowhbt_fastrc_hot and
-ss, 5.43 and 5.39 dB against 5.5 dB, at 8.5 GHz; flatness at ss, 2.73 dB against 3 dB; peak S21 with
-the wiring's resistance at x_slowhbt_fastrc_hot, 9.29 dB against 9 dB; recovery at ff_slowrc, 17.45 ns
-against 20 ns. The rows labelled model come from the model fitted to block decks of the extracted core
-at each corner (section Model below). The stretch row gd_spread is met at every corner with the
-equaliser (24.9 to 33.7 ps, against 49.4 to 73.2 ps before it); three recorded attempts led to it
-(`doc/failures.md`, entries 46–51), and the datasheet gives the group delay at 3.5, 6 and 8.5 GHz at
-every corner with the equaliser's share, the monocycle's ringing and its −10 dB width.
+Where the margin is thinnest among the met rows (extracted): NF with the wiring's resistance at
+x_slowhbt_fastrc_hot and ss, 5.39 and 5.36 dB against 5.5 dB, at 8.5 GHz; flatness at ff_slowrc,
+2.80 dB against 3 dB; peak S21 with the wiring's resistance at x_slowhbt_fastrc_hot, 9.42 dB against
+9 dB; VCE with IREF off, 1.359 V against 1.5 V; recovery at ff_slowrc, 16.19 ns against 20 ns. The
+rows labelled model come from the model fitted to block decks of the extracted core at each corner
+(section Model below). The stretch row gd_spread is met at every corner with the equaliser (28.3 to
+33.8 ps); the datasheet gives the group delay at 3.5, 6 and 8.5 GHz at every corner with the
+equaliser's share, the monocycle's ringing and its −10 dB width.
 
-The recorded runs, which CI does not make, are in `doc/`. On this circuit (a copy of the tree of
-8ffb77a): `make pins` (doc/pins.md: 0, 25 and 50 fF more at RFIN at ff, ff_slowrc, ss and
-x_slowhbt_fastrc_hot, all 96 judged cells met, S11 −8.00 dB at worst with 50 fF more), `make
-transients` at tt and x_slowhbt_fastrc_hot (doc/transients.md), `make equaliser`, and the overdrive
-bench at 0 dBm, 3.5 and 8.5 GHz (datasheet, section 2); `make iref` (doc/iref.md, all 42 judged cells
-met), `make crossings` (doc/crossings.md, every row met at five crossings), and `make wiring`
-(doc/wiring_iref.md, met; doc/wiring_mismatch.md, where NF with the wiring misses 5.5 dB in 4 of 10
-mismatch samples at ss, worst 5.57 dB, `signoff/pending` row nf_wired_mismatch). `make mismatch`
-(200 samples at tt) could not be made on this circuit: 5 of the 200 samples stop at the bench's
-bias check, Q1 outside 10 % of 10 × IREF (`signoff/pending` row mismatch_record); doc/mismatch.md is
-the record of the rewired core before the pads and the limiter. Both misses were already there
-before the equaliser (failure notes, entries 52 and 53).
+The recorded runs, which CI does not make, are in `doc/`. On this circuit: `make strong` and `make
+convergence` (doc/strong.md: pulses turned over, tones at 3.5 and 8.5 GHz, gain recovery after a
+0 dBm train, gain under a 3.5 GHz blocker from −30 to −10 dBm, and each transient figure at its time
+step, half and a quarter of it), `make wiring` (doc/wiring_iref.md and doc/wiring_mismatch.md: NF
+with the wiring 5.23 to 5.43 dB over 10 mismatch samples at ss, all met), `make pins` (doc/pins.md: 0, 25 and 50 fF more at RFIN at ff, ff_slowrc, ss and
+x_slowhbt_fastrc_hot, all 96 judged cells met, S11 −8.16 dB at worst with 50 fF more), `make iref`
+(doc/iref.md, all 42 judged cells met) and a
+200-sample mismatch run of the sparams bench at tt, where 1 of 200 samples stops at the bench's bias
+check (`signoff/pending`, row mismatch_record; Design failures, entry 58). On the circuit before this
+change (a copy of the tree of 8ffb77a), and not run again: `make transients` (doc/transients.md),
+`make equaliser`, `make crossings` (doc/crossings.md) and doc/mismatch.md (the rewired core before the
+pads and the limiter).
 
-The table comes from `make check` on the tree of 8ffb77a, and its schematic column from `make
-schematic` on a copy of the same tree. `.ci/run` on a fresh clone of ba8615e (the same circuit, with these
-records), with an empty HOME, repeated every value and passed in 1991 s; most of that time is the
-fault no_limiter, whose vce_overdrive row runs its twelve transients one after another.
+The table comes from `make check` on the tree of FIXME_COMMIT, and its schematic column from `make
+schematic` on the same tree. `make check` took 756 s on this machine. FIXME_CLONE
 
-The last line of the `signoff/ouruwb.toml` run was `SIGNOFF PASS`: every binding row and every own row
-is met on the extraction at the six corners, vce_overdrive and recovery_ns among them, and the faults
-no_e3_bleed, cbyp_in_ff, b1_feed_one_cut, ro_decade_off (F2) and no_limiter are caught. Both stretch
-rows, iip3 and gd_spread, are met at every corner; they are printed and gate nothing.
-`signoff/pending` holds what is still open: the 'tool:' row wire_resistance and the rows
-mismatch_record and nf_wired_mismatch. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted core, and the
-layout fault F3) ended `SIGNOFF PASS` too. `signoff run --release` was not run on this tree.
+The last line of the `signoff/ouruwb.toml` run was `SIGNOFF OPEN`: every binding row and every own
+row is met on the extraction at the six corners, except vce_overdrive and vce_pulse at 0 dBm, which
+stand pending. Of its six faults, no_e3_bleed, cbyp_in_ff, b1_feed_one_cut and ro_decade_off (F2) are
+caught; no_limiter and the new qf_on_b1 aim at vce_pulse, which fails at 0 dBm without them too, so the
+sign-off can credit neither, and they stand pending with their figures (each raises the 0 dBm peaks
+at every corner). Both stretch rows, iip3 and gd_spread, are met at every corner; they are printed and
+gate nothing. `signoff/pending` holds what is still open: the two 0 dBm rows and the two faults,
+the 'tool:' row wire_resistance, the row mismatch_record, and the review findings U2–U5 that the next
+issue builds. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted core, and the
+layout fault F3) ended `SIGNOFF PASS`. `signoff run --release` was not run on this tree.
 
 Curves (extracted, tt, drawn by `benches/plot.py` from the sparams, noise, p1db and recovery runs of
-`make check` of 8ffb77a; the pulse from `make pulse CORNER=tt` on the same tree, the
+`make check` on the tree of FIXME_COMMIT; the pulse from `make pulse CORNER=tt` on the same tree, the
 model fitted on the extracted core):
 
 ![S-parameters and mu](doc/fig_sparams.png) ![Noise figure](doc/fig_nf.png) ![Input compression](doc/fig_p1db.png)
@@ -183,7 +193,8 @@ extraction and the core's row), `make noise`, `make p1db`, `make power`, `make i
 `make schematic` (every bench but `wired` at tt on the cells), `make review` (the block
 decks), `make equaliser` (the all-pass's share of the group delay at every corner), `make model` and `make pulse` (the model and its monocycle, each with `CORNER=`), `make
 touchstone` (one extracted `.s2p` per corner in `build/touchstone/`), and the recorded runs `make
-mismatch`, `make iref`, `make wiring`, `make crossings` and `make transients`. Curves land in
+mismatch`, `make iref`, `make wiring`, `make crossings`, `make transients`, `make strong` and `make
+convergence`. Curves land in
 `build/CORNER[_TEMP]/` (`ouruwb.s2p`, `fig_*.png`). On first use make builds `build/venv` with the
 Python packages the project imports (numpy, scipy, scikit-rf, matplotlib, pytest and klayout, from
 PyPI). `.ci/run` adds the Debian packages it needs (make, python3-venv) and calls `make check`.
@@ -211,7 +222,7 @@ The IP's pins and their conditions are given in the table below.
 | IREF | bias reference current input | 0.50 mA·T/300.15 K ±5 % (PTAT), sourced from VCC; its power counts |
 
 The core (`cells/lna_core.sp`, drawn as `lna_core`) also brings out the three coil terminals N1
-(L1 = 1.45 nH to VEE), E1 (Le = 0.19 nH to VEE) and LP (Lp = 1.95 nH to VCC), and the equaliser's
+(L1 = 1.45 nH to VEE), E1 (Le = 0.19 nH to VEE) and LP (Lp = 1.9 nH to VCC), and the equaliser's
 EQO (C_b's far plate, to the arms' end), EQC (C's top plate, to the shunt coil) and EQG (C's own
 return to the ground plane), each coil with Q = 10 at 6 GHz. The equaliser's coils are La1 and La2
 (0.69 nH each, from RFOUT through the tap to EQO's node), Lm (0.13 nH, tap to EQC) and L_o (0.16 nH, on

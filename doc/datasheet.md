@@ -21,11 +21,16 @@ Q1's collector-base capacitance at the base and keeps ground bounce out of the i
 stoppers keep the stability factor above 1 up to 30 GHz. R_b2 acts in Q2's base, and R_stop acts between
 Cext and Q1's base, where the emitter's wiring capacitance resonates with Le near 33 GHz.
 
-A limiter keeps every npn13G2 within 1.5 V under a strong close-range echo. A small detector Q_d
-senses OUT's positive peaks through C_k and, once they pass about 0.3 V above OUT's DC level, pulls
-Q1's base bias B1 down against R_iso (750 Ω), so Q1's pulses shrink. Q_d idles at nanoamps, since its
-base K sits about 9 Vt below B1. Q2's base sits at 8/9 of VCC. After a burst, B1 refills through
-R_iso within the recovery limit.
+A limiter with two detectors holds the npn13G2s under a strong close-range echo, whose edges last a
+fraction of a nanosecond. When Q1 cuts off on a strong negative swing, Lp's current throws OUT about
+1 V above VCC within the cycle. C_k carries OUT's rise onto K, the bases of both detectors. The fast
+detector Q_f has its collector on C1: it pulls C1, so Q2 conducts again and takes Lp's current to VEE
+within the cycle. The slow detector Q_d has its collector on B1: under a held tone it pulls Q1's bias
+down against R_iso (750 Ω) over nanoseconds, so the mean current in Lp does not creep up. Both idle at
+nanoamps, since K sits about 7 Vt below B1. Q2's base B2 sits at VCC (R1 only, no divider), so C1 sits
+a Vbe below VCC and Q1 takes its share of the swing. After a burst, B1 refills through R_iso within the
+recovery limit. The limiter holds every npn13G2 to 1.5 V up to −10 dBm, for tones and for pulses, at
+every corner; 0 dBm is above that rating (section 2, Absolute maximum input).
 
 A second-order all-pass between the follower and the RFOUT pad flattens the group delay. The T's
 third-order edge, which the rejection at 1.8 GHz needs, made the delay fall from about 139 ps at
@@ -44,7 +49,7 @@ separate route.
                  N1 ── L1* ── VEE          E1 ── Le* ── VEE     LP ── Lp* ── VCC
                  │                         │                    │
  RFIN ──[ T high-pass: C1, Cext, R_stop ]──B1──[ cascode: Q1, Q2, R_L, R_d ]──OUT──[ follower: Q3, R_o, Cout ]──┐
-                                           │     B2: R1/R2 divider,                     │                       │
+                                           │     B2: R1 from VCC,                       │                       │
                                            │     C_byp to E1, C_hf + R_hf to VEE        Q4 sink (15 x IREF)     │
                                         R_iso                                           │ VB3                   │
  IREF ──────────────────────[ bias: Qref (diode), R_B, R_E, R_b3 ]──────────────────────┘                       │
@@ -69,17 +74,19 @@ Metal2. The block values are given in the table below, as the cells hold them.
 | cascode | Q1 | 16 × npn13G2 Nx=10 | input device, 10 × IREF |
 | cascode | Q2 | 3 × npn13G2 Nx=10 | cascode device |
 | cascode | R_L, R_d | 11.5 Ω rsil, 196 Ω rppd | shunt-peaked load and its damping |
-| cascode | R1/R2 | nine 1.27 kΩ rppd units | V(B2) = 8/9 VCC |
+| cascode | R1 | 1.27 kΩ rppd | B2 at VCC less Q2's base current |
 | cascode | C_byp, C_hf, R_hf, R_b2 | 0.47 pF, 0.32 pF, 22.6 Ω, 2.9 Ω | cascode base bypass and stopper |
-| cascode | R_bl2 | 92 kΩ rppd | IREF-off bleed at Q2's emitter |
+| cascode | R_bl2 | 9.2 kΩ rppd | IREF-off bleed at Q2's emitter |
 | follower | Q3 | 1 × npn13G2 Nx=10 | emitter follower |
 | follower | R_o, Cout | 4.0 Ω rppd, 4 pF | series output and DC block |
 | follower | R_bl, R_bl3 | 1 kΩ at RFOUT, 20 kΩ at Q3's emitter | stability at 0.1 GHz, IREF-off bleed |
 | follower | Q4 | 24 × npn13G2 Nx=10, 18.3 Ω each | current sink, 15 × IREF |
-| bias | Qref, R_E | 4 × npn13G2 Nx=4, 11.65 Ω | reference at Q1's current density |
+| bias | Qref, R_E | 4 × npn13G2 Nx=4, 9.6 Ω | reference at Q1's current density |
 | bias | R_B, R_Bc, R_iso, R_b3 | 10 × 750 Ω, 2.72 kΩ, 750 Ω, 500 Ω | base feed, base-current return, isolation and B1's refill after a burst |
-| limiter | Q_d, C_k | npn13G2 Nx=4, 120 fF | detector: senses OUT's peaks, pulls B1 down in overdrive |
-| limiter | R_k, Q_o, R_eo | 4 × 5.9 kΩ, npn13G2 Nx=1, 3 kΩ | K's bias, 9 Vt below B1 (I_o about 10 µA, PTAT) |
+| limiter | Q_f | npn13G2 Nx=6, collector on C1 | fast detector: gives Lp's flyback a path through Q2 within a cycle |
+| limiter | Q_d | npn13G2 Nx=1, collector on B1 | slow detector: pulls B1 down under a held tone |
+| limiter | C_k | 97 fF (cap_cmim) | couples OUT's rise onto K; 7 fF more on OUT than the one-detector limiter |
+| limiter | R_k, Q_o, R_eo | 4 × 4.4 kΩ, npn13G2 Nx=1, 3 kΩ | K's bias, about 7 Vt below B1 (I_o about 10 µA, PTAT) |
 | bias | C_dec, C_vb3, C_B | 5 pF, 2 pF, 0.1 pF | decoupling of X and VB3, loop damping |
 | equaliser | C_b, C | 0.21 pF, 0.55 pF (cap_cmim) | bridge and shunt capacitors of the all-pass |
 | core | supply decoupling | 25.5 pF with 5.3 Ω in series | damped against the supply route |
@@ -109,34 +116,49 @@ of edge): the kit's usual pad, an 80 µm octagon on TopMetal2 alone (5302 µm²,
 and VCC at 1.8 V. At RFIN a 0.3 nH coil with Q = 10 between the pad and the core's RFIN takes the pad's
 shunt capacitance into the input network; the T was not changed.
 
-**Tolerance.** `make pins` (doc/pins.md, extracted, on a copy of the tree of 8ffb77a) adds 25 and
-50 fF at RFIN beyond the fitted pad at the corners with least S11 and NF margin. All 96 judged cells
-meet their limits: S11 is −9.02, −8.49 and −8.00 dB at worst with 0, 25 and 50 fF more
-(x_slowhbt_fastrc_hot), NF at x_slowhbt_fastrc_hot 5.16, 5.19 and 5.23 dB, and NF with the wiring's
-resistance 5.43, 5.45 and 5.49 dB at worst (x_slowhbt_fastrc_hot). The design therefore tolerates
-50 fF at RFIN beyond the fitted pad at those corners, with S11 on its limit at 50 fF; the other two
-corners were not run with it.
+**Tolerance.** `make pins` (doc/pins.md, extracted, on the tree of FIXME_COMMIT) adds 25 and 50 fF at
+RFIN beyond the fitted pad at the corners with least S11 and NF margin. All 96 judged cells meet their
+limits: S11 is −9.25, −8.68 and −8.16 dB at worst with 0, 25 and 50 fF more (x_slowhbt_fastrc_hot),
+NF at x_slowhbt_fastrc_hot 5.13, 5.16 and 5.19 dB, and NF with the wiring's resistance 5.39, 5.42 and
+5.45 dB. The design therefore tolerates 50 fF at RFIN beyond the fitted pad at those corners; the
+other two corners were not run with it.
 
-**Absolute maximum input.** 0 dBm available at RFIN, anywhere in 3.5–8.5 GHz, at every corner: the
-locked row vce_overdrive holds every npn13G2 at or under 1.5 V with a 6 GHz tone of −10 and 0 dBm
-(1.296 V at worst, ff_slowrc at 0 dBm, in `make check` of 8ffb77a, extracted), and the overdrive bench
-at 0 dBm, 3.5 and 8.5 GHz reads 1.424 V at worst (Q2, ff, 3.5 GHz) and 1.30 V at worst at 8.5 GHz
-(Q4, ff_slowrc), in `signoff sim signoff/ouruwb.toml overdrive --samples 0 -j 2 --at pav_dbm=0 --at
-fsig=3.5e9,8.5e9 --out build/overdrive_band` on a copy of the tree of 8ffb77a, extracted. Before the limiter the same bench read up to 2.34 V (ff_slowrc, 3.5 GHz).
-Scratch runs of the review (design review, section 7, row P9, before the limiter) found the
-collector-substrate junctions forward at ss_cold and Q3's base-emitter reversed by 1.22 V at ff
-(within the kit's 1.6 V) at 0 dBm; they were not run again with the limiter. Neither ESD diode
-conducts at 0 dBm (the same review). Above 0 dBm nothing is verified.
+**Absolute maximum input.** −10 dBm available at RFIN, for a tone anywhere in 3.5–8.5 GHz and for a
+6 GHz monocycle train of the same peak EMF, either polarity, at every corner. At that level every
+npn13G2 holds 1.5 V on every peak from the first cycle (extracted):
+
+- tones at 6 GHz, locked row vce_overdrive: 1.315 V at worst (Q4, ff_slowrc; `make check` on the tree
+  of FIXME_COMMIT);
+- tones at 3.5 and 8.5 GHz: 1.298 V at worst (ff_slowrc, 8.5 GHz; `make strong`, Strong echoes record,
+  section 4);
+- monocycles, locked row vce_pulse: 1.282 V at worst (ff_slowrc; `make check`), and turned over
+  1.276 V (`make strong`, section 3).
+
+At 0 dBm, the level the specification names, the limit is not met: a 6 GHz tone reads 1.537 to
+1.652 V in its first cycles at every corner, 3.5 GHz up to 1.907 V, and monocycles 1.533 V at ss_cold
+and 1.504 V at ff_slowrc (1.393 to 1.483 V at the other corners; turned over, 1.455 V at worst). Both
+rows stand in `signoff/pending` after three recorded attempts (failure notes, entries 54–56). The
+0 dBm figures are not converged in the time step to better than about 0.07 V (Strong echoes record,
+section 2); the −10 dBm figures are, within 1 mV. The kit's card gives npn13G2 a vce_max of 1.6 V,
+which the 0 dBm tone passes too (1.652 V at ss_cold, up to 1.907 V at 3.5 GHz). The review's scratch runs before the limiter (design review,
+section 7, row P9) found the collector-substrate junctions forward at ss_cold and Q3's base-emitter
+reversed by 1.22 V at ff at 0 dBm; they were not run again. Above 0 dBm nothing was run.
+
+**Strong signals.** After a train of four 0 dBm monocycles the gain of a −40 dBm probe at 4 GHz is back
+within 1 dB 2.06 to 11.02 ns after the last pulse (`make strong`, section 5). Under a CW blocker at
+3.5 GHz a −40 dBm probe at 6 GHz loses, at worst over the six corners, 0.12 dB at −30 dBm, 0.41 dB at
+−25 dBm, 2.17 dB at −20 dBm, 8.82 dB at −15 dBm and 13.83 dB at −10 dBm (`make strong`, section 6,
+extracted).
 
 **Recovery after a strong echo.** After a 0 dBm, 6 GHz burst of 5 ns, the gain of a −40 dBm probe at
 4 GHz is back within 1 dB of its value before the burst after the times in the table below (own row
-recovery_ns, limit 20 ns, `make check` of 8ffb77a, extracted). The figure is taken at a 0.625 ps step; finer steps
-read it longer (failure notes, entry 38: at ss_cold on the cells 12.2 ns at 0.65 ps and 14.8 ns at
-0.325 ps, before the limiter, with R_iso at 1.5 kΩ).
+recovery_ns, limit 20 ns, `make check` on the tree of FIXME_COMMIT, extracted). The figure is taken at
+a 0.625 ps step; finer steps read it longer (failure notes, entry 38: at ss_cold on the cells 12.2 ns
+at 0.65 ps and 14.8 ns at 0.325 ps, before the limiter, with R_iso at 1.5 kΩ).
 
 | corner | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
 |---|---|---|---|---|---|---|
-| recovery (ns), limit 20 | 12.43 | 12.17 | 15.75 | 12.15 | 17.45 | 9.07 |
+| recovery (ns), limit 20 | 11.72 | 11.28 | 14.92 | 11.59 | 16.19 | 8.2 |
 | probe gain before the burst (dB) | 10.60 | 9.92 | 10.14 | 11.13 | 11.79 | 9.10 |
 | probe gain's dip during the burst (dB) | 11.23 | 10.93 | 11.86 | 16.15 | 19.08 | 9.67 |
 
@@ -151,7 +173,7 @@ of all benches. Their values and routes are given in the table below.
 |---|---|---|---|---|
 | N1 | L1, N1 to VEE | 1.45 nH | 5.47 Ω | 30 pH, 55 mΩ |
 | E1 | Le, E1 to VEE | 0.19 nH | 0.72 Ω | 80 pH, 0.225 Ω, the core's emitter rail (0.17 Ω) included |
-| LP | Lp, VCC to LP | 1.95 nH | 7.35 Ω | 73 pH, 0.56 Ω, the core's riser included |
+| LP | Lp, VCC to LP | 1.9 nH | 7.16 Ω | 73 pH, 0.56 Ω, the core's riser included |
 | RFOUT | La1, RFOUT to the tap | 0.69 nH | 2.60 Ω | 50 pH, 55 mΩ |
 | EQO | La2, the tap to EQO's route and L_o | 0.69 nH | 2.60 Ω | 50 pH, 55 mΩ from EQO |
 | EQC | Lm, the tap to EQC | 0.13 nH | 0.49 Ω | 50 pH, 55 mΩ; EQG has 50 pH and 55 mΩ to the plane |
@@ -211,39 +233,46 @@ nominal IREF. Each is the worst over the run's points at that corner. Three runs
   that run.
 
 The specification's rows, with the project's own rows, are given in the table below (figures from
-`make check` of 8ffb77a; the schematic column from `make schematic` of the same tree).
+`make check` on the tree of FIXME_COMMIT; the schematic column from `make schematic` on the same tree).
+Figures in bold miss their limit and stand in `signoff/pending`.
 
 | row | limit | figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
 |---|---|---|---|---|---|---|---|---|---|
-| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 11.54 | 10.7 | 11.23 | 12.1 | 13.21 | 9.58 | 11.35 |
-| peak S21 (dB), own row peak_s21_wired | ≥ 9 | extracted, wired | 11.28 | 10.42 | 10.96 | 11.86 | 12.98 | 9.29 | n/a |
-| peak S21 (dB), own row model_peak_s21 | ≥ 9 | model | 11.56 | 10.71 | 11.23 | 12.13 | 13.22 | 9.64 | 11.34 |
-| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 2.14 | 2.73 | 2.53 | 2.02 | 2.43 | 2.45 | 1.79 |
-| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | -9.92 | -10.13 | -10.02 | -9.49 | -10.25 | -9.02 | -12.67 |
-| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.25 | 11.63 | 12.66 | 14.81 | 13.53 | 13.2 | 12.98 |
+| peak S21 (dB), 0.1 to 30 GHz | ≥ 9 | extracted | 11.66 | 10.87 | 11.39 | 12.19 | 13.31 | 9.7 | 11.46 |
+| peak S21 (dB), own row peak_s21_wired | ≥ 9 | extracted, wired | 11.41 | 10.59 | 11.13 | 11.95 | 13.09 | 9.42 | n/a |
+| peak S21 (dB), own row model_peak_s21 | ≥ 9 | model | 11.67 | 10.87 | 11.39 | 12.2 | 13.31 | 9.73 | 11.45 |
+| flatness (dB), 3.5 to 8.5 GHz | ≤ 3 | extracted | 2.15 | 2.66 | 2.41 | 2.36 | 2.8 | 2.35 | 2.12 |
+| S11 (dB), 3.5 to 8.5 GHz | ≤ −8 | extracted | -9.97 | -10.29 | -10.15 | -9.44 | -10.0 | -9.25 | -11.94 |
+| rejection at 1.8 GHz (dB) | ≥ 10 | extracted | 13.63 | 11.99 | 13.09 | 15.18 | 13.94 | 13.52 | 13.34 |
 | mu, 0.1 to 30 GHz | > 1 | extracted | 1.115 | 1.108 | 1.109 | 1.124 | 1.108 | 1.124 | 1.115 |
-| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.89 | 5.13 | 3.72 | 2.97 | 2.82 | 5.16 | 3.65 |
-| NF (dB), own row nf_wired | ≤ 5.5 | extracted, wired | 4.13 | 5.39 | 3.95 | 3.16 | 3 | 5.43 | n/a |
-| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | -19.19 | -17.26 | -21.13 | -21.7 | -22.19 | -16.69 | -18.47 |
-| VCE of any npn13G2 (V), up to P1dB | ≤ 1.5 | extracted | 1.127 | 1.102 | 1.149 | 1.191 | 1.18 | 1.094 | 1.149 |
-| VCE of any npn13G2 (V), −10 and 0 dBm at 6 GHz, row vce_overdrive | ≤ 1.5 | extracted | 1.249 | 1.204 | 1.247 | 1.293 | 1.296 | 1.195 | 1.283 |
-| recovery after a 0 dBm burst (ns), own row recovery_ns | ≤ 20 | extracted | 12.43 | 12.17 | 15.75 | 12.15 | 17.45 | 9.07 | 12.26 |
-| power (mW) | ≤ 26 at tt | extracted | 23.8 | n/a | n/a | n/a | n/a | n/a | 23.8 |
-| VCE with IREF off (V), own row vce_iref_off | ≤ 1.5 | extracted | 1.337 | 1.331 | 1.331 | 1.341 | 1.347 | 1.325 | 1.337 |
-| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 11.23 | n/a | n/a | n/a | n/a | n/a | not run |
-| flatness (dB) | ≤ 3 | model | 2.14 | 2.72 | 2.52 | 2.07 | 2.44 | 2.48 | n/a |
-| NF (dB) | ≤ 5.5 | model | 3.89 | 5.11 | 3.71 | 2.90 | 2.78 | 5.14 | n/a |
+| NF (dB), 3.5 to 8.5 GHz | ≤ 5.5 | extracted | 3.88 | 5.09 | 3.71 | 2.99 | 2.84 | 5.13 | 3.67 |
+| NF (dB), own row nf_wired | ≤ 5.5 | extracted, wired | 4.12 | 5.36 | 3.93 | 3.17 | 3.02 | 5.39 | n/a |
+| input P1dB at 6 GHz (dBm) | ≥ −24 | extracted | -19.62 | -17.7 | -21.61 | -22.06 | -22.64 | -17.04 | -18.86 |
+| VCE of any npn13G2 (V), up to P1dB | ≤ 1.5 | extracted | 1.072 | 1.097 | 1.07 | 1.155 | 1.159 | 1.075 | 1.083 |
+| VCE of any npn13G2 (V), 6 GHz tone of −10 dBm from its first cycle, row vce_overdrive | ≤ 1.5 | extracted | 1.233 | 1.153 | 1.292 | 1.309 | 1.315 | 1.128 | 1.229 |
+| the same at 0 dBm (pending) | ≤ 1.5 | extracted | **1.592** | **1.558** | **1.652** | **1.602** | **1.604** | **1.537** | **1.695** |
+| VCE of any npn13G2 (V), four 6 GHz monocycles of −10 dBm peak EMF, row vce_pulse | ≤ 1.5 | extracted | 1.121 | 1.133 | 1.187 | 1.275 | 1.282 | 1.107 | 1.113 |
+| the same at 0 dBm (pending) | ≤ 1.5 | extracted | 1.458 | 1.407 | **1.533** | 1.483 | **1.504** | 1.393 | 1.481 |
+| recovery after a 0 dBm burst (ns), own row recovery_ns | ≤ 20 | extracted | 11.72 | 11.28 | 14.92 | 11.59 | 16.19 | 8.2 | 11.78 |
+| power (mW) | ≤ 26 at tt | extracted | 23.1 | n/a | n/a | n/a | n/a | n/a | 23.1 |
+| VCE with IREF off (V), own row vce_iref_off | ≤ 1.5 | extracted | 1.349 | 1.342 | 1.342 | 1.353 | 1.359 | 1.336 | 1.349 |
+| peak S21 (dB), mismatch | ≥ 9 | extracted, worst of 20 | 11.41 | n/a | n/a | n/a | n/a | n/a | not run |
+| flatness (dB) | ≤ 3 | model | 2.14 | 2.64 | 2.40 | 2.38 | 2.79 | 2.35 | n/a |
+| NF (dB) | ≤ 5.5 | model | 3.88 | 5.07 | 3.69 | 2.92 | 2.80 | 5.11 | n/a |
 
 Every row is met at every corner in these runs, with the pads, the limiter and the group-delay
-equaliser in every bench. The mismatch row is defined at tt only, and the power row is bounded at tt
-only, so their other cells are n/a. `make schematic` runs no mismatch samples, and the wired bench
-needs the drawing, so it has no schematic figure. The row vce_iref_off is taken with IREF off and VCC
-at 1.98 V at each corner's process, at 85 °C and −40 °C; the table gives the 85 °C figure, which is
-the higher at each corner. vce_overdrive is the higher of −10 and 0 dBm. The thinnest margins
-(extracted) are NF with the wiring's resistance at x_slowhbt_fastrc_hot and ss (5.43 and 5.39 dB, at
-8.5 GHz), flatness at ss (2.73 dB), peak S21 with the wiring's resistance at x_slowhbt_fastrc_hot
-(9.29 dB) and recovery at ff_slowrc (17.45 ns). The wiring costs 0.26 dB of NF and 0.28 dB of peak S21
-at ss. The stability factor mu has its minimum at 0.1 GHz at all six corners.
+equaliser in every bench, except vce_overdrive and vce_pulse at 0 dBm: a 0 dBm tone misses 1.5 V at
+every corner in its first cycles, and 0 dBm monocycles miss at ss_cold and ff_slowrc. Both rows stand
+pending after three recorded attempts (failure notes, entries 54–56), and the absolute maximum input
+is rated at −10 dBm (section 2). The mismatch row is defined at tt only, and the power row is bounded
+at tt only, so their other cells are n/a. `make schematic` runs no mismatch samples, and the wired
+bench needs the drawing, so it has no schematic figure. The row vce_iref_off is taken with IREF off and
+VCC at 1.98 V at each corner's process, at 85 °C and −40 °C; the table gives the 85 °C figure, which is
+the higher at each corner. The thinnest margins of the met rows (extracted) are NF with the wiring's
+resistance at x_slowhbt_fastrc_hot and ss (5.39 and 5.36 dB, at 8.5 GHz), flatness at ff_slowrc
+(2.80 dB), peak S21 with the wiring's resistance at x_slowhbt_fastrc_hot (9.42 dB), VCE with IREF off
+(1.359 V) and recovery at ff_slowrc (16.19 ns). The stability factor mu has its minimum at 0.1 GHz at
+all six corners.
 
 The specification states input P1dB on the schematic at every corner. CI holds the row on the
 extraction, and `make schematic` holds it on the cells at tt. The p1db bench on the cells at all six
@@ -251,49 +280,50 @@ corners was last run before the pads and the limiter (`signoff sim signoff/ouruw
 tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot --schematic --samples 0 -j 2 --out
 build/p1db_schematic`), and not again; its figures then were −18.71 (tt) to −21.2 dBm (ff_slowrc).
 
-The operating point at tt (extracted, from the sparams and power benches of `make check` of 8ffb77a) is
-given in the table below.
+The operating point at tt (extracted, from the sparams and power benches of `make check` on the tree
+of FIXME_COMMIT) is given in the table below.
 
 | quantity | value |
 |---|---|
 | IREF | 0.50 mA |
-| Q1 collector current | 5.10 mA (10.19 × IREF) |
-| core VCC current (Q3, R_d and the divider) | 8.05 mA |
-| VCE of Q1, Q2, Q3, Q4 | 0.782, 0.923, 0.950, 0.844 V |
-| frequency of peak S21 | 5.888 GHz |
+| Q1 collector current | 4.98 mA (9.97 × IREF) |
+| core VCC current (the cascode through Lp and R_d, and Q3) | 7.71 mA |
+| VCE of Q1, Q2, Q3, Q4 | 0.981, 0.726, 0.947, 0.847 V |
+| frequency of peak S21 | 6.026 GHz |
 
-The rows that come from the model are given in the table below (`make check` of 8ffb77a). Peak S21
+The rows that come from the model are given in the table below (`make check` on the tree of FIXME_COMMIT). Peak S21
 of the transistors is the whole extracted amplifier simulated by the model bench on a separate
 frequency grid from 0.2 to 30 GHz, so it can differ from the sparams figure above by 0.01 dB.
 
 | row | limit | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot |
 |---|---|---|---|---|---|---|---|
-| peak S21 of the transistors (dB) | none | 11.55 | 10.71 | 11.23 | 12.11 | 13.22 | 9.59 |
-| model_match (dB) | ≤ 0.5 | 0.009 | 0.002 | 0.001 | 0.029 | 0.002 | 0.046 |
-| iip3 (dBm), stretch | ≥ −12 | -5.17 | -4 | -7.19 | -7.22 | -7.62 | -3.55 |
-| gd_spread (ps), stretch | ≤ 40 | 24.9 | 27.8 | 29.4 | 30.9 | 28.7 | 33.7 |
-| group-delay spread of the transistors (ps), extracted | none | 25.8 | 28.6 | 30.1 | 33.7 | 29.0 | 35.8 |
-| ringing (dB) | none | 26.6 | 26.6 | 27.3 | 25.8 | 29.3 | 22.4 |
+| peak S21 of the transistors (dB) | none | 11.67 | 10.87 | 11.40 | 12.19 | 13.32 | 9.71 |
+| model_match (dB) | ≤ 0.5 | 0.004 | 0.005 | 0.007 | 0.010 | 0.001 | 0.024 |
+| iip3 (dBm), stretch | ≥ −12 | -5.23 | -4.13 | -7.31 | -7.34 | -7.68 | -3.71 |
+| gd_spread (ps), stretch | ≤ 40 | 28.3 | 31.3 | 33.8 | 29.1 | 32.7 | 31.3 |
+| group-delay spread of the transistors (ps), extracted | none | 28.9 | 31.7 | 34.1 | 31.5 | 32.7 | 33.4 |
+| ringing (dB) | none | 26.7 | 26.5 | 26.6 | 26.5 | 28.2 | 23.9 |
 
 
-The model agrees with the transistors' peak S21 within 0.046 dB at every corner, and the IIP3 stretch
+The model agrees with the transistors' peak S21 within 0.024 dB at every corner, and the IIP3 stretch
 row is met with at least 4.3 dB of margin. The group-delay spread stretch row is met at every corner,
-with 6.3 ps of margin at x_slowhbt_fastrc_hot. Ringing has no limit and is defined in section 6.
+with 6.2 ps of margin at ss_cold. Ringing has no limit and is defined in section 6.
 
-The group delay of the model at 3.5, 6 and 8.5 GHz is given in the table below (`make check` of
-8ffb77a, model), beside the all-pass's share. The share is the delay of the network from the core's
+The group delay of the model at 3.5, 6 and 8.5 GHz is given in the table below (`make check` on the
+tree of FIXME_COMMIT, model), beside the all-pass's share. The share is the delay of the network from the core's
 RFOUT to the pad (the two capacitors as the cells hold them, the coils and routes, L_o and the pad)
 less that of the route and pad which it replaced, and its loss is counted the same way (`make
-equaliser` on the same tree, schematic capacitors).
+equaliser` on a copy of the tree of 8ffb77a, schematic capacitors; the all-pass's capacitors, coils
+and pad have not changed since).
 
 | corner | 3.5 GHz (ps) | 6 GHz (ps) | 8.5 GHz (ps) | equaliser's share at 3.5 / 6 / 8.5 GHz (ps) | equaliser's loss at 3.5 / 6 / 8.5 GHz (dB) |
 |---|---|---|---|---|---|
-| tt | 180.9 | 166.1 | 177.4 | 41.0 / 70.7 / 96.2 | 0.66 / 1.10 / 1.50 |
-| ss | 179.4 | 177.9 | 176.5 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.53 |
-| ss_cold | 180.2 | 179.3 | 177.8 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.54 |
-| ff | 184.1 | 155.3 | 173.8 | 37.7 / 62.5 / 92.0 | 0.64 / 0.99 / 1.41 |
-| ff_slowrc | 174.2 | 173.9 | 175.8 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.54 |
-| x_slowhbt_fastrc_hot | 189.8 | 158.3 | 174.2 | 37.8 / 62.6 / 92.0 | 0.64 / 0.99 / 1.40 |
+| tt | 179.1 | 167.2 | 180.0 | 41.0 / 70.7 / 96.2 | 0.66 / 1.10 / 1.50 |
+| ss | 177.8 | 179.5 | 178.7 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.53 |
+| ss_cold | 178.3 | 180.7 | 180.7 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.54 |
+| ff | 182.1 | 156.0 | 176.4 | 37.7 / 62.5 / 92.0 | 0.64 / 0.99 / 1.41 |
+| ff_slowrc | 172.3 | 174.3 | 179.1 | 44.4 / 78.7 / 97.9 | 0.70 / 1.24 / 1.54 |
+| x_slowhbt_fastrc_hot | 188.1 | 159.9 | 176.1 | 37.8 / 62.6 / 92.0 | 0.64 / 0.99 / 1.40 |
 
 Before the all-pass the model's delay fell by 49 to 73 ps from 3.5 to 8.5 GHz (f119fc5). The share
 rises by 53.5 to 55.2 ps over the same span, and the MIM corner sets it, since the coils do not vary.
@@ -304,12 +334,12 @@ that the envelope of RFOUT stays within 10 dB of its peak.
 
 | corner | gd_spread (ps), limit 40 | ringing (dB) | −10 dB width (ps) | gd_spread before the equaliser (ps) | ringing before (dB) | −10 dB width before (ps) |
 |---|---|---|---|---|---|---|
-| tt | 24.9 | 26.6 | 192.4 | 60.1 | 18.0 | 198.5 |
-| ss | 27.8 | 26.6 | 196.0 | 54.4 | 20.7 | 199.7 |
-| ss_cold | 29.4 | 27.3 | 197.4 | 53.9 | 18.5 | 200.2 |
-| ff | 30.9 | 25.8 | 189.2 | 68.6 | 15.7 | 199.1 |
-| ff_slowrc | 28.7 | 29.3 | 193.5 | 49.4 | 18.3 | 193.8 |
-| x_slowhbt_fastrc_hot | 33.7 | 22.4 | 191.0 | 73.2 | 17.1 | 204.5 |
+| tt | 28.3 | 26.7 | 193.3 | 60.1 | 18.0 | 198.5 |
+| ss | 31.3 | 26.5 | 197.5 | 54.4 | 20.7 | 199.7 |
+| ss_cold | 33.8 | 26.6 | 198.8 | 53.9 | 18.5 | 200.2 |
+| ff | 29.1 | 26.5 | 189.6 | 68.6 | 15.7 | 199.1 |
+| ff_slowrc | 32.7 | 28.2 | 193.9 | 49.4 | 18.3 | 193.8 |
+| x_slowhbt_fastrc_hot | 31.3 | 23.9 | 192.3 | 73.2 | 17.1 | 204.5 |
 
 The equaliser takes the worst spread from 73.2 to 33.7 ps and the worst ringing from 15.7 to 22.4 dB
 below the peak, and it narrows the pulse by up to 13.5 ps (x_slowhbt_fastrc_hot).
@@ -335,8 +365,9 @@ missed the amplifier by 2 dB at 8.5 GHz (doc/failures.md, entry 27). The input b
 eight poles, the load with six, and the follower, which holds the all-pass, with seven zeros over eight
 poles, since the all-pass's zeros lie in the right half-plane. A pole fitted in the right half-plane is
 reflected into the left one. The bench fails if a block's fit misses its deck by more than 0.1 dB or
-by more than 2 ps of group delay in band, because gd_spread reads the fit's phase. In `make check` of
-8ffb77a the largest in-band fit errors were 0.052 dB and 1.40 ps (the load at x_slowhbt_fastrc_hot).
+by more than 2 ps of group delay in band, because gd_spread reads the fit's phase. In `make check` on
+the tree of FIXME_COMMIT the largest in-band fit errors were 0.041 dB and 1.09 ps (the load at
+x_slowhbt_fastrc_hot).
 
 The noise factor adds each block's own sources. ngspice's `.noise` at the held OUT gives each device's
 share, which is split into the load's devices (R_L, R_d, Lp and its route) and all the others. The
@@ -365,20 +396,20 @@ The figures follow from these equations.
 
 The model's agreement with the transistors was checked in three ways. First, the model bench
 simulates the whole extracted amplifier beside the fit, and the row model_match holds the difference of
-the peaks to 0.5 dB. The worst difference is 0.046 dB, at x_slowhbt_fastrc_hot. Second, the model's
-flatness and NF are within 0.05 dB and 0.07 dB of the extracted benches at every corner (section 4).
+the peaks to 0.5 dB. The worst difference is 0.024 dB, at x_slowhbt_fastrc_hot. Second, the model's
+flatness and NF are within 0.02 dB and 0.07 dB of the extracted benches at every corner (section 4).
 Third, two transients of the extracted core at tt and at x_slowhbt_fastrc_hot were run once outside CI
-by `make transients` (doc/transients.md). At tt they gave an IIP3 of −5.42 dBm against the model's
+by `make transients` (doc/transients.md), on the circuit before this change (8ffb77a). At tt they gave an IIP3 of −5.42 dBm against the model's
 −5.17 dBm, a ringing of 26.2 dB against 26.6 dB and a −10 dB width of 191.8 ps against 192.4 ps. The
 model bench also prints the transistors' own group-delay spread (`amp_gd_spread_ps`, extracted, on the
-sweep's points from 3.50 to 8.43 GHz). It lies 0.3 to 2.8 ps above the model's (25.8 ps against
-24.9 ps at tt, 33.7 ps against 30.9 ps at ff, 35.8 ps at worst at x_slowhbt_fastrc_hot).
+sweep's points from 3.50 to 8.43 GHz). It lies 0.0 to 2.4 ps above the model's (28.9 ps against
+28.3 ps at tt, 31.5 ps against 29.1 ps at ff, 34.1 ps at worst at ss_cold).
 
 ## 6. Typical curves
 
 Figures 1 to 3 and 6 are extracted at tt, drawn by `benches/plot.py` from the tt runs of `make check`
-of 8ffb77a. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted core at tt
-(`make pulse CORNER=tt` on 8ffb77a).
+on the tree of FIXME_COMMIT. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted
+core at tt (`make pulse CORNER=tt` on the same tree).
 
 ![S-parameters and mu](fig_sparams.png)
 
@@ -422,33 +453,35 @@ sparams bench at the six corners and leaves one extracted file per corner in
 ## 7. Mismatch, IREF, wiring, pad and crossing records
 
 Seven records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
-are extracted. Six were made on the circuit of this datasheet (each on a copy of the tree of 8ffb77a).
-The 200-sample mismatch record could not be made on it and is kept from the rewired core before the
-pads and the limiter.
+are extracted. Four were made on the circuit of this datasheet (the tree of FIXME_COMMIT): pads, IREF
+and the two wiring records. The crossings and transients are of the circuit before the strong-echo
+change (a copy of the tree of 8ffb77a) and were not run again, and the 200-sample mismatch record is
+kept from the rewired core before the pads and the limiter. The strong-echo records are in
+doc/strong.md (section 2 above).
 
 - **Pad tolerance** (doc/pins.md). `make pins` ran the sparams, noise and wired benches at ff,
   ff_slowrc, ss and x_slowhbt_fastrc_hot with 0, 25 and 50 fF at RFIN beyond the fitted pad. None of
-  the 96 judged cells misses its limit; the thinnest are S11 −8.00 dB and NF with the wiring 5.49 dB,
+  the 96 judged cells misses its limit; the thinnest are S11 −8.16 dB and NF with the wiring 5.45 dB,
   both at x_slowhbt_fastrc_hot with 50 fF more.
 - **Mismatch** (doc/mismatch.md, not of this circuit). `make mismatch` runs 200 fixed-seed mismatch
-  samples of the sparams bench at tt. On this circuit 5 of the 200 samples stopped at the bench's bias
-  check, which declares the operating point failed when Q1 is outside 10 % of 10 × IREF (ic1_ratio
-  9.11 to 11.45 over the 200, sigma 0.41), so the record was not written (`signoff/pending`, row
-  mismatch_record; failure notes, entry 52). The kept record, on the rewired core before the pads and
-  the limiter, met every limit in all 200 samples, with ic1_ratio 9.43 to 10.74. CI itself runs 20
-  samples at tt for the row peak_s21_mismatch, and all of them pass the check (peak S21 11.23 dB at
-  worst).
+  samples of the sparams bench at tt. The same 200 samples on this circuit (`signoff sim
+  signoff/ouruwb.toml sparams --corner tt --samples 200`) stopped once at the bench's bias check, which
+  declares the operating point failed when Q1 is outside 10 % of 10 × IREF (ic1_ratio 9.10 to 11.06,
+  mean 10.04, sigma 0.40), so the record was not written (`signoff/pending`, row mismatch_record;
+  failure notes, entries 52 and 58). CI itself runs 20 samples at tt for the row peak_s21_mismatch,
+  and all of them pass the check (peak S21 11.41 dB at worst).
 - **IREF** (doc/iref.md). `make iref` ran the sparams and p1db benches with IREF at 0.95 and 1.05 of
   nominal at ss, ff and ff_slowrc. None of the 42 judged cells misses its limit. The worst cells are
-  S11 −9.45 dB (ff, ×0.95), flatness 2.79 dB (ss, ×1.05) and input P1dB −22.37 dBm (ff_slowrc, ×0.95).
+  S11 −9.42 dB (ff, ×0.95), flatness 2.83 dB (ff_slowrc, ×0.95) and input P1dB −22.78 dBm
+  (ff_slowrc, ×0.95).
 - **Wiring, IREF** (doc/wiring_iref.md). `make wiring` ran the wired and noise benches at ss with IREF
-  at 0.95 and 1.05 of nominal. NF with the wiring's resistance is 5.48 and 5.32 dB, and 5.21 and
-  5.05 dB without it.
+  at 0.95 and 1.05 of nominal. NF with the wiring's resistance is 5.45 and 5.28 dB, and 5.18 and
+  5.01 dB without it.
 - **Wiring, mismatch** (doc/wiring_mismatch.md). The same target ran 10 fixed-seed mismatch samples of
-  the wired bench at ss. NF with the wiring's resistance lies between 5.33 and 5.57 dB, and 4 of the
-  10 samples miss 5.5 dB (`signoff/pending`, row nf_wired_mismatch; failure notes, entry 53). Peak S21
-  with the wiring is 10.16 dB at worst, and the worst current density is 0.80 of the kit's limit.
-- **Crossings** (doc/crossings.md). `make crossings` ran each bench once at five crossings of the
+  the wired bench at ss. NF with the wiring's resistance lies between 5.23 and 5.43 dB, all 10 met;
+  the circuit before this change read 5.33 to 5.57 dB (failure notes, entry 53). Peak S21 with the
+  wiring is 10.34 dB at worst, and the worst current density is 0.74 of the kit's limit.
+- **Crossings** (doc/crossings.md, the circuit before this change). `make crossings` ran each bench once at five crossings of the
   specification's ranges. All rows were met and all blocks kept working. The thinnest figures are NF
   5.16 dB and peak S21 9.58 dB with slow HBTs and fast passives at 85 °C, S11 −9.01 dB with the same
   process at −40 °C, and flatness 2.47 dB slow and cold on the highest supply.
@@ -465,10 +498,10 @@ the table below.
 
 | run | label | S22, highest in band (dB) |
 |---|---|---|
-| `make check` of 8ffb77a, tt | extracted | −5.77 |
-| `make check` of 8ffb77a, six corners | extracted | −5.12 (ff) to −6.27 (ss, ss_cold) |
-| `make pins`, 0 to 50 fF more at RFIN, four corners (8ffb77a) | extracted | −5.12 (ff) to −6.27 (ss) |
-| `make schematic`, tt (8ffb77a) | schematic | −5.71 |
+| `make check` on the tree of FIXME_COMMIT, tt | extracted | −5.80 |
+| the same, six corners | extracted | −5.14 (ff) to −6.30 (ss_cold) |
+| `make pins`, 0 to 50 fF more at RFIN, four corners (same tree) | extracted | −5.14 (ff) to −6.29 (ss) |
+| `make schematic`, tt (same tree) | schematic | −5.73 |
 | `make pins` on 21efc7e, four corners, before the equaliser | extracted | −2.80 (ff) to −3.34 (ss) |
 
 The emitter follower with R_o is a low-impedance source, about 10 Ω, which reflects about 0.7 of a
@@ -547,28 +580,32 @@ The following items were not run, or were run only in part, and each limits the 
 - **Pads and ESD.** The pad is an estimate from the kit's layer values (section 2); the kit's bondpad
   cell is empty and no pad or ESD cell is drawn. The ESD pair's clamping under an ESD event, and its
   leakage over temperature beyond the kit's cards, were not simulated.
-- **Strong echoes.** vce_overdrive is run at 6 GHz in CI, and at 3.5 and 8.5 GHz at 0 dBm once outside
-  it, with the equaliser (section 2). Between those frequencies, above 0 dBm, and for a pulsed echo other than the 5 ns
-  burst of the recovery row, nothing was run. The collector-substrate and base-emitter stresses of
-  the review (row P9) were measured before the limiter and not again.
+- **Strong echoes.** CI runs a 6 GHz tone and a 6 GHz monocycle train at −10 and 0 dBm; `make strong`
+  ran tones at 3.5 and 8.5 GHz, pulses turned over, a 0 dBm train's recovery and a 3.5 GHz blocker once
+  (doc/strong.md). Tones between those frequencies, pulses centred elsewhere, trains longer than four
+  pulses or closer than 5 ns, and anything above 0 dBm were not run. The 0 dBm figures are not
+  converged in the time step (about 0.07 V). The collector-substrate and base-emitter stresses of the
+  review (row P9) were measured before the limiter and not again.
 - **Recovery.** recovery_ns is not converged in the time step: finer steps than the bench's 0.625 ps
   read it longer (failure notes, entry 38), so the figures of section 2 may understate it by a few ns
   at the slow corners.
 - **The limiter's cost** on the extraction was measured against the same core with the detector left
   out (failure notes, entries 44 and 45); its cause on the drawn core was not isolated.
 
-The figures of section 4 come from one `make check` of 8ffb77a and one `make schematic` of the same
-circuit and layout. Figures 1 to 6 were drawn from runs of that circuit and layout.
+The figures of section 4 come from one `make check` and one `make schematic` on the tree of
+FIXME_COMMIT. Figures 1 to 3 and 6 were drawn from that `make check`'s runs, figure 4 from the same
+tree's layout, and figure 5 by `make pulse CORNER=tt` on it.
 
 The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is
-`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF PASS` (`make check` of 8ffb77a): every
-binding and own row is met at the six corners, and its five planted faults are caught (the sixth, F3,
-is caught in `signoff/core.toml`). Both stretch rows, iip3 and gd_spread, are met at every corner; in
-the sign-off tool's words a stretch row is printed and gates nothing. `signoff/pending` holds the
-'tool:' row wire_resistance and the rows mismatch_record and nf_wired_mismatch (section 7). `signoff run --release` was not
-run on this circuit and layout.
+`SIGNOFF PASS`. That of `signoff/ouruwb.toml` is `SIGNOFF OPEN`: every binding and own row is met at
+the six corners except vce_overdrive and vce_pulse at 0 dBm, four of its six planted faults are caught
+(F3 is caught in `signoff/core.toml`), and the other two stand pending with the two rows. Both stretch
+rows, iip3 and gd_spread, are met at every corner; in the sign-off tool's words a stretch row is
+printed and gates nothing. `signoff/pending` holds the two 0 dBm rows and the two faults, the 'tool:'
+row wire_resistance, the row mismatch_record (section 7) and the review findings U2–U5, which the next
+issue builds. `signoff run --release` was not run on this circuit and layout.
 
-Six planted faults show that the checks catch typical slips. Each is a patch applied to a copy of
+Seven planted faults show that the checks catch typical slips, or would once their row is met. Each is a patch applied to a copy of
 the project, in the cell and in the layout script both (or in the layout script alone for a slip of
 wiring), with the layout rebuilt:
 
@@ -581,7 +618,10 @@ wiring), with the layout rebuilt:
   (5.96 dB at ss).
 - `ro_decade_off` draws R_o 5 µm wide where 50 µm was meant (about 40 Ω for 4 Ω). The model's fit takes
   the slip in, and the fault fails its row model_peak_s21 in `make check`.
-- `no_limiter` leaves the limiter's detector Q_d and its C_k out of the cell and the drawing and fails
-  the locked row vce_overdrive in `make check`.
+- `no_limiter` leaves the limiter's two detectors and C_k out of the cell and the drawing, and
+  `qf_on_b1` puts the fast detector's collector on B1 instead of C1. Both are aimed at the locked row
+  vce_pulse, which fails at 0 dBm without them too, so the sign-off can credit neither, and both stand
+  in `signoff/pending`. In `make check` no_limiter raises the 0 dBm pulse peaks by 0.03–0.10 V
+  and qf_on_b1 by 0.09–0.29 V at every corner, while at −10 dBm both stay under 1.5 V (`signoff/pending`).
 - `f3_dropped_via` drops the via stack that joins C_byp's plate to the cascode-base net and fails LVS in
   `signoff/core.toml`.

@@ -399,3 +399,70 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     5.48 dB (all met) and S11 −8.55 dB at worst, −8.06 dB with 25 fF more and −7.61 dB with 50 fF,
     with gd_spread 35.1 ps at worst. Not taken: it moves the margin from NF over mismatch to S11
     over the pad's tolerance. Open in `signoff/pending` (nf_wired_mismatch).
+54. **Strong echoes put Q2 over 1.5 V from the first cycle, and moving the detector to C1 lost the
+    settled tone (attempt 1 of 3).** The locked rows vce_overdrive (a 0.2 ns-edged tone read over the
+    whole record) and vce_pulse (a train of four 6 GHz monocycles) missed at −10 and 0 dBm: on the
+    extraction of the circuit of 1421681, pulses gave Q2 1.835, 1.696, 1.897, 1.959, 2.015 and 1.66 V at
+    0 dBm (tt, ss, ss_cold, ff, ff_slowrc, x_slowhbt_fastrc_hot) and 1.338 to 1.639 V at −10 dBm, and the
+    tone 1.638 to 1.955 V at 0 dBm and up to 1.664 V at −10 dBm (`signoff sim` of pulse and overdrive at
+    the six corners on a copy of that tree with the new benches). Cause: when Q1 cuts off, Lp's current
+    (5 mA) throws OUT about I × R_d ≈ 1 V over VCC within a cycle, and the detector only pulls B1 down
+    over nanoseconds. Attempt: the detector's collector moved from B1 to C1, so that on OUT's rise it
+    pulls C1 and Q2 conducts Lp's current to VEE (schematic, with pads, ESD and coils; every corner in
+    the order above): pulses at 0 dBm 1.599, 1.523, 1.648, 1.629, 1.686, 1.506 V, at −10 dBm 1.325,
+    1.204, 1.375, 1.402, 1.416, 1.195 V; the tone at 0 dBm 1.998, 1.948, 2.177, 1.898, 1.986, 1.866 V.
+    The tone got worse: with nothing left on B1, Q1's mean current under a held tone rises, and at
+    ss_cold the peak climbs through the record to 2.177 V at 43.8 ns (review finding V1). Two variants
+    of the same attempt: the detector at Nx=8 (1.708 V at ff_slowrc, no better) and an npn13G2 diode
+    from OUT to VCC (1.682 V; it never conducts below VCC + Vbe). Not taken.
+55. **C1 lifted with B2 met 0 dBm pulses but not the held tone, and cost NF (attempt 2 of 3).**
+    Q2 stands OUT − C1, and C1 sits a Vbe below B2; the divider put B2 at 8/9 VCC. With the detector on
+    C1 (entry 54), B2 at 0.941, 0.970 and 0.988 VCC (R1 at 2, 4 and 10 µm width) gave pulses at 0 dBm of
+    1.601, 1.528 and 1.41 V at ff_slowrc (schematic). At 0.988 VCC, every corner: pulses at 0 dBm
+    1.334, 1.289, 1.417, 1.329, 1.41, 1.254 V, met, and at −10 dBm 1.119 to 1.271 V; the tone at 0 dBm
+    1.492, 1.437, 1.615, 1.527, 1.604, 1.391 V, still missed, its peak at ss_cold settled (46 ns), with
+    no pull-down on B1; flatness at ff_slowrc rose from 2.37 to 2.85 dB (schematic). R1 of 127 Ω feeding
+    B2 from VCC (the divider's eight units removed, attempt 3's h) gave NF at 8.5 GHz 4.85 dB against
+    4.78 dB at x_slowhbt_fastrc_hot (schematic), and with R_d at 174 or 158 Ω to win back flatness 4.93
+    and 5.00 dB: nf_wired had 0.07 dB of margin there, so none was taken.
+56. **Two detectors, one fast on C1 and one slow on B1 (attempt 3 of 3, taken): 0 dBm still out of
+    reach.** The slow detector keeps a held tone's bias down (entry 54); the fast one on C1 gives Lp's
+    current a path. Sharing K (schematic, ff_slowrc, ss_cold, ff, 0 dBm pulses): four units on each,
+    1.613, 1.605, 1.562 V (a strong pull on B1 cuts Q1 off harder and adds flyback); two on B1 and eight
+    on C1, 1.52, 1.511, 1.428 V, the tone 1.621, 1.622, 1.55 V; one and sixteen, the transient stopped
+    ("timestep too small" at 3.2 to 6.6 ns, in Q1 or Q2) at every corner run, not analysed further and
+    taken as a sign of the loop OUT, C_k, K, C1, Q2 that review finding V5 names; one and eight with B2 at 0.988 VCC, pulses 1.362, 1.3, 1.463,
+    1.361, 1.454, 1.272 V at every corner and the tone 1.506, 1.453, 1.61, 1.536, 1.615, 1.405 V.
+    B2 fed by R1 alone at 1.27 kΩ (B2 = VCC − Q2's base current × R1) kept NF (4.70 dB at
+    x_slowhbt_fastrc_hot, schematic), but then only C_byp and C_hf hold B2 against Q2's base current
+    on a strong echo: pulses at 0 dBm 1.467, 1.398, 1.538, 1.503, 1.564, 1.38 V, the tone 1.612 to 1.767 V. Holding
+    B2 at high frequency instead: 1 pF from B2 to VCC moved the response's peak to 10.5 GHz (flatness
+    4.14 dB at ff_slowrc); 1 pF with about 25 Ω in series gave NF 4.46 dB but flatness 3.41 dB, and with
+    R_d at 158 Ω 2.75 dB and pulses 1.527 V (ff_slowrc); with R1 at 127 Ω as well 1.479 and 1.492 V
+    (ff_slowrc, ss_cold) and flatness at ss 2.19 dB against 1.77 dB, which the extraction had already
+    brought to its limit (entry 57). K's offset at 12.3 kΩ, with Q_f at 8 or 10 units: 1.548 and
+    1.541 V (ff_slowrc). Taken: one unit on B1, six on C1 (eight were 13 fF on OUT against the 10 fF
+    budget; six with C_k at 97 fF are 7.2 fF), R_k 17.6 kΩ, B2 from R1 alone. On the extraction, with Lp
+    and R_E of entries 57 and 58 (`make check`): pulses at 0 dBm 1.458, 1.407, 1.533, 1.483, 1.504,
+    1.393 V, at −10 dBm 1.107 to 1.282 V; the tone at 0 dBm 1.592, 1.558, 1.652, 1.602, 1.604,
+    1.537 V, at −10 dBm 1.128 to 1.315 V. The 0 dBm rows stand pending with these figures; the datasheet rates tones and
+    pulses to −10 dBm.
+57. **Flatness at ss reached 3.04 dB on the extraction with B2 at VCC.** Run: `signoff sim` of sparams,
+    noise and wired at six corners on the drawn core of entry 56 (eight Q_f units, Lp 1.95 nH). B2 at
+    VCC leaves Q2 more headroom at 1.62 V, so the mid-band peak at ss rose by 0.46 dB (11.16 dB) while
+    the band's edges did not; the schematic had shown 1.77 dB there, the extraction adds about 1.3 dB at
+    ss. R_d at 174 Ω made it worse (3.15 dB) and cost NF (nf_wired 5.47 dB at x_slowhbt_fastrc_hot).
+    Fix: Lp from 1.95 to 1.9 nH, which lowers the mid-band peak (entry 51): flatness 2.84 dB at worst
+    (ss), nf_wired 5.39 dB, peak S21 with the wiring's resistance 9.52 dB at x_slowhbt_fastrc_hot.
+    1.85 nH gave 2.83 dB (ff_slowrc) and 9.34 dB. The IREF-off case then put 1.43 V on Q1 (C1 a
+    weak Vbe below B2 at VCC): the bleed from C1 went from 92 to 9.2 kΩ, 1.36 V.
+58. **Two of CI's 20 mismatch samples stopped at the sparams bench's bias check** (`make check` of the
+    circuit of entries 56 and 57, extracted, tt: samples 13 and another at 11.24 and 11.04 × IREF,
+    against the bench's 10 %). The redraw changed the devices, so the fixed seeds drew other
+    samples; the spread is the mirror's (review finding U3, sigma 0.41 in entry 52), and the mirror
+    sat at 10.22 × IREF at tt, above its target. Fix: R_E from 11.65 to 9.6 Ω, which centres Q1 at
+    9.97 × IREF at tt. 10.2 Ω (10.04 ×) still left sample 13 at the check; that trial was run on
+    CI's own 20 samples, so the 200-sample run stands as the record: `signoff sim
+    signoff/ouruwb.toml sparams --corner tt --samples 200` on a copy of the tree with 9.6 Ω gave
+    ic1_ratio 9.10 to 11.06 (mean 10.04, sigma 0.40), with 1 of 200 stopping at the check (5 of 200
+    in entry 52). U3's fix, more Qref units or degeneration, is the next issue's.

@@ -9,19 +9,19 @@ Made by `make wiring`, which ran these commands from the project's root:
 
 | figure | limit | ss ×0.95 | ss ×1.05 |
 |---|---|---|---|
-| wired.nf_max_db | ≤ 5.5 dB | 5.48 met | 5.32 met |
-| wired.peak_s21_db | ≥ 9 dB | 10.24 met | 10.59 met |
-| wired.flat_db | none | 2.65 | 2.77 |
-| wired.s11_max_db | none | -10.51 | -10.72 |
-| wired.rej_1g8_db | none | 11.58 | 11.36 |
+| wired.nf_max_db | ≤ 5.5 dB | 5.45 met | 5.28 met |
+| wired.peak_s21_db | ≥ 9 dB | 10.4 met | 10.76 met |
+| wired.flat_db | none | 2.6 | 2.72 |
+| wired.s11_max_db | none | -10.69 | -10.9 |
+| wired.rej_1g8_db | none | 11.94 | 11.72 |
 | wired.mu_min | none | 1.108 | 1.108 |
-| wired.ic1_ma | none | 5.74 | 6.39 |
+| wired.ic1_ma | none | 5.64 | 6.28 |
 | wired.bias_ok | none | 1 | 1 |
-| wired.em_ratio_max | none | 0.64 | 0.711 |
-| noise.nf_max_db | ≤ 5.5 dB | 5.21 met | 5.05 met |
-| noise.nf_min_db | none | 3.8 | 3.7 |
+| wired.em_ratio_max | none | 0.628 | 0.697 |
+| noise.nf_max_db | ≤ 5.5 dB | 5.18 met | 5.01 met |
+| noise.nf_min_db | none | 3.78 | 3.67 |
 | noise.f_nf_max_ghz | none | 8.5 | 8.5 |
-| noise.ic1_ma | none | 5.74 | 6.39 |
+| noise.ic1_ma | none | 5.65 | 6.28 |
 | noise.bias_ok | none | 1 | 1 |
 
 0 of 6 judged cells missed their limit.

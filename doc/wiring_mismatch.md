@@ -9,14 +9,14 @@ Made by `make wiring`, which ran these commands from the project's root:
 
 | figure | count | min | mean | sigma | max | worst | limit | yield |
 |---|---|---|---|---|---|---|---|---|
-| wired.nf_max_db | 10 | 5.33 | 5.446 | 0.0891 | 5.57 | 5.57 | ≤ 5.5 dB | 60.0 % (6 of 10) |
-| wired.peak_s21_db | 10 | 10.16 | 10.402 | 0.195 | 10.78 | 10.16 | ≥ 9 dB | 100.0 % (10 of 10) |
-| wired.flat_db | 10 | 2.63 | 2.761 | 0.113 | 2.99 | n/a | none | n/a |
-| wired.s11_max_db | 10 | -10.68 | -10.509 | 0.128 | -10.31 | n/a | none | n/a |
-| wired.rej_1g8_db | 10 | 11.24 | 11.411 | 0.147 | 11.64 | n/a | none | n/a |
-| wired.mu_min | 10 | 1.105 | 1.107 | 0.00105 | 1.109 | n/a | none | n/a |
-| wired.ic1_ma | 10 | 5.7 | 6.087 | 0.208 | 6.31 | n/a | none | n/a |
+| wired.nf_max_db | 10 | 5.23 | 5.315 | 0.0677 | 5.43 | 5.43 | ≤ 5.5 dB | 100.0 % (10 of 10) |
+| wired.peak_s21_db | 10 | 10.34 | 10.777 | 0.219 | 11.18 | 10.34 | ≥ 9 dB | 100.0 % (10 of 10) |
+| wired.flat_db | 10 | 2.55 | 2.747 | 0.124 | 2.94 | n/a | none | n/a |
+| wired.s11_max_db | 10 | -10.99 | -10.837 | 0.0819 | -10.69 | n/a | none | n/a |
+| wired.rej_1g8_db | 10 | 11.7 | 11.897 | 0.174 | 12.26 | n/a | none | n/a |
+| wired.mu_min | 10 | 1.106 | 1.1071 | 0.000876 | 1.109 | n/a | none | n/a |
+| wired.ic1_ma | 10 | 5.72 | 6.008 | 0.217 | 6.28 | n/a | none | n/a |
 | wired.bias_ok | 10 | 1 | 1 | 0 | 1 | n/a | none | n/a |
-| wired.em_ratio_max | 10 | 0.646 | 0.7115 | 0.0469 | 0.801 | n/a | none | n/a |
+| wired.em_ratio_max | 10 | 0.656 | 0.693 | 0.0263 | 0.736 | n/a | none | n/a |
 
-Figures with a yield under 100 %: wired.nf_max_db.
+Every sample meets every limit.
