@@ -618,7 +618,7 @@ an OUT clamp or a stacked cascode) were given to one reviewer who had no part in
 are V1–V8; the figures in its column "failing case" are its hand estimates from the netlists. U1–U6
 are the findings of the Review of the amplifier with pads, limiter and equaliser, in the design-review
 document. The column "covered by" gives the run or test of each; figures labelled extracted come
-from ``make check`` of FIXME_COMMIT (``signoff run signoff/ouruwb.toml``) unless another run is named,
+from ``make check`` of 960ee0e (``signoff run signoff/ouruwb.toml``) unless another run is named,
 and the attempts' figures (schematic) from ``signoff sim --schematic`` on copies of the tree, as the
 Design failures, entries 54–57, give them.
 
@@ -730,5 +730,5 @@ Design failures, entries 54–57, give them.
 
 Checked and holding in the same work: DRC and LVS of the drawn core with the new limiter
 (``signoff run signoff/core.toml``); every other binding row at every corner on the extraction
-(``make check`` of FIXME_COMMIT). Not checked: +5 dBm and longer trains, pulses at other centre
+(``make check`` of 960ee0e). Not checked: +5 dBm and longer trains, pulses at other centre
 frequencies, the schottky_nbl1 clamp and the stacked cascode (not tried: attempt 3 kept NF), start-up.

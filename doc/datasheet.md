@@ -116,7 +116,7 @@ of edge): the kit's usual pad, an 80 µm octagon on TopMetal2 alone (5302 µm²,
 and VCC at 1.8 V. At RFIN a 0.3 nH coil with Q = 10 between the pad and the core's RFIN takes the pad's
 shunt capacitance into the input network; the T was not changed.
 
-**Tolerance.** `make pins` (doc/pins.md, extracted, on the tree of FIXME_COMMIT) adds 25 and 50 fF at
+**Tolerance.** `make pins` (doc/pins.md, extracted, on the tree of 960ee0e) adds 25 and 50 fF at
 RFIN beyond the fitted pad at the corners with least S11 and NF margin. All 96 judged cells meet their
 limits: S11 is −9.25, −8.68 and −8.16 dB at worst with 0, 25 and 50 fF more (x_slowhbt_fastrc_hot),
 NF at x_slowhbt_fastrc_hot 5.13, 5.16 and 5.19 dB, and NF with the wiring's resistance 5.39, 5.42 and
@@ -128,7 +128,7 @@ other two corners were not run with it.
 npn13G2 holds 1.5 V on every peak from the first cycle (extracted):
 
 - tones at 6 GHz, locked row vce_overdrive: 1.315 V at worst (Q4, ff_slowrc; `make check` on the tree
-  of FIXME_COMMIT);
+  of 960ee0e);
 - tones at 3.5 and 8.5 GHz: 1.298 V at worst (ff_slowrc, 8.5 GHz; `make strong`, Strong echoes record,
   section 4);
 - monocycles, locked row vce_pulse: 1.282 V at worst (ff_slowrc; `make check`), and turned over
@@ -152,7 +152,7 @@ extracted).
 
 **Recovery after a strong echo.** After a 0 dBm, 6 GHz burst of 5 ns, the gain of a −40 dBm probe at
 4 GHz is back within 1 dB of its value before the burst after the times in the table below (own row
-recovery_ns, limit 20 ns, `make check` on the tree of FIXME_COMMIT, extracted). The figure is taken at
+recovery_ns, limit 20 ns, `make check` on the tree of 960ee0e, extracted). The figure is taken at
 a 0.625 ps step; finer steps read it longer (failure notes, entry 38: at ss_cold on the cells 12.2 ns
 at 0.65 ps and 14.8 ns at 0.325 ps, before the limiter, with R_iso at 1.5 kΩ).
 
@@ -233,7 +233,7 @@ nominal IREF. Each is the worst over the run's points at that corner. Three runs
   that run.
 
 The specification's rows, with the project's own rows, are given in the table below (figures from
-`make check` on the tree of FIXME_COMMIT; the schematic column from `make schematic` on the same tree).
+`make check` on the tree of 960ee0e; the schematic column from `make schematic` on the same tree).
 Figures in bold miss their limit and stand in `signoff/pending`.
 
 | row | limit | figure | tt | ss | ss_cold | ff | ff_slowrc | x_slowhbt_fastrc_hot | tt, schematic |
@@ -281,7 +281,7 @@ tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot --schematic --samples 0 -j 2 --o
 build/p1db_schematic`), and not again; its figures then were −18.71 (tt) to −21.2 dBm (ff_slowrc).
 
 The operating point at tt (extracted, from the sparams and power benches of `make check` on the tree
-of FIXME_COMMIT) is given in the table below.
+of 960ee0e) is given in the table below.
 
 | quantity | value |
 |---|---|
@@ -291,7 +291,7 @@ of FIXME_COMMIT) is given in the table below.
 | VCE of Q1, Q2, Q3, Q4 | 0.981, 0.726, 0.947, 0.847 V |
 | frequency of peak S21 | 6.026 GHz |
 
-The rows that come from the model are given in the table below (`make check` on the tree of FIXME_COMMIT). Peak S21
+The rows that come from the model are given in the table below (`make check` on the tree of 960ee0e). Peak S21
 of the transistors is the whole extracted amplifier simulated by the model bench on a separate
 frequency grid from 0.2 to 30 GHz, so it can differ from the sparams figure above by 0.01 dB.
 
@@ -310,7 +310,7 @@ row is met with at least 4.3 dB of margin. The group-delay spread stretch row is
 with 6.2 ps of margin at ss_cold. Ringing has no limit and is defined in section 6.
 
 The group delay of the model at 3.5, 6 and 8.5 GHz is given in the table below (`make check` on the
-tree of FIXME_COMMIT, model), beside the all-pass's share. The share is the delay of the network from the core's
+tree of 960ee0e, model), beside the all-pass's share. The share is the delay of the network from the core's
 RFOUT to the pad (the two capacitors as the cells hold them, the coils and routes, L_o and the pad)
 less that of the route and pad which it replaced, and its loss is counted the same way (`make
 equaliser` on a copy of the tree of 8ffb77a, schematic capacitors; the all-pass's capacitors, coils
@@ -366,7 +366,7 @@ eight poles, the load with six, and the follower, which holds the all-pass, with
 poles, since the all-pass's zeros lie in the right half-plane. A pole fitted in the right half-plane is
 reflected into the left one. The bench fails if a block's fit misses its deck by more than 0.1 dB or
 by more than 2 ps of group delay in band, because gd_spread reads the fit's phase. In `make check` on
-the tree of FIXME_COMMIT the largest in-band fit errors were 0.041 dB and 1.09 ps (the load at
+the tree of 960ee0e the largest in-band fit errors were 0.041 dB and 1.09 ps (the load at
 x_slowhbt_fastrc_hot).
 
 The noise factor adds each block's own sources. ngspice's `.noise` at the held OUT gives each device's
@@ -408,7 +408,7 @@ sweep's points from 3.50 to 8.43 GHz). It lies 0.0 to 2.4 ps above the model's (
 ## 6. Typical curves
 
 Figures 1 to 3 and 6 are extracted at tt, drawn by `benches/plot.py` from the tt runs of `make check`
-on the tree of FIXME_COMMIT. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted
+on the tree of 960ee0e. Figure 4 is the layout, and Figure 5 is the model fitted on the extracted
 core at tt (`make pulse CORNER=tt` on the same tree).
 
 ![S-parameters and mu](fig_sparams.png)
@@ -453,7 +453,7 @@ sparams bench at the six corners and leaves one extracted file per corner in
 ## 7. Mismatch, IREF, wiring, pad and crossing records
 
 Seven records were run outside CI, each by one make target, and are kept in `doc/`. All their figures
-are extracted. Four were made on the circuit of this datasheet (the tree of FIXME_COMMIT): pads, IREF
+are extracted. Four were made on the circuit of this datasheet (the tree of 960ee0e): pads, IREF
 and the two wiring records. The crossings and transients are of the circuit before the strong-echo
 change (a copy of the tree of 8ffb77a) and were not run again, and the 200-sample mismatch record is
 kept from the rewired core before the pads and the limiter. The strong-echo records are in
@@ -498,7 +498,7 @@ the table below.
 
 | run | label | S22, highest in band (dB) |
 |---|---|---|
-| `make check` on the tree of FIXME_COMMIT, tt | extracted | −5.80 |
+| `make check` on the tree of 960ee0e, tt | extracted | −5.80 |
 | the same, six corners | extracted | −5.14 (ff) to −6.30 (ss_cold) |
 | `make pins`, 0 to 50 fF more at RFIN, four corners (same tree) | extracted | −5.14 (ff) to −6.29 (ss) |
 | `make schematic`, tt (same tree) | schematic | −5.73 |
@@ -593,7 +593,7 @@ The following items were not run, or were run only in part, and each limits the 
   out (failure notes, entries 44 and 45); its cause on the drawn core was not isolated.
 
 The figures of section 4 come from one `make check` and one `make schematic` on the tree of
-FIXME_COMMIT. Figures 1 to 3 and 6 were drawn from that `make check`'s runs, figure 4 from the same
+960ee0e. Figures 1 to 3 and 6 were drawn from that `make check`'s runs, figure 4 from the same
 tree's layout, and figure 5 by `make pulse CORNER=tt` on it.
 
 The last line of the run of `signoff/core.toml` (DRC, LVS, extraction and the core's peak S21) is

@@ -9,7 +9,7 @@ peak EMF of a −10 and a 0 dBm tone), and the own row recovery_ns (a 0 dBm, 5 n
 adds what CI does not run, once, on the extraction of the drawn core with its pads, ESD pairs, coils
 and routes, at the six corners of the configuration:
 
-    make strong         # on the tree of FIXME_COMMIT
+    make strong         # on the tree of 960ee0e
     make convergence    # CONV_CORNER=ff_slowrc, then CONV_CORNER=ss_cold, on the same tree
 
 `make strong` runs four sweeps: the pulse bench with every monocycle turned over (`--at
@@ -17,7 +17,7 @@ polarity=-1`), the overdrive bench at 3.5 and 8.5 GHz (`--at fsig=3.5e9,8.5e9`),
 train_recovery (the recovery bench's −40 dBm, 4 GHz probe with a train of four 0 dBm monocycles in
 place of the burst) and the bench blocker (a −40 dBm probe at 6 GHz under a CW blocker at 3.5 GHz from
 −30 to −10 dBm). All figures below are **extracted**. Every bias check passed. The figures of
-CI's own rows are in the README's table (`make check` of FIXME_COMMIT).
+CI's own rows are in the README's table (`make check` of 960ee0e).
 
 ## 2. Time step
 
