@@ -720,7 +720,7 @@ Design failures, entries 54–57, give them.
      - medium
      - Aim each fault at a short bench; shorten the longest transients.
      - Partly: both limiter faults now rerun the short pulse bench. Built in the next issue
-       (signoff/pending: ci_time_u5); ``make check`` took 756 s on this machine.
+       (signoff/pending: ci_time_u5); ``make check`` took 756 s on this machine, and ``.ci/run`` on a fresh clone of 31c6ab4 814 s.
    * - U6
      - A CW blocker of −15 dBm at 3.5 GHz cut Q1's bias by 21 % (ff_slowrc); no row covers it.
      - low

@@ -141,7 +141,9 @@ change (a copy of the tree of 8ffb77a), and not run again: `make transients` (do
 pads and the limiter).
 
 The table comes from `make check` on the tree of 960ee0e, and its schematic column from `make
-schematic` on the same tree. `make check` took 756 s on this machine. FIXME_CLONE
+schematic` on the same tree. `make check` took 756 s on this machine. `.ci/run` on a fresh clone of 31c6ab4 (the same circuit,
+with these records), with an empty HOME, repeated every value (147 of 147 in values.csv) and passed in
+814 s, the venv's install included.
 
 The last line of the `signoff/ouruwb.toml` run was `SIGNOFF OPEN`: every binding row and every own
 row is met on the extraction at the six corners, except vce_overdrive and vce_pulse at 0 dBm, which
