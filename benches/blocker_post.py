@@ -21,10 +21,7 @@ REF_FROM_NS = 3.0
 
 
 def figures(run):
-    log = rfpost.read_log_values(os.path.join(run, "run.log"), required=SCHEDULE + ("bias_ok",))
-    if log["bias_ok"] != 1:
-        raise rfpost.PostError("the deck's bias check failed (bias_ok = 0)")
-    t, (vout, emf, ic1, iref) = rfpost.read_wrdata_real(os.path.join(run, "blocker.txt"), 4)
+    log, t, (vout, emf, ic1, iref) = rfpost.read_checked_run(run, "blocker.txt", 4, SCHEDULE)
     fp, fb = log["blk_fp_ghz"] * 1e9, log["blk_fb_ghz"] * 1e9
     ton, tw, r0, r1 = (log[k] * 1e-9 for k in ("blk_ton_ns", "blk_window_ns", "blk_read_from_ns",
                                                "blk_read_to_ns"))

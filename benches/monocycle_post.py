@@ -23,10 +23,7 @@ QUIET_S     = 0.5e-9                   # DC level, before the pulse
 
 
 def figures(run):
-    log = rfpost.read_log_values(os.path.join(run, "run.log"), required=("bias_ok",))
-    if log["bias_ok"] != 1:
-        raise rfpost.PostError("the deck's bias check failed (bias_ok = 0)")
-    t, (vout, emf) = rfpost.read_wrdata_real(os.path.join(run, "monocycle.txt"), 2)
+    _, t, (vout, emf) = rfpost.read_checked_run(run, "monocycle.txt", 2)
 
     # uniform window, as the model's pulse
     start = CENTRE_S - BEFORE_S

@@ -115,10 +115,7 @@ def schedule(log, t, what="recovery"):
 
 def analyse(run):
     """The bench's figures, unrounded, and its curve: {"figs", "tc", "gain", "schedule", "recovered"}."""
-    log = rfpost.read_log_values(os.path.join(run, "run.log"), required=RECOVERY_SCHEDULE + ("bias_ok",))
-    if log["bias_ok"] != 1:
-        raise rfpost.PostError("the deck's bias check failed (bias_ok = 0)")
-    t, (vout, emf, ic1, iref) = rfpost.read_wrdata_real(os.path.join(run, "recovery.txt"), 4)
+    log, t, (vout, emf, ic1, iref) = rfpost.read_checked_run(run, "recovery.txt", 4, RECOVERY_SCHEDULE)
     s = schedule(log, t)
     fp, fb, ton, tr, toff = s["fp"], s["fb"], s["ton"], s["tr"], s["toff"]
     ref0 = ton - REF_NS * 1e-9

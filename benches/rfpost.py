@@ -192,6 +192,16 @@ def read_log_values(path, required=(), optional=()):
     return values
 
 
+def read_checked_run(run, data, nvec, schedule=()):
+    """(log, t, vectors) of a transient deck's run folder: run.log's `name = value` lines, which must
+    hold the schedule's names and bias_ok = 1, and the nvec real vectors that the deck wrote to data."""
+    log = read_log_values(os.path.join(run, "run.log"), required=(*schedule, "bias_ok"))
+    if log["bias_ok"] != 1:
+        raise PostError("the deck's bias check failed (bias_ok = 0)")
+    t, vectors = read_wrdata_real(os.path.join(run, data), nvec)
+    return log, t, vectors
+
+
 # -- dB ----------------------------------------------------------------------
 
 def db20(x):

@@ -22,10 +22,7 @@ F_CENTRE = 6e9
 
 
 def analyse(run):
-    log = rfpost.read_log_values(os.path.join(run, "run.log"), required=SCHEDULE + ("bias_ok",))
-    if log["bias_ok"] != 1:
-        raise rfpost.PostError("the deck's bias check failed (bias_ok = 0)")
-    t, (vout, emf, ic1, iref) = rfpost.read_wrdata_real(os.path.join(run, "train_recovery.txt"), 4)
+    log, t, (vout, emf, ic1, iref) = rfpost.read_checked_run(run, "train_recovery.txt", 4, SCHEDULE)
     fp = log["rec_fp_ghz"] * 1e9
     tp, first, period, tw = (log[k] * 1e-9 for k in ("rec_tp_ns", "train_first_ns", "train_period_ns",
                                                       "rec_window_ns"))
