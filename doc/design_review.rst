@@ -669,7 +669,7 @@ Design failures, entries 54–57, give them.
      - medium
      - Check its stability on large signals; a series resistor if needed.
      - Sixteen Q_f units stopped the transient at every corner run (entry 56). With six, no run of
-       this issue stopped, the probe's gain is back within 1 dB 2.06 to 11.02 ns after a 0 dBm train,
+       this change stopped, the probe's gain is back within 1 dB 2.06 to 11.02 ns after a 0 dBm train,
        and the pulse bench's fourth pulse peaks within 0.032 V of its first (extracted). No
        large-signal stability analysis of the loop was made, and no series resistor was tried.
    * - V6
@@ -703,24 +703,25 @@ Design failures, entries 54–57, give them.
      - NF has 0.07–0.11 dB of margin; the detector's Cbc path from OUT to B1 costs gain.
      - medium
      - Isolate the detector from B1; give the gain back to NF.
-     - Built in the next issue (signoff/pending: nf_margin_u2). This issue left one detector unit on
+     - Not built yet (signoff/pending: nf_margin_u2). This change left one detector unit on
        B1 instead of four: nf_wired 5.39 dB at worst (x_slowhbt_fastrc_hot) against 5.43 dB (extracted).
    * - U3
      - The mirror's degeneration after R_iso and R_B were cut to 750 Ω.
      - medium
      - Degeneration back in the emitters, or more Qref instances.
-     - Built in the next issue (signoff/pending: mirror_degeneration_u3). Not run here.
+     - Not built yet (signoff/pending: mirror_degeneration_u3). Not run here.
    * - U4
      - Flatness at ss against 10 % on the all-pass shunt C.
      - low
      - Centre C in the flatness window.
-     - Built in the next issue (signoff/pending: flatness_allpass_c_u4). Not run here.
+     - Not built yet (signoff/pending: flatness_allpass_c_u4). Not run here.
    * - U5
      - CI took 33–36 min against the aim of 30; no_limiter reran twelve 46 ns transients.
      - medium
      - Aim each fault at a short bench; shorten the longest transients.
-     - Partly: both limiter faults now rerun the short pulse bench. Built in the next issue
-       (signoff/pending: ci_time_u5); ``make check`` took 756 s on this machine, and ``.ci/run`` on a fresh clone of 31c6ab4 814 s.
+     - Partly: both limiter faults now rerun the short pulse bench. Not built yet
+       (signoff/pending: ci_time_u5); ``make check`` took 756 s on this machine, and ``.ci/run`` on fresh clones of 31c6ab4
+       and 3d352c3 814 s and 1285 s.
    * - U6
      - A CW blocker of −15 dBm at 3.5 GHz cut Q1's bias by 21 % (ff_slowrc); no row covers it.
      - low

@@ -143,7 +143,8 @@ pads and the limiter).
 The table comes from `make check` on the tree of 960ee0e, and its schematic column from `make
 schematic` on the same tree. `make check` took 756 s on this machine. `.ci/run` on a fresh clone of 31c6ab4 (the same circuit,
 with these records), with an empty HOME, repeated every value (147 of 147 in values.csv) and passed in
-814 s, the venv's install included.
+814 s (13.6 min), the venv's install included; on a fresh clone of 3d352c3 it passed again with the
+same values in 1285 s (21.4 min), against the specification's 30 minutes.
 
 The last line of the `signoff/ouruwb.toml` run was `SIGNOFF OPEN`: every binding row and every own
 row is met on the extraction at the six corners, except vce_overdrive and vce_pulse at 0 dBm, which
@@ -152,8 +153,8 @@ caught; no_limiter and the new qf_on_b1 aim at vce_pulse, which fails at 0 dBm w
 sign-off can credit neither, and they stand pending with their figures (each raises the 0 dBm peaks
 at every corner). Both stretch rows, iip3 and gd_spread, are met at every corner; they are printed and
 gate nothing. `signoff/pending` holds what is still open: the two 0 dBm rows and the two faults,
-the 'tool:' row wire_resistance, the row mismatch_record, and the review findings U2–U5 that the next
-issue builds. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted core, and the
+the 'tool:' row wire_resistance, the row mismatch_record, and the review findings U2–U5, which are not
+built yet. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted core, and the
 layout fault F3) ended `SIGNOFF PASS`. `signoff run --release` was not run on this tree.
 
 Curves (extracted, tt, drawn by `benches/plot.py` from the sparams, noise, p1db and recovery runs of

@@ -602,8 +602,8 @@ the six corners except vce_overdrive and vce_pulse at 0 dBm, four of its six pla
 (F3 is caught in `signoff/core.toml`), and the other two stand pending with the two rows. Both stretch
 rows, iip3 and gd_spread, are met at every corner; in the sign-off tool's words a stretch row is
 printed and gates nothing. `signoff/pending` holds the two 0 dBm rows and the two faults, the 'tool:'
-row wire_resistance, the row mismatch_record (section 7) and the review findings U2–U5, which the next
-issue builds. `signoff run --release` was not run on this circuit and layout.
+row wire_resistance, the row mismatch_record (section 7) and the review findings U2–U5, which are not
+built yet. `signoff run --release` was not run on this circuit and layout.
 
 Seven planted faults show that the checks catch typical slips, or would once their row is met. Each is a patch applied to a copy of
 the project, in the cell and in the layout script both (or in the layout script alone for a slip of

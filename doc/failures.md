@@ -465,4 +465,4 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     CI's own 20 samples, so the 200-sample run stands as the record: `signoff sim
     signoff/ouruwb.toml sparams --corner tt --samples 200` on a copy of the tree with 9.6 Ω gave
     ic1_ratio 9.10 to 11.06 (mean 10.04, sigma 0.40), with 1 of 200 stopping at the check (5 of 200
-    in entry 52). U3's fix, more Qref units or degeneration, is the next issue's.
+    in entry 52). U3's fix, more Qref units or degeneration, is not built yet.
