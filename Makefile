@@ -48,9 +48,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := build/gds/lna_core.gds
 
+# The kit: IHP SG13G2 under PDK_ROOT, /opt/pdk when unset or empty, as in .ci/run. Every target that
+# draws, simulates or signs off needs its ngspice models and KLayout PCells; `kit` looks for both
+# before anything runs and stops with one line naming PDK_ROOT when they are not there.
+override PDK_ROOT := $(or $(strip $(PDK_ROOT)),/opt/pdk)
+export PDK_ROOT
+KIT     := $(PDK_ROOT)/ihp-sg13g2
+KIT_DIRS := $(KIT)/libs.tech/ngspice/models $(KIT)/libs.tech/klayout/python/sg13g2_pycell_lib
+NO_KIT  := ouruwb: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT) (needs $$PDK_ROOT/ihp-sg13g2); set PDK_ROOT to the folder that holds it
+
 .PHONY: all $(BENCHES) schematic review mismatch iref wiring pins crossings pulse touchstone equaliser transients strong \
         convergence gds layout extract check test \
-        pending clean venv
+        pending clean venv kit
 all: sparams
 
 venv: $(VENV)/.installed
@@ -59,8 +68,13 @@ $(VENV)/.installed:
 	$(VENV)/bin/python -m pip install -q --no-cache-dir --disable-pip-version-check $(PYPKGS)
 	touch $@
 
+# $(error) in a recipe stops make when the recipe is expanded, with the one line and no more;
+# listed first, kit is looked at before venv or the layout script writes anything.
+kit:
+	$(if $(filter-out $(wildcard $(KIT_DIRS)),$(KIT_DIRS)),$(error $(NO_KIT)))
+
 # The drawn core: klayout.db script, then DRC, LVS, extraction and the core's row.
-gds: venv
+gds: kit venv
 	$(PYTHON) layout/lna_core.py $(GDS)
 
 layout: gds
@@ -109,7 +123,7 @@ touchstone: gds
 
 # The all-pass's share of the group delay and its loss at every corner, with the capacitors as
 # drawn in the cells, for the datasheet.
-equaliser:
+equaliser: kit
 	rm -rf build/$@
 	signoff sim $(CONFIG) equaliser --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 2 --out build/$@ | tee build/$@.log
 	@! grep -q "gave no value\|not measured\|ngspice:" build/$@.log

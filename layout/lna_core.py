@@ -6,7 +6,13 @@ import json
 import os
 import sys
 
-PDK_PY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+# The kit's PCells, under PDK_ROOT (/opt/pdk when unset or empty, as in the Makefile and .ci/run);
+# without them the script stops with one line, before it imports or writes anything.
+PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
+PDK_PY = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout/python")
+if not os.path.isdir(os.path.join(PDK_PY, "sg13g2_pycell_lib")):
+    sys.exit(f"ouruwb: no IHP SG13G2 kit under PDK_ROOT={PDK_ROOT} (needs $PDK_ROOT/ihp-sg13g2); "
+             "set PDK_ROOT to the folder that holds it")
 sys.path += [PDK_PY, os.path.join(PDK_PY, "pycell4klayout-api/source/python")]
 
 import tempfile

@@ -201,7 +201,10 @@ mismatch`, `make iref`, `make wiring`, `make crossings`, `make transients`, `mak
 convergence`. Curves land in
 `build/CORNER[_TEMP]/` (`ouruwb.s2p`, `fig_*.png`). On first use make builds `build/venv` with the
 Python packages the project imports (numpy, scipy, scikit-rf, matplotlib, pytest and klayout, from
-PyPI). `.ci/run` adds the Debian packages it needs (make, python3-venv) and calls `make check`.
+PyPI). Every target that draws, simulates or signs off first looks for the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` when `PDK_ROOT` is unset) and, without it, stops with one line
+naming `PDK_ROOT` before it builds anything. `.ci/run` adds the Debian packages it needs (make,
+python3-venv) and calls `make check`.
 
 ## Tools it needs
 

@@ -466,3 +466,11 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     signoff/ouruwb.toml sparams --corner tt --samples 200` on a copy of the tree with 9.6 Ω gave
     ic1_ratio 9.10 to 11.06 (mean 10.04, sigma 0.40), with 1 of 200 stopping at the check (5 of 200
     in entry 52). U3's fix, more Qref units or degeneration, is not built yet.
+59. **`make sparams` without the kit stopped in a Python traceback** (a new user's run with
+    `PDK_ROOT=/tmp/nokit`, and so with any PDK_ROOT that holds no IHP SG13G2 kit): `No module named
+    'sg13g2_pycell_lib'` from `layout/lna_core.py`, which the `gds` target runs first. Cause: only
+    `.ci/run` looked for the kit; make and the layout script took PDK_ROOT on trust. Fix: the
+    Makefile's `kit` target, a prerequisite of `gds` (and so of every bench, sweep and sign-off
+    target) and of `equaliser`, looks for the kit's ngspice models and PCells and stops with one line
+    naming PDK_ROOT and `$PDK_ROOT/ihp-sg13g2` before the venv or the GDS is touched; the layout script
+    makes the same check before it imports the PCell library. `tests/test_kit.py` shows both.
