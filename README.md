@@ -264,7 +264,8 @@ table K5).
 - `signoff/`: `ouruwb.limits.toml` and `core.limits.toml` (locked copies), `ouruwb.toml` (the core with
   its layout, benches, own rows and faults), `core.toml` (the drawn core: DRC, LVS, extraction, its row
   and the layout fault), `pending`.
-- `doc/`: `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures,
+- `doc/`: `datasheet.md`, `design_review.rst` (the review table), `review_detail.md` (each review
+  finding's figures, reasoning and runs), `failures.md` (design failures,
   cause and fix), `mismatch.md`, `iref.md`, `wiring_iref.md`, `wiring_mismatch.md`, `pins.md`, `crossings.md`
   and `transients.md` (recorded runs), the
   plots (`fig_sparams.png`, `fig_nf.png`, `fig_p1db.png` and `fig_recovery.png`, drawn by
