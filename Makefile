@@ -7,7 +7,8 @@
 #   make noise | p1db | overdrive | recovery | power | iref_off   the other benches, same options
 #   make wired [CORNER=tt]               NF and S21 with the drawn wiring's resistance (build/gds/lna_core.wires.json)
 #   make schematic                       every bench at tt on the cells instead of the extraction
-#   make review                          block decks (Z at B1, the load's Q, the mirror ratios)
+#   make review                          block decks (Z at B1, the load's Q, the mirror ratios, NF by element)
+#   make noise_breakdown                 NF's breakdown by element at ss, 8.5 GHz, from .noise's generators
 #   make mismatch | iref | crossings     recorded sweeps beyond CI
 #   make wiring                          the wired bench at ss over IREF's tolerance and 10 mismatch samples
 #   make pins                            S11, NF and the wired rows with 0, 25 and 50 fF more at RFIN
@@ -43,7 +44,7 @@ OUT    := build/$(CORNER)$(if $(TEMP),_$(TEMP)C)
 LABEL   = extracted, $(CORNER)$(if $(TEMP), at $(TEMP) C)
 
 BENCHES := sparams noise p1db overdrive recovery power iref_off model wired
-REVIEWS := review_zb1 review_load review_bias
+REVIEWS := review_zb1 review_load review_bias review_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := build/gds/lna_core.gds
@@ -58,7 +59,7 @@ KIT_DIRS := $(KIT)/libs.tech/ngspice/models $(KIT)/libs.tech/klayout/python/sg13
 NO_KIT  := ouruwb: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT) (needs $$PDK_ROOT/ihp-sg13g2); set PDK_ROOT to the folder that holds it
 
 .PHONY: all $(BENCHES) schematic review mismatch iref wiring pins crossings pulse touchstone equaliser transients strong \
-        convergence gds layout extract check test \
+        convergence noise_breakdown gds layout extract check test \
         pending clean venv kit
 all: sparams
 
@@ -186,6 +187,14 @@ review: gds
 	  signoff sim $(CONFIG) $$b --corner $(CORNER) $(AT) --samples 0 > $(OUT)/$$b.log || exit 1; \
 	  head -n 1 $(OUT)/$$b.log; ! grep -q "ngspice:\|gave no value" $(OUT)/$$b.log || exit 1; \
 	done
+
+# NF at ss, 8.5 GHz, where it is highest, split by element: each element's share of the added noise
+# and NF less NF without it (benches/review_noise_post.py), on the extraction.
+noise_breakdown: gds
+	rm -rf build/$@
+	signoff sim $(CONFIG) review_noise --corner ss --samples 0 --out build/$@ | tee build/$@.log
+	@! grep -q "gave no value\|not measured\|ngspice:" build/$@.log
+	cat build/$@/spec/review_noise/ss/breakdown.txt
 
 # Recorded sweeps beyond CI, on the extraction.
 MISMATCH_SAMPLES := 200

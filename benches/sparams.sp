@@ -5,13 +5,14 @@ ouruwb sparams
 .include ../cells/lna.sp
 .param vdd=1.8 iref_scale=1
 .param c_extra=0                         $ at RFIN beyond the fitted pad: the pad's tolerance sweep
+.param c_allpass=0                       $ the all-pass shunt C's tolerance, a fraction of its 0.50 pF
 
 VCC    VCC   0  {vdd}
 BIREF  VCC   IREF  I = {iref_scale*0.5m*(temper+273.15)/300.15}   $ PTAT, from VCC
 VIN    RFIN  0  dc 0 ac 1 portnum 1 z0 50
 VOUT   RFOUT 0  dc 0 ac 0 portnum 2 z0 50
 XDUT   PIN  POUT  VCC_CORE VEE_CORE IREF N1 E1 LP EQO EQC EQG lna_core
-XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board c_extra={c_extra}
+XBRD   RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC 0 lna_board c_extra={c_extra} c_allpass={c_allpass}
 
 .control
 * No transient fallback: an operating point that fails prints nothing.

@@ -5,11 +5,27 @@
 .subckt bias IREF B1 VB3 VEE
 
 *-- reference ------------------------------------------------------------------
-* Four separate instances at Q1's current density: 16 Nx units against Q1's 160.
-XQRa  IREF BR ER  VEE  npn13G2  Nx=4         $ 1 of 4, ratio 10 to Q1, 15 to Q4
-XQRb  IREF BR ER  VEE  npn13G2  Nx=4
-XQRc  IREF BR ER  VEE  npn13G2  Nx=4
-XQRd  IREF BR ER  VEE  npn13G2  Nx=4
+* Sixteen separate instances at Q1's current density: 16 Nx units against Q1's
+* 160. The kit gives each instance 10 % of area whatever its Nx, so sixteen
+* units, as many as Q1's, halve the reference's share of the mirror's spread
+* against four Nx=4 units (sigma of Q1's ratio 0.40 to 0.27 over 200 samples,
+* schematic, tt).
+XQRa  IREF BR ER  VEE  npn13G2  Nx=1         $ 1 of 16, ratio 10 to Q1, 15 to Q4
+XQRb  IREF BR ER  VEE  npn13G2  Nx=1
+XQRc  IREF BR ER  VEE  npn13G2  Nx=1
+XQRd  IREF BR ER  VEE  npn13G2  Nx=1
+XQRe  IREF BR ER  VEE  npn13G2  Nx=1
+XQRf  IREF BR ER  VEE  npn13G2  Nx=1
+XQRg  IREF BR ER  VEE  npn13G2  Nx=1
+XQRh  IREF BR ER  VEE  npn13G2  Nx=1
+XQRi  IREF BR ER  VEE  npn13G2  Nx=1
+XQRj  IREF BR ER  VEE  npn13G2  Nx=1
+XQRk  IREF BR ER  VEE  npn13G2  Nx=1
+XQRl  IREF BR ER  VEE  npn13G2  Nx=1
+XQRm  IREF BR ER  VEE  npn13G2  Nx=1
+XQRn  IREF BR ER  VEE  npn13G2  Nx=1
+XQRo  IREF BR ER  VEE  npn13G2  Nx=1
+XQRp  IREF BR ER  VEE  npn13G2  Nx=1
 * With ER's own wiring (about 0.75 ohm), R_E near ten times Le's R and the E1
 * route's holds the core's emitter rail. 11.65 ohm (ten times) put Q1 at 10.22
 * x IREF at tt, and mismatch samples up to 11.24 x stopped at the benches' 10 %

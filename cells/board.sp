@@ -28,23 +28,26 @@ XRpo  EQP      RFOUT    route  L=50p  R=55m   $ 50 um x 10 um to the pad
 * because it puts the drawn rail in itself.
 * RFIN and RFOUT are the chip's pads; PIN and POUT are the core's RF ports.
 * c_extra is capacitance at RFIN beyond the fitted pad, for the tolerance sweep.
-.subckt lna_board RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC VEE e1_rail=0.17 c_extra=0
+* c_allpass is a fraction of the all-pass shunt C (0.50 pF, drawn in the core)
+* added beside it, for the tolerance rows; negative takes capacitance away.
+.subckt lna_board RFIN RFOUT PIN POUT N1 E1 LP EQO EQC EQG VCC_CORE VEE_CORE VCC VEE e1_rail=0.17 c_extra=0 c_allpass=0
 
 *-- pads -----------------------------------------------------------------------
 * The pad's shunt capacitance and the ESD pair are taken into the input network
 * by a series coil between the pad and the core, so the T sees near 50 ohm.
 XPin  RFIN     VCC VEE  rf_pin                $ pad, ESD pair
 Cxin  RFIN     VEE      {c_extra+1e-21}       $ tolerance sweep only
-XLin  RFIN     PIN_R    coil   L=0.3n         $ series coil, pad to core
+XLin  RFIN     PIN_R    coil   L=0.42n        $ series coil, pad to core; 0.42 nH holds S11 at 6-8.5 GHz with L1 at 1.55 nH
 XRin  PIN_R    PIN      route  L=20p  R=30m   $ 20 um x 10 um to the core's RFIN
 XPout RFOUT    VCC VEE  rf_pin                $ pad, ESD pair
 
 *-- group-delay equaliser -------------------------------------------------------
 Xeqc  POUT     EQO EQC EQG RFOUT VEE  equaliser_coils
+Cxeq  EQC      EQG      {c_allpass*0.503p+1e-21}   $ tolerance rows only
 
 *-- coils, each on its own route -----------------------------------------------
 XRn1  N1       N1_COIL  route  L=30p  R=55m  $ 50 um x 10 um
-XL1   N1_COIL  VEE      coil   L=1.45n       $ shunt arm of the T
+XL1   N1_COIL  VEE      coil   L=1.55n       $ shunt arm of the T; 1.55 nH lifts 3.5 GHz, the flatness edge at fast corners
 * E1's route holds the core's own emitter rail too (50 pH over Q1's rows), so
 * Le is smaller by as much.
 XRe1  E1       E1_COIL  route  L=80p  R={0.055+e1_rail} $ 50 um x 10 um, and the rail

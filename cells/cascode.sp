@@ -31,7 +31,7 @@ XQ2c  OUT B2Q C1  VEE  npn13G2  Nx=10
 
 *-- load -----------------------------------------------------------------------
 XRL   OUT LP  VEE      rsil     w=8u  l=11.87u    $ R_L 11.5 ohm, small against j omega Lp in band; 8 um for 5 mA
-XRd   OUT VCC VEE      rppd     w=2u  l=1.24u     $ R_d 196 ohm, damps the load pole
+XRd   OUT VCC VEE      rppd     w=2u  l=1.36u     $ R_d 211 ohm, damps the load pole; 196 ohm cost 0.1 dB of NF and 0.3 dB of gain at slow corners
 
 *-- cascode base ---------------------------------------------------------------
 * B2 sits at VCC, less Q2's base current on R1 (about 15 mV), so C1 sits one
@@ -47,9 +47,13 @@ XR1   VCC B2  VEE      rppd     w=1u  l=4.6u      $ R1 1.27 kohm, B2 = VCC - Ib2
 * stays out of the input. Above the band E1 turns inductive and would make Q2 an
 * oscillator, so C_hf with R_hf holds B2 there.
 XCbyp E1  B2           cap_cmim w=17.6u l=17.6u   $ C_byp 0.47 pF, bottom plate on B2
-XChf  B2  BHF          cap_cmim w=14.6u l=14.6u   $ C_hf 0.32 pF
+* C_hf and R_hf also carry B2's noise current to VEE instead of into E1 through
+* C_byp: Q2's base resistance, R_b2 and R_hf together cost about 1 dB of NF at
+* ss, 8.5 GHz (Design failures, entry 60), and 0.47 pF with 14 ohm took 0.15 dB
+* of it back against 0.32 pF with 22 ohm.
+XChf  B2  BHF          cap_cmim w=18u l=18u       $ C_hf 0.47 pF
 XRb2  B2  B2Q VEE      rppd     w=69u l=0.5u      $ R_b2 2.9 ohm base stopper
-XRhf  BHF VEE VEE      rppd     w=10u l=0.6u      $ R_hf 22 ohm, damps C_hf against Le; lower is quieter in band
+XRhf  BHF VEE VEE      rppd     w=16u l=0.6u      $ R_hf 14 ohm, damps C_hf against Le; lower is quieter in band; 16 um fills the space beside R_b2
 
 * With IREF off Q2's emitter would float up toward V(B2), near VCC, across Q1.
 * The bleed keeps Q2 conducting, so C1 stays a Vbe below B2: 92 kohm left Q1

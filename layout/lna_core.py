@@ -106,6 +106,7 @@ DEVICES = {
     "Cbyp":  {"model": "cap_cmim", "nets": ["E1", "xcas_b2"], "count": 1},
 }
 WIRES = []
+PROBES = {}    # net: (metal, x, y) of a probed inner net's top-cell label, set where it is drawn
 
 
 def wire(net, a, b, metals, length, width, distributed=False):
@@ -225,6 +226,7 @@ A_C1 = (XA + 19.5, XA + 22.5)    # Q1's collectors to Q2's emitters, Metal2 to M
 A_IREF = XA + 23.6               # Qref's collectors
 A_OUT = (XA + 25.0, XA + 27.6)   # Q2's collectors, Metal3, kept 2.5 um from C1
 A_ER = (XA + 0.6, XA + 4.6)      # Metal3 and Metal4 over Qref's bars
+QREF_PER_ROW, QREF_PITCH = 4, 5.6   # Qref's Nx=1 units in each of its rows
 A_E1 = (XA + 7.0, XA + 17.2)     # Metal4 and Metal5 over Q1's bars, Metal3 only at the vias
 B_VB3, B_OUT, B_VEE = XB - 4.2, XB - 5.4, XB - 6.6
 B_E3 = (XB + 19.5, XB + 24.5)    # Q3's emitter to the sink's collectors
@@ -297,7 +299,21 @@ def draw_array(cell):
                 ("Via3", cut_count(A_E1[0], y - 0.785, A_E1[1], y + 0.77, "Metal3"))])
             points["E1"].append((y, f"E1/rail.{k}"))
         elif kind == "R":
-            hbt(cell, XA, y, 4, base=A_BR, collector=A_IREF, emitter=A_ER)
+            # Four Nx=1 units, so Qref has sixteen instances to Q1's sixteen:
+            # the kit gives each instance 10 % of area whatever its Nx, and four
+            # Nx=4 units left the mirror's spread at 4 %. Their substrate rings
+            # overlap; bases and collectors join on Metal1 along the row, and
+            # the emitters on a Metal3 bar to ER's rail.
+            for j in range(QREF_PER_ROW):
+                hbt(cell, XA + j * QREF_PITCH, y, 1, base=A_BR if j == 0 else None,
+                    collector=A_IREF if j == QREF_PER_ROW - 1 else None)
+            last = XA + (QREF_PER_ROW - 1) * QREF_PITCH
+            box(cell, "Metal1", XA, y - 1.26, last, y - 1.02)
+            box(cell, "Metal1", XA, y + 1.02, last, y + 1.25)
+            box(cell, "Metal3", XA - 0.925, y - 0.785, last + 0.925, y + 0.77)
+            for j in range(QREF_PER_ROW):
+                x = XA + j * QREF_PITCH
+                via(cell, x - 0.825, y - 0.785, x + 0.825, y + 0.77, "Metal2", "Metal3")
         elif kind == "Q2":
             k = next_index("Q2")
             # emitter bar straight into C1 on Metal2, collector on Metal3 to OUT
@@ -592,7 +608,7 @@ R1_X, R1_Y, R1_L = 14.6, 230.0, 4.6   # R1: VCC up on Metal5 from its head, B2 o
 
 def draw_cascode(cell):
     cbyp_top, cbyp_bottom = mim(cell, 55.0, 176.0, 17.6)        # E1 over B2
-    chf_top, chf_bottom = mim(cell, 55.0, 200.0, 14.6)          # B2 over BHF
+    chf_top, chf_bottom = mim(cell, 54.6, 200.0, 18.0)          # B2 over BHF
 
     # B2 from C_byp's bottom plate to C_hf's top plate
     box(cell, "Metal5", 54.4, cbyp_bottom[1], 73.2, 197.2)
@@ -600,7 +616,7 @@ def draw_cascode(cell):
     via(cell, chf_top[0] + 0.05, 195.3, chf_top[2] - 0.05, 197.2, "Metal5", "TopMetal1")
 
     # R_hf from BHF to VEE
-    bhf, vee = resistor(cell, "rppd", 57.0, 219.0, 10, 0.6)
+    bhf, vee = resistor(cell, "rppd", 57.0, 222.4, 16, 0.6)
     box(cell, "Metal5", bhf[0] + 0.04, chf_bottom[3] - 0.2, bhf[2] - 0.04, bhf[3] + 0.1)
     tap(cell, bhf, "Metal5")
     tap(cell, vee, "Metal5")
@@ -650,7 +666,7 @@ def draw_cascode(cell):
 
     # load: R_L to the LP pin, R_d to VCC
     out_l, lp = resistor(cell, "rsil", 100.0, 242.0, 8, 11.87)
-    out_d, vcc = resistor(cell, "rppd", 110.2, 242.0, 2, 1.24)
+    out_d, vcc = resistor(cell, "rppd", 110.2, 242.0, 2, 1.36)
     tap(cell, out_l, "Metal3")
     tap(cell, out_d, "Metal3")
     box(cell, "Metal3", out_l[0] + 0.04, 241.3, out_d[2] - 0.04, 242.1)
@@ -731,6 +747,7 @@ def draw_limiter(cell):
     box(cell, "Metal1", LIM_K[0], y + 1.02, LIM_K[1], y + 1.95)
     via(cell, LIM_K[0], y + 1.3, LIM_K[1], y + 1.95, "Metal1", "Metal5")
     box(cell, "Metal5", LIM_K[0], y + 1.3, LIM_K[1], ck_bottom[1] + 0.5)
+    PROBES["xlim_k"] = ("Metal5", sum(LIM_K) / 2, y + 1.6)
 
     # C_k from OUT (TopMetal1) to K (Metal5)
     box(cell, "TopMetal1", ck_top[2] - 1.0, 237.5, A_OUT[1], 242.5)
@@ -762,6 +779,7 @@ def draw_limiter(cell):
     right = hbt_right(1)
     box(cell, "Metal2", so[0] + 0.04, so[1] - 0.1, so[2] - 0.04, y + 0.6)
     box(cell, "Metal2", so[0] + 0.04, y - 0.6, x - 0.625, y + 0.6)
+    PROBES["xlim_so"] = ("Metal2", (so[0] + 0.04 + x - 0.625) / 2, y)
     box(cell, "Metal1", x + right - 0.2, y - 1.26, x + 3.7, y - 1.02)
     via(cell, x + 2.0, y - 2.4, x + 3.7, y - 0.7, "Metal1", "TopMetal1")
     box(cell, "TopMetal1", x + 2.0, y - 2.4, x + 3.7, 274.0)
@@ -835,7 +853,7 @@ def draw_decap(cell):
 
 # -- equaliser -------------------------------------------------------------------
 EQ_CB = (262.0, 219.0, 11.67)     # C_b, RFOUT to EQO
-EQ_C = (240.0, 160.0, 19.1)       # C, EQC to EQG
+EQ_C = (240.0, 160.0, 18.3)       # C, EQC to EQG
 
 
 def draw_equaliser(cell):
@@ -928,6 +946,11 @@ def draw_core():
     label(top, "Metal2", sum(B_E3) / 2, row_y(2) + 4.0, "xfol_e3")
     label(top, "Metal3", R4_X - 1.0, row_y(1), "xfol_s4a")
     label(top, "Metal3", sum(A_ER) / 2, row_y(2), "xbias_er")
+    # B1, K and SO, which the strong-signal benches probe, so that they keep their names in a
+    # layout fault whose extraction no longer matches the cells (the limiter left out)
+    label(top, "Metal4", sum(A_B1) / 2, row_y(1), "b1")
+    for name, (metal, x, y) in sorted(PROBES.items()):
+        label(top, metal, x, y, name)
     return top
 
 

@@ -94,7 +94,11 @@ def test_text_outside_markers_kept(tmp_path):
     assert run_tool(VALUES, readme).returncode == 0
     after = readme.read_text()
     assert after.split(BEGIN)[0] == before.split(BEGIN)[0]
-    assert after.split(END)[1] == before.split(END)[1]
+    # after the results, only the margin table's block may change
+    mb, me = "<!-- margins:begin -->", "<!-- margins:end -->"
+    tail_after, tail_before = after.split(END)[1], before.split(END)[1]
+    assert tail_after.split(mb)[0] == tail_before.split(mb)[0]
+    assert tail_after.split(me)[1] == tail_before.split(me)[1]
     assert f"from {VALUES.relative_to(ROOT)}; do not edit by hand" in after
 
 
@@ -249,3 +253,28 @@ def test_model_rows_say_model(tmp_path):
     assert rows["iip3"][1] == "-6.14"
     assert rows["iip3"][-1] == "model, on extracted block decks"
     assert rows["peak_s21"][-1] == "extracted"
+
+
+def test_margin_table_gives_each_gating_row_its_worst_and_margin(tmp_path):
+    corners, rows, _ = readme_table.read_rows(CONFIG)
+    found = readme_table.read_values(VALUES)
+    lines = readme_table.margin_lines(rows, found)
+    by_row = {line.split(" | ")[0].lstrip("| "): line for line in lines[2:]}
+    assert "iip3" not in by_row                               # stretch rows gate nothing
+    # peak_s21 (min 9): worst 9.5 at ss_cold in readme_values.csv, margin +0.5
+    assert "| 9.5 dB | ss_cold | +0.5 dB, met |" in by_row["peak_s21"]
+    # flatness (max 3): worst 2.95 at ss_cold, margin +0.05
+    assert "| 2.95 dB | ss_cold | +0.05 dB, met |" in by_row["flatness"]
+    # vce_iref_off: worst 1.45 V at ss_cold, 85 C
+    assert "| 1.45 V | ss_cold 85 C 1.98 V |" in by_row["vce_iref_off (own row)"]
+
+
+def test_margin_table_written_between_its_markers(tmp_path):
+    readme = readme_copy(tmp_path)
+    text = readme.read_text()
+    assert "<!-- margins:begin -->" in text, "the README has no margin markers"
+    r = run_tool(VALUES, readme)
+    assert r.returncode == 0, r.stderr
+    block = readme.read_text().split("<!-- margins:begin -->", 1)[1].split("<!-- margins:end -->", 1)[0]
+    assert "| row | limit | worst | where | margin |" in block
+    assert "| peak_s21 | ≥ 9 dB | 9.5 dB | ss_cold | +0.5 dB, met |" in block

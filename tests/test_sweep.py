@@ -262,8 +262,12 @@ def test_command_bench_read_from_its_own_log(tmp_path):
 
 def test_own_rows_limit_the_wired_figures():
     limits = sweep.read_limits(ROOT / "signoff" / "ouruwb.toml", ["wired"])
-    assert [limit.high for limit in limits["wired.nf_max_db"]] == [5.5]
-    assert [limit.low for limit in limits["wired.peak_s21_db"]] == [9.0]
+    # nf_wired (5.3 dB, every corner) and nf_wired_mismatch (5.5 dB, ss); nf_wired_high's 5.5 dB
+    # holds only at wire_high=1, where no sweep runs, so it is not among them
+    nf = {limit.high: limit for limit in limits["wired.nf_max_db"]}
+    assert sorted(nf) == [5.3, 5.5]
+    assert nf[5.3].applies("ff") and nf[5.5].applies("ss") and not nf[5.5].applies("ff")
+    assert [limit.low for limit in limits["wired.peak_s21_db"]] == [9.5]
 
 
 def test_configuration_brings_its_included_limits():

@@ -281,7 +281,7 @@ def test_header_parameters_win_over_the_deck():
     assert not re.search(r"^\.param[ \t]*$", text, re.M)      # no empty .param line is left
     assert "\n.param c_extra=0 " in text                       # a deck's own parameter stays
     text = wired.wired_deck((ROOT / "benches" / "sparams.sp").read_text(), "/kit/r3_cmc.osdi", "sparams.sp",
-                            header_params=["vdd", "iref_scale", "c_extra"])
+                            header_params=["vdd", "iref_scale", "c_extra", "c_allpass"])
     assert not re.search(r"^\.param", text, re.M)              # nor one left with only its comment
     assert "c_extra={c_extra}" in text
     assert "{iref_scale*0.5m" in text

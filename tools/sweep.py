@@ -87,6 +87,10 @@ def read_limits(path, benches):
         figure = row.get("figure", "")
         if figure.split(".", 1)[0] not in benches:
             continue
+        # A row with `at` judges its bench only at those points (wire_high=1, c_allpass=±0.1,
+        # c_extra=25 fF), which a sweep's runs are not at, so it limits none of them.
+        if "at" in row:
+            continue
         if "min" not in row and "max" not in row:
             raise SweepError(f"the row {row.get('name')} on {figure} has neither min nor max")
 

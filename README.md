@@ -118,6 +118,9 @@ the same benches read up to 1.664 V (tone) and 1.639 V (pulses) at −10 dBm and
 0 dBm burst of 5 ns (16.19 ns at worst, ff_slowrc, against 20 ns; finer time steps read it longer,
 Design failures, entry 38).
 
+<!-- margins:begin -->
+<!-- margins:end -->
+
 Where the margin is thinnest among the met rows (extracted): NF with the wiring's resistance at
 x_slowhbt_fastrc_hot and ss, 5.39 and 5.36 dB against 5.5 dB, at 8.5 GHz; flatness at ff_slowrc,
 2.80 dB against 3 dB; peak S21 with the wiring's resistance at x_slowhbt_fastrc_hot, 9.42 dB against

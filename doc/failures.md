@@ -474,3 +474,54 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     target) and of `equaliser`, looks for the kit's ngspice models and PCells and stops with one line
     naming PDK_ROOT and `$PDK_ROOT/ihp-sg13g2` before the venv or the GDS is touched; the layout script
     makes the same check before it imports the PCell library. `tests/test_kit.py` shows both.
+60. **NF with the wiring had 0.07–0.11 dB of margin, and about 3 dB of the 5.1 dB was lost after the
+    input network** (review finding U2). The breakdown by element (`make noise_breakdown`: the noise
+    bench at ss, 8.5 GHz, each generator's share; extracted, circuit of d1d4c92, NF 5.086 dB) puts Q2
+    first (0.82 dB), then Q1 (0.78 dB), R_d (0.32 dB), Q3 (0.15 dB), R_stop (0.15 dB), R_b2 (0.13 dB),
+    R_hf (0.12 dB) and R_iso (0.11 dB); the cost of an element is NF less NF without its noise. Q2's
+    share is its base network's noise (its own base resistance, R_b2, R_hf) carried into E1 through
+    C_byp, where Le turns it into a voltage in Q1's loop, and its collector noise into C1's 166 fF of
+    wiring (a 163 fF stand-in on C1 raised NF at ss by 0.33 dB on the cells). Attempts, screened on the
+    cells (schematic, ss / x_slowhbt_fastrc_hot / ff_slowrc, NF at 8.5 GHz, base 4.67 / 4.71 dB, flatness
+    at ff_slowrc 2.70 dB):
+    - B2 bypassed to VEE instead of E1 (C_byp's top plate on VEE): NF 4.17 / 4.38 dB and 1.2–1.8 dB more
+      gain, but flatness 3.62 dB at ff_slowrc and S11 −9.22 dB at x_slowhbt_fastrc_hot (−11.52 before):
+      Q1's collector no longer follows its emitter, so Cbc's Miller load at B1 returns. With R_d at
+      150 Ω to take the gain back, NF 4.22 / 4.45 dB and flatness 2.97 dB; with Lp at 1.7 nH as well,
+      3.12 dB. Missed on flatness; the input T and the load would have to be refitted for the new B1
+      load, and input P1dB falls with the gain. Not taken.
+    - R_d 196 → 250 Ω: NF 4.56 / 4.57 dB, peak S21 +0.69 dB at x_slowhbt_fastrc_hot, flatness 3.15 dB at
+      ff_slowrc. Missed on flatness.
+    - Q2 as four units: NF −0.07 dB, flatness at ss +0.12 dB; as two: NF +0.13 dB. Not taken.
+    - Q_d's collector on VCC (the detector's Cbc path from OUT to B1 of U2): +0.06 dB of gain and no
+      change in NF with one Q_d unit, against 0.33 dB with the four units of the review's run; left as is.
+    - R_hf 22 → 11 Ω: NF 4.55 / 4.61 dB, flatness 2.78 dB; R_b2 2.9 → 1.45 Ω as well: 4.47 / 4.54 dB
+      (R_b2 is drawn 69 µm long beside the array and has no room to double). C_hf 0.32 → 0.47 pF with
+      R_hf 11 Ω: 4.44 / 4.47 dB and peak S21 +0.28 dB at x_slowhbt_fastrc_hot, flatness 2.80 dB, which L1
+      at 1.55 nH (lifting 3.5 GHz, the flatness edge at the fast corners) brought to 2.51 dB.
+    On the extraction (`signoff sim` of sparams, noise and wired at six corners on a copy of the tree):
+    C_hf 0.47 pF, R_hf 14 Ω (16 µm, the room beside R_b2), L1 1.55 nH and Lin 0.36 nH gave nf_wired
+    5.26 dB at ss and x_slowhbt_fastrc_hot, but S11 −9.04 dB at ff, so −8.5 dB with 25 fF more at RFIN
+    was out of reach; Lin 0.42 nH: S11 −9.58 dB at ff; L1 1.5 nH with it: flatness 2.87 dB at ff_slowrc
+    (missed). Taken: C_hf 0.47 pF, R_hf 14 Ω, L1 1.55 nH, Lin 0.42 nH, with R_d at 211 Ω and the
+    all-pass C of entry 61; the breakdown on that circuit is in the design review's table (U2).
+61. **Flatness crossed 3 dB with the all-pass shunt C 10 % high** (review finding U4). The sparams
+    bench with C 10 % under and over (`--at c_allpass=-0.1,0,0.1`, extracted, six corners, circuit of
+    entry 60 with C at 0.55 pF): 3.04 dB at ss and 3.00 dB at ff_slowrc at +10 %. C lifts the gain near
+    6 GHz and not at the band's edges (ss loses 8.5 GHz, ff_slowrc 3.5 GHz), so centring means a
+    smaller C. Attempts: C 0.52 pF (18.6 µm) with R_d 196 Ω: 2.79 dB (ss), 2.86 dB (ff_slowrc) at +10 %,
+    2.71 dB (x_slowhbt_fastrc_hot) at −10 %, but peak S21 9.81 dB at x_slowhbt_fastrc_hot, about 9.5 dB
+    with the wiring (missed the 9.5 dB budget by a hair); the same C with R_d 211 Ω: 3.05 dB at
+    ff_slowrc at +10 % (missed). Taken: C 0.50 pF (18.3 µm) with R_d 211 Ω: at most 2.96 dB
+    (ff_slowrc, +10 %) and 2.76 dB (x_slowhbt_fastrc_hot, −10 %), 2.60 dB at nominal C; peak S21 9.99 dB
+    at x_slowhbt_fastrc_hot, 9.72 dB with the wiring.
+62. **The mirror's spread stopped 1 of 200 mismatch samples at the bias check** (review finding U3;
+    entry 58). The kit draws each npn13G2 instance's area with 10 % sigma whatever its Nx, so four
+    Nx=4 Qref units carried twice the spread of Q1's sixteen. On the cells, 200 fixed-seed samples of
+    the sparams bench at tt (`signoff sim signoff/ouruwb.toml sparams --corner tt --samples 200
+    --schematic`, a copy of the tree): eight Nx=2 units, ic1_ratio 8.99 to 10.95 (sigma 0.32), one
+    sample stopping at the check (missed); sixteen Nx=1 units, 9.18 to 10.85 (sigma 0.268), none
+    stopping. Taken: sixteen Nx=1 units, four in each of Qref's rows of the array, at 5.6 µm pitch
+    with their substrate rings overlapping (DRC and LVS clean). R_E and the ratio to Q1 stay as they
+    were; the spread's other half is Q1's own, which a ballast in each unit would cut only at a cost
+    in NF (8 Ω per unit degenerates 9 %).
