@@ -531,19 +531,20 @@ another run is named.
      - NF has 0.07–0.11 dB of margin; the detector's Cbc path from OUT to B1 costs gain.
      - medium
      - Isolate the detector from B1; give the gain back to NF.
-     - Not built yet (signoff/pending: nf_margin_u2). Design review: detail, section 9, U2.
+     - Built: C_hf 0.47 pF, R_hf 14 Ω, R_d 211 Ω; after the T, Q2 costs 0.82 dB, R_d 0.30, Q3 0.14
+       (``make noise_breakdown``); nf_wired 5.22 dB, own rows. Design review: detail, section 9, U2.
    * - U3
      - The mirror's degeneration after R_iso and R_B were cut to 750 Ω.
      - medium
      - Degeneration back in the emitters, or more Qref instances.
-     - Not built yet (signoff/pending: mirror_degeneration_u3). Not run here. Design review:
-       detail, section 9, U3.
+     - Built: Qref as sixteen Nx=1 units; ``make mismatch``: 200 of 200 samples judged and met (extracted). Design
+       review: detail, section 9, U3.
    * - U4
      - Flatness at ss against 10 % on the all-pass shunt C.
      - low
      - Centre C in the flatness window.
-     - Not built yet (signoff/pending: flatness_allpass_c_u4). Not run here. Design review:
-       detail, section 9, U4.
+     - Built: C at 0.50 pF; own row flatness_allpass, 2.93 dB at worst with C ±10 % (extracted).
+       Design review: detail, section 9, U4.
    * - U5
      - CI took 33–36 min against the aim of 30; no_limiter reran twelve 46 ns transients.
      - medium

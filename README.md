@@ -9,7 +9,9 @@ equaliser. A PTAT mirror biases Q1 and the follower's sink from one reference in
 
 Q2's base is bypassed partly to Q1's emitter (C_byp) and partly to VEE through a damped capacitor
 (C_hf, R_hf). In band, Q1's collector then follows its emitter, which lowers Cbc's Miller shunt at B1
-and keeps ground bounce out of the input. A 2.9 Ω base stopper holds Q2 stable above the band, and a
+and keeps ground bounce out of the input. The share to VEE (C_hf 0.47 pF, R_hf 14 Ω) also carries
+part of the noise of Q2's base network to VEE instead of into E1: Q2 and that network are the largest
+source of noise after the input network (`make noise_breakdown`). A 2.9 Ω base stopper holds Q2 stable above the band, and a
 3.5 Ω stopper R_stop between Cext and B1 holds Q1's input resistance positive near 33 GHz, where the
 emitter's wiring capacitance resonates with Le.
 
@@ -25,7 +27,8 @@ After a burst, B1 refills through R_iso within the recovery limit.
 A second-order all-pass between the follower and the RFOUT pad flattens the group delay, which the
 T's third-order edge made fall by 49 to 73 ps across the band. It is a constant-resistance bridged T
 in 50 Ω: two series coils from the core's RFOUT towards the pad, the bridging capacitor C_b (0.21 pF)
-across them, and from their tap a shunt coil with C (0.55 pF) to ground. The two capacitors are drawn
+across them, and from their tap a shunt coil with C (0.50 pF, 8 % under the constant-resistance value so
+that flatness holds with C 10 % either way) to ground. The two capacitors are drawn
 in the core (pins EQO, EQC and EQG), and the coils sit outside it with the others. A series coil L_o
 matches the output pad and its ESD pair to 50 Ω, because their reflection would otherwise turn against
 the follower's own and cost flatness.
@@ -38,15 +41,15 @@ the follower's own and cost flatness.
             │         │     │     C_byp ──── B2 ─┤         └── OUT ───┴──── Q3 base
            VEE        X     │                C_hf+R_hf to VEE, R1 from VCC
                       │     └── collector ── Q2 emitter        Q3 emitter ── R_o ── Cout ──┬── La1* ──┬── La2* ──┬── L_o* ── RFOUT pad
-                    IREF ── Qref (4 x Nx=4, R_B, R_E)          Q4 (24 x Nx=10) sink        │         Lm*         │
+                    IREF ── Qref (16 x Nx=1, R_B, R_E)         Q4 (24 x Nx=10) sink        │         Lm*         │
                                                                at 15 x IREF                │          C ── VEE   │
                                                                                            └──────── C_b ────────┘
  * coil: lumped L with series R, Q = 10 at 6 GHz, outside the drawn core, each on its own route
 ```
 
 The core (everything but the coils) is drawn by one klayout.db script, `layout/lna_core.py`,
-in 300 × 300 µm. Its HBTs share one matched array: Qref's four instances sit inside Q1's column of
-sixteen (common centroid), Q4's twenty-four sit beside them in the same orientation, and each column
+in 300 × 300 µm. Its HBTs share one matched array: Qref's sixteen Nx=1 units sit four to a row in four rows
+inside Q1's column of sixteen (common centroid), Q4's twenty-four sit beside them in the same orientation, and each column
 ends in a dummy. The R_B units and R_iso are interdigitated in one row. The MIM bottom plates sit on RFIN, N1, B2, BHF, RFOUT, VEE, EQG and the
 decoupling's damped node, never on B1 or E1. The input pair is wired for noise: R_stop's four units are combed
 with two rows of cuts along both contacts, B1 runs on Metal4 and Metal5 beside Q1 and is fed near its
@@ -105,60 +108,62 @@ run with it.
 <!-- results:end -->
 
 Every bench carries the chip's pads at RFIN and RFOUT: a 31 fF pad (estimated from the kit's layer
-values) with the kit's 2 kV ESD pair, and a 0.3 nH series coil between the RFIN pad and the core
+values) with the kit's 2 kV ESD pair, and a 0.42 nH series coil between the RFIN pad and the core
 (`cells/pins.sp`, `cells/board.sp`). Two locked rows hold every npn13G2 to 1.5 V under strong echoes,
 read on every peak from the first cycle: vce_overdrive (a 6 GHz tone rising over 0.2 ns) and
 vce_pulse (four 6 GHz Gaussian monocycles, one every 5 ns), each at −10 and 0 dBm. At −10 dBm both
-are met at every corner (1.315 and 1.282 V at worst, ff_slowrc). At 0 dBm they are not: the tone
-reads 1.537 to 1.652 V, and the monocycles 1.533 V at ss_cold and 1.504 V at ff_slowrc. Both stand in
-`signoff/pending` after three recorded attempts (Design failures, entries 54–56), and the datasheet
-rates the absolute maximum input at −10 dBm. Before this change (the circuit of 1421681, extracted)
-the same benches read up to 1.664 V (tone) and 1.639 V (pulses) at −10 dBm and up to 1.955 and
-2.015 V at 0 dBm. The own row recovery_ns gives the time until the gain is back within 1 dB after a
-0 dBm burst of 5 ns (16.19 ns at worst, ff_slowrc, against 20 ns; finer time steps read it longer,
-Design failures, entry 38).
+are met at every corner (1.32 and 1.288 V at worst, ff_slowrc). At 0 dBm they are not: the tone
+reads 1.536 to 1.623 V, and the monocycles 1.53 V at ss_cold (1.405 to 1.486 V elsewhere). Both stand
+in `signoff/pending` after three recorded attempts (Design failures, entries 54–56), and the
+datasheet rates the absolute maximum input at −10 dBm. The own row recovery_ns gives the time until
+the gain is back within 1 dB after a 0 dBm burst of 5 ns (16.29 ns at worst, ff_slowrc, against
+20 ns; finer time steps read it longer, Design failures, entry 38).
+
+### Margin
+
+Each row's worst figure over every corner and point of the run, and its margin to the limit
+(positive where met). The own rows nf_wired (5.3 dB), nf_wired_high, nf_wired_mismatch,
+peak_s21_wired (9.5 dB), flatness_budget, flatness_allpass and s11_pad hold the margin budgets of the
+architecture ("What the radar adds"): NF 0.2 dB inside the specification's 5.5 dB with typical wiring
+and within it with the kit's high-end wiring values and over 10 mismatch samples at ss; peak S21 with
+the wiring 0.5 dB above 9 dB; flatness 0.2 dB inside 3 dB, and within 3 dB with the all-pass C 10 %
+either way; S11 0.5 dB inside −8 dB with 25 fF more at RFIN. The model's rows are labelled in the
+table above. Stretch rows gate nothing and are not listed; gd_spread is met at every corner (39.0 ps
+at worst, ss_cold, against 40 ps; the smaller all-pass C cost it 5 ps, Design failures, entry 61).
 
 <!-- margins:begin -->
 <!-- margins:end -->
 
-Where the margin is thinnest among the met rows (extracted): NF with the wiring's resistance at
-x_slowhbt_fastrc_hot and ss, 5.39 and 5.36 dB against 5.5 dB, at 8.5 GHz; flatness at ff_slowrc,
-2.80 dB against 3 dB; peak S21 with the wiring's resistance at x_slowhbt_fastrc_hot, 9.42 dB against
-9 dB; VCE with IREF off, 1.359 V against 1.5 V; recovery at ff_slowrc, 16.19 ns against 20 ns. The
-rows labelled model come from the model fitted to block decks of the extracted core at each corner
-(section Model below). The stretch row gd_spread is met at every corner with the equaliser (28.3 to
-33.8 ps); the datasheet gives the group delay at 3.5, 6 and 8.5 GHz at every corner with the
-equaliser's share, the monocycle's ringing and its −10 dB width.
+Before this change (`make check` on the tree of 960ee0e, extracted) the thinnest were NF with the
+wiring 5.39 dB (margin 0.11 dB to 5.5 dB, no budget row), flatness 2.80 dB (0.20 dB), peak S21 with
+the wiring 9.42 dB (0.42 dB to 9 dB), S11 −9.25 dB (1.25 dB), and 1 of 200 mismatch samples stopped
+at the bias check; on the review's runs of 1421681, NF with the kit's high-end wiring values read 5.54
+and 5.58 dB, and flatness at ss 3.13 dB with the all-pass C 10 % high. Where the margin went: NF's breakdown by element at
+ss, 8.5 GHz (`make noise_breakdown`) puts Q2 and its base network first (0.82 dB), then R_d
+(0.30 dB) and Q3 (0.14 dB) after the input network; the review table (U2) gives the record, and
+Design failures, entries 60–62, the attempts.
 
-The recorded runs, which CI does not make, are in `doc/`. On this circuit: `make strong` and `make
-convergence` (doc/strong.md: pulses turned over, tones at 3.5 and 8.5 GHz, gain recovery after a
-0 dBm train, gain under a 3.5 GHz blocker from −30 to −10 dBm, and each transient figure at its time
-step, half and a quarter of it), `make wiring` (doc/wiring_iref.md and doc/wiring_mismatch.md: NF
-with the wiring 5.23 to 5.43 dB over 10 mismatch samples at ss, all met), `make pins` (doc/pins.md: 0, 25 and 50 fF more at RFIN at ff, ff_slowrc, ss and
-x_slowhbt_fastrc_hot, all 96 judged cells met, S11 −8.16 dB at worst with 50 fF more), `make iref`
-(doc/iref.md, all 42 judged cells met) and a
-200-sample mismatch run of the sparams bench at tt, where 1 of 200 samples stops at the bench's bias
-check (`signoff/pending`, row mismatch_record; Design failures, entry 58). On the circuit before this
-change (a copy of the tree of 8ffb77a), and not run again: `make transients` (doc/transients.md),
-`make equaliser`, `make crossings` (doc/crossings.md) and doc/mismatch.md (the rewired core before the
-pads and the limiter).
+The recorded runs, which CI does not make, are in `doc/`, all on the tree of dc9f7b9 (this circuit)
+and extracted: `make mismatch` (doc/mismatch.md: 200 fixed-seed samples at tt, every one judged and
+every one meeting every limit, Q1 at 9.30 to 10.70 × IREF), `make wiring` (doc/wiring_iref.md and
+doc/wiring_mismatch.md: NF with the wiring 5.18 to 5.36 dB over 10 mismatch samples at ss, within
+5.5 dB, 3 of them over the nominal budget of 5.3 dB), `make pins` (doc/pins.md: 0, 25 and 50 fF more
+at RFIN at ff, ff_slowrc, ss and x_slowhbt_fastrc_hot, all 96 judged cells met, S11 −8.22 dB at worst
+with 50 fF more), `make iref` (doc/iref.md, all 42 judged cells met), `make crossings`
+(doc/crossings.md), `make transients` (doc/transients.md), `make equaliser`, `make noise_breakdown`,
+`make strong` and `make convergence` (doc/strong.md).
 
-The table comes from `make check` on the tree of 960ee0e, and its schematic column from `make
-schematic` on the same tree. `make check` took 756 s on this machine. `.ci/run` on a fresh clone of 31c6ab4 (the same circuit,
-with these records), with an empty HOME, repeated every value (147 of 147 in values.csv) and passed in
-814 s (13.6 min), the venv's install included; on a fresh clone of 3d352c3 it passed again with the
-same values in 1285 s (21.4 min), against the specification's 30 minutes.
+CI_PARAGRAPH
 
 The last line of the `signoff/ouruwb.toml` run was `SIGNOFF OPEN`: every binding row and every own
 row is met on the extraction at the six corners, except vce_overdrive and vce_pulse at 0 dBm, which
 stand pending. Of its six faults, no_e3_bleed, cbyp_in_ff, b1_feed_one_cut and ro_decade_off (F2) are
-caught; no_limiter and the new qf_on_b1 aim at vce_pulse, which fails at 0 dBm without them too, so the
+caught; no_limiter and qf_on_b1 aim at vce_pulse, which fails at 0 dBm without them too, so the
 sign-off can credit neither, and they stand pending with their figures (each raises the 0 dBm peaks
 at every corner). Both stretch rows, iip3 and gd_spread, are met at every corner; they are printed and
-gate nothing. `signoff/pending` holds what is still open: the two 0 dBm rows and the two faults,
-the 'tool:' row wire_resistance, the row mismatch_record, and the review findings U2–U5, which are not
-built yet. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted core, and the
-layout fault F3) ended `SIGNOFF PASS`. `signoff run --release` was not run on this tree.
+gate nothing. `signoff/pending` holds what is still open: the two 0 dBm rows and the two faults, and
+the 'tool:' row wire_resistance. `signoff/core.toml` (DRC, LVS, extraction, peak S21 of the extracted
+core, and the layout fault F3) ended `SIGNOFF PASS`. `signoff run --release` was not run on this tree.
 
 Curves (extracted, tt, drawn by `benches/plot.py` from the sparams, noise, p1db and recovery runs of
 `make check` on the tree of 960ee0e; the pulse from `make pulse CORNER=tt` on the same tree, the
@@ -225,14 +230,14 @@ The IP's pins and their conditions are given in the table below.
 
 | pin | role | condition |
 |---|---|---|
-| RFIN | RF input, pad (31 fF and the kit's 2 kV ESD pair), 0.3 nH series coil to the core | 50 Ω source, DC blocked inside; 0 dBm at most |
+| RFIN | RF input, pad (31 fF and the kit's 2 kV ESD pair), 0.42 nH series coil to the core | 50 Ω source, DC blocked inside; 0 dBm at most |
 | RFOUT | RF output, pad (31 fF and the kit's 2 kV ESD pair), reached through the equaliser and L_o | 50 Ω load, DC blocked inside |
 | VCC | supply | 1.62 < 1.80 < 1.98 V, rise time 20 ns or more |
 | VEE | ground and substrate | joined to the ground that the ports and coils return to within 15 pH (10 pH nominal), along the lower edge |
 | IREF | bias reference current input | 0.50 mA·T/300.15 K ±5 % (PTAT), sourced from VCC; its power counts |
 
 The core (`cells/lna_core.sp`, drawn as `lna_core`) also brings out the three coil terminals N1
-(L1 = 1.45 nH to VEE), E1 (Le = 0.19 nH to VEE) and LP (Lp = 1.9 nH to VCC), and the equaliser's
+(L1 = 1.55 nH to VEE), E1 (Le = 0.19 nH to VEE) and LP (Lp = 1.9 nH to VCC), and the equaliser's
 EQO (C_b's far plate, to the arms' end), EQC (C's top plate, to the shunt coil) and EQG (C's own
 return to the ground plane), each coil with Q = 10 at 6 GHz. The equaliser's coils are La1 and La2
 (0.69 nH each, from RFOUT through the tap to EQO's node), Lm (0.13 nH, tap to EQC) and L_o (0.16 nH, on

@@ -514,7 +514,10 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     with the wiring (missed the 9.5 dB budget by a hair); the same C with R_d 211 Ω: 3.05 dB at
     ff_slowrc at +10 % (missed). Taken: C 0.50 pF (18.3 µm) with R_d 211 Ω: at most 2.96 dB
     (ff_slowrc, +10 %) and 2.76 dB (x_slowhbt_fastrc_hot, −10 %), 2.60 dB at nominal C; peak S21 9.99 dB
-    at x_slowhbt_fastrc_hot, 9.72 dB with the wiring.
+    at x_slowhbt_fastrc_hot, 9.72 dB with the wiring. The stretch row gd_spread paid for the smaller C: 39.0 ps at
+    ss_cold against 33.8 ps (`make check`, model), still under its 40 ps. C_b from 0.21 to 0.23 pF
+    (12.3 µm) brought it to 37.4 ps but flatness at x_slowhbt_fastrc_hot to 2.51 dB, and 3.17 dB with C
+    10 % low (missed); C_b at 0.19 pF made it 41.5 ps. C_b stays at 0.21 pF.
 62. **The mirror's spread stopped 1 of 200 mismatch samples at the bias check** (review finding U3;
     entry 58). The kit draws each npn13G2 instance's area with 10 % sigma whatever its Nx, so four
     Nx=4 Qref units carried twice the spread of Q1's sixteen. On the cells, 200 fixed-seed samples of

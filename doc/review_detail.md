@@ -757,22 +757,63 @@ Design failures, entries 54–57, give them.
 - Severity: medium.
 - Failing case: NF has 0.07–0.11 dB of margin; the detector's Cbc path from OUT to B1 costs gain.
 - Fix: Isolate the detector from B1; give the gain back to NF.
-- Covered by: Not built yet (signoff/pending: nf_margin_u2). This change left one detector unit on
-  B1 instead of four: nf_wired 5.39 dB at worst (x_slowhbt_fastrc_hot) against 5.43 dB (extracted).
+- Covered by: Built in the margin change (Design failures, entry 60). NF's breakdown by element
+  (`make noise_breakdown`: the noise bench at ss, 8.5 GHz, each noise generator's share; an element's
+  cost is NF less NF without its noise; extracted):
+
+  | element | before (d1d4c92) | after |
+  |---|---|---|
+  | NF | 5.086 dB | 4.947 dB |
+  | Q2, the cascode (its base resistance and collector noise) | 0.816 | 0.815 |
+  | Q1 | 0.777 | 0.734 |
+  | R_d | 0.319 | 0.296 |
+  | R_stop | 0.149 | 0.165 |
+  | Q3, the follower | 0.154 | 0.139 |
+  | R_b2 | 0.131 | 0.137 |
+  | R_hf | 0.116 | 0.126 |
+  | R_iso | 0.112 | 0.113 |
+  | L1 (coil loss) | 0.076 | 0.073 |
+
+  After the input network (the T with Q1 and R_stop), the three largest are Q2 (0.82 dB), R_d
+  (0.30 dB) and Q3 (0.14 dB), with R_b2 (0.14 dB) and R_hf (0.13 dB) of Q2's base network next; R_iso,
+  a suspect of the review, costs 0.11 dB. Q2's share is its base network's noise carried into E1 by
+  C_byp and its collector noise into C1's 166 fF of wiring (0.33 dB on the cells for a 163 fF stand-in).
+  The margin work went to Q2's base network first: C_hf 0.32 → 0.47 pF and R_hf 22 → 14 Ω carry more of
+  B2's noise current to VEE and lift the gain, R_d 196 → 211 Ω, and L1 1.45 → 1.55 nH and Lin
+  0.3 → 0.42 nH hold flatness and S11. B2 bypassed to VEE alone gave 0.5 dB less NF but 3.62 dB of
+  flatness; Q2 as four units 0.07 dB and 0.12 dB more flatness at ss (entry 60). The detector's Cbc
+  path from OUT to B1: with Q_d's collector moved to VCC the gain rose 0.06 dB and NF did not move
+  (one Q_d unit; the review's 0.33 dB was with four). Own rows (extracted, `make check` of this
+  change): nf_wired ≤ 5.3 dB, 5.22 dB at worst (ss); nf_wired_high ≤ 5.5 dB (the kit's high-end sheet
+  and cut values), 5.37 dB (ss); nf_wired_mismatch ≤ 5.5 dB over 10 samples at ss, 5.18–5.36 dB (`make wiring` on the tree of dc9f7b9;
+  3 of the 10 are over nf_wired's 5.3 dB, which holds the nominal circuit);
+  peak_s21_wired ≥ 9.5 dB, 9.72 dB (x_slowhbt_fastrc_hot).
 
 ### U3
 
 - Severity: medium.
 - Failing case: The mirror's degeneration after R_iso and R_B were cut to 750 Ω.
 - Fix: Degeneration back in the emitters, or more Qref instances.
-- Covered by: Not built yet (signoff/pending: mirror_degeneration_u3). Not run here.
+- Covered by: Built in the margin change (Design failures, entry 62): Qref as sixteen Nx=1 units,
+  four to a row in its four rows of the array, so that its instance count matches Q1's (the kit
+  gives each instance 10 % of area whatever its Nx). On the cells, 200 samples at tt gave ic1_ratio
+  9.18–10.85 (sigma 0.268), none stopping at the bias check; eight Nx=2 units left one at 8.99.
+  Degeneration in Q1's emitters was not taken: 8 Ω a unit degenerates 9 % and costs NF. On the
+  extraction, `make mismatch` on the tree of dc9f7b9 (200 fixed-seed samples of the sparams bench at
+  tt, Mismatch sweep: sparams at tt): ic1_ratio 9.30–10.70 (sigma 0.261), every sample judged and
+  every one meeting every limit; peak S21 11.40 dB at worst.
 
 ### U4
 
 - Severity: low.
 - Failing case: Flatness at ss against 10 % on the all-pass shunt C.
 - Fix: Centre C in the flatness window.
-- Covered by: Not built yet (signoff/pending: flatness_allpass_c_u4). Not run here.
+- Covered by: Built in the margin change (Design failures, entry 61): C from 0.55 to 0.50 pF
+  (18.3 µm), which centres flatness in C's window, with R_d at 211 Ω for the gain at
+  x_slowhbt_fastrc_hot. Own rows flatness_budget (≤ 2.8 dB; 2.60 dB at worst, ff_slowrc) and
+  flatness_allpass (≤ 3 dB with C 10 % under and over; 2.93 dB at worst, ff_slowrc, +10 %), extracted,
+  `make check` of this change. At 0.55 pF the same bench gave 3.04 dB (ss, +10 %). The stretch row
+  gd_spread paid for it: 39.0 ps at worst (ss_cold) against 33.8 ps, still under 40 ps.
 
 ### U5
 
