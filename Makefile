@@ -87,9 +87,11 @@ extract: gds
 	@tail -n 1 build/extract.log | grep -q "^SIGNOFF \(PASS\|OPEN\)"
 
 # One bench at one corner; the run folder is the newest under the bench's sim folder.
+# The p1db curve runs every step of the schedule; CI's run ends past 1 dB compression.
+AT_p1db := --at stop_db=99
 $(BENCHES): gds
 	@mkdir -p $(OUT)
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) --samples 0 | tee $(OUT)/$@.log
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(AT) $(AT_$@) --samples 0 | tee $(OUT)/$@.log
 	@run=$$(ls -td build/signoff/ouruwb.sim.$@/spec/$@/*/ | head -n 1); \
 	  test -n "$$run" || { echo "no run folder for $@" >&2; exit 1; }; \
 	  case $@ in \

@@ -100,7 +100,8 @@ def fig_nf(run, out, label):
 
 
 def fig_p1db(run, out, label):
-    log = rfpost.read_log_values(os.path.join(run, "run.log"), required=rfpost.P1DB_SCHEDULE)
+    log = rfpost.read_log_values(os.path.join(run, "run.log"), required=rfpost.P1DB_SCHEDULE,
+                                 optional=rfpost.P1DB_SHORT)
     t, (vout, *_) = rfpost.read_wrdata_real(os.path.join(run, "p1db.txt"), 6)
     pavs, pout = rfpost.p1db_steps(t, vout, log)
     g0, ip1db = rfpost.compression_point(pavs, pout - pavs)

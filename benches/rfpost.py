@@ -27,6 +27,7 @@ SHORT_MAX = 0.03
 
 P1DB_SCHEDULE = ("p1db_pstart_dbm", "p1db_pstep_db", "p1db_nsteps",
                  "p1db_tstep_ns", "p1db_tmeas_ns", "p1db_f_ghz")
+P1DB_SHORT   = ("p1db_nshort", "p1db_tshort_ns")   # optional: short steps after the small-signal ones
 P1DB_NREF    = 3                       # small-signal steps
 P1DB_MIN_SPC = 8                       # least samples per cycle
 
@@ -369,19 +370,37 @@ def uniform_step(t, what="transient"):
     return dt
 
 
+def p1db_step_ends(sched, n, what="p1db"):
+    """End of each of n steps (s): P1DB_NREF steps of p1db_tstep_ns, then p1db_nshort steps of
+    p1db_tshort_ns (none when the schedule names none), then p1db_tstep_ns again."""
+    tstep, tmeas = sched["p1db_tstep_ns"] * 1e-9, sched["p1db_tmeas_ns"] * 1e-9
+    nshort = sched.get("p1db_nshort", 0)
+    if nshort != round(nshort) or nshort < 0:
+        raise PostError(f"{what}: p1db_nshort = {nshort:g}, needs a whole number from 0")
+    if nshort and "p1db_tshort_ns" not in sched:
+        raise PostError(f"{what}: p1db_nshort needs p1db_tshort_ns")
+    tshort = sched["p1db_tshort_ns"] * 1e-9 if nshort else tstep
+    if not 0 < tmeas <= min(tstep, tshort):
+        raise PostError(f"{what}: needs 0 < p1db_tmeas_ns <= p1db_tstep_ns and p1db_tshort_ns")
+    k = np.arange(n)
+    short = (k >= P1DB_NREF) & (k < P1DB_NREF + int(round(nshort)))
+    return np.cumsum(np.where(short, tshort, tstep))
+
+
 def p1db_steps(t, vout, sched, what="p1db"):
     """Available input power and output power into Z0_OHM, in dBm, per step.
 
-    Step k runs from k tstep to (k + 1) tstep, and its tone is taken over its last tmeas."""
+    Step k ends at p1db_step_ends' k-th time, and its tone is taken over its last tmeas."""
     # schedule
     n = sched["p1db_nsteps"]
     if n != round(n) or n < P1DB_NREF + 1:
         raise PostError(f"{what}: p1db_nsteps = {n:g}, needs a whole number above {P1DB_NREF}")
     n = int(round(n))
     f = sched["p1db_f_ghz"] * 1e9
-    tstep, tmeas = sched["p1db_tstep_ns"] * 1e-9, sched["p1db_tmeas_ns"] * 1e-9
-    if not 0 < tmeas <= tstep or f <= 0:
-        raise PostError(f"{what}: needs 0 < p1db_tmeas_ns <= p1db_tstep_ns and p1db_f_ghz > 0")
+    tmeas = sched["p1db_tmeas_ns"] * 1e-9
+    if f <= 0:
+        raise PostError(f"{what}: needs p1db_f_ghz > 0")
+    ends = p1db_step_ends(sched, n, what)
     cycles = f * tmeas
     if abs(cycles - round(cycles)) > 1e-6 * cycles:
         raise PostError(f"{what}: p1db_tmeas_ns holds {cycles:.4f} cycles, not a whole number")
@@ -392,8 +411,8 @@ def p1db_steps(t, vout, sched, what="p1db"):
     # output tone per step
     pout = np.empty(n)
     for k in range(n):
-        i0 = ((k + 1) * tstep - tmeas - t[0]) / dt
-        i1 = ((k + 1) * tstep - t[0]) / dt
+        i0 = (ends[k] - tmeas - t[0]) / dt
+        i1 = (ends[k] - t[0]) / dt
         if abs(i0 - round(i0)) > 0.01 or abs(i1 - round(i1)) > 0.01:
             raise PostError(f"{what}: step {k}'s window does not start and end on the time grid")
         i0, i1 = int(round(i0)), int(round(i1))
@@ -419,10 +438,10 @@ def compression_point(pavs, gain, drop_db=1.0, nref=P1DB_NREF):
     return g0, None
 
 
-def vce_peak(t, vces, pavs, ip1db, tstep_ns):
+def vce_peak(t, vces, pavs, ip1db, sched):
     """Highest VCE of all columns up to the end of the first step at or above ip1db."""
     k = int(np.argmax(pavs >= ip1db - 1e-9))       # such a step exists
-    i_end = int(round(((k + 1) * tstep_ns * 1e-9 - t[0]) / uniform_step(t)))
+    i_end = int(round((p1db_step_ends(sched, k + 1)[k] - t[0]) / uniform_step(t)))
     if i_end < 1:
         raise PostError("p1db: the transient starts after the compression step")
     return float(max(np.max(v[:i_end]) for v in vces))

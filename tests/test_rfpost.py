@@ -347,7 +347,40 @@ def test_p1db_case_by_hand():
     g0, ip = rfpost.compression_point(pavs, pout - pavs)
     assert g0 == pytest.approx(want["gain_6g_db"], abs=1e-4)
     assert ip == pytest.approx(want["ip1db_dbm"], abs=1e-3)
-    assert rfpost.vce_peak(t, vces, pavs, ip, log["p1db_tstep_ns"]) == pytest.approx(1.25, abs=1e-6)
+    assert rfpost.vce_peak(t, vces, pavs, ip, log) == pytest.approx(1.25, abs=1e-6)
+
+
+def test_p1db_step_ends():
+    sched = {"p1db_tstep_ns": 30, "p1db_tmeas_ns": 3}
+    assert rfpost.p1db_step_ends(sched, 5) * 1e9 == pytest.approx([30, 60, 90, 120, 150])
+    sched |= {"p1db_nshort": 2, "p1db_tshort_ns": 15}          # steps 3 and 4 short
+    assert rfpost.p1db_step_ends(sched, 6) * 1e9 == pytest.approx([30, 60, 90, 105, 120, 150])
+    with pytest.raises(rfpost.PostError, match="p1db_tshort_ns"):
+        rfpost.p1db_step_ends({"p1db_tstep_ns": 30, "p1db_tmeas_ns": 3, "p1db_nshort": 2}, 6)
+    with pytest.raises(rfpost.PostError, match="p1db_tmeas_ns"):
+        rfpost.p1db_step_ends(sched | {"p1db_tshort_ns": 2}, 6)
+
+
+def test_p1db_short_steps_by_hand():
+    # The case's gains on a schedule whose steps 3 and 4 last 0.5 ns instead of 0.75 ns: each
+    # window is the last 0.5 ns of its step, after 0.25 ns (or none) of a wrong level that must
+    # not count, and VCE is read up to the end of step 4 (3.25 ns), not 3.75 ns.
+    sched = {"p1db_pstart_dbm": -20, "p1db_pstep_db": 2, "p1db_nsteps": 6, "p1db_tstep_ns": 0.75,
+             "p1db_tmeas_ns": 0.5, "p1db_f_ghz": 6, "p1db_nshort": 2, "p1db_tshort_ns": 0.5}
+    ends = rfpost.p1db_step_ends(sched, 6)
+    dt, w = 1e-9 / 96, 2 * np.pi * 6e9
+    t = np.arange(int(round(ends[-1] / dt)) + 1) * dt
+    gains = np.array([10, 10, 10, 9.6, 8.8, 7.5])
+    amps = np.sqrt(2 * 50 * rfpost.dbm_to_w(-20 + 2 * np.arange(6) + gains))
+    k = np.minimum(np.searchsorted(ends, t + 1e-15, side="right"), 5)   # step of each point
+    amp = np.where(t < ends[k] - 0.5e-9 - 1e-15, 1.3, 1.0) * amps[k]
+    vout = 0.05 + amp * np.cos(w * t + 0.3)
+    vce = np.where(k <= 4, 1.0 + 0.05 * k, 1.4)
+    pavs, pout = rfpost.p1db_steps(t, vout, sched)
+    assert list(pout - pavs) == pytest.approx(list(gains), abs=1e-4)
+    g0, ip = rfpost.compression_point(pavs, pout - pavs)
+    assert ip == pytest.approx(-12.5, abs=1e-3)
+    assert rfpost.vce_peak(t, [vce], pavs, ip, sched) == pytest.approx(1.2)
 
 
 def test_p1db_post(tmp_path):

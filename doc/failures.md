@@ -528,3 +528,18 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     with their substrate rings overlapping (DRC and LVS clean). R_E and the ratio to Q1 stay as they
     were; the spread's other half is Q1's own, which a ballast in each unit would cut only at a cost
     in NF (8 Ω per unit degenerates 9 %).
+63. **A pause of the p1db transient at a time moved its record** (scratch decks in build/, ngspice 45,
+    while shortening the bench: `stop when time > 3n`, then `resume`). Cause: a stop on time is a
+    breakpoint; ngspice lands a point on it and restarts from a tenth of the maximum step, so every
+    later point moves and linearize interpolates other points (1.6 mV in 0.4 V on an RC-diode test
+    circuit). Fix: pause by the step count (`stop after N`), which left that circuit's record
+    unchanged to the last bit. On the extracted core (tt) pauses at 5, 30 and 60 ns still moved the
+    record by up to 0.5 µV, gone within a few ns (the gains by under 1e-9 dB); the deck now pauses
+    first after step 3, and the first 90 ns are identical to the unpaused run's at every corner
+    (doc/transients.md, section 5).
+64. **The p1db deck with stop_db=99 restarted its transient without end** (tt, extracted). Cause: the
+    loop waited for a time past the last step's end, summed in the loop a rounding above the stop
+    time that the `tran` line was given as text, and `resume` on a finished run starts a new one.
+    Fix: the last resume sets no pause and is the last; a resume that brings no progress ends the
+    loop with an Error line, which fails the run. The loop's vectors are made in the constant plot,
+    since after `op` a `let` puts them in the op plot, which the transient's plot does not see.

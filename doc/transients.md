@@ -95,3 +95,64 @@ the other benches do; the bias check after it reads 5.1 mA in Q1 at tt and 5.9 m
 time constant is written out in the deck, because `pi` is not defined inside a `.param` expression
 in ngspice 45. The tone level cannot be swept with `--at`, since signoff takes only a parameter that
 the deck uses as `{name}`, and the deck uses it inside the amplitude's expression.
+
+## 5. Bench run times
+
+The p1db bench (rows ip1db and vce_max) was CI's longest transient: twenty 1 dB steps of 30 ns from
+−34 dBm, 600 ns at 5.208 ps steps, about 190 s of ngspice a corner. Two changes shorten it, and
+neither moves a window that the post reads:
+
+- **The run ends after the step past 1 dB.** The post reads the three small-signal steps, every step
+  up to the first one whose gain is 1 dB down, and VCE up to that step's end; nothing after it. The
+  deck pauses the transient after each step (`stop after`, by ngspice's step count), estimates the
+  step's gain from the raw points, and ends the run at the first step 1.01 dB down. The estimate
+  agreed with the post's reading within 6.1e-5 dB at every corner. `stop_db=99` runs every step, as
+  `make p1db` does for the curve.
+- **Steps 3 to 8 (−31 to −26 dBm) last 15 ns.** The post compares them with the 1 dB drop and reads
+  nothing else from them. In the 30 ns runs the tone over 12–15 ns of those steps was already
+  within 0.0005 dB of its value over 27–30 ns at every corner, and the residue of a level change
+  decays with a time constant of 3–4 ns, so the full −25 dBm step wipes out the difference. The
+  three small-signal steps and every step from −25 dBm on keep 30 ns.
+
+What was checked on every corner, comparing the two runs' records: the first 90 ns (the three
+small-signal steps) are identical to the last bit; the gains of the short steps moved by at most
+4.6e-4 dB (ff_slowrc, −26 dBm); every step from −25 dBm on read the same gain within 3.1e-5 dB
+(x_slowhbt_fastrc_hot, −21 dBm), and within 3.2e-7 dB at the other corners; and the unrounded
+figures moved by at most 3.1e-7 dBm (ip1db), under 1e-10 dB (small-signal gain) and 3.4e-6 V (VCE,
+ss). These include the pauses, each of which moves the record by under 1 µV for a few ns. The time
+step, the record's grid, the windows, the interpolation and the row are unchanged.
+
+Runs: before, `signoff sim signoff/ouruwb.toml p1db --corner tt,ss,ss_cold,ff,ff_slowrc,x_slowhbt_fastrc_hot
+--samples 0 -j 3` on the tree of d1d4c92; after, the same command on the tree of the commit that adds
+this section. Both are of the extracted core (the layout key of ouruwb.toml). Each run's `run.sp` was
+then run again with ngspice alone, before and after in turn, three at a time, for the CPU time
+(`/usr/bin/time`); those reruns wrote the same records to the last bit. Other work shared the 8 cores
+(load average 6 to 9), so the wall times are a guide and the CPU times the measure. Each cell
+reads before / after.
+
+| corner | ip1db (dBm) | gain at 6 GHz (dB) | vce_max (V) | steps run | simulated | ngspice CPU | signoff wall, one run |
+|---|---|---|---|---|---|---|---|
+| tt | −19.62 / −19.62 | 11.61 / 11.61 | 1.072 / 1.072 | 20 / 16 | 600 / 390 ns | 188 / 125 s | 188 / 132 s |
+| ss | −17.70 / −17.70 | 10.81 / 10.81 | 1.097 / 1.097 | 20 / 18 | 600 / 450 ns | 197 / 147 s | 191 / 156 s |
+| ss_cold | −21.61 / −21.61 | 11.32 / 11.32 | 1.070 / 1.070 | 20 / 14 | 600 / 330 ns | 195 / 101 s | 194 / 114 s |
+| ff | −22.06 / −22.06 | 12.11 / 12.11 | 1.155 / 1.155 | 20 / 13 | 600 / 300 ns | 193 / 92 s | 186 / 99 s |
+| ff_slowrc | −22.64 / −22.64 | 13.20 / 13.20 | 1.159 / 1.159 | 20 / 13 | 600 / 300 ns | 201 / 88 s | 190 / 98 s |
+| x_slowhbt_fastrc_hot | −17.04 / −17.04 | 9.61 / 9.61 | 1.075 / 1.075 | 20 / 18 | 600 / 450 ns | 182 / 135 s | 177 / 136 s |
+| all six | every figure identical | | | 120 / 92 | 3600 / 2220 ns | 1155 / 687 s | 386 / 297 s (command) |
+
+The ngspice CPU of the six runs fell by 41 %, from 19.3 to 11.5 minutes; the longest run is now ss
+or x_slowhbt_fastrc_hot, whose compression lies highest (−17.7 and −17.0 dBm). An earlier run of the
+same command on the new deck (the same records) took 382 s of wall time, no less than before, beside the
+same other work; so what CI gains in wall time depends on the load and on how its runs are packed. `make check` was not run again on this change.
+
+The recovery bench (row recovery_ns, 38 ns at 0.625 ps, about 90 s a corner) was read the same way
+and left as it is: every part of its record is read. The probe's 1 ns rise, the 2 ns it settles and
+the 4 ns reference before the burst are the post's least spans, the burst runs from 7 to 12.75 ns,
+and after it the post needs the 20 ns limit, 5 ns of hold and half a 1 ns window, which end at
+37.75 ns. Its step was chosen for convergence (Design failures, entries 37 and 38), and a coarser
+step before the burst would move the reference gain that every later reading is held to.
+
+Tried and not kept: pausing at a time (`stop when time > t`), which is a breakpoint and moved every
+later point of the record (Design failures, entry 63); and steps shorter than 30 ns near compression,
+not run, since there the tone still moves 1e-4 dB over the last 3 ns and a window read earlier would
+shift ip1db by about 1e-3 dB, enough to change its last digit at some corner.
