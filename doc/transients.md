@@ -6,42 +6,58 @@ The specification asks for two transients of the extracted core, each run once a
 the behavioural model: a two-tone test at one input level for the input IP3, and the model's Gaussian
 monocycle for the ringing. Both ran on `lna_core` as extracted from its layout, with the coils, routes,
 pads and the group-delay equaliser of `lna_board`, at tt (1.8 V, 27 °C) and at x_slowhbt_fastrc_hot
-(1.62 V, 85 °C), the corner with the widest group-delay spread. `benches/checks.toml` adds the two
+(1.62 V, 85 °C), the corner with the widest group-delay spread when the bench was set up. On this
+circuit it is no longer: the model bench of `make check` of c515ec0 gives the widest spread at
+ss_cold, 39.0 ps (the transistors' own 39.6 ps), and the narrowest at x_slowhbt_fastrc_hot, 30.1 ps
+(32.2 ps); the transients were not run at ss_cold. `benches/checks.toml` adds the two
 benches to the project's configuration, and CI does not run it. `make transients` ran them on a copy
-of the tree of commit 8ffb77a (the circuit of `make check` of 8ffb77a):
+of the tree of commit dc9f7b9, the circuit of the margin change (C_hf 0.47 pF with R_hf 14 Ω, R_d
+211 Ω, L1 1.55 nH, Lin 0.42 nH, the all-pass shunt C at 0.50 pF, Qref as sixteen Nx=1 units):
 
     OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt,x_slowhbt_fastrc_hot \
       --samples 0 -j 2 --out build/checks
 
-The model's figures come from the model bench of `make check` of 8ffb77a, the model fitted on the same
-extraction at each corner.
+All four runs gave their figures; the target ended with rc 0 and its log holds no "gave no value",
+"not measured" or ngspice line. The model's figures come from the model bench of `make check` on the
+tree of c515ec0, whose circuit is that of dc9f7b9 (the later p1db change touched only the p1db deck
+and its post): the model fitted on the same extraction at each corner.
 
 ## 2. Input IP3
 
 Two tones at 4 and 4.5 GHz come from a 50 Ω source, each at −40 dBm available, the level at which
 the model computes its own IIP3. The bias network settles for 30 ns, three times its time constant,
 and the spectrum is taken over the next 10 ns, five whole periods of the tones' common 2 ns, at
-3.906 ps steps. The post reads each tone's power from the EMF and the output powers into the 50 Ω
-load, and gives IIP3 = Pin + (P_fund − P_im3)/2 on each side, the 3.5 GHz product against the 4 GHz
-tone and the 5 GHz product against the 4.5 GHz tone. The figures are in the table below.
+3.906 ps steps. The post reads each tone's power from the EMF (−40.01 dBm) and the output powers into
+the 50 Ω load, and gives IIP3 = Pin + (P_fund − P_im3)/2 on each side, the 3.5 GHz product against
+the 4 GHz tone and the 5 GHz product against the 4.5 GHz tone. The gain at 4 GHz is the output at
+4 GHz less the tone's power, both as the post prints them to 0.01 dB. The figures are in the table
+below.
 
 | figure | tt, extracted | tt, model | x_slowhbt_fastrc_hot, extracted | x_slowhbt_fastrc_hot, model |
 |---|---|---|---|---|
-| output at 4 GHz | −29.41 dBm | | −30.91 dBm | |
-| gain at 4 GHz | 10.60 dB | 10.63 dB | 9.10 dB | 9.15 dB |
-| third-order product at 3.5 GHz | −99.26 dBm | | −105.85 dBm | |
-| third-order product at 5 GHz | −98.10 dBm | | −104.70 dBm | |
-| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.08 dBm | −5.17 dBm | −2.54 dBm | −3.55 dBm |
-| IIP3, upper side (4.5 and 5 GHz) | −5.42 dBm | | −2.95 dBm | |
-| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −5.42 dBm | −5.17 dBm | −2.95 dBm | −3.55 dBm |
+| output at 4 GHz | −29.34 dBm | | −30.71 dBm | |
+| gain at 4 GHz | 10.67 dB | | 9.30 dB | |
+| third-order product at 3.5 GHz | −98.57 dBm | | −104.53 dBm | |
+| third-order product at 5 GHz | −97.73 dBm | | −103.90 dBm | |
+| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.39 dBm | −5.33 dBm | −3.10 dBm | −3.93 dBm |
+| IIP3, upper side (4.5 and 5 GHz) | −5.56 dBm | | −3.23 dBm | |
+| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −5.56 dBm | −5.33 dBm | −3.23 dBm | −3.93 dBm |
 
-The model's IIP3 agrees with the transistors within 0.35 dB on either side at tt. At
-x_slowhbt_fastrc_hot the model reads 1.0 dB low on the lower side and 0.6 dB low on the upper side,
-so the model's iip3 row there is the more pessimistic figure. Before the equaliser (the rewired core
-with the pads, at tt) the same bench read −5.62 and −5.97 dBm against the model's −6.19 dBm.
+At tt the model's IIP3 lies 0.06 dB above the transistors' lower side and 0.23 dB above their
+upper side, so against the bench figure `iip3_dbm` the model's iip3 row is 0.23 dB optimistic there.
+At x_slowhbt_fastrc_hot the model reads 0.83 dB low on the lower side and 0.70 dB low on the upper
+side, the more pessimistic figure. Both are far above the stretch row's −12 dBm; the row's worst
+figure in `make check` of c515ec0 is the model's −7.67 dBm at ff_slowrc, a corner these transients
+did not run.
+
+The model bench prints no gain at 4 GHz, so the table gives none for the model. In this record's
+previous run, on the tree of 8ffb77a, the same bench read −5.08 and −5.42 dBm at tt and −2.54 and
+−2.95 dBm at x_slowhbt_fastrc_hot. Before the equaliser (the rewired core with the pads, at tt) it
+read −5.62 and −5.97 dBm against the model's −6.19 dBm.
 
 The level and the step were checked by hand, outside signoff, on the core before its rewiring (whose
-IIP3 at −40 dBm read −5.63 and −6.00 dBm, and the model's −6.14 dBm). Copies of the bench's run folder were
+IIP3 at −40 dBm read −5.63 and −6.00 dBm, and the model's −6.14 dBm); they were not checked again on
+this circuit, whose bench, level and step are the same. Copies of the bench's run folder were
 edited (the tone level or the step in `run.sp`), run with `ngspice -b run.sp` and read by the same
 post; the table below lists them. At −40 dBm the third-order product rises 3.0 dB for each dB of
 input, and halving the step moves the IIP3 by at most 0.05 dB. At −30 dBm, which was the first level tried,
@@ -65,21 +81,26 @@ holds only a cubic. At −42 dBm the 3.906 ps step is too coarse, by 0.2 to 0.3 
 The source EMF is the model's monocycle, 10 mV peak with its spectrum centred at 6 GHz, centred at
 20 ns, and the transient runs at 0.5 ps steps. The post resamples RFOUT at 512 GHz over the 4 ns
 from 1 ns before the pulse's centre, as the model's pulse record, takes off the level of the first
-0.5 ns (2 µV), checks the EMF against the model's monocycle, and applies the model's own ringing
-function. The ringing is the highest |RFOUT| from 150 ps after the main peak on, in dB below that
-peak. The post also gives the width of RFOUT's envelope at −10 dB below its peak, with the model's
-own width function. The figures are in the table below.
+0.5 ns (2 µV at both corners), checks the EMF against the model's monocycle, and applies the model's
+own ringing function. The ringing is the highest |RFOUT| from 150 ps after the main peak on, in dB
+below that peak. The post also gives the width of RFOUT's envelope at −10 dB below its peak, with the
+model's own width function, and the envelope's peak. The figures are in the table below.
 
 | figure | tt, extracted | tt, model | x_slowhbt_fastrc_hot, extracted | x_slowhbt_fastrc_hot, model |
 |---|---|---|---|---|
-| ringing | 26.2 dB | 26.6 dB | 22.8 dB | 22.4 dB |
-| −10 dB width | 191.8 ps | 192.4 ps | 190.8 ps | 191.0 ps |
-| envelope peak at RFOUT | 16.37 mV | 16.29 mV | 13.06 mV | 13.01 mV |
+| ringing | 24.1 dB | 24.3 dB | 23.2 dB | 23.0 dB |
+| −10 dB width | 187.2 ps | 187.7 ps | 187.5 ps | 187.7 ps |
+| envelope peak at RFOUT | 17.34 mV | | 13.91 mV | |
 
-The transistors and the model agree within 0.4 dB of ringing and 0.6 ps of width at both corners.
-On the rewired core before the pads and the equaliser, the same bench read a ringing of 17.1 dB at tt
-against the model's 17.0 dB. With the pads and before the equaliser, the model gave 18.0 dB at tt and
-17.1 dB at x_slowhbt_fastrc_hot in `make check` of 21efc7e.
+The transistors and the model agree within 0.2 dB of ringing and 0.5 ps of width at both corners:
+the model reads 0.2 dB more ringing at tt and 0.2 dB less at x_slowhbt_fastrc_hot.
+
+The model bench prints no envelope peak, so the table gives none for the model. In this record's
+previous run, on the tree of 8ffb77a, the extracted core read 26.2 dB of ringing and 191.8 ps at tt,
+and 22.8 dB and 190.8 ps at x_slowhbt_fastrc_hot. On the rewired core before the pads and the
+equaliser, the same bench read a ringing of 17.1 dB at tt against the model's 17.0 dB. With the pads
+and before the equaliser, the model gave 18.0 dB at tt and 17.1 dB at x_slowhbt_fastrc_hot in
+`make check` of 21efc7e.
 
 The first definition used the envelope (the magnitude of the analytic signal) in place of |RFOUT|.
 It read 15.5 dB extracted and 15.1 dB in the model, but it could not tell ringing from the
@@ -91,10 +112,11 @@ more than 60 dB. The tail that remains is the band-pass's one undershoot after t
 ## 4. Notes
 
 Each deck prints "The temperature limiting function received NaN" during its operating point, as
-the other benches do; the bias check after it reads 5.1 mA in Q1 at tt and 5.9 mA at x_slowhbt_fastrc_hot (bias_ok = 1). The monocycle's
-time constant is written out in the deck, because `pi` is not defined inside a `.param` expression
-in ngspice 45. The tone level cannot be swept with `--at`, since signoff takes only a parameter that
-the deck uses as `{name}`, and the deck uses it inside the amplitude's expression.
+the other benches do; the bias check after it reads 4.99 mA in Q1 at tt and 5.81 mA at
+x_slowhbt_fastrc_hot (bias_ok = 1). The monocycle's time constant is written out in the deck,
+because `pi` is not defined inside a `.param` expression in ngspice 45. The tone level cannot be
+swept with `--at`, since signoff takes only a parameter that the deck uses as `{name}`, and the deck
+uses it inside the amplitude's expression.
 
 ## 5. Bench run times
 
