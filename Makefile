@@ -132,8 +132,9 @@ equaliser: kit
 	@! grep -q "gave no value\|not measured\|ngspice:" build/$@.log
 
 # The specification's two transients of the extracted core, once, outside CI: at tt, and at the
-# corner with the widest group-delay spread.
-TRANSIENT_CORNERS ?= tt,x_slowhbt_fastrc_hot
+# corner with the widest group-delay spread (ss_cold since the all-pass C went to 0.50 pF: 39.0 ps,
+# model, make check).
+TRANSIENT_CORNERS ?= tt,ss_cold
 transients: gds
 	rm -rf build/checks
 	OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner $(TRANSIENT_CORNERS) --samples 0 -j 2 \

@@ -49,9 +49,9 @@ XR1   VCC B2  VEE      rppd     w=1u  l=4.6u      $ R1 1.27 kohm, B2 = VCC - Ib2
 XCbyp E1  B2           cap_cmim w=17.6u l=17.6u   $ C_byp 0.47 pF, bottom plate on B2
 * C_hf and R_hf also carry B2's noise current to VEE instead of into E1 through
 * C_byp: Q2's base resistance, R_b2 and R_hf together cost about 1 dB of NF at
-* ss, 8.5 GHz (Design failures, entry 60), and 0.47 pF with 14 ohm took 0.15 dB
+* ss, 8.5 GHz (Design failures, entry 60), and 0.49 pF with 14 ohm took 0.15 dB
 * of it back against 0.32 pF with 22 ohm.
-XChf  B2  BHF          cap_cmim w=18u l=18u       $ C_hf 0.47 pF
+XChf  B2  BHF          cap_cmim w=18u l=18u       $ C_hf 0.49 pF
 XRb2  B2  B2Q VEE      rppd     w=69u l=0.5u      $ R_b2 2.9 ohm base stopper
 XRhf  BHF VEE VEE      rppd     w=16u l=0.6u      $ R_hf 14 ohm, damps C_hf against Le; lower is quieter in band; 16 um fills the space beside R_b2
 

@@ -531,7 +531,7 @@ another run is named.
      - NF has 0.07–0.11 dB of margin; the detector's Cbc path from OUT to B1 costs gain.
      - medium
      - Isolate the detector from B1; give the gain back to NF.
-     - Built: C_hf 0.47 pF, R_hf 14 Ω, R_d 211 Ω; after the T, Q2 costs 0.82 dB, R_d 0.30, Q3 0.14
+     - Built: C_hf 0.49 pF, R_hf 14 Ω, R_d 211 Ω; after the T, Q2 costs 0.82 dB, R_d 0.30, Q3 0.14
        (``make noise_breakdown``); nf_wired 5.22 dB, own rows. Design review: detail, section 9, U2.
    * - U3
      - The mirror's degeneration after R_iso and R_B were cut to 750 Ω.

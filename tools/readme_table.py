@@ -213,8 +213,10 @@ def margin_lines(rows, found):
         if " sample " in f" {where} ":
             place += f" (worst of {len(measured)} samples)"
         verdict = "met" if margin >= 0 else "missed"
-        lines.append(f"| {name} | {limit_text(row)} | {value:g} {unit} | {place} | "
-                     f"{margin:+.3g} {unit}, {verdict} |".replace("  ", " "))
+        step = "dB" if unit == "dBm" else unit           # a difference of two levels is in dB
+        worst = f"{value:g} {unit}".strip()
+        gap = f"{margin:+.3g} {step}".strip()
+        lines.append(f"| {name} | {limit_text(row)} | {worst} | {place} | {gap}, {verdict} |")
     return lines
 
 

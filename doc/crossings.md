@@ -5,7 +5,7 @@
 The specification's ranges allow corners beyond the five that are locked. Each bench was run once at
 five such crossings, on the extracted core (`lna_core` from its layout, with the coils, routes, pads
 and group-delay equaliser of `lna_board`), by `make crossings` on a copy of the tree of dc9f7b9 (the
-circuit of the margin change: C_hf 0.47 pF with R_hf 14 Ω, R_d 211 Ω, L1 1.55 nH, Lin 0.42 nH, the
+circuit of the margin change: C_hf 0.49 pF with R_hf 14 Ω, R_d 211 Ω, L1 1.55 nH, Lin 0.42 nH, the
 all-pass shunt C at 0.50 pF and Qref as sixteen Nx=1 units):
 
     signoff sim benches/crossings.toml sparams noise power iref_off p1db review_zb1 review_load review_bias \

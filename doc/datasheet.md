@@ -438,14 +438,15 @@ The model's agreement with the transistors was checked in three ways. First, the
 simulates the whole extracted amplifier beside the fit, and the row model_match holds the difference of
 the peaks to 0.5 dB. The worst difference is 0.027 dB, at x_slowhbt_fastrc_hot. Second, the model's
 flatness and NF are within 0.04 dB and 0.06 dB of the extracted benches at every corner (section 4).
-Third, two transients of the extracted core at tt and at x_slowhbt_fastrc_hot were run once outside CI
+Third, two transients of the extracted core at tt and at ss_cold (the widest group-delay spread) were run once outside CI
 by `make transients` on a copy of the tree of dc9f7b9 (from the record of this circuit; the method is
 that of the record "ouruwb transients of the extracted core against the model", sections 2 and 3). At
 tt they gave an IIP3 of −5.39 dBm on the lower side (4 and 3.5 GHz, the model's definition) and
 −5.56 dBm on the upper side against the model's −5.33 dBm, a ringing of 24.1 dB against 24.3 dB and a
-−10 dB width of 187.2 ps against 187.7 ps. At x_slowhbt_fastrc_hot they gave −3.10 and −3.23 dBm
-against the model's −3.93 dBm, a ringing of 23.2 dB against 23.0 dB and a width of 187.5 ps against
-187.7 ps. The model bench also prints the transistors' own group-delay spread (`amp_gd_spread_ps`,
+−10 dB width of 187.2 ps against 187.7 ps. At ss_cold they gave −7.22 and −7.42 dBm against the
+model's −7.37 dBm, a ringing of 24.2 dB against 24.4 dB and a width of 192.5 ps against 193.2 ps; an
+earlier run of the same command at x_slowhbt_fastrc_hot gave −3.10 and −3.23 dBm against the model's
+−3.93 dBm. The model bench also prints the transistors' own group-delay spread (`amp_gd_spread_ps`,
 extracted, on the sweep's points from 3.50 to 8.43 GHz). It lies 0.3 to 2.3 ps above the model's
 (33.2 ps against 32.5 ps at tt, 33.0 ps against 30.7 ps at ff, 39.6 ps at worst at ss_cold).
 
@@ -674,11 +675,8 @@ are met at the six corners, all except vce_overdrive and vce_pulse at 0 dBm; fou
 faults are caught (F3 is caught in `signoff/core.toml`), and the other two stand pending with the two
 rows. Both stretch rows, iip3 and gd_spread, are met at every corner; in the sign-off tool's words a
 stretch row is printed and gates nothing. `signoff/pending` holds the two 0 dBm rows and the two
-faults, the 'tool:' row wire_resistance and the review finding U5, which is not built yet. In the
-tree of c515ec0 it also still lists the row mismatch_record and the review findings U2–U4 as not
-built, with figures of the circuit before the margin change, although the margin change built U2–U4
-and the mismatch record is now made (section 7). `signoff run --release` was not run on this circuit
-and layout.
+faults and the 'tool:' row wire_resistance. `signoff run --release` was not run on this circuit and
+layout.
 
 Seven planted faults show that the checks catch typical slips, or would once their row is met. Each is a patch applied to a copy of
 the project, in the cell and in the layout script both (or in the layout script alone for a slip of

@@ -496,14 +496,14 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     - Q_d's collector on VCC (the detector's Cbc path from OUT to B1 of U2): +0.06 dB of gain and no
       change in NF with one Q_d unit, against 0.33 dB with the four units of the review's run; left as is.
     - R_hf 22 → 11 Ω: NF 4.55 / 4.61 dB, flatness 2.78 dB; R_b2 2.9 → 1.45 Ω as well: 4.47 / 4.54 dB
-      (R_b2 is drawn 69 µm long beside the array and has no room to double). C_hf 0.32 → 0.47 pF with
+      (R_b2 is drawn 69 µm long beside the array and has no room to double). C_hf 0.32 → 0.49 pF with
       R_hf 11 Ω: 4.44 / 4.47 dB and peak S21 +0.28 dB at x_slowhbt_fastrc_hot, flatness 2.80 dB, which L1
       at 1.55 nH (lifting 3.5 GHz, the flatness edge at the fast corners) brought to 2.51 dB.
     On the extraction (`signoff sim` of sparams, noise and wired at six corners on a copy of the tree):
-    C_hf 0.47 pF, R_hf 14 Ω (16 µm, the room beside R_b2), L1 1.55 nH and Lin 0.36 nH gave nf_wired
+    C_hf 0.49 pF, R_hf 14 Ω (16 µm, the room beside R_b2), L1 1.55 nH and Lin 0.36 nH gave nf_wired
     5.26 dB at ss and x_slowhbt_fastrc_hot, but S11 −9.04 dB at ff, so −8.5 dB with 25 fF more at RFIN
     was out of reach; Lin 0.42 nH: S11 −9.58 dB at ff; L1 1.5 nH with it: flatness 2.87 dB at ff_slowrc
-    (missed). Taken: C_hf 0.47 pF, R_hf 14 Ω, L1 1.55 nH, Lin 0.42 nH, with R_d at 211 Ω and the
+    (missed). Taken: C_hf 0.49 pF, R_hf 14 Ω, L1 1.55 nH, Lin 0.42 nH, with R_d at 211 Ω and the
     all-pass C of entry 61; the breakdown on that circuit is in the design review's table (U2).
 61. **Flatness crossed 3 dB with the all-pass shunt C 10 % high** (review finding U4). The sparams
     bench with C 10 % under and over (`--at c_allpass=-0.1,0,0.1`, extracted, six corners, circuit of

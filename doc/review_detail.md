@@ -778,7 +778,7 @@ Design failures, entries 54–57, give them.
   (0.30 dB) and Q3 (0.14 dB), with R_b2 (0.14 dB) and R_hf (0.13 dB) of Q2's base network next; R_iso,
   a suspect of the review, costs 0.11 dB. Q2's share is its base network's noise carried into E1 by
   C_byp and its collector noise into C1's 166 fF of wiring (0.33 dB on the cells for a 163 fF stand-in).
-  The margin work went to Q2's base network first: C_hf 0.32 → 0.47 pF and R_hf 22 → 14 Ω carry more of
+  The margin work went to Q2's base network first: C_hf 0.32 → 0.49 pF and R_hf 22 → 14 Ω carry more of
   B2's noise current to VEE and lift the gain, R_d 196 → 211 Ω, and L1 1.45 → 1.55 nH and Lin
   0.3 → 0.42 nH hold flatness and S11. B2 bypassed to VEE alone gave 0.5 dB less NF but 3.62 dB of
   flatness; Q2 as four units 0.07 dB and 0.12 dB more flatness at ss (entry 60). The detector's Cbc

@@ -8,7 +8,7 @@ read from the first cycle) and vce_pulse (four Gaussian monocycles centred at 6 
 peak EMF of a −10 and a 0 dBm tone), and the own row recovery_ns (a 0 dBm, 5 ns burst). This record
 adds what CI does not run, once, on the extraction of the drawn core with its pads, ESD pairs, coils
 and routes, at the six corners of the configuration, on a copy of the tree of dc9f7b9 (the circuit
-of the margin change: C_hf 0.47 pF with R_hf 14 Ω, R_d 211 Ω, L1 1.55 nH, Lin 0.42 nH, the all-pass
+of the margin change: C_hf 0.49 pF with R_hf 14 Ω, R_d 211 Ω, L1 1.55 nH, Lin 0.42 nH, the all-pass
 shunt C at 0.50 pF, Qref as sixteen Nx=1 units):
 
     make strong         # on a copy of the tree of dc9f7b9

@@ -5,16 +5,16 @@
 The specification asks for two transients of the extracted core, each run once and recorded beside
 the behavioural model: a two-tone test at one input level for the input IP3, and the model's Gaussian
 monocycle for the ringing. Both ran on `lna_core` as extracted from its layout, with the coils, routes,
-pads and the group-delay equaliser of `lna_board`, at tt (1.8 V, 27 °C) and at x_slowhbt_fastrc_hot
-(1.62 V, 85 °C), the corner with the widest group-delay spread when the bench was set up. On this
-circuit it is no longer: the model bench of `make check` of c515ec0 gives the widest spread at
-ss_cold, 39.0 ps (the transistors' own 39.6 ps), and the narrowest at x_slowhbt_fastrc_hot, 30.1 ps
-(32.2 ps); the transients were not run at ss_cold. `benches/checks.toml` adds the two
+pads and the group-delay equaliser of `lna_board`, at tt (1.8 V, 27 °C) and at ss_cold (1.62 V,
+−40 °C), the corner with the widest group-delay spread on this circuit: the model bench of `make
+check` of c515ec0 gives 39.0 ps there (the transistors' own 39.6 ps). Before the margin change the
+widest was x_slowhbt_fastrc_hot, where this record used to run; it is now the narrowest, 30.1 ps,
+and the Makefile's second corner moved to ss_cold. `benches/checks.toml` adds the two
 benches to the project's configuration, and CI does not run it. `make transients` ran them on a copy
-of the tree of commit dc9f7b9, the circuit of the margin change (C_hf 0.47 pF with R_hf 14 Ω, R_d
+of the tree of commit dc9f7b9, the circuit of the margin change (C_hf 0.49 pF with R_hf 14 Ω, R_d
 211 Ω, L1 1.55 nH, Lin 0.42 nH, the all-pass shunt C at 0.50 pF, Qref as sixteen Nx=1 units):
 
-    OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt,x_slowhbt_fastrc_hot \
+    OMP_NUM_THREADS=1 signoff sim benches/checks.toml twotone monocycle --corner tt,ss_cold \
       --samples 0 -j 2 --out build/checks
 
 All four runs gave their figures; the target ended with rc 0 and its log holds no "gave no value",
@@ -33,26 +33,27 @@ the 4 GHz tone and the 5 GHz product against the 4.5 GHz tone. The gain at 4 GHz
 4 GHz less the tone's power, both as the post prints them to 0.01 dB. The figures are in the table
 below.
 
-| figure | tt, extracted | tt, model | x_slowhbt_fastrc_hot, extracted | x_slowhbt_fastrc_hot, model |
+| figure | tt, extracted | tt, model | ss_cold, extracted | ss_cold, model |
 |---|---|---|---|---|
-| output at 4 GHz | −29.34 dBm | | −30.71 dBm | |
-| gain at 4 GHz | 10.67 dB | | 9.30 dB | |
-| third-order product at 3.5 GHz | −98.57 dBm | | −104.53 dBm | |
-| third-order product at 5 GHz | −97.73 dBm | | −103.90 dBm | |
-| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.39 dBm | −5.33 dBm | −3.10 dBm | −3.93 dBm |
-| IIP3, upper side (4.5 and 5 GHz) | −5.56 dBm | | −3.23 dBm | |
-| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −5.56 dBm | −5.33 dBm | −3.23 dBm | −3.93 dBm |
+| output at 4 GHz | −29.34 dBm | | −29.82 dBm | |
+| gain at 4 GHz | 10.67 dB | | 10.19 dB | |
+| third-order product at 3.5 GHz | −98.57 dBm | | −95.41 dBm | |
+| third-order product at 5 GHz | −97.73 dBm | | −94.45 dBm | |
+| IIP3, lower side (4 and 3.5 GHz, the model's definition) | −5.39 dBm | −5.33 dBm | −7.22 dBm | −7.37 dBm |
+| IIP3, upper side (4.5 and 5 GHz) | −5.56 dBm | | −7.42 dBm | |
+| IIP3, the lower of the two sides (bench figure `iip3_dbm`) | −5.56 dBm | −5.33 dBm | −7.42 dBm | −7.37 dBm |
 
 At tt the model's IIP3 lies 0.06 dB above the transistors' lower side and 0.23 dB above their
 upper side, so against the bench figure `iip3_dbm` the model's iip3 row is 0.23 dB optimistic there.
-At x_slowhbt_fastrc_hot the model reads 0.83 dB low on the lower side and 0.70 dB low on the upper
-side, the more pessimistic figure. Both are far above the stretch row's −12 dBm; the row's worst
-figure in `make check` of c515ec0 is the model's −7.67 dBm at ff_slowrc, a corner these transients
-did not run.
+At ss_cold the model lies 0.15 dB below the lower side and 0.05 dB above the upper side. Both are far
+above the stretch row's −12 dBm; the row's worst figure in `make check` of c515ec0 is the model's
+−7.67 dBm at ff_slowrc, a corner these transients did not run. An earlier run of this change's
+circuit at x_slowhbt_fastrc_hot (the same command with that corner, on the same tree) read −3.10 and
+−3.23 dBm against the model's −3.93 dBm.
 
 The model bench prints no gain at 4 GHz, so the table gives none for the model. In this record's
-previous run, on the tree of 8ffb77a, the same bench read −5.08 and −5.42 dBm at tt and −2.54 and
-−2.95 dBm at x_slowhbt_fastrc_hot. Before the equaliser (the rewired core with the pads, at tt) it
+previous run, on the tree of 8ffb77a, the same bench read −5.08 and −5.42 dBm at tt (and −2.54 and
+−2.95 dBm at x_slowhbt_fastrc_hot). Before the equaliser (the rewired core with the pads, at tt) it
 read −5.62 and −5.97 dBm against the model's −6.19 dBm.
 
 The level and the step were checked by hand, outside signoff, on the core before its rewiring (whose
@@ -81,19 +82,20 @@ holds only a cubic. At −42 dBm the 3.906 ps step is too coarse, by 0.2 to 0.3 
 The source EMF is the model's monocycle, 10 mV peak with its spectrum centred at 6 GHz, centred at
 20 ns, and the transient runs at 0.5 ps steps. The post resamples RFOUT at 512 GHz over the 4 ns
 from 1 ns before the pulse's centre, as the model's pulse record, takes off the level of the first
-0.5 ns (2 µV at both corners), checks the EMF against the model's monocycle, and applies the model's
+0.5 ns (2 µV at tt, 1 µV at ss_cold), checks the EMF against the model's monocycle, and applies the model's
 own ringing function. The ringing is the highest |RFOUT| from 150 ps after the main peak on, in dB
 below that peak. The post also gives the width of RFOUT's envelope at −10 dB below its peak, with the
 model's own width function, and the envelope's peak. The figures are in the table below.
 
-| figure | tt, extracted | tt, model | x_slowhbt_fastrc_hot, extracted | x_slowhbt_fastrc_hot, model |
+| figure | tt, extracted | tt, model | ss_cold, extracted | ss_cold, model |
 |---|---|---|---|---|
-| ringing | 24.1 dB | 24.3 dB | 23.2 dB | 23.0 dB |
-| −10 dB width | 187.2 ps | 187.7 ps | 187.5 ps | 187.7 ps |
-| envelope peak at RFOUT | 17.34 mV | | 13.91 mV | |
+| ringing | 24.1 dB | 24.3 dB | 24.2 dB | 24.4 dB |
+| −10 dB width | 187.2 ps | 187.7 ps | 192.5 ps | 193.2 ps |
+| envelope peak at RFOUT | 17.34 mV | | 16.33 mV | |
 
-The transistors and the model agree within 0.2 dB of ringing and 0.5 ps of width at both corners:
-the model reads 0.2 dB more ringing at tt and 0.2 dB less at x_slowhbt_fastrc_hot.
+The transistors and the model agree within 0.2 dB of ringing and 0.7 ps of width at both corners;
+the model reads 0.2 dB more ringing at each. The earlier run at x_slowhbt_fastrc_hot read 23.2 dB and
+187.5 ps against the model's 23.0 dB and 187.7 ps.
 
 The model bench prints no envelope peak, so the table gives none for the model. In this record's
 previous run, on the tree of 8ffb77a, the extracted core read 26.2 dB of ringing and 191.8 ps at tt,
@@ -112,8 +114,8 @@ more than 60 dB. The tail that remains is the band-pass's one undershoot after t
 ## 4. Notes
 
 Each deck prints "The temperature limiting function received NaN" during its operating point, as
-the other benches do; the bias check after it reads 4.99 mA in Q1 at tt and 5.81 mA at
-x_slowhbt_fastrc_hot (bias_ok = 1). The monocycle's time constant is written out in the deck,
+the other benches do; the bias check after it reads 4.99 mA in Q1 at tt and 3.91 mA at
+ss_cold (bias_ok = 1). The monocycle's time constant is written out in the deck,
 because `pi` is not defined inside a `.param` expression in ngspice 45. The tone level cannot be
 swept with `--at`, since signoff takes only a parameter that the deck uses as `{name}`, and the deck
 uses it inside the amplitude's expression.
