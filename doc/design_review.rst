@@ -66,8 +66,8 @@ Found by hand analysis from the kit's model cards.
      - Gain and S11 follow Q1's current steeply; a 1–2 instance reference mismatches by 8–10 %.
      - medium
      - IREF ±5 % by condition, Qref four separate instances, both sweeps recorded.
-     - ``make iref``, ``peak_s21_mismatch`` (of 8ffb77a); ``make mismatch`` **not covered on this
-       circuit** (pending mismatch_record). Design review: detail, section 1, DR6.
+     - ``make iref``, ``make mismatch`` (200 of 200 met), ``peak_s21_mismatch``, all of dc9f7b9's
+       circuit; Qref now sixteen units (U3). Design review: detail, section 1, DR6.
    * - DR7
      - Le's series R drops Q1's current by 16 %.
      - medium
@@ -549,8 +549,8 @@ another run is named.
      - CI took 33–36 min against the aim of 30; no_limiter reran twelve 46 ns transients.
      - medium
      - Aim each fault at a short bench; shorten the longest transients.
-     - Partly: both limiter faults now rerun the short pulse bench. Not built yet
-       (signoff/pending: ci_time_u5). Design review: detail, section 9, U5.
+     - Built: limiter faults on the pulse bench, p1db ends past 1 dB (figures unchanged);
+       ``.ci/run`` of 0e9a07f 768 s. Design review: detail, section 9, U5.
    * - U6
      - A CW blocker of −15 dBm at 3.5 GHz cut Q1's bias by 21 % (ff_slowrc); no row covers it.
      - low

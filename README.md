@@ -187,7 +187,13 @@ with 50 fF more), `make iref` (doc/iref.md, all 42 judged cells met), `make cros
 The table comes from `make check` on the tree of c515ec0 (the circuit of dc9f7b9; c515ec0 shortened
 the p1db bench with every figure unchanged), and its schematic column from `make schematic` on a copy
 of the tree of dc9f7b9. That `make check` took 1005 s (16.8 min) with the strong-echo records running
-beside it on the same 8 cores.
+beside it on the same 8 cores. `.ci/run` on a fresh clone of 0e9a07f (the same circuit and benches,
+with these records), with an empty HOME and no other run on the machine, passed in 768 s (12.8 min,
+the venv's install included), against the specification's 30 minutes and the aim of 25, and repeated
+all 188 values of that `make check` exactly. Its three longest benches, by the run folders' times on
+8 cores: the pulse bench under the two limiter faults (24 runs, 1048 s in all), overdrive (12 runs,
+865 s in all, 101 s the longest) and p1db (6 runs, 852 s in all, 220 s the longest; before the p1db
+change its ngspice time was 1155 s, now 687 s, with every figure unchanged).
 
 The last line of the `signoff/ouruwb.toml` run was `SIGNOFF OPEN`: every binding row and every own
 row is met on the extraction at the six corners, except vce_overdrive and vce_pulse at 0 dBm, which

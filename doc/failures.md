@@ -384,8 +384,9 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     0.29) in the last record, made on the rewired core before the pads and the limiter. The same run
     on the circuit before the equaliser (f119fc5) stopped 6 of 200 (9.19 to 11.5, sigma 0.42), so
     the wider spread came with the pads and limiter change, not with the equaliser or R_E. Cause not
-    isolated. No fix yet: the row stands in `signoff/pending` (mismatch_record). CI's 20 samples
-    all pass the check.
+    isolated then (review finding U3 found it: the mirror's base-current degeneration). Fixed by
+    sixteen Qref units (entry 62), after which 200 of 200 samples pass. CI's 20 samples all passed the
+    check.
 53. **NF with the wiring's resistance missed over mismatch at ss** (`make wiring` on a copy of the
     tree of 8ffb77a, extracted, 10 fixed-seed samples). NF read 5.33 to 5.57 dB, and 4 of 10
     samples were over 5.5 dB; the nominal ss figure is 5.39 dB. The same run on the circuit before
@@ -465,7 +466,7 @@ each adds was computed beforehand for the section alone in 50 Ω with its pad co
     CI's own 20 samples, so the 200-sample run stands as the record: `signoff sim
     signoff/ouruwb.toml sparams --corner tt --samples 200` on a copy of the tree with 9.6 Ω gave
     ic1_ratio 9.10 to 11.06 (mean 10.04, sigma 0.40), with 1 of 200 stopping at the check (5 of 200
-    in entry 52). U3's fix, more Qref units or degeneration, is not built yet.
+    in entry 52). U3's fix, more Qref units or degeneration, was built later (entry 62).
 59. **`make sparams` without the kit stopped in a Python traceback** (a new user's run with
     `PDK_ROOT=/tmp/nokit`, and so with any PDK_ROOT that holds no IHP SG13G2 kit): `No module named
     'sg13g2_pycell_lib'` from `layout/lna_core.py`, which the `gds` target runs first. Cause: only

@@ -72,7 +72,10 @@ The first eight findings were found by hand analysis from the kit's model cards.
   covered on this circuit:** `make mismatch` stops in 5 of 200 samples at the bench's bias check
   (ic1_ratio 9.11–11.45, sigma 0.41), so its record is of the rewired core before the pads and the
   limiter (200 of 200 met, ic1_ratio 9.43–10.74); `signoff/pending` row mismatch_record, failure
-  notes, entry 52.
+  notes, entry 52. Since the margin change (Qref as sixteen units, U3) it is covered on the circuit
+  of dc9f7b9: `make iref` 0 of 42 judged cells missed, `make mismatch` 200 of 200 samples judged and
+  meeting every limit (ic1_ratio 9.30–10.70), `peak_s21_mismatch` 11.63 dB at worst (`make check` of
+  c515ec0), all extracted; the pending row is gone.
 
 ### DR7
 
@@ -820,9 +823,17 @@ Design failures, entries 54–57, give them.
 - Severity: medium.
 - Failing case: CI took 33–36 min against the aim of 30; no_limiter reran twelve 46 ns transients.
 - Fix: Aim each fault at a short bench; shorten the longest transients.
-- Covered by: Partly: both limiter faults now rerun the short pulse bench. Not built yet
-  (signoff/pending: ci_time_u5); `make check` took 756 s on this machine, and `.ci/run` on fresh
-  clones of 31c6ab4 and 3d352c3 814 s and 1285 s.
+- Covered by: Built. Every fault runs only its row's bench, and each of those is short: no_limiter
+  and qf_on_b1 the pulse bench (25–77 s a point), no_e3_bleed the iref_off bench, cbyp_in_ff the
+  sparams bench, b1_feed_one_cut the wired bench, ro_decade_off the model bench. The p1db transient
+  ends after the step past 1 dB and runs six of its small-signal steps for 15 ns; every printed
+  figure is unchanged at all six corners and its ngspice time fell from 1155 to 687 s (extracted;
+  Transients record, section 5, "Bench run times"). The recovery transient reads all of its record
+  and was left as it is. `.ci/run` on a fresh clone of 0e9a07f with an empty HOME passed in 768 s
+  (12.8 min, the venv's install included), with no other run on the machine, and repeated all 188
+  values of `make check` of c515ec0. Its longest benches, by the run folders' times: the pulse bench
+  under the two limiter faults (24 runs, 1048 s in all), overdrive (12 runs, 865 s in all, 101 s the
+  longest) and p1db (6 runs, 852 s in all, 220 s the longest).
 
 ### U6
 
