@@ -271,9 +271,9 @@ The IP's pins and their conditions are given in the table below.
 
 | pin | role | condition |
 |---|---|---|
-| RFIN | RF input, pad (31 fF and the kit's 2 kV ESD pair), 0.42 nH series coil to the core | 50 Ω source, DC blocked inside; 0 dBm at most |
+| RFIN | RF input, pad (31 fF and the kit's 2 kV ESD pair), 0.42 nH series coil to the core | 50 Ω source, DC blocked inside; −10 dBm at most (absolute maximum input); at 0 dBm the 1.5 V VCE limit is missed |
 | RFOUT | RF output, pad (31 fF and the kit's 2 kV ESD pair), reached through the equaliser and L_o | 50 Ω load, DC blocked inside |
-| VCC | supply | 1.62 < 1.80 < 1.98 V, rise time 20 ns or more |
+| VCC | supply | 1.62 < 1.80 < 1.98 V, rise time 20 ns or more; decoupled to VEE at the node where Lp returns, because Lp's signal current closes there; every figure is taken with an ideal supply at that node |
 | VEE | ground and substrate | joined to the ground that the ports and coils return to within 15 pH (10 pH nominal), along the lower edge |
 | IREF | bias reference current input | 0.50 mA·T/300.15 K ±5 % (PTAT), sourced from VCC; its power counts |
 

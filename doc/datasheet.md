@@ -107,7 +107,7 @@ the pad and the kit's ESD pair at both, outside the drawn core like the coils (`
 | EQO | RF, to coils | C_b's top plate, to the far end of the all-pass's arms | no DC path |
 | EQC | RF, to a coil | C's top plate, to the all-pass's shunt coil | no DC path |
 | EQG | ground | C's bottom plate, to the ground plane on a route of its own | not to be joined to VEE inside the core |
-| VCC | supply | supply and the load coil's return | 1.62 to 1.98 V, rise time of 20 ns or more |
+| VCC | supply | supply and the load coil's return | 1.62 to 1.98 V, rise time of 20 ns or more, decoupled to VEE where Lp returns (section 3) |
 | VEE | ground | ground and substrate | joined to the ports' and coils' ground within 15 pH |
 | IREF | bias input | reference current into the diode-connected Qref | 0.50 mA·T/300.15 K (PTAT) ±5 %, sourced from VCC |
 
@@ -200,7 +200,7 @@ The figures in this datasheet hold only within the conditions in the table below
 
 | parameter | min | typ | max | unit | note |
 |---|---|---|---|---|---|
-| supply VCC | 1.62 | 1.80 | 1.98 | V | rise time of 20 ns or more |
+| supply VCC | 1.62 | 1.80 | 1.98 | V | rise time of 20 ns or more, decoupled to VEE where Lp returns |
 | temperature | −40 | 27 | 85 | °C | |
 | IREF | 0.95 | 1.00 | 1.05 | × 0.50 mA·T/300.15 K | PTAT, drawn from VCC, its power counted |
 | source and load impedance | | 50 | | Ω | |
@@ -211,6 +211,10 @@ At 27 °C IREF is 0.50 mA, so Q1 runs near 5 mA and Q3 near 7.5 mA. A VCC ramp f
 outside the conditions because the cascode base lags VCC. With a 1 ns ramp, Q2 reached 1.90 to 1.93 V
 at ff and ff_slowrc in a scratch transient (doc/design_review.rst, row C6). The ground route matters to
 the input match, as section 9 states.
+
+Lp returns to VCC outside the core, so the load's signal current closes through whatever feeds VCC
+at that node. VCC must therefore be decoupled to VEE at the node where Lp returns. Every figure in
+this datasheet is taken with an ideal supply at that node.
 
 ## 4. Electrical characteristics
 
